@@ -1,0 +1,25 @@
+* Modulator macro top level
+.subckt dsm_top vdd vss clk pd inp inn vrefp vrefn iref trim3 trim2 trim1 trim0 bs
+
+* Bias and references
+xbias vdd vss iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx dsm_bias
+
+* Clock phases
+xclkgen vdd vss clk pd decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch
++ selp selp_b seln seln_b dsm_clkgen
+
+* First integrator
+xint1 vdd vss inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
++ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
+
+* Second integrator
+xint2 vdd vss x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
++ phi2 phi2_b phi2d phi2d_b pd x2p x2n dsm_int2
+
+* Feedforward sum
+xffsum vdd vss inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
++ yp yn dsm_ffsum
+
+* Quantizer
+xquant vdd vss yp yn latch pd decp decn bs dsm_quant
+.ends dsm_top

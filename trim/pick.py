@@ -10,10 +10,20 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET_UA = 24.0
+READING_DECK = ROOT / "benches" / "iq.sp"
 CODES = range(16)
 UNTRIMMED_CODE = 8
-READING_DECK = ROOT / "benches" / "iq.sp"
+
+
+def deck_target(path=READING_DECK):
+    """Return the target current in uA, kept once as target_ua in the reading deck."""
+    found = re.search(r"^\.param\s+target_ua\s*=\s*([0-9.]+)\s*$", Path(path).read_text(), re.M)
+    if not found:
+        raise SystemExit(f"{path}: no '.param target_ua = number' line")
+    return float(found.group(1))
+
+
+TARGET_UA = deck_target()
 CODES_FILE = ROOT / "trim" / "codes.spice"
 PROCESS_NAMES = {0: "tt", 1: "ss", 2: "ff"}
 READING = re.compile(r"^\s*idd_ua\s*=\s*(\S+)\s*$")

@@ -1,0 +1,38 @@
+# Sugarloop modulator make targets
+
+CONFIG ?= signoff/dsm.toml
+CORNER ?= tt
+VIN ?= 0.5
+PYTHON ?= python3
+
+.PHONY: all main test coefficients trim signoff bench clean
+
+all: test main
+
+# Run the whole modulator at typical and print its bitstream mean
+main:
+	signoff sim $(CONFIG) dc --corner $(CORNER) --at vin=$(VIN)
+
+# Run the project's own tests
+test:
+	$(PYTHON) -m pytest -v tests
+	$(PYTHON) loop/coefficients.py
+
+# Print the loop coefficients and swings
+coefficients:
+	$(PYTHON) loop/coefficients.py
+
+# Search the trim code at each process corner and rewrite trim/codes.spice
+trim:
+	$(PYTHON) trim/pick.py corners --config $(CONFIG)
+
+# Run one bench at one corner, e.g. make bench BENCH=settle CORNER=ss
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the whole sign-off
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

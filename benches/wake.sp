@@ -1,0 +1,66 @@
+* Wake-up from a long power-down
+.include cells/dsm_top.spice
+.include benches/macro_pins.spice
+
+* Release pd at 1 us with clk running and a zero input
+.param vin = 0
+.param vin_cm = {(vrefp + vrefn)/2}
+.param clk_period = 195.3125n
+.param clk_low = {clk_period/2}
+.param clk_delay = {clk_period/2}
+.param clk_cycles = 1000000
+.param pd_release = 1u
+
+* Start the amplifier gates at their leaked levels
+* After a long power-down the floating level-shift capacitors have leaked to vss on the NMOS side
+* and to vdd on the PMOS side; a short power-down in the bench would leave them charged.
+.ic v(xdut.xint1.gate_n_p)=0 v(xdut.xint1.gate_n_n)=0 v(xdut.xint1.gate_p_p)={vdd} v(xdut.xint1.gate_p_n)={vdd}
++ v(xdut.xint2.gate_n_p)=0 v(xdut.xint2.gate_n_n)=0 v(xdut.xint2.gate_p_p)={vdd} v(xdut.xint2.gate_p_n)={vdd}
+
+.save v(x1p) v(x1n) v(vdd) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
+.tran 3.0517578125n 26.1u
+
+.control
+run
+
+* Sample the end of each phase 2, one grid step before the clk rise
+* The grid is a 64th of the clock period, so the clk rises at index 32 + 64 k.
+linearize v(x1p) v(x1n) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
+let common = (v(x1p) + v(x1n))/2
+let replica = @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
+let amplifier = @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
+let last = 32 + 64*132 - 1
+let final_common = common[last]
+let final_replica = replica[last]
+let final_amplifier = amplifier[last]
+
+* Find the last phase 2 end that is out of its window
+let release_cycle = 5
+let settled_cycle = release_cycle
+let cycle = release_cycle
+while cycle <= 132
+  let index = 32 + 64*cycle - 1
+  let common_error = abs(common[index] - final_common)
+  let replica_error = abs(replica[index]/final_replica - 1)
+  let amplifier_error = abs(amplifier[index]/final_amplifier - 1)
+  if common_error > 5m
+    let settled_cycle = cycle + 1
+  end
+  if replica_error > 0.05
+    let settled_cycle = cycle + 1
+  end
+  if amplifier_error > 0.05
+    let settled_cycle = cycle + 1
+  end
+  let cycle = cycle + 1
+end
+
+* Report the time from pd falling
+let time = (32 + 64*settled_cycle - 1)*3.0517578125e-9 - 1e-6
+let time_us = time*1e6
+echo "final_common_v = $&final_common"
+echo "final_replica_ua = $&final_replica"
+echo "time_us = $&time_us"
+.endc
+.end

@@ -1,0 +1,47 @@
+Design notes
+============
+
+Each design failure met while the modulator was built, with its cause and its fix. The newest is
+last. A figure here names the run that showed it.
+
+Bias divider at the wrong tap
+-----------------------------
+
+The first bias generator divided vrefp - vrefn in four equal res_high_po segments, so vx came out at
+0.55 V (``scratch`` run of the bias alone at tt). The plan puts vx at 0.4 V, where the NMOS switches
+of the virtual grounds have 1.2 V of gate drive at 1.62 V. The divider now has segments of 5 : 4 : 1
+from vrefp to vrefn.
+
+Start-up boost on a fixed delay
+-------------------------------
+
+The first bias generator ended its start-up boost on an RC delay of about 1 µs. Simulated alone at tt
+and ss from power-down, vbp was still 0.35 V above its level when the boost ended, and vbn, which only
+moves once vbp has come down, settled about 8 µs after release. The boost now feeds both nodes and is
+ended by detectors that compare each node with a copy of its own target.
+
+Comparator memory of the last bit
+---------------------------------
+
+The first quantizer decided +1 mV the wrong way while ±5 mV was right (``clkq`` bench at tt). The
+NAND SR latch loaded the comparator's internal outputs directly, and its gate load depended on the
+bit it held, so the side of the old bit regenerated more slowly and the comparator favoured repeating
+it. The latch is now fed through inverters from decp and decn, so both internal outputs see equal
+loads in every state, and the hysteresis of the ``quant_offset`` bench is within its 1 mV step.
+
+Clock generator clocked in power-down
+-------------------------------------
+
+The first clock generator drew 0.30 µA at tt in power-down with clk running, because both
+synchronizer flip-flops and both phase gates kept toggling. The clock is now gated after the first
+synchronizer stage, so only the input buffer and that flip-flop toggle, and the current fell to
+0.16 µA at tt and 0.20 µA at ff (``clkq`` bench).
+
+Non-overlap gap against the integrating window
+----------------------------------------------
+
+The first clock generator had a 1.52 ns gap at tt, about 1.1 ns at ff, with phi1d only 0.54 ns after
+phi1. Longer delay inverters mended the gap but shrank the integrating window at ss to 86.76 ns. The
+delay now sits in the gap feedback (two inverters at L = 1.0 µm taken from the delayed phases) and the
+delayed-phase chain is shorter, which gives a 1.87 ns gap at ff and an 87.96 ns window at ss
+(``clkq`` bench).

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan of the modulator was read by reviewers who had no part in it, with only the
+specification and the plan in hand. Each finding below is a concrete case that breaks the plan, with
+its severity, the fix that the design carries and the test or run that covers it. Findings R1 to R10
+come from the first reading, R11 to R16 from a second reading and from a simulation of the first bias
+generator. No limit of the specification was eased by any fix.
+
+A row marked pending in the last column is on ``signoff/pending`` with its reason; you can see its
+latest figure in the sign-off report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 6 µA a side the first integrator's gm at ss and 70 C is about 0.19 mS after the level
+       shift, so τ is 11 to 13 ns and the settling error is 0.1% to 0.35% against 0.05%.
+     - serious
+     - About 10 µA a side, sized from gm/Id at ss and 70 C; level-shift capacitors at least five
+       times the gate capacitance they drive; trim target 24 µA.
+     - ``settling`` row at ss, 0 C and 70 C (``settle`` bench)
+   * - R2
+     - Transmission gates at 0.8 V reach 46 to 250 kΩ·µm at ss, 1.62 V and 0 C, which adds 3 to
+       15 ns to τ in the DAC and top-plate path.
+     - serious
+     - Virtual ground and top plates at vx = 0.4 V from the reference divider, NMOS switches there,
+       R_on Cs1 ≤ 0.5 ns at ss and 0 C.
+     - ``settling`` row at 0 C
+   * - R3
+     - About 100 µm of minimum-length PMOS holding 1.98 V off in the drivers leaks 1.5 to 2.5 µA at
+       ff and 70 C against 2 µA.
+     - serious
+     - Every PMOS that holds the supply off in power-down has L ≥ 0.25 µm or is in series with
+       one that does.
+     - ``pd_current`` row at ff (``pd`` bench)
+   * - R4
+     - A NAND SR latch fed from decp and decn, both low during phase 1, is forced to Q = Q̄ = 1,
+       so bs stops holding after each clk rise.
+     - serious
+     - The latch takes the comparator's internal outputs, which are high in reset.
+     - ``dc`` bench counts bs at the clk rise; the ``clkq`` block bench checks that bs holds
+       through phase 1
+   * - R5
+     - In power-down nothing sets the SR latch, so a balanced operating point can leave the NAND
+       pair and the bs buffer drawing crowbar current at ff.
+     - serious
+     - pd_b is a third NAND input, so bs = 0 in power-down; the synchronizer and the comparator
+       have one forced state.
+     - ``pd_current`` row, whose bench starts in power-down
+   * - R6
+     - At ff a 1 pF level shift and small input devices bring the in-band noise to about 92 dB of
+       dynamic range, so the 95 dB stretch row fails.
+     - moderate
+     - ff is the noise corner, level-shift capacitors are budgeted at 2 pF, flicker noise is taken
+       from ``.noise`` with no credit for switched bias.
+     - ``dynamic_range`` and ``dynamic_range_95`` rows (model, pending)
+   * - R7
+     - The locked rows imply about 58 long runs, 19 to 23 minutes on 8 cores before layout.
+     - moderate
+     - Trim by bisection, model split into ``agree`` and ``model`` benches, one DC run timed first.
+     - CI time in the README
+   * - R8
+     - Two flipped bits give exactly 0.025 in model agreement, which a float difference of means
+       can print as 0.025000000000000022; the first integrator's offset was not fitted.
+     - moderate
+     - Integer bit counts divided by 160; the model fits the first integrator's offset.
+     - ``model_agreement`` row (pending with the model)
+   * - R9
+     - An input common mode of ±0.1 V carries enough common-mode charge to clip x2 and to move vcm
+       by 120 mV through a 100 kΩ divider.
+     - moderate
+     - Input common mode (vrefp + vrefn)/2 ± 25 mV, divider of 200 kΩ with 10 pF on each tap.
+     - DC runs at 0.775 V and 0.825 V input common mode among the crossings (not run yet)
+   * - R10
+     - With clk low for 45% of the period the integrating window shrinks to about 80 ns and the
+       settling error rises to 0.037% even at the planned τ.
+     - moderate
+     - clk duty 48% to 52%; the window is budgeted at 86 ns with ss delays and 48% duty.
+     - ``settle`` bench runs with clk low for 48% of the period
+   * - R11
+     - The level-shift capacitors take vbn and vbp only in phase 1, so stepping the trim code with
+       clk held low moves only the bias current, and a part is trimmed about 40% low. Releasing pd
+       with clk already low leaves the synchronizer without an edge.
+     - serious
+     - One reading sequence for the bench, the script and this datasheet: pd released with clk
+       running, 64 cycles at the code, clk stopped low, supply current averaged over 1 µs from
+       2 µs later, every code simulated afresh.
+     - ``trim`` and ``iq`` benches follow the sequence (``benches/iq.sp``)
+   * - R12
+     - A 5% window on vbn or vdd - vbp admits 42% of the NMOS current and 28% of the PMOS current
+       near threshold, so wake-up can pass while the amplifier lacks gm.
+     - serious
+     - The bias is judged by current: the replica current and the first-integrator amplifier
+       current at the end of each phase 2 within 5% of final.
+     - ``wakeup`` row (``wake`` bench)
+   * - R13
+     - With bits counted as ±1, one differing bit moves the mean by 2/160, but the planned agreement
+       figure printed half of that, and a signed figure passed a lone maximum when negative.
+     - serious
+     - The agreement figure is abs(2 Δones)/160 from integer counts; ``dc.mean_error`` is a
+       magnitude too.
+     - ``dc`` bench prints a magnitude; ``model_agreement`` row (pending with the model)
+   * - R14
+     - Power-down switches across the integrating capacitors, together with the ties to vx and vcm,
+       join the two divider taps and leave Ci1 at 0 V, so the output common mode needs about 13 µs
+       to settle.
+     - serious
+     - No switch across an integrating capacitor; the ties of each virtual ground to vx and each
+       output to vcm reset the differential charge alone.
+     - ``wakeup`` row
+   * - R15
+     - After a long power-down the level-shift capacitors have leaked to vss and vdd, and the 1 µA
+       replica needs nearly 8 µs to recharge them in phase 1 only.
+     - serious
+     - A start-up boost in the bias generator; the wake bench starts with the amplifier gates at
+       their leaked levels.
+     - ``wakeup`` row, from leaked levels at every corner
+   * - R16
+     - The first bias generator's boost ended on a fixed RC delay with vbp still 0.35 V high, and
+       vbn then slewed its decoupling at the copied current, settling about 8 µs after release.
+     - serious
+     - The boost feeds vbn and vbp and ends when the bias itself detects that both have reached
+       their levels.
+     - ``wakeup`` row at ss from leaked levels

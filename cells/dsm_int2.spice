@@ -1,0 +1,162 @@
+* Second integrator
+.subckt dsm_int2 vdd vss inp inn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b pd outp outn
+* Samples inp/inn (x1 at the top level) on Cs2 in phase 2 (bottom plate on phi2d, top plate at vx on phi2)
+* and integrates Cs2 (in - vcm) into Ci2 in phase 1, so x2 moves by a2 x1, a2 = Cs2/Ci2 = 1/2.
+* The unit MIM is 5 x 5 um, about 50 fF: Cs2 = 6 units, Ci2 = 12 units, level shift 5 units each.
+* The amplifier is a quarter of the first integrator's, so it draws 2.5 replica currents a side.
+* Common-mode feedback: two 20 fF capacitors on each virtual ground, gain 2 Ccm/Ci2 = 1/15 a cycle.
+
+* Invert power-down
+XMpdinv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for power-down leakage
+XMpdinv_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+
+* Sample bottom plate, p side
+XMin_p_n bottom_p phi2d inp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles 0.3 pF in phase 2
+XMin_p_p bottom_p phi2d_b inp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+* Tie virtual ground to vx, p side
+XMtop_p virtual_p phi2 vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ R_on x Cs2 under 0.5 ns
+* Return bottom plate to vcm, p side
+XMcm_p_n bottom_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles 0.3 pF in phase 2
+XMcm_p_p bottom_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+* Place sampling capacitor, p side
+XCs_p_1 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_p_2 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_p_3 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_p_4 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_p_5 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_p_6 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+* Place integrating capacitor, p side
+XCi_p_1 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_2 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_3 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_4 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_5 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_6 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_7 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_8 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_9 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_10 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_11 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_p_12 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+* Place level-shift capacitors, p side
+XClsn_p_1 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_p_2 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_p_3 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_p_4 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_p_5 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_p_1 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_p_2 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_p_3 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_p_4 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_p_5 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+* Charge level shift from bias, p side
+XMlsn_p ngate_p phi2 vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, charge injection on the gate
+XMlsp_p_n pgate_p phi2 vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, charge injection on the gate
+XMlsp_p_p pgate_p phi2_b vbp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+* Switch amplifier supply, p side
+XMhead_p header_p phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ L 0.25 for power-down leakage, 10x replica
+XMfoot_p footer_p phi1 vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ low drop, 10x replica
+* Amplify, cascoded inverter, p side
+XMp_p pcascode_p pgate_p header_p vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ quarter of int1
+XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ quarter of int1
+XMnc_p outp vcasn ncascode_p vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ quarter of int1
+XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ quarter of int1
+* Feed back common mode, p side
+XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
+XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
+XMcmr_p_own_n common_p_own phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmr_p_own_p common_p_own phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+XMcmo_p_own_n common_p_own phi1 outp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmo_p_own_p common_p_own phi1_b outp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+XMcmr_p_cross_n common_p_cross phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmr_p_cross_p common_p_cross phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+XMcmo_p_cross_n common_p_cross phi1 outn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmo_p_cross_p common_p_cross phi1_b outn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+* Reset in power-down, p side
+XMpdg_p virtual_p pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
+XMpdo_p_n outp pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
+XMpdo_p_p outp pd_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+* Estimate wires and bottom plates, p side
+Cwire_virtual_p virtual_p vss 55f $ wire estimate, route plus 50 fF level-shift bottom plates
+Cwire_bottom_p bottom_p vss 35f $ wire estimate, route plus 30 fF Cs2 bottom plate
+Cwire_ngate_p ngate_p vss 2f $ wire estimate
+Cwire_pgate_p pgate_p vss 2f $ wire estimate
+Cwire_common_p_own common_p_own vss 2f $ wire estimate, Ccm bottom plate
+Cwire_common_p_cross common_p_cross vss 2f $ wire estimate, Ccm bottom plate
+Cwire_outp outp vss 80f $ wire estimate, route plus 60 fF Ci2 bottom plate
+
+* Sample bottom plate, n side
+XMin_n_n bottom_n phi2d inn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles 0.3 pF in phase 2
+XMin_n_p bottom_n phi2d_b inn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+* Tie virtual ground to vx, n side
+XMtop_n virtual_n phi2 vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ R_on x Cs2 under 0.5 ns
+* Return bottom plate to vcm, n side
+XMcm_n_n bottom_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles 0.3 pF in phase 2
+XMcm_n_p bottom_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+* Place sampling capacitor, n side
+XCs_n_1 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_n_2 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_n_3 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_n_4 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_n_5 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+XCs_n_6 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
+* Place integrating capacitor, n side
+XCi_n_1 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_2 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_3 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_4 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_5 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_6 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_7 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_8 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_9 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_10 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_11 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+XCi_n_12 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
+* Place level-shift capacitors, n side
+XClsn_n_1 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_n_2 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_n_3 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_n_4 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_n_5 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_n_1 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_n_2 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_n_3 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_n_4 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsp_n_5 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+* Charge level shift from bias, n side
+XMlsn_n ngate_n phi2 vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, charge injection on the gate
+XMlsp_n_n pgate_n phi2 vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, charge injection on the gate
+XMlsp_n_p pgate_n phi2_b vbp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+* Switch amplifier supply, n side
+XMhead_n header_n phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ L 0.25 for power-down leakage, 10x replica
+XMfoot_n footer_n phi1 vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ low drop, 10x replica
+* Amplify, cascoded inverter, n side
+XMp_n pcascode_n pgate_n header_n vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ quarter of int1
+XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ quarter of int1
+XMnc_n outn vcasn ncascode_n vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ quarter of int1
+XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ quarter of int1
+* Feed back common mode, n side
+XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
+XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
+XMcmr_n_own_n common_n_own phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmr_n_own_p common_n_own phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+XMcmo_n_own_n common_n_own phi1 outn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmo_n_own_p common_n_own phi1_b outn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+XMcmr_n_cross_n common_n_cross phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmr_n_cross_p common_n_cross phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+XMcmo_n_cross_n common_n_cross phi1 outp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmo_n_cross_p common_n_cross phi1_b outp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
+* Reset in power-down, n side
+XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
+XMpdo_n_n outn pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
+XMpdo_n_p outn pd_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+* Estimate wires and bottom plates, n side
+Cwire_virtual_n virtual_n vss 55f $ wire estimate, route plus 50 fF level-shift bottom plates
+Cwire_bottom_n bottom_n vss 35f $ wire estimate, route plus 30 fF Cs2 bottom plate
+Cwire_ngate_n ngate_n vss 2f $ wire estimate
+Cwire_pgate_n pgate_n vss 2f $ wire estimate
+Cwire_common_n_own common_n_own vss 2f $ wire estimate, Ccm bottom plate
+Cwire_common_n_cross common_n_cross vss 2f $ wire estimate, Ccm bottom plate
+Cwire_outn outn vss 80f $ wire estimate, route plus 60 fF Ci2 bottom plate
+.ends dsm_int2

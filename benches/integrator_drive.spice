@@ -101,10 +101,13 @@ ebp vbp_buffer 0 vbp_replica 0 1
 rbp vbp_buffer vbp 1k
 cbp vbp 0 5p
 
-* Fix cascode gates and divider taps
-* vcasp sits 1.42 V below vdd as in the landed bias generator, because the pfet threshold is about 1 V.
-vcasn_source vcasn 0 0.85
-vcasp_source vcasp 0 {vdd - 1.42}
+* Set cascode gates 0.3 V inside vbn and vbp
+* The cascodes then leave about 0.3 V across Mn and Mp at every corner; a fixed vcasn of 0.85 V left
+* 0.15 V across Mn at ss 0 C and cost 25 dB of gain.
+ecasn vcasn_copy 0 vbn_replica 0 1
+vcasn_shift vcasn vcasn_copy 0.3
+ecasp vcasp_copy 0 vbp_replica 0 1
+vcasp_shift vcasp_copy vcasp 0.3
 vcm_source vcm 0 {(vrefp + vrefn)/2}
 vx_source vx 0 {vrefn + (vrefp - vrefn)/4}
 vrefp_source vrefp_bench 0 {vrefp}

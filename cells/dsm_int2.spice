@@ -11,13 +11,13 @@ XMpdinv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.12
 XMpdinv_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
 
 * Sample bottom plate, p side
-XMin_p_n bottom_p phi2d inp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles 0.3 pF in phase 2
-XMin_p_p bottom_p phi2d_b inp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+XMin_p_n bottom_p phi2d inp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ x1 near 0.8 V, R_on x Cs2 about 3 ns at ss 0 C
+XMin_p_p bottom_p phi2d_b inp vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, p side
 XMtop_p virtual_p phi2 vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ R_on x Cs2 under 0.5 ns
 * Return bottom plate to vcm, p side
-XMcm_p_n bottom_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles 0.3 pF in phase 2
-XMcm_p_p bottom_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+XMcm_p_n bottom_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ x1 near 0.8 V, R_on x Cs2 about 3 ns at ss 0 C
+XMcm_p_p bottom_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 2x n width for mobility
 * Place sampling capacitor, p side
 XCs_p_1 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
 XCs_p_2 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
@@ -64,13 +64,13 @@ XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 
 * Feed back common mode, p side
 XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
 XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
-XMcmr_p_own_n common_p_own phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmr_p_own_n common_p_own phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 20 fF plate
 XMcmr_p_own_p common_p_own phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
-XMcmo_p_own_n common_p_own phi1 outp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmo_p_own_n common_p_own phi1 outp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 20 fF plate
 XMcmo_p_own_p common_p_own phi1_b outp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
-XMcmr_p_cross_n common_p_cross phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmr_p_cross_n common_p_cross phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 20 fF plate
 XMcmr_p_cross_p common_p_cross phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
-XMcmo_p_cross_n common_p_cross phi1 outn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmo_p_cross_n common_p_cross phi1 outn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 20 fF plate
 XMcmo_p_cross_p common_p_cross phi1_b outn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
 * Reset in power-down, p side
 XMpdg_p virtual_p pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
@@ -86,13 +86,13 @@ Cwire_common_p_cross common_p_cross vss 2f $ wire estimate, Ccm bottom plate
 Cwire_outp outp vss 80f $ wire estimate, route plus 60 fF Ci2 bottom plate
 
 * Sample bottom plate, n side
-XMin_n_n bottom_n phi2d inn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles 0.3 pF in phase 2
-XMin_n_p bottom_n phi2d_b inn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+XMin_n_n bottom_n phi2d inn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ x1 near 0.8 V, R_on x Cs2 about 3 ns at ss 0 C
+XMin_n_p bottom_n phi2d_b inn vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, n side
 XMtop_n virtual_n phi2 vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ R_on x Cs2 under 0.5 ns
 * Return bottom plate to vcm, n side
-XMcm_n_n bottom_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles 0.3 pF in phase 2
-XMcm_n_p bottom_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+XMcm_n_n bottom_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ x1 near 0.8 V, R_on x Cs2 about 3 ns at ss 0 C
+XMcm_n_p bottom_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 2x n width for mobility
 * Place sampling capacitor, n side
 XCs_n_1 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
 XCs_n_2 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
@@ -139,13 +139,13 @@ XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 
 * Feed back common mode, n side
 XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
 XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
-XMcmr_n_own_n common_n_own phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmr_n_own_n common_n_own phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 20 fF plate
 XMcmr_n_own_p common_n_own phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
-XMcmo_n_own_n common_n_own phi1 outn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmo_n_own_n common_n_own phi1 outn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 20 fF plate
 XMcmo_n_own_p common_n_own phi1_b outn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
-XMcmr_n_cross_n common_n_cross phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmr_n_cross_n common_n_cross phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 20 fF plate
 XMcmr_n_cross_p common_n_cross phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
-XMcmo_n_cross_n common_n_cross phi1 outp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small plate
+XMcmo_n_cross_n common_n_cross phi1 outp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 20 fF plate
 XMcmo_n_cross_p common_n_cross phi1_b outp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
 * Reset in power-down, n side
 XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine

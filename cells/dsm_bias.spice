@@ -1,58 +1,115 @@
 * Bias generator
 .subckt dsm_bias vdd vss iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx
-* Replica devices are one tenth of the int1 amplifier: Mn 20/0.5, Mnc 10/0.5, Mp 40/0.5, Mpc 20/0.5.
+* Replica sizes are one tenth of one first-integrator amplifier side in W, with the same L:
+* Mp 4/0.5, Mpc 2/0.5, Mnc 1/0.5, Mn 2/0.5, header 2/0.25, footer 1/0.15.
+* Change them together with the amplifier, in the replica group below and in the two detectors.
+* Build the amplifier devices from fingers of these widths: the kit bins by finger width, and a single
+* 20 um finger differs from a 2 um one by about 25% in current per um.
 
 * Invert power-down
-XMpdbp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for pd leakage
+XMpdbp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ L 0.5 for power-down leakage
 XMpdbn pd_b pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
 
 * Take bench current into diode
-XMref iref iref vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 16 units of 1/2, long for matching
-* Gate mirrors off in power-down
-XMgate iref pd_b mirror_gate vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ pass at about 0.6 V
-XMgoff mirror_gate pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum pull-down
+* The diode stays on in power-down, fed by the bench and not by vdd, so that the mirror gate
+* needs no recharge on release; the output switches turn the mirrors off.
+XMref iref iref vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=41.28 ps=41.28 nf=16 $ 16 fingers of W 1, long for matching
 
-* Mirror base, 8 of 16 units
-XMbase base_d mirror_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 8 units
-XSbase vbp pd_b base_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matches trim switch drop
-* Mirror trim bits, binary weighted
-XMt3 t3_d mirror_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 8 units, MSB
-XSt3 vbp trim3 t3_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ low drop switch
-XMt2 t2_d mirror_gate vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 4 units
-XSt2 vbp trim2 t2_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ low drop switch
-XMt1 t1_d mirror_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2 units
-XSt1 vbp trim1 t1_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ low drop switch
-XMt0 t0_d mirror_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 1 unit, LSB
-XSt0 vbp trim0 t0_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ low drop switch
+* Mirror replica current, (8 + code)/16 of iref
+XMreplica_base replica_sum iref vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=20.64 ps=20.64 nf=8 $ 8 units, base current 8/16
+XMreplica_bit3 replica_bit3 iref vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=20.64 ps=20.64 nf=8 $ 8 units, trim bit 3
+XSreplica_bit3 replica_sum trim3 replica_bit3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMreplica_bit2 replica_bit2 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 nf=4 $ 4 units, trim bit 2
+XSreplica_bit2 replica_sum trim2 replica_bit2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMreplica_bit1 replica_bit1 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 nf=2 $ 2 units, trim bit 1
+XSreplica_bit1 replica_sum trim1 replica_bit1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMreplica_bit0 replica_bit0 iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 1 unit, trim bit 0
+XSreplica_bit0 replica_sum trim0 replica_bit0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XSreplica_pd vcasp pd_b replica_sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ opens the mirror in power-down
 
-* Boost mirror after wake-up
-XMboost boost_d mirror_gate vss vss sky130_fd_pr__nfet_01v8 W=56 L=2 ad=16.24 as=16.24 pd=112.58 ps=112.58 nf=1 $ 56 units, about 4.5x replica current
-XSboost vbp boost boost_d vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ low drop switch
-* Delay release through RC, about 2 us
-XRdelay pd_b delay_a vss sky130_fd_pr__res_high_po w=0.35 l=200 $ long poly for about 2 us with 5 pF
-XRdelay2 delay_a delay vss sky130_fd_pr__res_high_po w=0.35 l=200 $ second segment
-XCdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF delay capacitor
-* Invert delay into boost; long devices limit crossover current on the slow edge.
-XMbstp boost delay vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long for low crossover current
-XMbstn boost delay vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long for low crossover current
+* Mirror three quarters of the current for vbp detector
+XMdetect_base detect_sum iref vss vss sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=15.48 ps=15.48 nf=6 $ 6 units, base current 8/16
+XMdetect_bit3 detect_bit3 iref vss vss sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=15.48 ps=15.48 nf=6 $ 6 units, trim bit 3
+XSdetect_bit3 detect_sum trim3 detect_bit3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMdetect_bit2 detect_bit2 iref vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=7.74 ps=7.74 nf=3 $ 3 units, trim bit 2
+XSdetect_bit2 detect_sum trim2 detect_bit2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMdetect_bit1 detect_bit1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=2 ad=0.435 as=0.435 pd=4.16 ps=4.16 nf=2 $ 1.5 units, trim bit 1
+XSdetect_bit1 detect_sum trim1 detect_bit1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMdetect_bit0 detect_bit0 iref vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ 0.75 unit, trim bit 0
+XSdetect_bit0 detect_sum trim0 detect_bit0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XSdetect_pd detect_p pd_b detect_sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ opens the mirror in power-down
 
-* Replicate Mp and Mpc, PMOS diode gives vbp
-XMpr pr_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ Mp / 10
-XMpcr vbp vcasp pr_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ Mpc / 10
-* Copy PMOS current into NMOS replica
-XMpc1 pc1_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ copy of Mp replica
-XMpcc1 vbn vcasp pc1_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of Mpc replica
-* Replicate Mnc and Mn, NMOS diode gives vbn
-XMncr vbn vcasn nr_mid vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ Mnc / 10
-XMnr nr_mid vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ Mn / 10
+* Mirror half current for vbn detector reference
+XMreference_base reference_sum iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 nf=4 $ 4 units, base current 8/16
+XMreference_bit3 reference_bit3 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 nf=4 $ 4 units, trim bit 3
+XSreference_bit3 reference_sum trim3 reference_bit3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMreference_bit2 reference_bit2 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 nf=2 $ 2 units, trim bit 2
+XSreference_bit2 reference_sum trim2 reference_bit2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMreference_bit1 reference_bit1 iref vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 1 unit, trim bit 1
+XSreference_bit1 reference_sum trim1 reference_bit1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XMreference_bit0 reference_bit0 iref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 0.5 unit, trim bit 0
+XSreference_bit0 reference_sum trim0 reference_bit0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ trim switch, drop under 1 mV
+XSreference_pd reference pd_b reference_sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ opens the mirror in power-down
 
-* Bias vcasn with long NMOS diode
-XMpc2 pc2_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ copy of Mp replica
-XMpcc2 vcasn vcasp pc2_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of Mpc replica
-XMcasn vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak diode for about 0.9 V
-* Bias vcasp with long PMOS diode
-XMcasp vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak diode for about 0.9 V
-XMcaspn vcasp mirror_gate vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ fixed 1 uA copy of iref
+* Source replica current into NMOS side
+* The current comes from the detector reference diode, not from vbp, so vbn wakes without waiting for vbp.
+XMsn1 vcasn reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, four give the replica current
+XMsn2 vcasn reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, four give the replica current
+XMsn3 vcasn reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, four give the replica current
+XMsn4 vcasn reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, four give the replica current
+
+* ---- Replica inverter: every size here is one tenth of a first-integrator side ----
+* Replicate PMOS side, diode gives vbp
+* Current flows down through the stack and the resistor, so vcasp sits one resistor drop below vbp.
+XMhr header_replica vss vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: amplifier header / 10, always on
+XMpr mid_p vbp header_replica vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ replica: Mp / 10
+XMpcr vbp vcasp mid_p vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: Mpc / 10
+* Drop cascode bias below vbp
+XRp1 vbp resistor_p1 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 225 kohm sets Mp drain margin
+XRp2 resistor_p1 resistor_p2 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 225 kohm sets Mp drain margin
+XRp3 resistor_p2 vcasp vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 225 kohm sets Mp drain margin
+
+* Drop vbn one resistor below vcasn
+XRn1 vcasn resistor_n1 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 300 kohm sets Mn drain margin
+XRn2 resistor_n1 resistor_n2 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 300 kohm sets Mn drain margin
+XRn3 resistor_n2 resistor_n3 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 300 kohm sets Mn drain margin
+XRn4 resistor_n3 vbn vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 300 kohm sets Mn drain margin
+* Replicate NMOS side, diode gives vbn
+XMncr vbn vcasn mid_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ replica: Mnc / 10
+XMnr mid_n vbn footer_replica vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: Mn / 10
+XMfr footer_replica vdd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ replica: amplifier footer / 10, always on
+* ---- End of replica inverter; the detectors below copy Mp and Mn ----
+
+* Detect vbp at its level
+XMdp detect_p vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ copy of Mp against 3/4 of the replica current, ends the boost below the final current
+XMdpoff detect_p pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds boost request in power-down
+* Gate vbp boost, boost_p = NOR(detect_p, pd)
+XMnp1 nor_series pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ L 0.5 for power-down leakage
+XMnp2 boost_p detect_p nor_series vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ series pull-up
+XMnn1 boost_p detect_p vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMnn2 boost_p pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+* Sink boost current from vbp
+* The boost runs from release until the detector sees vbp at its level, so it lasts as long as the
+* charge on vbp, its decoupling and the level-shift capacitors needs, not for a fixed time.
+XMbp vbp boost_p vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets 7 to 16 uA, moves the 9 pC on vbp in 1.3 us at ss
+
+* Mirror detector reference for vbn
+XMdr1 reference reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit diode, two carry half the replica current
+XMdr2 reference reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit diode, two carry half the replica current
+XMdroff reference pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ turns the diode off in power-down
+* Detect vbn at its level
+XMds1 detect_n reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, three give 3/4 of the replica current
+XMds2 detect_n reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, three give 3/4 of the replica current
+XMds3 detect_n reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, three give 3/4 of the replica current
+XMdn detect_n vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of Mn against 3/4 of the replica current, ends the boost below the final current
+XMdnon detect_n pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds boost request in power-down
+* Gate vbn boost, boost_n_b = NAND(detect_n, pd_b)
+XMna1 boost_n_b detect_n nand_series vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ series pull-down
+XMna2 nand_series pd_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ series pull-down
+XMnap1 boost_n_b detect_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for leakage
+XMnap2 boost_n_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for leakage
+* Source boost current into vbn
+XMbn vbn boost_n_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ long channel sets 6 to 19 uA, moves the 6 pC on vbn in 1 us at ss
 
 * Force bias rails in power-down
 XMoffbn vbn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum pull-down
@@ -60,26 +117,47 @@ XMoffcn vcasn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMoffbp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 limits leakage
 XMoffcp vcasp pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 limits leakage
 
-* Decouple vbn and vbp
-XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF against 2 pF charge sharing
-XCbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF against 2 pF charge sharing
+* Decouple vbn and vbp, 5.2 pF each
+* 5 pF holds the kick of the 3.8 pF of level-shift capacitors that join each node every phase 1.
+XCbn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCbn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit, to vdd like the PMOS source
+XCbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit, to vdd like the PMOS source
+* Decouple cascode biases, 0.242 pF each
+XCcn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF against cascode source kicks, small for wake-up
+XCcp vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF against cascode source kicks, small for wake-up
 
 * Divide references for vcm and vx
-XRd1 vrefp div_a vss sky130_fd_pr__res_high_po w=0.35 l=55 $ about 50 kohm unit, 200 kohm total
-XRd2 div_a vcm vss sky130_fd_pr__res_high_po w=0.35 l=55 $ unit segment
-XRd3 vcm vx vss sky130_fd_pr__res_high_po w=0.35 l=55 $ unit segment
-XRd4 vx vrefn vss sky130_fd_pr__res_high_po w=0.35 l=55 $ unit segment
-* Decouple taps, 10 pF each
-XCcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCx1 vx vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCx2 vx vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+* Ten 20 kohm units, 5 : 4 : 1 from vrefp to vrefn, so vcm = 0.8 V and vx = 0.4 V.
+XRd1 vrefp div_1 vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd2 div_1 div_2 vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd3 div_2 div_3 vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd4 div_3 div_4 vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd5 div_4 vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd6 vcm div_6 vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd7 div_6 div_7 vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd8 div_7 div_8 vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd9 div_8 vx vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+XRd10 vx vrefn vss sky130_fd_pr__res_high_po w=0.35 l=19.6 $ 20 kohm unit
+* Decouple taps, 10.4 pF each
+XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvx1 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvx2 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvx3 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvx4 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 
-* Wire estimates; decoupling MIMs have their bottom plate on vss, so no extra parasitic.
+* Estimate wire loads
+* Decoupling capacitors with their bottom plate on a supply add no bottom-plate load to the node.
 Cwire_vbn vbn vss 50f $ wire estimate, route to both integrators
 Cwire_vbp vbp vss 50f $ wire estimate, route to both integrators
 Cwire_vcasn vcasn vss 50f $ wire estimate, route to both integrators
 Cwire_vcasp vcasp vss 50f $ wire estimate, route to both integrators
 Cwire_vcm vcm vss 100f $ wire estimate, route to every block
 Cwire_vx vx vss 100f $ wire estimate, route to both integrators
+Cwire_iref iref vss 20f $ wire estimate, mirror gate across the trim arrays
+Cwire_detect_p detect_p vss 2f $ wire estimate, local
+Cwire_detect_n detect_n vss 2f $ wire estimate, local
 .ends dsm_bias

@@ -37,20 +37,21 @@ xclkgen vdd_clk 0 clk pd decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d p
 + selp selp_b seln seln_b dsm_clkgen
 xquant vdd_quant 0 yp yn latch pd decp decn bs dsm_quant
 
-* Load phases with the integrators' estimates
-cphi1 phi1 0 150f
-cphi1_b phi1_b 0 100f
-cphi1d phi1d 0 150f
-cphi1d_b phi1d_b 0 150f
-cphi2 phi2 0 200f
-cphi2_b phi2_b 0 150f
-cphi2d phi2d 0 150f
-cphi2d_b phi2d_b 0 150f
-cselp selp 0 100f
-cselp_b selp_b 0 100f
-cseln seln 0 100f
-cseln_b seln_b 0 100f
-clatch latch 0 30f
+* Load phases with the integrators' and sum's gate loads plus 10 fF of wire
+* The quantizer in this bench loads latch, so latch carries wire only.
+cphi1 phi1 0 57f
+cphi1_b phi1_b 0 77f
+cphi1d phi1d 0 89f
+cphi1d_b phi1d_b 0 140f
+cphi2 phi2 0 95f
+cphi2_b phi2_b 0 186f
+cphi2d phi2d 0 68f
+cphi2d_b phi2d_b 0 97f
+cselp selp 0 17f
+cselp_b selp_b 0 52f
+cseln seln 0 17f
+cseln_b seln_b 0 52f
+clatch latch 0 10f
 cbs bs 0 50f
 cdecp decp 0 5f
 cdecn decn 0 5f

@@ -3,10 +3,6 @@
 * out_a falls when yp > yn, so decp = not out_a and bs = 1.
 * Every PMOS that is off with the full supply across it in power-down has L >= 0.25 um.
 
-* Invert power-down
-XMpd_invp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, long PMOS for leakage
-XMpd_invn pd_b pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, long PMOS for leakage
-
 * Switch tail on latch
 XMtail tail latch vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ sets evaluation current
 
@@ -30,36 +26,27 @@ XMpre_mid_a mid_a latch vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as
 XMpre_mid_b mid_b latch vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ clears the previous decision
 
 * Invert decisions for selects
-XMdecp_invp decp out_a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_a; drives select gates and latch
-XMdecp_invn decp out_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_a; drives select gates and latch
-XMdecn_invp decn out_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_b; drives select gates and latch
-XMdecn_invn decn out_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_b; drives select gates and latch
+* decp and decn isolate out_a and out_b from the selects and the latch, so both carry equal loads.
+XMdecp_inverter_p decp out_a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_a; drives select gate and latch
+XMdecp_inverter_n decp out_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_a; drives select gate and latch
+XMdecn_inverter_p decn out_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_b; drives select gate and latch
+XMdecn_inverter_n decn out_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_b; drives select gate and latch
 
-* Buffer internal outputs for latch
-* Feed the NAND latch from buffers so that out_a and out_b carry equal loads in every state;
-* direct NAND inputs load them by the held bit and give a few mV of hysteresis.
-XMset_bufp set_b decp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum
-XMset_bufn set_b decp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-XMreset_bufp reset_b decn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum
-XMreset_bufn reset_b decn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+* Hold bit in NOR latch
+* decp sets and decn clears the bit; both are low in reset, and pd clears the bit.
+XMbit_gate_n1 bit pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive, three in series
+XMbit_gate_n2 bit decn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive, three in series
+XMbit_gate_n3 bit bit_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive, three in series
+XMbit_gate_p1 bit_gate_stack1 pd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ minimum drive, three in series
+XMbit_gate_p2 bit_gate_stack2 decn bit_gate_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ minimum drive, three in series
+XMbit_gate_p3 bit bit_b bit_gate_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ minimum drive, three in series
+XMbit_b_gate_n1 bit_b decp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive; on in power-down
+XMbit_b_gate_n2 bit_b bit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive; on in power-down
+XMbit_b_gate_p1 bit_b_gate_stack1 decp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum drive; on in power-down
+XMbit_b_gate_p2 bit_b bit bit_b_gate_stack1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum drive; on in power-down
 
-* Hold bit in NAND latch
-* pd_b forces hold_b high, so bit and bs are 0 in power-down.
-XMset_nandp1 bit set_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum
-XMset_nandp2 bit hold_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum
-XMset_nandn1 bit set_b set_nand_stack1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-XMset_nandn2 set_nand_stack1 hold_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-XMreset_nandp1 hold_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum
-XMreset_nandp2 hold_b bit vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum
-XMreset_nandp3 hold_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ minimum
-XMreset_nandn1 hold_b reset_b reset_nand_stack1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-XMreset_nandn2 reset_nand_stack1 bit reset_nand_stack2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-XMreset_nandn3 reset_nand_stack2 pd_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-
-* Buffer bit to bs
-XMbs_prep bit_b bit vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small
-XMbs_pren bit_b bit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small
-XMbs_drivep bs bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ load 50 fF
-XMbs_driven bs bit_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 50 fF
+* Drive bs
+XMbs_driver_p bs bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ load 50 fF
+XMbs_driver_n bs bit_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 50 fF
 
 .ends dsm_quant

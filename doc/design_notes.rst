@@ -45,3 +45,23 @@ phi1. Longer delay inverters mended the gap but shrank the integrating window at
 delay now sits in the gap feedback (two inverters at L = 1.0 µm taken from the delayed phases) and the
 delayed-phase chain is shorter, which gives a 1.87 ns gap at ff and an 87.96 ns window at ss
 (``clkq`` bench).
+
+Clock generator too slow to simulate
+------------------------------------
+
+The clock generator had 150 transistors, the largest block of the modulator, and every edge it made
+cost transient time. It now has 66: two dynamic synchronizer stages and a set-on-phi1 run node
+replace the two static flip-flops and the run delay, each phase gate takes clk directly, and one
+gate output drives both a phase and the predriver of its inversion. The quantizer lost its
+power-down inverter and latch buffers (35 to 27 transistors); decp and decn already isolate the
+comparator's outputs, and a NOR latch takes them and pd directly.
+
+Symmetric delay inverters set one gap only
+------------------------------------------
+
+The first reduced clock generator used one long-channel inverter per delayed phase, with equal
+lengths. It delayed the rising edge of one phase and the falling edge of the other, so the gap after
+phase 1 came from the fast NMOS and was 1.16 ns at ff (``clkq`` bench, L = 2 µm). Each delay inverter
+now has one long device, on the edge that ends its phase, and the gate device that takes the other
+phase's delayed signal is long as well. That gives a 1.69 ns gap and a 0.53 ns delayed-phase gap at
+ff, and an 89.2 ns window at ss.

@@ -19,10 +19,13 @@ def search_file(name, target=pick.TARGET_UA):
 def test_known_table_gives_nearest_code():
     code, table = search_file("trim_rising.txt")
     assert code == 6
-    assert len(table) <= 6, "bisection should read few codes"
+    assert pick.UNTRIMMED_CODE in table
+    assert len(table) <= 5, "bisection should read few codes"
 
 
-@pytest.mark.parametrize("target, expected", [(23.0, 5), (23.5, 6), (15.0, 0), (40.0, 15)])
+@pytest.mark.parametrize(
+    "target, expected", [(23.0, 5), (23.5, 6), (15.0, 0), (15.8, 0), (16.0, 1), (40.0, 15), (37.0, 15)]
+)
 def test_nearest_code_on_either_side(target, expected):
     code, _ = search_file("trim_rising.txt", target)
     assert code == expected
@@ -35,7 +38,7 @@ def test_reversed_table_is_caught():
 
 def test_non_monotonic_reading_is_caught():
     table = pick.read_table(CASES / "trim_rising.txt")
-    table[8] = 40.0
+    table[6] = 20.0
     with pytest.raises(pick.TrimError, match="not monotonic"):
         pick.search(pick.table_reader(table), 24.0, log=quiet)
 

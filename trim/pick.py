@@ -50,11 +50,12 @@ def parse_reading(text, source="reading"):
 
 
 def search(read, target=TARGET_UA, log=print):
-    """Pick the code whose current is nearest the target, by bisection.
+    """Pick the code whose current is nearest the target, by bisection from the untrimmed code.
 
-    read(code) returns the current at one code. The table must rise with the code: the two end
-    codes are read first, and every reading inside must fall between the bracket's ends.
-    Returns the picked code and a dict of the codes read.
+    read(code) returns the current at one code. The table must rise with the code, so every new
+    reading is checked against all earlier ones; a falling or flat pair means a reversed or
+    non-monotonic table. The search ends with the two neighbouring codes around the target read,
+    or with an end code. Returns the picked code and a dict of the codes read.
     """
     table = {}
 
@@ -62,38 +63,41 @@ def search(read, target=TARGET_UA, log=print):
         value = read(code)
         table[code] = value
         log(f"code {code:2d}: {value:.3f} uA")
+        codes = sorted(table)
+        for lower, upper in zip(codes, codes[1:]):
+            if table[upper] <= table[lower]:
+                raise TrimError(
+                    f"code {upper} reads {table[upper]:.3f} uA, not above code {lower} "
+                    f"({table[lower]:.3f} uA): the table is reversed or not monotonic"
+                )
         return value
 
+    # Halve the range low..high that holds the code just below the target
     low, high = CODES[0], CODES[-1]
-    low_value, high_value = reading(low), reading(high)
-    if high_value <= low_value:
-        raise TrimError(
-            f"current falls from code {low} ({low_value:.3f} uA) to code {high} "
-            f"({high_value:.3f} uA): the table is reversed or flat"
-        )
-    if target <= low_value:
-        log(f"target {target} uA is below code {low}: picking the end")
-        return low, table
-    if target >= high_value:
-        log(f"target {target} uA is above code {high}: picking the end")
-        return high, table
-
-    # Halve the bracket low < target <= high
-    while high - low > 1:
-        middle = (low + high + 1) // 2
-        value = reading(middle)
-        if not low_value < value < high_value:
-            raise TrimError(
-                f"code {middle} reads {value:.3f} uA, outside the bracket "
-                f"{low_value:.3f} to {high_value:.3f} uA of codes {low} and {high}: not monotonic"
-            )
-        if value < target:
-            low, low_value = middle, value
+    code = UNTRIMMED_CODE
+    while True:
+        if reading(code) < target:
+            low = code
         else:
-            high, high_value = middle, value
+            high = code - 1
+        if low >= high:
+            break
+        code = (low + high + 1) // 2
 
-    # Take the nearer end
-    code = low if target - low_value <= high_value - target else high
+    # Take the nearer of the code below and the code above the target
+    if low not in table:
+        reading(low)
+    below = low if table[low] < target else None
+    above = below + 1 if below is not None else CODES[0]
+    if above > CODES[-1]:
+        log(f"target {target} uA is above code {below}: picking the end")
+        return below, table
+    if above not in table:
+        reading(above)
+    if below is None:
+        log(f"target {target} uA is below code {above}: picking the end")
+        return above, table
+    code = below if target - table[below] <= table[above] - target else above
     return code, table
 
 

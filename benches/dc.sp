@@ -1,7 +1,6 @@
 * Bitstream mean at a DC input
 .include cells/dsm_top.spice
 .include benches/macro_pins.spice
-.option num_threads=1 method=gear reltol=1e-4
 
 * Input and clock
 .param vin = 0.5

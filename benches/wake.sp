@@ -14,8 +14,8 @@
 * Start the amplifier gates at their leaked levels
 * After a long power-down the floating level-shift capacitors have leaked to vss on the NMOS side
 * and to vdd on the PMOS side; a short power-down in the bench would leave them charged.
-.ic v(xdut.xint1.gate_n_p)=0 v(xdut.xint1.gate_n_n)=0 v(xdut.xint1.gate_p_p)={vdd} v(xdut.xint1.gate_p_n)={vdd}
-+ v(xdut.xint2.gate_n_p)=0 v(xdut.xint2.gate_n_n)=0 v(xdut.xint2.gate_p_p)={vdd} v(xdut.xint2.gate_p_n)={vdd}
+.ic v(xdut.xint1.ngate_p)=0 v(xdut.xint1.ngate_n)=0 v(xdut.xint1.pgate_p)={vdd} v(xdut.xint1.pgate_n)={vdd}
++ v(xdut.xint2.ngate_p)=0 v(xdut.xint2.ngate_n)=0 v(xdut.xint2.pgate_p)={vdd} v(xdut.xint2.pgate_n)={vdd}
 
 .save v(x1p) v(x1n) v(vdd) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
@@ -60,7 +60,8 @@ end
 let time = (32 + 64*settled_cycle - 1)*3.0517578125e-9 - 1e-6
 let time_us = time*1e6
 echo "final_common_v = $&final_common"
-echo "final_replica_ua = $&final_replica"
+let final_replica_ua = final_replica*1e6
+echo "final_replica_ua = $&final_replica_ua"
 echo "time_us = $&time_us"
 .endc
 .end

@@ -17,7 +17,7 @@
 .ic v(xdut.xint1.ngate_p)=0 v(xdut.xint1.ngate_n)=0 v(xdut.xint1.pgate_p)={vdd} v(xdut.xint1.pgate_n)={vdd}
 + v(xdut.xint2.ngate_p)=0 v(xdut.xint2.ngate_n)=0 v(xdut.xint2.pgate_p)={vdd} v(xdut.xint2.pgate_n)={vdd}
 
-.save v(x1p) v(x1n) v(vdd) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
+.save v(xdut.x1p) v(xdut.x1n) v(vdd) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
 .tran 3.0517578125n 26.1u
 
@@ -26,8 +26,8 @@ run
 
 * Sample the end of each phase 2, one grid step before the clk rise
 * The grid is a 64th of the clock period, so the clk rises at index 32 + 64 k.
-linearize v(x1p) v(x1n) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
-let common = (v(x1p) + v(x1n))/2
+linearize v(xdut.x1p) v(xdut.x1n) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
+let common = (v(xdut.x1p) + v(xdut.x1n))/2
 let replica = @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
 let amplifier = @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
 let last = 32 + 64*132 - 1
@@ -37,28 +37,43 @@ let final_amplifier = amplifier[last]
 
 * Find the last phase 2 end that is out of its window
 let release_cycle = 5
-let settled_cycle = release_cycle
+let common_cycle = release_cycle
+let replica_cycle = release_cycle
+let amplifier_cycle = release_cycle
 let cycle = release_cycle
-while cycle <= 132
+while cycle le 132
   let index = 32 + 64*cycle - 1
   let common_error = abs(common[index] - final_common)
   let replica_error = abs(replica[index]/final_replica - 1)
   let amplifier_error = abs(amplifier[index]/final_amplifier - 1)
-  if common_error > 5m
-    let settled_cycle = cycle + 1
+  if common_error gt 5m
+    let common_cycle = cycle + 1
   end
-  if replica_error > 0.05
-    let settled_cycle = cycle + 1
+  if replica_error gt 0.05
+    let replica_cycle = cycle + 1
   end
-  if amplifier_error > 0.05
-    let settled_cycle = cycle + 1
+  if amplifier_error gt 0.05
+    let amplifier_cycle = cycle + 1
   end
   let cycle = cycle + 1
 end
 
-* Report the time from pd falling
-let time = (32 + 64*settled_cycle - 1)*3.0517578125e-9 - 1e-6
-let time_us = time*1e6
+* Report the time from pd falling, for each criterion and for all
+let step_us = 64*3.0517578125e-3
+let offset_us = 31*3.0517578125e-3 - 1
+let common_us = common_cycle*step_us + offset_us
+let replica_us = replica_cycle*step_us + offset_us
+let amplifier_us = amplifier_cycle*step_us + offset_us
+let time_us = common_us
+if replica_us gt time_us
+  let time_us = replica_us
+end
+if amplifier_us gt time_us
+  let time_us = amplifier_us
+end
+echo "common_us = $&common_us"
+echo "replica_us = $&replica_us"
+echo "amplifier_us = $&amplifier_us"
 echo "final_common_v = $&final_common"
 let final_replica_ua = final_replica*1e6
 echo "final_replica_ua = $&final_replica_ua"

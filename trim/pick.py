@@ -226,7 +226,7 @@ def run_corners(arguments):
     codes, readings = {}, {}
     for process, corner in PROCESS_NAMES.items():
         print(f"searching at {corner}", flush=True)
-        command = ["signoff", "sim", arguments.config, "trim", "--corner", corner, "--at", "temp=27,vdd=1.8"]
+        command = ["signoff", "sim", arguments.config, "trim", "--corner", corner, "--samples", "0"]
         result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
         print(result.stdout + result.stderr, end="")
         code = re.search(r"picked_code=(\d+)", result.stdout)

@@ -8,17 +8,12 @@
 * Set the run
 .param period = 195.3125n
 .param high = {period/2}
+.param warm_cycles = 24
 .param cycles = 5
 .param hold = 2
-.param start = 0.3u
 .param u = {vrefp - vrefn + 10m}
 .param select_every = 1
-* ibias stands in for the replica current of dsm_bias (iref (8 + code)/16).
-.param ibias = 1u
 .include benches/integrator_drive.spice
-
-* Supply
-vsupply vdd 0 {vdd}
 
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
@@ -30,25 +25,24 @@ xffsum vdd 0 inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b p
 + yp yn dsm_ffsum
 
 * Mark the times of the held phase
-* x1 is read before phi1 falls. The window opens 2 ns after phi2d rises, so the clock feedthrough before the
-* step reaches the bottom plates is not counted as overshoot.
-.param begin_at = {hold2_at - delay - gap - 1n}
-.param step_at = {hold2_at + 2*delay}
-.param window_end = {hold2_at + 300n}
-.param final_at = {hold2_at + 1.5u}
+* x1 is read at the last clk fall, before phase 2 starts. The window opens 2 ns after phi2d rises, so the
+* clock feedthrough before the step reaches the bottom plates is not counted as overshoot.
+.param begin_at = {last_fall}
+.param window_end = {last_fall + 300n}
+.param final_at = {last_fall + 1.5u}
 vmark_begin mark_begin 0 {begin_at}
-vmark_step mark_step 0 {step_at}
 vmark_window mark_window 0 {window_end}
 vmark_final mark_final 0 {final_at}
 
-.save v(x1p) v(x1n) v(mark_begin) v(mark_step) v(mark_window) v(mark_final)
-.tran 0.1n {final_at + 10n}
+.save v(x1p) v(x1n) v(phi2d) v(mark_begin) v(mark_window) v(mark_final)
+.tran 1n {final_at + 10n}
 
 .control
 echo "step1: running the transient"
 run
 let begin_time = v(mark_begin)[0]
-let step_time = v(mark_step)[0]
+meas tran phi2d_rise when v(phi2d)=0.8 rise=1 td=$&begin_time
+let step_time = phi2d_rise + 2e-9
 let window_time = v(mark_window)[0]
 let final_time = v(mark_final)[0]
 let x1 = v(x1p) - v(x1n)

@@ -7,17 +7,12 @@
 * Set the run
 .param period = 195.3125n
 .param high = {period/2}
+.param warm_cycles = 24
 .param cycles = 5
 .param hold = 1
-.param start = 0.3u
 .param u = 10m
 .param select_every = 2
-* ibias stands in for the replica current of dsm_bias (iref (8 + code)/16).
-.param ibias = 1u
 .include benches/integrator_drive.spice
-
-* Supply
-vsupply vdd 0 {vdd}
 
 * Second integrator fed by a bench x1 through 50 ohm
 vx1p_source x1p_bench 0 {(vrefp + vrefn)/2 + u/2}
@@ -31,25 +26,24 @@ xffsum vdd 0 inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b p
 + yp yn dsm_ffsum
 
 * Mark the times of the held phase
-* x2 is read before phi2 falls. The window opens 2 ns after phi1d rises, so the clock feedthrough before the
-* step reaches the bottom plates is not counted as overshoot.
-.param begin_at = {hold1_at - 2*delay - gap - 1n}
-.param step_at = {hold1_at + 2*delay}
-.param window_end = {hold1_at + 300n}
-.param final_at = {hold1_at + 1.5u}
+* x2 is read at the last clk rise, before phase 1 starts. The window opens 2 ns after phi1d rises, so the
+* clock feedthrough before the step reaches the bottom plates is not counted as overshoot.
+.param begin_at = {last_rise}
+.param window_end = {last_rise + 300n}
+.param final_at = {last_rise + 1.5u}
 vmark_begin mark_begin 0 {begin_at}
-vmark_step mark_step 0 {step_at}
 vmark_window mark_window 0 {window_end}
 vmark_final mark_final 0 {final_at}
 
-.save v(x2p) v(x2n) v(mark_begin) v(mark_step) v(mark_window) v(mark_final)
-.tran 0.1n {final_at + 10n}
+.save v(x2p) v(x2n) v(phi1d) v(xint2.virtual_p) v(xint2.virtual_n) v(mark_begin) v(mark_window) v(mark_final)
+.tran 1n {final_at + 10n}
 
 .control
 echo "step2: running the transient"
 run
 let begin_time = v(mark_begin)[0]
-let step_time = v(mark_step)[0]
+meas tran phi1d_rise when v(phi1d)=0.8 rise=1 td=$&begin_time
+let step_time = phi1d_rise + 2e-9
 let window_time = v(mark_window)[0]
 let final_time = v(mark_final)[0]
 let x2 = v(x2p) - v(x2n)
@@ -73,5 +67,12 @@ end
 let step_mv = 1000*step_v
 echo "step_mv = $&step_mv"
 echo "overshoot_pct = $&overshoot_pct"
+
+* Estimate the loop gain from the residual at the virtual ground
+* beta = Ci2/(Ci2 + Cs2 + 2 Ccm + level shift and parasitics) is about 0.6/1.05 pF.
+let residual = v(xint2.virtual_p) - v(xint2.virtual_n)
+meas tran residual_final find residual at=$&final_time
+let loop_gain_db = 20*log10(abs(x2_final/residual_final)) + 20*log10(0.6/1.05)
+echo "loop_gain_db = $&loop_gain_db"
 .endc
 .end

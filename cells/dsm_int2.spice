@@ -3,7 +3,8 @@
 * Samples inp/inn (x1 at the top level) on Cs2 in phase 2 (bottom plate on phi2d, top plate at vx on phi2)
 * and integrates Cs2 (in - vcm) into Ci2 in phase 1, so x2 moves by a2 x1, a2 = Cs2/Ci2 = 1/2.
 * The unit MIM is 5 x 5 um, about 50 fF: Cs2 = 6 units, Ci2 = 12 units, level shift 5 units each.
-* The amplifier is a quarter of the first integrator's, so it draws 2.5 replica currents a side.
+* Each amplifier device is 2 fingers of the replica's width in dsm_bias, so a side draws 2 replica
+* currents (2 uA at 1 uA).
 * Common-mode feedback: two 20 fF capacitors on each virtual ground, gain 2 Ccm/Ci2 = 1/15 a cycle.
 
 * Invert power-down
@@ -39,28 +40,28 @@ XCi_p_10 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
 XCi_p_11 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
 XCi_p_12 virtual_p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
 * Place level-shift capacitors, p side
-XClsn_p_1 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsn_p_2 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsn_p_3 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsn_p_4 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsn_p_5 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_p_1 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_p_2 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_p_3 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_p_4 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_p_5 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_p_1 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsn_p_2 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsn_p_3 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsn_p_4 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsn_p_5 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsp_p_1 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
+XClsp_p_2 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
+XClsp_p_3 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
+XClsp_p_4 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
+XClsp_p_5 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
 * Charge level shift from bias, p side
 XMlsn_p ngate_p phi2 vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, charge injection on the gate
 XMlsp_p_n pgate_p phi2 vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, charge injection on the gate
 XMlsp_p_p pgate_p phi2_b vbp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
 * Switch amplifier supply, p side
-XMhead_p header_p phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ L 0.25 for power-down leakage, 10x replica
-XMfoot_p footer_p phi1 vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ low drop, 10x replica
+XMhead_p header_p phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.25, L 0.25 for power-down leakage
+XMfoot_p footer_p phi1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16 nf=2 $ 2 replica fingers of 1/0.15, low drop
 * Amplify, cascoded inverter, p side
-XMp_p pcascode_p pgate_p header_p vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ quarter of int1
-XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ quarter of int1
-XMnc_p outp vcasn ncascode_p vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ quarter of int1
-XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ quarter of int1
+XMp_p pcascode_p pgate_p header_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2 $ 2 replica fingers of 4/0.5
+XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.5
+XMnc_p outp vcasn ncascode_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16 nf=2 $ 2 replica fingers of 1/0.5
+XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.5
 * Feed back common mode, p side
 XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
 XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
@@ -114,28 +115,28 @@ XCi_n_10 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
 XCi_n_11 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
 XCi_n_12 virtual_n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Ci2
 * Place level-shift capacitors, n side
-XClsn_n_1 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsn_n_2 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsn_n_3 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsn_n_4 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsn_n_5 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_n_1 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_n_2 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_n_3 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_n_4 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
-XClsp_n_5 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against about 40 fF of gate
+XClsn_n_1 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsn_n_2 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsn_n_3 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsn_n_4 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsn_n_5 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 20 fF of Mn gate
+XClsp_n_1 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
+XClsp_n_2 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
+XClsp_n_3 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
+XClsp_n_4 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
+XClsp_n_5 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit, 0.25 pF against at most 40 fF of Mp gate
 * Charge level shift from bias, n side
 XMlsn_n ngate_n phi2 vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, charge injection on the gate
 XMlsp_n_n pgate_n phi2 vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, charge injection on the gate
 XMlsp_n_p pgate_n phi2_b vbp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x n width for mobility
 * Switch amplifier supply, n side
-XMhead_n header_n phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ L 0.25 for power-down leakage, 10x replica
-XMfoot_n footer_n phi1 vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ low drop, 10x replica
+XMhead_n header_n phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.25, L 0.25 for power-down leakage
+XMfoot_n footer_n phi1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.29 as=0.58 pd=2.58 ps=5.16 nf=2 $ 2 replica fingers of 1/0.15, low drop
 * Amplify, cascoded inverter, n side
-XMp_n pcascode_n pgate_n header_n vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ quarter of int1
-XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ quarter of int1
-XMnc_n outn vcasn ncascode_n vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ quarter of int1
-XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ quarter of int1
+XMp_n pcascode_n pgate_n header_n vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2 $ 2 replica fingers of 4/0.5
+XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.5
+XMnc_n outn vcasn ncascode_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16 nf=2 $ 2 replica fingers of 1/0.5
+XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.5
 * Feed back common mode, n side
 XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback
 XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF common-mode feedback

@@ -128,14 +128,14 @@ XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 
 * Feed back common mode, p side
 XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
 XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
-XMcmr_p_own_n common_p_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ mid-rail, a minimum gate lags Ccm by tens of ns at ss
-XMcmr_p_own_p common_p_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
-XMcmo_p_own_n common_p_own phi2 outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ mid-rail, a minimum gate lags Ccm by tens of ns at ss
-XMcmo_p_own_p common_p_own phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
-XMcmr_p_cross_n common_p_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ mid-rail, a minimum gate lags Ccm by tens of ns at ss
-XMcmr_p_cross_p common_p_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
-XMcmo_p_cross_n common_p_cross phi2 outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ mid-rail, a minimum gate lags Ccm by tens of ns at ss
-XMcmo_p_cross_p common_p_cross phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
+XMcmr_p_own_n common_p_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
+XMcmr_p_own_p common_p_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
+XMcmo_p_own_n common_p_own phi2 outp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
+XMcmo_p_own_p common_p_own phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
+XMcmr_p_cross_n common_p_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
+XMcmr_p_cross_p common_p_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
+XMcmo_p_cross_n common_p_cross phi2 outn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
+XMcmo_p_cross_p common_p_cross phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
 * Reset in power-down, p side
 XMpdg_p virtual_p pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_p_n outp pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
@@ -264,14 +264,14 @@ XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 
 * Feed back common mode, n side
 XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
 XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
-XMcmr_n_own_n common_n_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ mid-rail, a minimum gate lags Ccm by tens of ns at ss
-XMcmr_n_own_p common_n_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
-XMcmo_n_own_n common_n_own phi2 outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ mid-rail, a minimum gate lags Ccm by tens of ns at ss
-XMcmo_n_own_p common_n_own phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
-XMcmr_n_cross_n common_n_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ mid-rail, a minimum gate lags Ccm by tens of ns at ss
-XMcmr_n_cross_p common_n_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
-XMcmo_n_cross_n common_n_cross phi2 outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ mid-rail, a minimum gate lags Ccm by tens of ns at ss
-XMcmo_n_cross_p common_n_cross phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
+XMcmr_n_own_n common_n_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
+XMcmr_n_own_p common_n_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
+XMcmo_n_own_n common_n_own phi2 outn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
+XMcmo_n_own_p common_n_own phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
+XMcmr_n_cross_n common_n_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
+XMcmr_n_cross_p common_n_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
+XMcmo_n_cross_n common_n_cross phi2 outp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
+XMcmo_n_cross_p common_n_cross phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
 * Reset in power-down, n side
 XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_n outn pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine

@@ -12,13 +12,13 @@ XMpdinv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.12
 XMpdinv_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
 
 * Sample bottom plate, p side
-XMin_p_n bottom_p phi2d inp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ x1 near 0.8 V, R_on x Cs2 about 3 ns at ss 0 C
-XMin_p_p bottom_p phi2d_b inp vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 2x n width for mobility
+XMin_p_n bottom_p phi2d inp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ x1 near 0.8 V at ss 0 C, a 4 um gate left Cs2 1.6 mV behind x1
+XMin_p_p bottom_p phi2d_b inp vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, p side
 XMtop_p virtual_p phi2 vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ R_on x Cs2 under 0.5 ns
 * Return bottom plate to vcm, p side
-XMcm_p_n bottom_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ x1 near 0.8 V, R_on x Cs2 about 3 ns at ss 0 C
-XMcm_p_p bottom_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 2x n width for mobility
+XMcm_p_n bottom_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ x1 near 0.8 V at ss 0 C, a 4 um gate left Cs2 1.6 mV behind x1
+XMcm_p_p bottom_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
 * Place sampling capacitor, p side
 XCs_p_1 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
 XCs_p_2 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
@@ -87,13 +87,13 @@ Cwire_common_p_cross common_p_cross vss 2f $ wire estimate, Ccm bottom plate
 Cwire_outp outp vss 80f $ wire estimate, route plus 60 fF Ci2 bottom plate
 
 * Sample bottom plate, n side
-XMin_n_n bottom_n phi2d inn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ x1 near 0.8 V, R_on x Cs2 about 3 ns at ss 0 C
-XMin_n_p bottom_n phi2d_b inn vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 2x n width for mobility
+XMin_n_n bottom_n phi2d inn vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ x1 near 0.8 V at ss 0 C, a 4 um gate left Cs2 1.6 mV behind x1
+XMin_n_p bottom_n phi2d_b inn vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, n side
 XMtop_n virtual_n phi2 vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ R_on x Cs2 under 0.5 ns
 * Return bottom plate to vcm, n side
-XMcm_n_n bottom_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ x1 near 0.8 V, R_on x Cs2 about 3 ns at ss 0 C
-XMcm_n_p bottom_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 2x n width for mobility
+XMcm_n_n bottom_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ x1 near 0.8 V at ss 0 C, a 4 um gate left Cs2 1.6 mV behind x1
+XMcm_n_p bottom_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
 * Place sampling capacitor, n side
 XCs_n_1 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
 XCs_n_2 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2

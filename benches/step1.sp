@@ -25,7 +25,7 @@ xffsum vdd 0 inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b p
 + yp yn dsm_ffsum
 
 * Mark the times of the held phase
-* x1 is read at the last clk fall, before phase 2 starts. The window opens 2 ns after phi2d rises, so the
+* x1 is read at the last clk fall, before phase 2 starts. The window opens 2 ns after selp rises, so the
 * clock feedthrough before the step reaches the bottom plates is not counted as overshoot.
 .param begin_at = {last_fall}
 .param window_end = {last_fall + 300n}
@@ -34,15 +34,15 @@ vmark_begin mark_begin 0 {begin_at}
 vmark_window mark_window 0 {window_end}
 vmark_final mark_final 0 {final_at}
 
-.save v(x1p) v(x1n) v(phi2d) v(mark_begin) v(mark_window) v(mark_final)
+.save v(x1p) v(x1n) v(selp) v(mark_begin) v(mark_window) v(mark_final)
 .tran 1n {final_at + 10n}
 
 .control
 echo "step1: running the transient"
 run
 let begin_time = v(mark_begin)[0]
-meas tran phi2d_rise when v(phi2d)=0.8 rise=1 td=$&begin_time
-let step_time = phi2d_rise + 2e-9
+meas tran selp_rise when v(selp)=0.8 rise=1 td=$&begin_time
+let step_time = selp_rise + 2e-9
 let window_time = v(mark_window)[0]
 let final_time = v(mark_final)[0]
 let x1 = v(x1p) - v(x1n)

@@ -179,7 +179,7 @@ def simulator_reader(directory, header, netlist):
         log.write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise TrimError(f"ngspice failed at code {code} (exit {result.returncode}); see {log}")
-        errors = [line for line in result.stdout.splitlines() if line.lower().startswith("error")]
+        errors = [line for line in result.stdout.splitlines() if re.match(r"\s*error\s*:", line, re.I)]
         if errors:
             raise TrimError(f"ngspice reported '{errors[0]}' at code {code}; see {log}")
         return parse_reading(result.stdout, str(log))

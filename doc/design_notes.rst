@@ -65,3 +65,57 @@ phase 1 came from the fast NMOS and was 1.16 ns at ff (``clkq`` bench, L = 2 µm
 now has one long device, on the edge that ends its phase, and the gate device that takes the other
 phase's delayed signal is long as well. That gives a 1.69 ns gap and a 0.53 ns delayed-phase gap at
 ff, and an 89.2 ns window at ss.
+
+First integrator too slow at 10 µA a side
+-----------------------------------------
+
+The first cut of the first integrator ran 10 µA a side and settled with a time constant of about
+15.7 ns, so its settling error was 0.57% at tt and 1.4% to 1.6% at ss against the specification's
+0.05% (``settle`` bench with ideal phases). Its effective gm was 0.27 mS, while the real load is about
+3.9 pF for each unit of feedback factor, because the plan's 0.7 pF left out the bottom plate of Ci1
+and the feedback capacitors on each output. The amplifier is now 20 fingers of the replica, about
+18 µA a side, Ci1's bottom plate sits on the virtual ground, and the trim target moved once, from
+24 µA to 42 µA (the quiescent reading of the whole modulator at code 8, tt, 27 C and 1.8 V).
+
+Wide amplifier fingers against the replica
+------------------------------------------
+
+Single 20 µm fingers carried 26% more (NMOS) and 23% less (PMOS) current per µm than the 2 µm and
+4 µm replica devices, because the kit bins its models by finger width. Every amplifier device is now
+built from fingers of exactly the replica's width, and copies agree within 0.1% (bias bench alone).
+
+Transmission gates near mid-rail at ss and 0 C
+----------------------------------------------
+
+At ss, 1.62 V and 0 C both devices of a transmission gate near 0.8 V sit close to threshold, so the
+second integrator's input switch and the common-mode feedback switches fell 1.6 mV to 5 mV behind
+the first integrator's output at the end of phase 2 and left a slow settling tail. Widening them four
+times took the settling error at ss and 0 C from 0.5% to 0.21%. The feedforward sum's x1 switch is the
+next one on that path: a scratch copy four times wider gave 0.089%, still above 0.05%, so the row
+stays pending.
+
+Overshoot window over the DAC switching kick
+--------------------------------------------
+
+The first-integrator step bench read 96% overshoot at tt. The step is only 2.5 mV, and the unequal
+DAC switches (a 24 µm PMOS on one side, a 4 µm NMOS on the other) kick the outputs differentially by
+2.5 mV to 4 mV when selp switches. The window now opens after selp rises, but the kick still lasts past
+it with the real clock generator's edges, so the row stays pending until the DAC switch charge is
+balanced.
+
+Simulation time of the whole modulator
+--------------------------------------
+
+The first whole-modulator DC run took about 12 minutes of ngspice time for 45 µs at gear and
+reltol 1e-4, against a budget of 2 to 4 minutes. Each Newton iteration cost about 2 ms, nearly all in
+the BSIM4 evaluation of 384 transistors, at about 550 time points a clock cycle. The clock generator
+shrank from 150 to 66 transistors and the quantizer from 35 to 27, and the modulator benches run the
+trapezoidal method at reltol 1e-3 and trtol 20. The three settings gave 121, 120 and 120 ones out of
+160 at +0.5 FS and tt, and a DC run now takes about 3 minutes. The integrator benches keep gear and
+reltol 1e-4, because they resolve 0.05% of a step.
+
+Trim reading taken as an ngspice error
+--------------------------------------
+
+The trim search stopped at its first code, because it took every output line starting with "error"
+as an ngspice error, and the reading deck prints ``error_pct``. It now matches only ``Error:`` lines.

@@ -12,7 +12,7 @@ def quiet(*_):
     pass
 
 
-def search_file(name, target=pick.TARGET_UA):
+def search_file(name, target=24.0):
     return pick.search(pick.table_reader(pick.read_table(CASES / name)), target, log=quiet)
 
 

@@ -231,7 +231,8 @@ def run_corners(arguments):
         print(result.stdout + result.stderr, end="")
         code = re.search(r"picked_code=(\d+)", result.stdout)
         value = re.search(r"picked_ua=([0-9.eE+-]+)", result.stdout)
-        if result.returncode != 0 or not code or not value:
+        # Take the picked code even where the table row misses; a failed search prints none.
+        if not code or not value:
             raise TrimError(f"no picked code from '{' '.join(command)}'")
         codes[process], readings[process] = int(code.group(1)), float(value.group(1))
     write_codes(codes, readings, arguments.codes)

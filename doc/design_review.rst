@@ -39,14 +39,15 @@ latest figure in the sign-off report.
      - serious
      - Every PMOS that holds the supply off in power-down has L ≥ 0.25 µm or is in series with
        one that does.
-     - ``pd_current`` row at ff (``pd`` bench)
+     - ``pd_current`` row at ff (``pd`` bench), with the planted fault
+       ``boost_enable_polarity``
    * - R4
      - A NAND SR latch fed from decp and decn, both low during phase 1, is forced to Q = Q̄ = 1,
        so bs stops holding after each clk rise.
      - serious
      - The latch takes the comparator's internal outputs, which are high in reset.
-     - ``dc`` bench counts bs at the clk rise; the ``clkq`` block bench checks that bs holds
-       through phase 1
+     - ``dc`` bench counts bs at the clk rise; the project's ``bitstream_hold`` row (``clkq``
+       block bench) checks that bs is right and holds through phase 1
    * - R5
      - In power-down nothing sets the SR latch, so a balanced operating point can leave the NAND
        pair and the bs buffer drawing crowbar current at ff.
@@ -92,7 +93,9 @@ latest figure in the sign-off report.
      - One reading sequence for the bench, the script and this datasheet: pd released with clk
        running, 64 cycles at the code, clk stopped low, supply current averaged over 1 µs from
        2 µs later, every code simulated afresh.
-     - ``trim`` and ``iq`` benches follow the sequence (``benches/iq.sp``)
+     - ``trim`` and ``iq`` benches follow the sequence (``benches/iq.sp``), and each code is a
+       fresh simulation; the run that reads codes 0 and 15 after code 8 in one simulation is not
+       built yet
    * - R12
      - A 5% window on vbn or vdd - vbp admits 42% of the NMOS current and 28% of the PMOS current
        near threshold, so wake-up can pass while the amplifier lacks gm.

@@ -1,0 +1,85 @@
+Sugarloop modulator datasheet
+=============================
+
+Sugarloop is a second-order, single-bit, switched-capacitor delta-sigma modulator for a hearing-aid
+front end on SKY130. It samples at 5.12 MHz with an oversampling ratio of 256, so its band is 10 kHz.
+Both integrators use a switched-bias class-C inverter amplifier: a cascoded inverter on each side,
+whose gates are level-shifted from the virtual ground to the replica's bias by capacitors that are
+recharged in every sampling phase, and whose supply is cut while it samples. A passive capacitor sum
+forms u/8 + x1/2 + x2 at a dynamic comparator, so the noise transfer function is (1 - z^-1)^2.
+
+Every figure on this page comes from transistor-level schematic simulation in ngspice with the kit's
+models, estimated wire loads and junction areas. Nothing on this page comes from an extracted layout
+or from the model, which do not exist yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, 0 C to 70 C
+   * - clk
+     - input
+     - 5.12 MHz, duty 48% to 52%; phase 1 (sampling in the first integrator) follows clk high
+   * - pd
+     - input
+     - High is power-down: every phase low, bias off, integrators reset to vx and vcm, bs = 0
+   * - inp, inn
+     - input
+     - Differential input, common mode (vrefp + vrefn)/2 ± 25 mV, full scale ±(vrefp - vrefn)
+   * - vrefp, vrefn
+     - input
+     - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider draws about 5 µA from it
+   * - iref
+     - input
+     - 1 µA sunk into the bias generator
+   * - trim3 to trim0
+     - input
+     - Trim code, binary; the replica current is iref (8 + code)/16
+   * - bs
+     - output
+     - Bitstream, 1 is +FS; changes within 10 ns after clk falls, read it at the clk rise
+
+Operation
+---------
+
+Hold pd high while the supply comes up, then release it while clk runs: the release is synchronized
+to clk, so the first phase after release is whole. After release the bias generator boosts vbn and
+vbp until its own detectors see them at their levels, and the modulator converts. Count the bits at
+the clk rise. The first 64 cycles after release are not part of any figure on this page.
+
+Trim
+----
+
+Trim the part once in production at 27 C and 1.8 V against a quiescent supply current of 42 µA. Read
+each code in this sequence, which every bench and ``trim/pick.py`` follow:
+
+1. Hold pd low with clk running, and set the code.
+2. Run clk for 64 cycles, so that the level-shift capacitors take the bias of this code.
+3. Stop clk low (phase 2, first integrator integrating).
+4. Average the supply current over 1 µs, starting 2 µs after clk stopped.
+
+Do not step the code with clk held low: the level-shift capacitors take new bias only in phase 1, so
+the amplifier current would keep the previous code. ``trim/pick.py`` bisects from code 8 and picks the
+code whose reading is nearest the target; it stops on a reading that breaks the rising order.
+
+The target moved once in design, from 24 µA to 42 µA, when the first-integrator amplifier grew from
+10 µA to about 18 µA a side to meet settling (see the design notes). It is one constant for every
+corner, kept as ``target_ua`` in ``benches/iq.sp``.
+
+Results
+-------
+
+The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml`` recorded in the
+README, from schematic simulation. A row that is not met is on the pending list with its reason.
+
+RESULTS_TABLE
+
+Noise and the model rows (dynamic range, peak SNDR, model agreement) are not yet estimated: the
+real-number model and the ``.noise`` estimate come next.

@@ -76,10 +76,92 @@ corner, kept as ``target_ua`` in ``benches/iq.sp``.
 Results
 -------
 
-The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml`` recorded in the
-README, from schematic simulation. A row that is not met is on the pending list with its reason.
+The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml`` on commit
+6788799, from schematic simulation. A row that is not met is on the pending list with its reason.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Corners
+     - Status
+   * - dc_typical: bitstream mean error, 5 DC inputs
+     - ≤ 0.03 FS
+     - 0.0125 FS (one count) at every input
+     - tt
+     - met
+   * - dc_corners: mean error at ±0.5 FS, from power-down
+     - ≤ 0.03 FS
+     - 0 to 0.0125 FS
+     - tt, ss, ff
+     - met
+   * - dc_mismatch: mean error at ±0.5 FS, 4 seeds
+     - ≤ 0.03 FS
+     - 0 to 0.025 FS
+     - tt
+     - met
+   * - power: active power
+     - ≤ 150 µW
+     - 66.6 to 67.4 µW
+     - tt
+     - met
+   * - pd_current: power-down supply current
+     - ≤ 2 µA
+     - 0.004 µA
+     - ff
+     - met
+   * - iq_trimmed: quiescent current after trim
+     - ±10%
+     - -0.3% to +3.2%
+     - tt, ss, ff
+     - met
+   * - iq_trimmed_mismatch: the same, 8 seeds
+     - ±10%
+     - -2.1% to +3.0%
+     - tt
+     - met
+   * - trim_table: picked code less the table's
+     - 0 LSB
+     - 0
+     - tt, ss, ff
+     - met
+   * - stability2: second-integrator overshoot
+     - ≤ 10%
+     - 0%
+     - tt, ss, ff
+     - met
+   * - settling: first-integrator settling error
+     - ≤ 0.05%
+     - 0.016% (70 C), 0.238% (0 C)
+     - ss
+     - pending
+   * - stability1: first-integrator overshoot
+     - ≤ 10%
+     - 43% to 80%
+     - tt, ss, ff
+     - pending
+   * - wakeup: wake-up time
+     - ≤ 10 µs
+     - 23.9 to 24.5 µs
+     - tt, ss, ff
+     - pending
+   * - iq_untrimmed (reported)
+     - none
+     - -3.4% to +2.6%
+     - tt, ss, ff
+     - reported
+   * - iq_drift (reported)
+     - none
+     - -7.1% to +11.5%
+     - tt, ss, ff at 1.62/1.98 V, 0/70 C
+     - reported
+   * - dynamic_range, model_agreement, sndr_peak, dynamic_range_95
+     -  
+     - no model yet
+     -  
+     - pending
 
 Noise and the model rows (dynamic range, peak SNDR, model agreement) are not yet estimated: the
 real-number model and the ``.noise`` estimate come next.

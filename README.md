@@ -47,7 +47,42 @@ feedforward (CIFF), summed by a passive capacitor network at a dynamic comparato
 
 ## Results
 
-See the table in the datasheet section below; every figure names the run that made it.
+Every figure below comes from one run, `signoff run signoff/dsm.toml` on commit 6788799, on
+transistor-level schematics (no extracted layout, no model yet). That run ended SIGNOFF FAIL only
+because the pending list still named rows that it met; the list was then cut to the rows below that
+are not met.
+
+| Row | Limit | Result | Corners | Status |
+|---|---|---|---|---|
+| dc_typical: bitstream mean error, 5 DC inputs | ≤ 0.03 FS | 0.0125 FS (one count) at every input | tt | met |
+| dc_corners: mean error at ±0.5 FS, from power-down | ≤ 0.03 FS | 0 to 0.0125 FS | tt, ss, ff | met |
+| dc_mismatch: mean error at ±0.5 FS, 4 seeds | ≤ 0.03 FS | 0 to 0.025 FS | tt | met |
+| power: active power | ≤ 150 µW | 66.6 to 67.4 µW | tt | met |
+| pd_current: power-down supply current | ≤ 2 µA | 0.004 µA | ff | met |
+| iq_trimmed: quiescent current after trim | ±10% | -0.3% to +3.2% | tt, ss, ff | met |
+| iq_trimmed_mismatch: the same, 8 seeds | ±10% | -2.1% to +3.0% | tt | met |
+| trim_table: picked code less the table's | 0 LSB | 0 | tt, ss, ff | met |
+| stability2: second-integrator overshoot | ≤ 10% | 0% | tt, ss, ff | met |
+| settling: first-integrator settling error | ≤ 0.05% | 0.016% (70 C), 0.238% (0 C) | ss | pending |
+| stability1: first-integrator overshoot | ≤ 10% | 43% to 80% | tt, ss, ff | pending |
+| wakeup: wake-up time | ≤ 10 µs | 23.9 to 24.5 µs | tt, ss, ff | pending |
+| iq_untrimmed (reported) | none | -3.4% to +2.6% | tt, ss, ff | reported |
+| iq_drift (reported) | none | -7.1% to +11.5% | tt, ss, ff at 1.62/1.98 V, 0/70 C | reported |
+| dynamic_range, model_agreement, sndr_peak, dynamic_range_95 | | no model yet | | pending |
+
+Rows of the project's own configuration, from the same run:
+
+| Row | Limit | Result |
+|---|---|---|
+| phase_gap: non-overlap gap | ≥ 1.5 ns | 1.69 ns at ff, 3.18 ns at ss |
+| integrating_window: selp/seln closing to phi2 opening, clk low 48% | ≥ 86 ns | 89.2 ns at ss |
+| decision_margin: 1 mV decision before phi2d | ≥ 0 ns | 1.05 ns at ff |
+| bitstream_hold, powerdown_state | pass | pass at tt, ss, ff |
+| comparator_offset: 3 sigma, 8 seeds | ±20 mV | -15.5 to +18.7 mV |
+
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating sequence and the trim procedure. The
+design review table is `doc/design_review.rst` and the design failures met on the way are in
+`doc/design_notes.rst`.
 
 ## Tools
 
@@ -57,13 +92,20 @@ failed is on the pending list in `signoff/pending`.
 
 ## Use
 
-Run the whole modulator at typical, with a DC input of +0.5 FS, and print its bitstream mean:
+Run the whole modulator at typical, with a DC input of +0.5 FS, and print its bitstream mean
+(`signoff sim` also runs the four mismatch seeds of that input, five runs in parallel, about
+3 minutes on 5 cores):
 
     make main
 
 Pass the project's own tests:
 
     make test
+
+One whole-modulator DC run (45 µs of transient, 292 transistors) takes about 3 minutes of ngspice
+time at tt with the trapezoidal method at reltol 1e-3 and trtol 20 (run above; the first cut took
+12 minutes at gear and reltol 1e-4, see the design notes). A whole `.ci/run` took 15 minutes on
+8 cores and 117 CPU-minutes (`time` on the sign-off run above); on 2 cores expect about an hour.
 
 `make trim` searches the trim code at each process corner and rewrites `trim/codes.spice`.
 `make bench BENCH=settle CORNER=ss` runs one bench at one corner. `.ci/run` is the CI job: it

@@ -2,20 +2,48 @@
 """Loop coefficients of the second-order modulator."""
 
 import argparse
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-# Capacitors of the cells, in farads
-CAPACITORS = {
-    "Cs1": 1.2e-12,
-    "Ci1": 4.8e-12,
-    "Cs2": 0.3e-12,
-    "Ci2": 0.6e-12,
-    "Cu": 50e-15,
-    "Cf1": 200e-15,
-    "Cf2": 400e-15,
+ROOT = Path(__file__).resolve().parent.parent
+
+# Nominal MIM density and edge growth of the kit's cap_mim_m3_1 model
+MIM_FARADS_PER_UM2 = 2e-15
+MIM_EDGE_UM = 0.15
+
+# Capacitor of each coefficient: cell file and the instance-name prefix of its p-side units
+CAPACITOR_UNITS = {
+    "Cs1": ("dsm_int1", "XCs_p_"),
+    "Ci1": ("dsm_int1", "XCi_p_"),
+    "Cs2": ("dsm_int2", "XCs_p_"),
+    "Ci2": ("dsm_int2", "XCi_p_"),
+    "Cu": ("dsm_ffsum", "XCup"),
+    "Cf1": ("dsm_ffsum", "XCf1p"),
+    "Cf2": ("dsm_ffsum", "XCf2p"),
 }
+MIM_LINE = re.compile(r"^(X\S+)\s.*sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", re.I)
+
+
+def cell_capacitors(root=ROOT):
+    """Return each coefficient's capacitor in farads, summed from the MIM units of the cells."""
+    values = {}
+    for name, (cell, prefix) in CAPACITOR_UNITS.items():
+        total = 0.0
+        for line in (root / "cells" / f"{cell}.spice").read_text().splitlines():
+            match = MIM_LINE.match(line)
+            if match and match.group(1).startswith(prefix):
+                width, length = float(match.group(2)), float(match.group(3))
+                total += MIM_FARADS_PER_UM2 * (width + MIM_EDGE_UM) * (length + MIM_EDGE_UM)
+        if total == 0.0:
+            raise SystemExit(f"cells/{cell}.spice: no MIM unit named {prefix}* for {name}")
+        values[name] = total
+    return values
+
+
+CAPACITORS = cell_capacitors()
 
 FULL_SCALE_V = 1.0
 CYCLES_SETTLE = 64
@@ -95,7 +123,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Print capacitors
-    print("capacitors of the cells:")
+    print("capacitors of the cells (nominal MIM, summed from cells/):")
     for name, value in CAPACITORS.items():
         print(f"  {name:4s} = {value * 1e15:7.1f} fF")
 

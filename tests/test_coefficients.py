@@ -33,3 +33,16 @@ def test_ideal_loop_tracks_sign():
     assert bits[64:].mean() == pytest.approx(0.5, abs=0.0125)
     bits, _ = loop.simulate(*loop.coefficients(), np.full(224, -0.5))
     assert bits[64:].mean() == pytest.approx(-0.5, abs=0.0125)
+
+
+def test_capacitors_come_from_cells():
+    assert loop.CAPACITORS["Ci1"] / loop.CAPACITORS["Cs1"] == pytest.approx(4.0)
+    assert 1.1e-12 < loop.CAPACITORS["Cs1"] < 1.3e-12
+
+
+def test_missing_capacitor_units_fail(tmp_path):
+    (tmp_path / "cells").mkdir()
+    for cell in ("dsm_int1", "dsm_int2", "dsm_ffsum"):
+        (tmp_path / "cells" / f"{cell}.spice").write_text("* Empty cell\n")
+    with pytest.raises(SystemExit, match="no MIM unit"):
+        loop.cell_capacitors(tmp_path)

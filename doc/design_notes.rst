@@ -119,3 +119,16 @@ Trim reading taken as an ngspice error
 
 The trim search stopped at its first code, because it took every output line starting with "error"
 as an ngspice error, and the reading deck prints ``error_pct``. It now matches only ``Error:`` lines.
+
+First-integrator common mode above vcm
+--------------------------------------
+
+In the whole modulator the first integrator's output common mode settles at 1.0 V to 1.14 V instead
+of vcm = 0.8 V (``wake`` bench at tt, ss and ff). Each cycle the virtual grounds end phase 2 a few
+millivolts off vx, and when phase 1 ties them back to vx that offset moves common-mode charge, which
+the switched-capacitor common-mode feedback corrects only by 2 Ccm/Ci1 = 1/16 a cycle. Four times
+larger feedback capacitors (600 fF each) brought the common mode to 0.90 V at tt, but their switches
+loaded the output and the settling error at ss rose to 0.41% (70 C) and 1.0% (0 C), so that change was
+not kept. A trace of the same run shows the amplifier current at the end of phase 2 at about 37 µA,
+dipping by about 6% on some cycles with the bit pattern, which keeps the wake-up row from settling
+inside 5%. The wake-up row stays pending.

@@ -19,32 +19,6 @@ feedforward (CIFF), summed by a passive capacitor network at a dynamic comparato
  iref, trim3..0 --> bias (vbn, vbp, vcasn, vcasp, vcm, vx)
 ```
 
-## Blocks
-
-| Cell | Block |
-|---|---|
-| dsm_int1 | First integrator: pseudo-differential cascoded class-C inverters with switched bias, Cs1 1.2 pF, Ci1 4.8 pF |
-| dsm_int2 | Second integrator: the same circuit scaled down, Cs2 0.3 pF, Ci2 0.6 pF |
-| dsm_ffsum | Passive feedforward sum at the quantizer input, Cu : Cf1 : Cf2 = 1 : 4 : 8 |
-| dsm_quant | Dynamic latched comparator, NAND SR latch, bs buffer |
-| dsm_clkgen | Non-overlapping phases, delayed phases, comparator clock, DAC select gating, release synchronizer |
-| dsm_bias | Trimmed iref mirror, replica inverter, cascode biases, vcm and vx divider, start-up boost |
-
-`cells/dsm_top.spice` wires the six blocks into the macro.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V |
-| clk | input | 5.12 MHz, duty 48% to 52%; phase 1 follows clk high |
-| pd | input | High is power-down: phases low, bias off, integrators reset, bs = 0 |
-| inp, inn | input | Differential input, common mode (vrefp + vrefn)/2 |
-| vrefp, vrefn | input | DAC reference, 1.3 V and 0.3 V; full scale is vrefp - vrefn |
-| iref | input | 1 µA sunk into the bias generator |
-| trim3 to trim0 | input | Trim code, 8 is nominal |
-| bs | output | Bitstream, 1 is +FS, valid at the clk rise |
-
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/dsm.toml` on commit 6788799, on
@@ -84,6 +58,32 @@ The datasheet (`doc/datasheet.rst`) gives the pins, the operating sequence and t
 design review table is `doc/design_review.rst` and the design failures met on the way are in
 `doc/design_notes.rst`.
 
+## Blocks
+
+| Cell | Block |
+|---|---|
+| dsm_int1 | First integrator: pseudo-differential cascoded class-C inverters with switched bias, Cs1 1.2 pF, Ci1 4.8 pF |
+| dsm_int2 | Second integrator: the same circuit scaled down, Cs2 0.3 pF, Ci2 0.6 pF |
+| dsm_ffsum | Passive feedforward sum at the quantizer input, Cu : Cf1 : Cf2 = 1 : 4 : 8 |
+| dsm_quant | Dynamic latched comparator, NAND SR latch, bs buffer |
+| dsm_clkgen | Non-overlapping phases, delayed phases, comparator clock, DAC select gating, release synchronizer |
+| dsm_bias | Trimmed iref mirror, replica inverter, cascode biases, vcm and vx divider, start-up boost |
+
+`cells/dsm_top.spice` wires the six blocks into the macro.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| clk | input | 5.12 MHz, duty 48% to 52%; phase 1 follows clk high |
+| pd | input | High is power-down: phases low, bias off, integrators reset, bs = 0 |
+| inp, inn | input | Differential input, common mode (vrefp + vrefn)/2 |
+| vrefp, vrefn | input | DAC reference, 1.3 V and 0.3 V; full scale is vrefp - vrefn |
+| iref | input | 1 µA sunk into the bias generator |
+| trim3 to trim0 | input | Trim code, 8 is nominal |
+| bs | output | Bitstream, 1 is +FS, valid at the clk rise |
+
 ## Tools
 
 You need ngspice 45, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
@@ -104,8 +104,8 @@ Pass the project's own tests:
 
 One whole-modulator DC run (45 µs of transient, 292 transistors) takes about 3 minutes of ngspice
 time at tt with the trapezoidal method at reltol 1e-3 and trtol 20 (run above; the first cut took
-12 minutes at gear and reltol 1e-4, see the design notes). A whole `.ci/run` took 15 minutes on
-8 cores and 117 CPU-minutes (`time` on the sign-off run above); on 2 cores expect about an hour.
+12 minutes at gear and reltol 1e-4, see the design notes). A whole `.ci/run` on a clean clone took 15.7 minutes on
+8 cores and 121 CPU-minutes (`time` around `.ci/run`); on 2 cores expect about an hour.
 
 `make trim` searches the trim code at each process corner and rewrites `trim/codes.spice`.
 `make bench BENCH=settle CORNER=ss` runs one bench at one corner. `.ci/run` is the CI job: it

@@ -198,11 +198,9 @@ def run_bench(arguments):
     process = int(float(process))
     print(f"trim search at corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
 
-    # Search, then read the untrimmed code if the search skipped it
+    # Search from the untrimmed code, which is always read
     read = simulator_reader(directory, header, netlist)
     code, table = search(read, arguments.target)
-    if UNTRIMMED_CODE not in table:
-        table[UNTRIMMED_CODE] = read(UNTRIMMED_CODE)
 
     # Compare with the table that the benches use
     listed = table_codes(arguments.codes)

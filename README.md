@@ -104,8 +104,9 @@ Pass the project's own tests:
 
 One whole-modulator DC run (45 µs of transient, 292 transistors) takes about 3 minutes of ngspice
 time at tt with the trapezoidal method at reltol 1e-3 and trtol 20 (run above; the first cut took
-12 minutes at gear and reltol 1e-4, see the design notes). A whole `.ci/run` on a clean clone took 15.7 minutes on
-8 cores and 121 CPU-minutes (`time` around `.ci/run`); on 2 cores expect about an hour.
+12 minutes at gear and reltol 1e-4, see the design notes). A whole `.ci/run` on a clean clone took 15.7 and 18.6 minutes on
+8 cores and 121 and 143 CPU-minutes in two runs (`time` around `.ci/run`); on 2 cores expect
+about 70 minutes.
 
 `make trim` searches the trim code at each process corner and rewrites `trim/codes.spice`.
 `make bench BENCH=settle CORNER=ss` runs one bench at one corner. `.ci/run` is the CI job: it

@@ -5,7 +5,7 @@ CORNER ?= tt
 VIN ?= 0.5
 PYTHON ?= python3
 
-.PHONY: all main test coefficients trim signoff bench clean
+.PHONY: all main test coefficients trim signoff bench crossings clean
 
 all: test main
 
@@ -29,6 +29,10 @@ trim:
 # Run one bench at one corner, e.g. make bench BENCH=settle CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run each block's shortest bench at the crossing corners, outside CI
+crossings:
+	$(PYTHON) crossings/run.py
 
 # Run the whole sign-off
 signoff:

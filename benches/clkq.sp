@@ -58,6 +58,7 @@ cdecn decn 0 5f
 
 .save v(vdd_clk) v(clk) v(pd) v(phi1) v(phi1_b) v(phi1d) v(phi1d_b) v(phi2) v(phi2_b) v(phi2d) v(phi2d_b)
 + v(yp) v(yn) v(latch) v(decp) v(decn) v(selp) v(seln) v(bs) i(vsupply_clk) i(vsupply_quant)
++ v(xquant.decided_p) v(xquant.decided_n)
 .tran 0.1n 4u 0 0.5n
 
 .control
@@ -118,7 +119,7 @@ meas tran phi1d_fall when v(phi1d)=$&half fall=1 td=$&t_start
 meas tran phi1d_b_fall when v(phi1d_b)=$&half fall=1 td=$&t_start
 meas tran phi1d_b_rise when v(phi1d_b)=$&half rise=1 td=$&t_start
 meas tran latch_rise when v(latch)=$&half rise=1 td=clk_fall
-meas tran decp_rise when v(decp)=$&half rise=1 td=clk_fall
+meas tran decided_p_rise when v(xquant.decided_p)=$&half rise=1 td=clk_fall
 meas tran phi2_rise when v(phi2)=$&half rise=1 td=clk_fall
 meas tran phi2_b_fall when v(phi2_b)=$&half fall=1 td=clk_fall
 meas tran phi2d_rise when v(phi2d)=$&half rise=1 td=clk_fall
@@ -129,7 +130,7 @@ meas tran phi2_b_rise when v(phi2_b)=$&half rise=1 td=clk_fall
 meas tran phi2d_fall when v(phi2d)=$&half fall=1 td=clk_fall
 meas tran phi2d_b_rise when v(phi2d_b)=$&half rise=1 td=clk_fall
 meas tran selp_fall when v(selp)=$&half fall=1 td=clk_fall
-meas tran latch_fall when v(latch)=$&half fall=1 td=clk_fall
+meas tran latch_fall when v(latch)=$&half fall=1 td=latch_rise
 meas tran phi1_next when v(phi1)=$&half rise=1 td=clk_fall
 let clk_next = clk_rise + period
 
@@ -143,7 +144,7 @@ let phi2_fall_ns = (phi2_fall - clk_next)*1e9
 let phi2d_rise_ns = (phi2d_rise - clk_fall)*1e9
 let phi2d_fall_ns = (phi2d_fall - clk_next)*1e9
 let latch_rise_ns = (latch_rise - clk_fall)*1e9
-let latch_fall_ns = (latch_fall - clk_next)*1e9
+let latch_fall_ns = (latch_fall - clk_fall)*1e9
 let selp_rise_ns = (selp_rise - clk_fall)*1e9
 let selp_fall_ns = (selp_fall - clk_next)*1e9
 echo "phi1_rise_ns = $&phi1_rise_ns"
@@ -185,19 +186,24 @@ echo "delayed_gap_ns = $&delayed_gap_ns"
 let window_ns = (phi2_fall - selp_rise)*1e9
 echo "window_ns = $&window_ns"
 
-* Report comparator decision at +1 mV
-let decide_p_ns = (decp_rise - latch_rise)*1e9
-let margin_p_ns = (phi2d_rise - decp_rise)*1e9
+* Report comparator decision at +1 mV against the freeze
+* The freeze is latch falling; the bit stays 1 here, so the comparator's own output is timed.
+let decide_p_ns = (decided_p_rise - latch_rise)*1e9
+let margin_p_ns = (latch_fall - decided_p_rise)*1e9
+let freeze_to_phi2d_ns = (phi2d_rise - latch_fall)*1e9
+echo "freeze_to_phi2d_ns = $&freeze_to_phi2d_ns"
 
 * Time cycle 18, the first decision at -1 mV
 let t_start = 10e-9 + 18*period - 2e-9
 meas tran clk_fall_n when v(clk)=$&half fall=1 td=$&t_start
 meas tran latch_rise_n when v(latch)=$&half rise=1 td=clk_fall_n
+meas tran decided_n_rise when v(xquant.decided_n)=$&half rise=1 td=clk_fall_n
 meas tran decn_rise when v(decn)=$&half rise=1 td=clk_fall_n
-meas tran phi2d_rise_n when v(phi2d)=$&half rise=1 td=clk_fall_n
+meas tran latch_fall_n when v(latch)=$&half fall=1 td=latch_rise_n
 meas tran bs_fall when v(bs)=$&half fall=1 td=clk_fall_n
-let decide_n_ns = (decn_rise - latch_rise_n)*1e9
-let margin_n_ns = (phi2d_rise_n - decn_rise)*1e9
+* The bit flips from 1 to 0 here, so the frozen decn is timed against the freeze.
+let decide_n_ns = (decided_n_rise - latch_rise_n)*1e9
+let margin_n_ns = (latch_fall_n - decn_rise)*1e9
 let decide_ns = (decide_p_ns + decide_n_ns + abs(decide_p_ns - decide_n_ns))/2
 let decision_margin_ns = (margin_p_ns + margin_n_ns - abs(margin_p_ns - margin_n_ns))/2
 let bs_delay_ns = (bs_fall - clk_fall_n)*1e9

@@ -102,14 +102,28 @@ XMphase2d_predriver_n phase2_delayed phase2_delayed_b vss vss sky130_fd_pr__nfet
 XMphi2d_b_driver_p phi2d_b phase2_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 87 fF plus wire; on in power-down
 XMphi2d_b_driver_n phi2d_b phase2_delayed vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 87 fF plus wire
 
-* Open latch after phi1 falls
-* latch stays low until run_b falls in the first phi1, so no decision is taken before it.
-XMlatch_gate_n1 latch run_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 8 fF plus wire
-XMlatch_gate_n2 latch phi1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 8 fF plus wire
-XMlatch_gate_p1 latch_gate_stack1 run_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 8 fF plus wire
-XMlatch_gate_p2 latch phi1 latch_gate_stack1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 8 fF plus wire
+* Open latch after phi1 falls, close at phase 2 start
+* latch is the comparator clock and the freeze: it rises after phi1 falls while phi1d is still high,
+* and falls when phase2_start rises, which is the defined freeze instant before phi2d.
+* It stays low through phase 2, the gap after it and phase 1, so the quantizer's bit gate is shut
+* while the comparator resets; latch stays low until run_b falls in the first phi1.
+XMlatch_pull_p1 latch_gate_stack1 run_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ holds the supply off in power-down
+XMlatch_pull_p2 latch_gate_stack2 phi1d_b latch_gate_stack1 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ opens only in the gap after phi1
+XMlatch_pull_p3 latch phi1 latch_gate_stack2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ phi1 falls last, so it sits next to the output
+XMlatch_clear_n1 latch run_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ clears latch in power-down
+XMlatch_clear_n2 latch phi1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ clears latch in phase 1
+XMlatch_clear_n3 latch phase2_start vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ freeze: clears latch when phase 2 starts
+
+* Keep latch between drives
+* latch floats from phi1d falling to phase 2 and from phase 2 to phi1, so a weak keeper holds it.
+XMlatch_keep_inverter_p latch_keep_b latch vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum; on in power-down
+XMlatch_keep_inverter_n latch_keep_b latch vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMlatch_keep_p latch latch_keep_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak, the drivers overpower it; long enough for power-down
+XMlatch_keep_n latch latch_keep_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak, the drivers overpower it
 
 * Gate selp by phi2d
+* decp and decn are the quantizer's frozen bit, steady from the freeze to the next freeze,
+* so a select can change only with phi2d.
 XMselp_gate_p1 selp_b phi2d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
 XMselp_gate_p2 selp_b decp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
 XMselp_gate_n1 selp_b phi2d selp_gate_stack1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire

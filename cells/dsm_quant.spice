@@ -1,10 +1,20 @@
 * Latched comparator quantizer
 .subckt dsm_quant vdd vss yp yn latch pd decp decn bs
-* out_a falls when yp > yn, so decp = not out_a and bs = 1.
+* out_a falls when yp > yn, which sets the bit: decp = bit, decn = not bit and bs = bit.
+* The bit is frozen when latch falls and held until the next latch; decp, decn and bs are the
+* frozen bit, so they do not follow the comparator's reset.
 * Every PMOS that is off with the full supply across it in power-down has L >= 0.25 um.
 
-* Switch tail on latch
-XMtail tail latch vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ sets evaluation current
+* Delay comparator clock
+* The comparator resets two stages after latch falls, so the bit gate below is already shut
+* when the reset flips the comparator's outputs. Evaluation starts on the fast edges.
+XMclock_inverter_p latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow rise delays the reset; on in power-down
+XMclock_inverter_n latch_b latch vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ fast fall starts evaluation
+XMclock_driver_p comparator_clock latch_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ fast rise, tail and precharge gates; holds the supply off in power-down
+XMclock_driver_n comparator_clock latch_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow fall delays the reset
+
+* Switch tail on comparator clock
+XMtail tail comparator_clock vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ sets evaluation current
 
 * Compare sum nodes
 * The pair is 1.6 um^2 a side for an offset near 4 mV sigma; a longer pair adds input capacitance.
@@ -19,34 +29,44 @@ XMcross_nb out_b out_a mid_b vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 a
 XMcross_pa out_a out_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ regeneration speed; no voltage across it in reset
 XMcross_pb out_b out_a vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ regeneration speed; no voltage across it in reset
 
-* Precharge while latch low
-XMpre_out_a out_a latch vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset within the gap
-XMpre_out_b out_b latch vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset within the gap
-XMpre_mid_a mid_a latch vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ clears the previous decision
-XMpre_mid_b mid_b latch vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ clears the previous decision
+* Precharge while comparator clock low
+XMpre_out_a out_a comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset within the gap
+XMpre_out_b out_b comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset within the gap
+XMpre_mid_a mid_a comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ clears the previous decision
+XMpre_mid_b mid_b comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ clears the previous decision
 
-* Invert decisions for selects
-* decp and decn isolate out_a and out_b from the selects and the latch, so both carry equal loads.
-XMdecp_inverter_p decp out_a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_a; drives select gate and latch
-XMdecp_inverter_n decp out_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_a; drives select gate and latch
-XMdecn_inverter_p decn out_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_b; drives select gate and latch
-XMdecn_inverter_n decn out_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_b; drives select gate and latch
+* Invert comparator outputs
+* decided_p and decided_n are low in reset and one rises on the decision.
+XMdecided_p_inverter_p decided_p out_a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_a
+XMdecided_p_inverter_n decided_p out_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_a
+XMdecided_n_inverter_p decided_n out_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_b
+XMdecided_n_inverter_n decided_n out_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_b
 
-* Hold bit in NOR latch
-* decp sets and decn clears the bit; both are low in reset, and pd clears the bit.
-XMbit_gate_n1 bit pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive, three in series
-XMbit_gate_n2 bit decn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive, three in series
-XMbit_gate_n3 bit bit_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive, three in series
-XMbit_gate_p1 bit_gate_stack1 pd vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ minimum drive, three in series
-XMbit_gate_p2 bit_gate_stack2 decn bit_gate_stack1 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ minimum drive, three in series
-XMbit_gate_p3 bit bit_b bit_gate_stack2 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ minimum drive, three in series
-XMbit_b_gate_n1 bit_b decp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive; on in power-down
-XMbit_b_gate_n2 bit_b bit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum drive; on in power-down
-XMbit_b_gate_p1 bit_b_gate_stack1 decp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum drive; on in power-down
-XMbit_b_gate_p2 bit_b bit bit_b_gate_stack1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ minimum drive; on in power-down
+* Take decision while latch high
+* Only latch opens the gate, so nothing listens to the comparator after the freeze.
+* An undecided comparator leaves both stacks off and the bit keeps its previous value.
+XMset_gate bit_b latch set_stack vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
+XMset_decision set_stack decided_p vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
+XMclear_gate bit latch clear_stack vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
+XMclear_decision clear_stack decided_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
+
+* Hold bit between freezes
+XMhold_p bit bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weaker than a gated stack; off in power-down
+XMhold_n bit bit_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMhold_b_p bit_b bit vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weaker than a gated stack
+XMhold_b_n bit_b bit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+
+* Clear bit in power-down
+XMforce_clear bit pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ bs = 0 in power-down
+
+* Drive decp and decn
+XMdecp_driver_p decp bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ select gates in the clock generator; off in power-down
+XMdecp_driver_n decp bit_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ select gates in the clock generator
+XMdecn_driver_p decn bit vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ select gates in the clock generator
+XMdecn_driver_n decn bit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ select gates in the clock generator; off in power-down
 
 * Drive bs
-XMbs_driver_p bs bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ load 50 fF
+XMbs_driver_p bs bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ load 50 fF; off in power-down
 XMbs_driver_n bs bit_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 50 fF
 
 .ends dsm_quant

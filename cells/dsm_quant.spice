@@ -30,17 +30,18 @@ XMcross_pa out_a out_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=
 XMcross_pb out_b out_a vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ regeneration speed; no voltage across it in reset
 
 * Precharge while comparator clock low
-XMpre_out_a out_a comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset within the gap
-XMpre_out_b out_b comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset within the gap
+XMpre_out_a out_a comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset early in phase 2, after the freeze
+XMpre_out_b out_b comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset early in phase 2, after the freeze
 XMpre_mid_a mid_a comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ clears the previous decision
 XMpre_mid_b mid_b comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ clears the previous decision
 
 * Invert comparator outputs
-* decided_p and decided_n are low in reset and one rises on the decision.
-XMdecided_p_inverter_p decided_p out_a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_a
-XMdecided_p_inverter_n decided_p out_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_a
-XMdecided_n_inverter_p decided_n out_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small load on out_b
-XMdecided_n_inverter_n decided_n out_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small load on out_b
+* decided_p and decided_n are low in reset and one rises on the decision. Their threshold sits
+* low, near 0.6 V, so a comparator left balanced at the freeze reads as undecided on both sides.
+XMdecided_p_inverter_p decided_p out_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up lowers the threshold; off in power-down
+XMdecided_p_inverter_n decided_p out_a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ strong pull-down lowers the threshold
+XMdecided_n_inverter_p decided_n out_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up lowers the threshold; off in power-down
+XMdecided_n_inverter_n decided_n out_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ strong pull-down lowers the threshold
 
 * Take decision while latch high
 * Only latch opens the gate, so nothing listens to the comparator after the freeze.

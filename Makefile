@@ -5,7 +5,7 @@ CORNER ?= tt
 VIN ?= 0.5
 PYTHON ?= python3
 
-.PHONY: all main test coefficients trim signoff bench clean
+.PHONY: all main test coefficients trim signoff bench record clean
 
 all: test main
 
@@ -29,6 +29,11 @@ trim:
 # Run one bench at one corner, e.g. make bench BENCH=settle CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Record the whole modulator at tt with a -6 dBFS, 1875 Hz tone and print its spectrum figures
+# It takes about 35 minutes; RECORD_CYCLES=256 runs a short check of the bench in about 3 minutes.
+record:
+	signoff sim $(CONFIG) record --corner tt --samples 0 $(if $(RECORD_CYCLES),--at record_cycles=$(RECORD_CYCLES))
 
 # Run the whole sign-off
 signoff:

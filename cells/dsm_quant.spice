@@ -46,10 +46,11 @@ XMdecided_n_inverter_n decided_n out_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.1
 * Take decision while latch high
 * Only latch opens the gate, so nothing listens to the comparator after the freeze.
 * An undecided comparator leaves both stacks off and the bit keeps its previous value.
-XMset_gate bit_b latch set_stack vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
-XMset_decision set_stack decided_p vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
-XMclear_gate bit latch clear_stack vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
-XMclear_decision clear_stack decided_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
+* latch sits next to vss, so its edges do not couple into the bit nodes.
+XMset_decision bit_b decided_p set_stack vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
+XMset_gate set_stack latch vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
+XMclear_decision bit decided_n clear_stack vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
+XMclear_gate clear_stack latch vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
 
 * Hold bit between freezes
 XMhold_p bit bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weaker than a gated stack; off in power-down

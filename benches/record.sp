@@ -1,0 +1,97 @@
+* Whole-modulator tone record
+* The whole transistor-level modulator at a -6 dBFS tone of 1875 Hz, bin 3 of 8192 cycles at
+* 5.12 MHz, after 300 settling cycles. The deck writes bs and x1 on a grid of an eighth of the
+* period; benches/record_post.py turns them into a record file and prints its figures.
+.include cells/dsm_top.spice
+
+* Record length and tone
+.param settle_cycles = 300
+.param record_cycles = 8192
+.param tone_hz = 1875
+.param amplitude_fs = 0.501187
+.param clk_period = 195.3125n
+.param clk_low = {clk_period/2}
+.param clk_delay = {clk_period/2}
+.param pd_release = 1u
+.param vin_cm = {(vrefp + vrefn)/2}
+
+* Pin drivers as in benches/macro_pins.spice, with a tone in place of the DC input
+* Supply
+vsupply vdd 0 {vdd}
+
+* References through 50 ohm
+vrefp_source vrefp_bench 0 {vrefp}
+rrefp vrefp_bench vrefp 50
+vrefn_source vrefn_bench 0 {vrefn}
+rrefn vrefn_bench vrefn 50
+
+* Reference current with 10 Mohm in parallel, fed from its own bench supply
+vbench bench 0 {vdd}
+iref_source bench iref {iref}
+riref bench iref 10meg
+
+* Clock through 50 ohm with 0.5 ns edges
+vclk_source clk_bench 0 PULSE(0 {vdd} {clk_delay} 0.5n 0.5n {clk_period - clk_low - 0.5n} {clk_period})
+rclk clk_bench clk 50
+
+* Power-down released at pd_release
+vpd_source pd_bench 0 PWL(0 {vdd} {pd_release} {vdd} {pd_release + 0.5n} 0)
+rpd pd_bench pd 50
+
+* Differential tone through 1 kohm, u = amplitude_fs sin(2 pi tone_hz t)
+vinp_source inp_bench 0 SIN({vin_cm} {amplitude_fs*(vrefp - vrefn)/2} {tone_hz} 0 0 0)
+rinp inp_bench inp 1k
+vinn_source inn_bench 0 SIN({vin_cm} {amplitude_fs*(vrefp - vrefn)/2} {tone_hz} 0 0 180)
+rinn inn_bench inn 1k
+
+* Trim pins from trim_code
+vtrim3 trim3_bench 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+rtrim3 trim3_bench trim3 1k
+vtrim2 trim2_bench 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+rtrim2 trim2_bench trim2 1k
+vtrim1 trim1_bench 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+rtrim1 trim1_bench trim1 1k
+vtrim0 trim0_bench 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+rtrim0 trim0_bench trim0 1k
+
+* Macro with its bitstream load
+xdut vdd 0 clk pd inp inn vrefp vrefn iref trim3 trim2 trim1 trim0 bs dsm_top
+cbs bs 0 50f
+
+* Bring the record setup into the control section
+vsettle_probe settle_probe 0 {settle_cycles}
+vcycles_probe cycles_probe 0 {record_cycles}
+vtone_probe tone_probe 0 {tone_hz}
+vamplitude_probe amplitude_probe 0 {amplitude_fs}
+vclock_probe clock_probe 0 {1/clk_period}
+
+* Save only what the record needs: bs for the spectrum, x1 for the phases without a transfer
+.save v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(settle_probe) v(cycles_probe) v(tone_probe)
++ v(amplitude_probe) v(clock_probe)
+.tran {clk_period/8} {(settle_cycles + record_cycles + 2)*clk_period}
+
+.control
+run
+echo "progress: transient done, writing the record samples"
+
+* Report the setup for the post script
+let record_supply_v = v(vdd)[0]
+let record_settle_cycles = v(settle_probe)[0]
+let record_total_cycles = v(cycles_probe)[0]
+let record_tone_hz = v(tone_probe)[0]
+let record_amplitude_fs = v(amplitude_probe)[0]
+let record_clock_hz = v(clock_probe)[0]
+echo "record_supply_v = $&record_supply_v"
+echo "record_settle_cycles = $&record_settle_cycles"
+echo "record_total_cycles = $&record_total_cycles"
+echo "record_tone_hz = $&record_tone_hz"
+echo "record_amplitude_fs = $&record_amplitude_fs"
+echo "record_clock_hz = $&record_clock_hz"
+
+* Write bs and x1 on the grid of an eighth of the period
+* clk rises at grid points 4 + 8k and falls at 8k + 8.
+linearize v(bs) v(xdut.x1p) v(xdut.x1n)
+wrdata record_samples.txt v(bs) v(xdut.x1p) v(xdut.x1n)
+echo "progress: record samples written"
+.endc
+.end

@@ -141,13 +141,16 @@ while k le last
   meas tran freeze when v(latch)=$&half fall=1 td=$&t_fall
   meas tran phi2d_rise when v(phi2d)=$&half rise=1 td=$&t_fall
   meas tran phi2_fall when v(phi2)=$&half fall=1 td=$&t_next
-  * Check selects before and across the window
+  meas tran phi2d_fall when v(phi2d)=$&half fall=1 td=$&t_next
+  * Check selects before, across and after the window
+  * The other select must stay low until 2 ns after phi2d falls, past the comparator's reset.
   let a_start = prior_phi2d_fall + 2e-9
   let b_start = phi2d_rise + 2e-9
+  let c_end = phi2d_fall + 2e-9
   meas tran selp_before max v(selp) from=$&a_start to=$&phi2d_rise
   meas tran seln_before max v(seln) from=$&a_start to=$&phi2d_rise
-  meas tran selp_max max v(selp) from=$&a_start to=$&phi2_fall
-  meas tran seln_max max v(seln) from=$&a_start to=$&phi2_fall
+  meas tran selp_max max v(selp) from=$&a_start to=$&c_end
+  meas tran seln_max max v(seln) from=$&a_start to=$&c_end
   meas tran selp_min min v(selp) from=$&b_start to=$&phi2_fall
   meas tran seln_min min v(seln) from=$&b_start to=$&phi2_fall
   let quiet_before = (selp_before lt low)*(seln_before lt low)

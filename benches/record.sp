@@ -59,15 +59,14 @@ xdut vdd 0 clk pd inp inn vrefp vrefn iref trim3 trim2 trim1 trim0 bs dsm_top
 cbs bs 0 50f
 
 * Bring the record setup into the control section
-vsettle_probe settle_probe 0 {settle_cycles}
-vcycles_probe cycles_probe 0 {record_cycles}
-vtone_probe tone_probe 0 {tone_hz}
-vamplitude_probe amplitude_probe 0 {amplitude_fs}
-vclock_probe clock_probe 0 {1/clk_period}
+.csparam record_settle_cycles = {settle_cycles}
+.csparam record_total_cycles = {record_cycles}
+.csparam record_tone_hz = {tone_hz}
+.csparam record_amplitude_fs = {amplitude_fs}
+.csparam record_clock_hz = {1/clk_period}
 
 * Save only what the record needs: bs for the spectrum, x1 for the phases without a transfer
-.save v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n) v(settle_probe) v(cycles_probe) v(tone_probe)
-+ v(amplitude_probe) v(clock_probe)
+.save v(bs) v(vdd) v(xdut.x1p) v(xdut.x1n)
 .tran {clk_period/8} {(settle_cycles + record_cycles + 2)*clk_period}
 
 .control
@@ -76,11 +75,6 @@ echo "progress: transient done, writing the record samples"
 
 * Report the setup for the post script
 let record_supply_v = v(vdd)[0]
-let record_settle_cycles = v(settle_probe)[0]
-let record_total_cycles = v(cycles_probe)[0]
-let record_tone_hz = v(tone_probe)[0]
-let record_amplitude_fs = v(amplitude_probe)[0]
-let record_clock_hz = v(clock_probe)[0]
 echo "record_supply_v = $&record_supply_v"
 echo "record_settle_cycles = $&record_settle_cycles"
 echo "record_total_cycles = $&record_total_cycles"

@@ -53,8 +53,10 @@ XMclear_decision bit decided_n clear_stack vss sky130_fd_pr__nfet_01v8 W=1.5 L=0
 XMclear_gate clear_stack latch vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ overpowers the hold PMOS
 
 * Hold bit between freezes
-XMhold_p bit bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weaker than a gated stack; off in power-down
-XMhold_n bit bit_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+* The pair leans to bit = 0 (weak pull-up on bit, strong pull-down), so the operating point of a
+* quantizer started with pd low does not sit balanced and tip to 1 before its first decision.
+XMhold_p bit bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak, leans the pair to 0; off in power-down
+XMhold_n bit bit_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ strong, leans the pair to 0
 XMhold_b_p bit_b bit vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weaker than a gated stack
 XMhold_b_n bit_b bit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
 

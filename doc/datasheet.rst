@@ -44,7 +44,11 @@ Pins
      - Trim code, binary; the replica current is iref (8 + code)/16
    * - bs
      - output
-     - Bitstream, 1 is +FS; changes within 10 ns after clk falls, read it at the clk rise
+     - Bitstream, 1 is +FS: the bit frozen before each integrating phase, which also picks its DAC
+       reference. It changes 1 ns to 10 ns after clk falls (1.37 ns at ff to 3.92 ns at ss in the
+       decide bench, schematic) and holds until 1 ns after the next clk fall. Read it at the clk
+       rise: setup is the clk low time less 10 ns and hold the clk high time plus 1 ns, at least
+       83.75 ns and 94.75 ns at 48% duty
 
 Operation
 ---------

@@ -132,3 +132,120 @@ loaded the output and the settling error at ss rose to 0.41% (70 C) and 1.0% (0 
 not kept. A trace of the same run shows the amplifier current at the end of phase 2 at about 37 µA,
 dipping by about 6% on some cycles with the bit pattern, which keeps the wake-up row from settling
 inside 5%. The wake-up row stays pending.
+
+Integrating phases with no reference and select glitches after the clk rise
+---------------------------------------------------------------------------
+
+A whole-modulator tone record at tt found two faults of the decision path. Three integrating phases
+of 2060 had no reference at all, because selp and seln were phi2d AND the raw comparator outputs, so
+a comparator that had not decided left both DAC switches open. Forty-two phases ended with a 1 ns to
+2 ns select pulse after the clk rise, because the comparator's reset flipped its outputs while phi2d
+was still high, and bs, taken from a latch that always listened to them, flipped too.
+
+The decision is now frozen at a defined instant. ``latch`` is a pulse: it rises after phi1 falls
+while phi1d is still high, and falls when phase 2 starts (phase2_start in the clock generator, which
+is 0.21 ns (ff) to 0.52 ns (ss) before phi2d). While latch is high, two gated NMOS stacks in the
+quantizer let the comparator set or clear a held bit; when it falls, nothing listens to the
+comparator, whose clock follows latch two stages later, so its reset cannot reach the bit. A
+comparator that has not decided leaves both stacks off and the bit keeps its previous value. decp,
+decn and bs are that bit, so the selects (still phi2d AND decp, phi2d AND decn) cannot change inside
+the window, and one of them is always high in it. The comparator's outputs are read by inverters
+with a threshold near 0.6 V, so a balanced comparator reads as undecided on both sides.
+
+You can read the results in the tables below (``clkq`` and ``decide`` benches, schematic, clk low
+48% of the period). The ``decide`` bench steps the sum at each clk rise through ±100 mV against the
+previous bit, 0 V and ±1 µV, and holds both sum nodes at 0 V for two cycles, where the comparator
+cannot decide; those two cycles kept the previous bit at every corner. A scratch copy of the bench on
+the cells before this change read select_ok = 0 and bs_ok = 0 at tt: those two cycles had no select
+and bs fell. Its ±100 mV steps at the clk rise, with or without a return of the sum to 0 V in
+phase 2, did not bring out the select pulse after the clk rise on the old cells, so the long record
+remains the test of that fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - 1 mV decision before the freeze (decision_margin)
+     - 0.81 ns
+     - 1.01 ns
+     - 0.73 ns
+   * - freeze before phi2d
+     - 0.31 ns
+     - 0.52 ns
+     - 0.21 ns
+   * - integrating window
+     - 90.71 ns
+     - 89.18 ns
+     - 91.42 ns
+   * - phase gap
+     - 2.22 ns
+     - 3.23 ns
+     - 1.69 ns
+   * - cycles with exactly one select across the window (decide)
+     - 20 of 20
+     - 20 of 20
+     - 20 of 20
+   * - bs change after clk falls (decide)
+     - 1.84 ns to 2.39 ns
+     - 2.71 ns to 3.92 ns
+     - 1.37 ns to 1.88 ns
+   * - bs setup and hold at the clk rise (decide)
+     - 91.36 ns, 103.40 ns
+     - 89.83 ns, 104.27 ns
+     - 91.87 ns, 102.94 ns
+   * - clock generator and quantizer current, active (clkq)
+     - 10.34 µA, 0.45 µA
+     - 9.18 µA, 0.40 µA
+     - 12.15 µA, 0.52 µA
+
+The clock generator grew from 66 to 72 transistors (a three-input latch gate and a weak keeper, since
+latch floats between its drives) and the quantizer from 27 to 34. The power-down current of the
+whole macro is 0.004 µA at ff, 1.98 V and 70 C (``pd`` bench), and a dc run at tt and +0.5 FS still
+reads 0.0125 FS with 66.2 µW.
+
+Freeze on phi1d falls before the comparator at ss
+-------------------------------------------------
+
+The first choice of freeze was phi1d falling, which needs no memory: latch AND phi1d is high only in
+the gap after phi1. The ``clkq`` bench at ss with the old cells put phi1d's fall 2.41 ns after clk
+falls and a 1 mV decision at 2.44 ns (latch 1.32 ns plus 1.12 ns), so that freeze came before the
+decision. Moving phi1d later would have cut the delayed-phase gap (0.92 ns at ss). The freeze is now
+phase 2's start, 1.4 ns later at ss, and latch is held between its drives by a keeper.
+
+Slow latch rise through three series PMOS
+-----------------------------------------
+
+With three 2 µm PMOS in series (run_b, phi1d_b, phi1), latch rose 1.94 ns after clk fell at ss against
+1.32 ns before, and the 1 mV decision margin was 0.21 ns (``clkq`` bench at ss). At 4 µm each, latch
+rises at 1.34 ns and the margin is 1.13 ns.
+
+Bit latch kicked at start-up
+----------------------------
+
+The ``quant_offset`` bench holds pd low from the start, so the operating point left the new bit latch
+balanced at 0.79 V, and the first latch edge, coupled through the gate stacks into the bit nodes,
+tipped it to 1 just before the first decision cleared it. The bench took that glitch as its upward trip
+point and read an offset of -19.5 mV and a hysteresis of -40 mV at tt. The latch devices of the gate
+stacks now sit next to vss, so their edges reach only the inner stack nodes; that gave 1.0 mV offset
+and 1.01 mV hysteresis at tt without mismatch. With the row's 8 mismatch samples one sample still
+tipped to 1 at 44 ns, before any decision, and the row read 3 sigma = -28.6 mV. The hold pair now
+leans to bit = 0 (a weak pull-up and a strong pull-down on bit), so the operating point does not sit
+balanced: the row reads 3 sigma = 17.2 mV (samples -14.8 mV to 17.2 mV) and the nominal run 0.5 mV
+offset and 2.0 mV hysteresis, two steps of the 1 mV ramp.
+
+Record bench and its short check
+--------------------------------
+
+``make record`` runs the whole modulator at tt for 300 plus 8192 cycles with a -6 dBFS, 1875 Hz tone
+through the 1 kΩ input resistors, writes bs and x1 on a grid of an eighth of the period, and
+``benches/record_post.py`` turns them into a record file and prints the in-band SNDR, the number of
+integrating phases whose x1 step is below 5 mV, and the ideal loop's SNDR on the same tone. The
+bench bears on no row, so a whole sign-off run leaves it out (a run notes "not run, as no row uses
+them"). A short check, ``make record RECORD_CYCLES=256``, took 177 s of one core on an earlier cut of
+the quantizer; it stops before the spectrum, because 256 cycles hold no whole tone period; with the final cells it took 153 s to 157 s and found no phase
+without a transfer in the 546 cycles from cycle 10 on (smallest step 128 mV). The ideal loop on this 8192-cycle tone reads 96.7 dB or 101.9 dB
+for amplitudes of 0.50118723 and 0.501187 FS: with 12 noise bins in the band, the figure is a coarse
+estimate, so compare the transistor and ideal figures on the same record only.

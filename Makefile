@@ -5,7 +5,7 @@ CORNER ?= tt
 VIN ?= 0.5
 PYTHON ?= python3
 
-.PHONY: all main test coefficients trim signoff bench crossings clean
+.PHONY: all main test coefficients trim signoff bench crossings record clean
 
 all: test main
 
@@ -33,6 +33,11 @@ bench:
 # Run each block's shortest bench at the crossing corners, outside CI
 crossings:
 	$(PYTHON) crossings/run.py
+
+# Record the whole modulator at tt with a -6 dBFS, 1875 Hz tone and print its spectrum figures
+# It takes about 35 minutes; RECORD_CYCLES=256 runs a short check of the bench in about 3 minutes.
+record:
+	signoff sim $(CONFIG) record --corner tt --samples 0 $(if $(RECORD_CYCLES),--at record_cycles=$(RECORD_CYCLES))
 
 # Run the whole sign-off
 signoff:

@@ -1,7 +1,8 @@
 * Second integrator
 .subckt dsm_int2 vdd vss inp inn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b pd outp outn
 * Samples inp/inn (x1 at the top level) on Cs2 in phase 2 (bottom plate on phi2d, top plate at vx on phi2)
-* and integrates Cs2 (in - vcm) into Ci2 in phase 1, so x2 moves by a2 x1, a2 = Cs2/Ci2 = 1/2.
+* and integrates Cs2's differential charge into Ci2 in phase 1 with its two bottom plates joined, so x2
+* moves by a2 x1, a2 = Cs2/Ci2 = 1/2.
 * The unit MIM is 5 x 5 um, about 50 fF: Cs2 = 6 units, Ci2 = 12 units, level shift 5 units each.
 * Each amplifier device is 2 fingers of the replica's width in dsm_bias, so a side draws 2 replica
 * currents (2 uA at 1 uA).
@@ -16,9 +17,11 @@ XMin_p_n bottom_p phi2d inp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4
 XMin_p_p bottom_p phi2d_b inp vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, p side
 XMtop_p virtual_p phi2 vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ R_on x Cs2 under 0.5 ns
-* Return bottom plate to vcm, p side
-XMcm_p_n bottom_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ x1 near 0.8 V at ss 0 C, a 4 um gate left Cs2 1.6 mV behind x1
-XMcm_p_p bottom_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
+* Join the two bottom plates
+* Joining the plates, not returning each to vcm, transfers only the differential charge of Cs2, so
+* x1's common-mode error does not enter this integrator as common-mode charge.
+XMjoin_n bottom_p phi1d bottom_n vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ plates near 0.8 V at ss 0 C, as wide as the input switch
+XMjoin_p bottom_p phi1d_b bottom_n vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
 * Place sampling capacitor, p side
 XCs_p_1 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
 XCs_p_2 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
@@ -91,9 +94,6 @@ XMin_n_n bottom_n phi2d inn vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4
 XMin_n_p bottom_n phi2d_b inn vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, n side
 XMtop_n virtual_n phi2 vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ R_on x Cs2 under 0.5 ns
-* Return bottom plate to vcm, n side
-XMcm_n_n bottom_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ x1 near 0.8 V at ss 0 C, a 4 um gate left Cs2 1.6 mV behind x1
-XMcm_n_p bottom_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ 2x n width for mobility
 * Place sampling capacitor, n side
 XCs_n_1 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2
 XCs_n_2 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of Cs2

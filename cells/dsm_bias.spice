@@ -1,7 +1,7 @@
 * Bias generator
 .subckt dsm_bias vdd vss iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx
 * Replica sizes are one tenth of one first-integrator amplifier side in W, with the same L:
-* Mp 4/0.5, Mpc 2/0.5, Mnc 1/0.5, Mn 2/0.5, header 2/0.25, footer 1/0.15.
+* Mp 4/0.5, Mpc 2/0.5, Mnc 1/0.5, Mn 2/0.5, header 2/0.25, footer 2/0.15.
 * Change them together with the amplifier, in the replica group below and in the two detectors.
 * Build the amplifier devices from fingers of these widths: the kit bins by finger width, and a single
 * 20 um finger differs from a 2 um one by about 25% in current per um.
@@ -77,7 +77,7 @@ XRn4 resistor_n3 vbn vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit,
 * Replicate NMOS side, diode gives vbn
 XMncr vbn vcasn mid_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ replica: Mnc / 10
 XMnr mid_n vbn footer_replica vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: Mn / 10
-XMfr footer_replica vdd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ replica: amplifier footer / 10, always on
+XMfr footer_replica vdd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: amplifier footer / 10, always on
 * ---- End of replica inverter; the detectors below copy Mp and Mn ----
 
 * Detect vbp at its level

@@ -8,6 +8,10 @@
 * Ci1 has its bottom plate on the virtual ground: its parasitic costs less there in feedback factor
 * than it would cost on the output in load.
 * Common-mode feedback: two 150 fF capacitors on each virtual ground, gain 2 Ccm/Ci1 = 1/16 a cycle.
+* The feedback leaves the output common mode at the fixed charge per cycle over 2 Ccm, so that charge
+* is cancelled where it is made: half-size dummies beside the top-plate and level-shift switches,
+* common-mode switches and supply switches with equal NMOS and PMOS widths, so that their gate
+* overlaps cancel.
 
 * Invert power-down
 XMpdinv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for power-down leakage
@@ -18,9 +22,14 @@ XMin_p_n bottom_p phi1d inp vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.
 XMin_p_p bottom_p phi1d_b inp vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, p side
 XMtop_p virtual_p phi1 vx vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 700 ohm at ss 0 C, settles in phase 1
+XMtop_dummy_p virtual_p phi1_b virtual_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ half of XMtop, takes back its channel charge when phi1 opens
 * Connect DAC reference, p side
-XMrefp_p bottom_p selp_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ about 400 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
-XMrefn_p bottom_p seln vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 330 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+* Each reference switch is the same transmission gate, so either decision kicks the two bottom plates
+* alike and the select edges leave no bit-dependent differential charge.
+XMrefp_p_p bottom_p selp_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ about 400 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefp_p_n bottom_p selp vrefp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matches the vrefn gate, nearly off at 1.3 V
+XMrefn_p_n bottom_p seln vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 330 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefn_p_p bottom_p seln_b vrefn vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ matches the vrefp gate, off at 0.3 V
 * Place sampling capacitor, p side
 XCs_p_1 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Cs1
 XCs_p_2 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Cs1
@@ -115,11 +124,14 @@ XClsp_p_18 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.
 XClsp_p_19 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
 * Charge level shift from bias, p side
 XMlsn_p ngate_p phi1 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small, charge injection on the gate
+XMlsn_dummy_p ngate_p phi1_b ngate_p vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of XMlsn, takes back its channel charge
 XMlsp_p_n pgate_p phi1 vbp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ charges 1.9 pF near mid-rail in phase 1
 XMlsp_p_p pgate_p phi1_b vbp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
+XMlsp_dummy_p_n pgate_p phi1_b pgate_p vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half of XMlsp_p_n, takes back its channel charge
+XMlsp_dummy_p_p pgate_p phi1 pgate_p vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ half of XMlsp_p_p, takes back its channel charge
 * Switch amplifier supply, p side
 XMhead_p header_p phi2_b vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.25 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.25, L 0.25 for power-down leakage
-XMfoot_p footer_p phi2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=2.9 as=3.19 pd=25.8 ps=28.38 nf=20 $ 20 replica fingers of 1/0.15, low drop
+XMfoot_p footer_p phi2 vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
 * Amplify, cascoded inverter, p side
 XMp_p pcascode_p pgate_p header_p vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 ad=11.6 as=12.76 pd=85.8 ps=94.38 nf=20 $ 20 replica fingers of 4/0.5, weak inversion for gm/Id
 XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5
@@ -128,14 +140,14 @@ XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 
 * Feed back common mode, p side
 XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
 XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
-XMcmr_p_own_n common_p_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
-XMcmr_p_own_p common_p_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
-XMcmo_p_own_n common_p_own phi2 outp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
-XMcmo_p_own_p common_p_own phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
-XMcmr_p_cross_n common_p_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
-XMcmr_p_cross_p common_p_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
-XMcmo_p_cross_n common_p_cross phi2 outn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
-XMcmo_p_cross_p common_p_cross phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
+XMcmr_p_own_n common_p_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmr_p_own_p common_p_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmo_p_own_n common_p_own phi2 outp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmo_p_own_p common_p_own phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmr_p_cross_n common_p_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmr_p_cross_p common_p_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmo_p_cross_n common_p_cross phi2 outn vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmo_p_cross_p common_p_cross phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
 * Reset in power-down, p side
 XMpdg_p virtual_p pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_p_n outp pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
@@ -154,9 +166,12 @@ XMin_n_n bottom_n phi1d inn vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.
 XMin_n_p bottom_n phi1d_b inn vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, n side
 XMtop_n virtual_n phi1 vx vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 700 ohm at ss 0 C, settles in phase 1
+XMtop_dummy_n virtual_n phi1_b virtual_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ half of XMtop, takes back its channel charge when phi1 opens
 * Connect DAC reference, n side
-XMrefp_n bottom_n seln_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ about 400 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
-XMrefn_n bottom_n selp vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 330 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefp_n_p bottom_n seln_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ about 400 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefp_n_n bottom_n seln vrefp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matches the vrefn gate, nearly off at 1.3 V
+XMrefn_n_n bottom_n selp vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 330 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefn_n_p bottom_n selp_b vrefn vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ matches the vrefp gate, off at 0.3 V
 * Place sampling capacitor, n side
 XCs_n_1 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Cs1
 XCs_n_2 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Cs1
@@ -251,11 +266,14 @@ XClsp_n_18 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.
 XClsp_n_19 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
 * Charge level shift from bias, n side
 XMlsn_n ngate_n phi1 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small, charge injection on the gate
+XMlsn_dummy_n ngate_n phi1_b ngate_n vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of XMlsn, takes back its channel charge
 XMlsp_n_n pgate_n phi1 vbp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ charges 1.9 pF near mid-rail in phase 1
 XMlsp_n_p pgate_n phi1_b vbp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
+XMlsp_dummy_n_n pgate_n phi1_b pgate_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half of XMlsp_n_n, takes back its channel charge
+XMlsp_dummy_n_p pgate_n phi1 pgate_n vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ half of XMlsp_n_p, takes back its channel charge
 * Switch amplifier supply, n side
 XMhead_n header_n phi2_b vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.25 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.25, L 0.25 for power-down leakage
-XMfoot_n footer_n phi2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=2.9 as=3.19 pd=25.8 ps=28.38 nf=20 $ 20 replica fingers of 1/0.15, low drop
+XMfoot_n footer_n phi2 vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
 * Amplify, cascoded inverter, n side
 XMp_n pcascode_n pgate_n header_n vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 ad=11.6 as=12.76 pd=85.8 ps=94.38 nf=20 $ 20 replica fingers of 4/0.5, weak inversion for gm/Id
 XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5
@@ -264,14 +282,14 @@ XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 
 * Feed back common mode, n side
 XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
 XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
-XMcmr_n_own_n common_n_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
-XMcmr_n_own_p common_n_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
-XMcmo_n_own_n common_n_own phi2 outn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
-XMcmo_n_own_p common_n_own phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
-XMcmr_n_cross_n common_n_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
-XMcmr_n_cross_p common_n_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
-XMcmo_n_cross_n common_n_cross phi2 outp vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ mid-rail at ss 0 C, a 2 um gate left Ccm lagging into a slow tail
-XMcmo_n_cross_p common_n_cross phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ 2x n width for mobility
+XMcmr_n_own_n common_n_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmr_n_own_p common_n_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmo_n_own_n common_n_own phi2 outn vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmo_n_own_p common_n_own phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmr_n_cross_n common_n_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmr_n_cross_p common_n_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmo_n_cross_n common_n_cross phi2 outp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmo_n_cross_p common_n_cross phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
 * Reset in power-down, n side
 XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_n outn pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine

@@ -15,6 +15,7 @@
 vvin_probe vin_probe 0 {vin}
 
 .save v(bs) v(vdd) v(vin_probe) i(vsupply)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) v(xdut.vx) v(vrefp_bench) v(vrefn_bench)
 .tran 24.4140625n 44.85u
 
 .control
@@ -52,5 +53,97 @@ echo "ones = $&ones"
 echo "bitstream_mean = $&mean"
 echo "mean_error = $&error"
 echo "power_uw = $power_value"
+
+* Check common mode, taps and rails from 5 cycles after release to the end
+* The first integrator integrates in phase 2 and the second in phase 1, so each is sampled 1 ns
+* before the clk edge that ends its phase: the clk rises at (k + 0.5) T and falls at k T.
+setplot tran1
+let period = 195.3125e-9
+let reference_p = v(vrefp_bench)[0]
+let reference_n = v(vrefn_bench)[0]
+let vcm_nominal = (reference_p + reference_n)/2
+let vx_nominal = reference_n + (reference_p - reference_n)/10
+let first_cycle = 10
+let last_cycle = 228
+let check_start = first_cycle*period
+let check_stop = (last_cycle + 1)*period
+echo "checking common mode over cycles $&first_cycle to $&last_cycle"
+let cm_error = 0
+let cycle = first_cycle
+while cycle le last_cycle
+  let time_first = (cycle + 0.5)*period - 1e-9
+  let time_second = (cycle + 1)*period - 1e-9
+  meas tran first_p find v(xdut.x1p) at=$&time_first
+  meas tran first_n find v(xdut.x1n) at=$&time_first
+  meas tran first_vcm find v(xdut.vcm) at=$&time_first
+  meas tran second_p find v(xdut.x2p) at=$&time_second
+  meas tran second_n find v(xdut.x2n) at=$&time_second
+  meas tran second_vcm find v(xdut.vcm) at=$&time_second
+  let error_first = abs((first_p + first_n)/2 - first_vcm)
+  let error_second = abs((second_p + second_n)/2 - second_vcm)
+  if error_first gt cm_error
+    let cm_error = error_first
+  end
+  if error_second gt cm_error
+    let cm_error = error_second
+  end
+  let cycle = cycle + 1
+end
+
+* Find the worst tap error over the same span
+meas tran vcm_high max v(xdut.vcm) from=$&check_start to=$&check_stop
+meas tran vcm_low min v(xdut.vcm) from=$&check_start to=$&check_stop
+meas tran vx_high max v(xdut.vx) from=$&check_start to=$&check_stop
+meas tran vx_low min v(xdut.vx) from=$&check_start to=$&check_stop
+let tap_error = abs(vcm_high - vcm_nominal)
+if abs(vcm_low - vcm_nominal) gt tap_error
+  let tap_error = abs(vcm_low - vcm_nominal)
+end
+if abs(vx_high - vx_nominal) gt tap_error
+  let tap_error = abs(vx_high - vx_nominal)
+end
+if abs(vx_low - vx_nominal) gt tap_error
+  let tap_error = abs(vx_low - vx_nominal)
+end
+
+* Find the smallest output distance from either rail
+meas tran x1p_high max v(xdut.x1p) from=$&check_start to=$&check_stop
+meas tran x1p_low min v(xdut.x1p) from=$&check_start to=$&check_stop
+meas tran x1n_high max v(xdut.x1n) from=$&check_start to=$&check_stop
+meas tran x1n_low min v(xdut.x1n) from=$&check_start to=$&check_stop
+meas tran x2p_high max v(xdut.x2p) from=$&check_start to=$&check_stop
+meas tran x2p_low min v(xdut.x2p) from=$&check_start to=$&check_stop
+meas tran x2n_high max v(xdut.x2n) from=$&check_start to=$&check_stop
+meas tran x2n_low min v(xdut.x2n) from=$&check_start to=$&check_stop
+let supply = $supply_value
+let rail_margin = supply - x1p_high
+if supply - x1n_high lt rail_margin
+  let rail_margin = supply - x1n_high
+end
+if supply - x2p_high lt rail_margin
+  let rail_margin = supply - x2p_high
+end
+if supply - x2n_high lt rail_margin
+  let rail_margin = supply - x2n_high
+end
+if x1p_low lt rail_margin
+  let rail_margin = x1p_low
+end
+if x1n_low lt rail_margin
+  let rail_margin = x1n_low
+end
+if x2p_low lt rail_margin
+  let rail_margin = x2p_low
+end
+if x2n_low lt rail_margin
+  let rail_margin = x2n_low
+end
+
+* Report common mode, taps and rail margin
+let cm_error_mv = cm_error*1e3
+let tap_error_mv = tap_error*1e3
+echo "cm_error_mv = $&cm_error_mv"
+echo "tap_error_mv = $&tap_error_mv"
+echo "rail_margin_v = $&rail_margin"
 .endc
 .end

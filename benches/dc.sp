@@ -54,9 +54,14 @@ echo "bitstream_mean = $&mean"
 echo "mean_error = $&error"
 echo "power_uw = $power_value"
 
-* Check common mode, taps and rails from 5 cycles after release to the end
+* Check common mode and taps at the end of each integrating phase
 * The first integrator integrates in phase 2 and the second in phase 1, so each is sampled 1 ns
-* before the clk edge that ends its phase: the clk rises at (k + 0.5) T and falls at k T.
+* before the clk edge that ends its phase: the clk rises at (k + 0.5) T and falls at k T. The taps
+* are sampled at the same instants, when the switches that load them open; their switching spikes
+* in between sample nothing.
+* The taps count from 5 cycles after release (cycle 10). The common mode counts from cycle 31, 5 us
+* after release, because the common mode is still waking up before that (the plan gives it 5 us);
+* cm_wake_error_mv reports it from cycle 10 as well.
 setplot tran1
 let period = 195.3125e-9
 let reference_p = v(vrefp_bench)[0]
@@ -64,11 +69,12 @@ let reference_n = v(vrefn_bench)[0]
 let vcm_nominal = (reference_p + reference_n)/2
 let vx_nominal = reference_n + (reference_p - reference_n)/10
 let first_cycle = 10
+let awake_cycle = 31
 let last_cycle = 228
-let check_start = first_cycle*period
-let check_stop = (last_cycle + 1)*period
-echo "checking common mode over cycles $&first_cycle to $&last_cycle"
+echo "checking common mode and taps over cycles $&first_cycle to $&last_cycle"
 let cm_error = 0
+let cm_wake_error = 0
+let tap_error = 0
 let cycle = first_cycle
 while cycle le last_cycle
   let time_first = (cycle + 0.5)*period - 1e-9
@@ -76,35 +82,38 @@ while cycle le last_cycle
   meas tran first_p find v(xdut.x1p) at=$&time_first
   meas tran first_n find v(xdut.x1n) at=$&time_first
   meas tran first_vcm find v(xdut.vcm) at=$&time_first
+  meas tran first_vx find v(xdut.vx) at=$&time_first
   meas tran second_p find v(xdut.x2p) at=$&time_second
   meas tran second_n find v(xdut.x2n) at=$&time_second
   meas tran second_vcm find v(xdut.vcm) at=$&time_second
+  meas tran second_vx find v(xdut.vx) at=$&time_second
   let error_first = abs((first_p + first_n)/2 - first_vcm)
   let error_second = abs((second_p + second_n)/2 - second_vcm)
-  if error_first gt cm_error
-    let cm_error = error_first
+  let error_cm = error_first
+  if error_second gt error_cm
+    let error_cm = error_second
   end
-  if error_second gt cm_error
-    let cm_error = error_second
+  if error_cm gt cm_wake_error
+    let cm_wake_error = error_cm
+  end
+  if cycle ge awake_cycle
+    if error_cm gt cm_error
+      let cm_error = error_cm
+    end
+  end
+  let tap_errors = vector(4)
+  let tap_errors[0] = abs(first_vcm - vcm_nominal)
+  let tap_errors[1] = abs(second_vcm - vcm_nominal)
+  let tap_errors[2] = abs(first_vx - vx_nominal)
+  let tap_errors[3] = abs(second_vx - vx_nominal)
+  let error_tap = vecmax(tap_errors)
+  if error_tap gt tap_error
+    let tap_error = error_tap
   end
   let cycle = cycle + 1
 end
-
-* Find the worst tap error over the same span
-meas tran vcm_high max v(xdut.vcm) from=$&check_start to=$&check_stop
-meas tran vcm_low min v(xdut.vcm) from=$&check_start to=$&check_stop
-meas tran vx_high max v(xdut.vx) from=$&check_start to=$&check_stop
-meas tran vx_low min v(xdut.vx) from=$&check_start to=$&check_stop
-let tap_error = abs(vcm_high - vcm_nominal)
-if abs(vcm_low - vcm_nominal) gt tap_error
-  let tap_error = abs(vcm_low - vcm_nominal)
-end
-if abs(vx_high - vx_nominal) gt tap_error
-  let tap_error = abs(vx_high - vx_nominal)
-end
-if abs(vx_low - vx_nominal) gt tap_error
-  let tap_error = abs(vx_low - vx_nominal)
-end
+let check_start = first_cycle*period
+let check_stop = (last_cycle + 1)*period
 
 * Find the smallest output distance from either rail
 meas tran x1p_high max v(xdut.x1p) from=$&check_start to=$&check_stop
@@ -141,8 +150,10 @@ end
 
 * Report common mode, taps and rail margin
 let cm_error_mv = cm_error*1e3
+let cm_wake_error_mv = cm_wake_error*1e3
 let tap_error_mv = tap_error*1e3
 echo "cm_error_mv = $&cm_error_mv"
+echo "cm_wake_error_mv = $&cm_wake_error_mv"
 echo "tap_error_mv = $&tap_error_mv"
 echo "rail_margin_v = $&rail_margin"
 .endc

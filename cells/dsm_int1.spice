@@ -9,9 +9,10 @@
 * than it would cost on the output in load.
 * Common-mode feedback: two 150 fF capacitors on each virtual ground, gain 2 Ccm/Ci1 = 1/16 a cycle.
 * The feedback leaves the output common mode at the fixed charge per cycle over 2 Ccm, so that charge
-* is cancelled where it is made: half-size dummies beside the top-plate and level-shift switches,
+* is cancelled where it is made: dummies beside the top-plate and level-shift switches, and
 * common-mode switches and supply switches with equal NMOS and PMOS widths, so that their gate
-* overlaps cancel.
+* overlaps cancel. The dummies are as wide as their switches because each switch leaves nearly all of
+* its charge on the gate or virtual-ground side: half-size dummies took back only half.
 
 * Invert power-down
 XMpdinv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for power-down leakage
@@ -22,7 +23,7 @@ XMin_p_n bottom_p phi1d inp vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.
 XMin_p_p bottom_p phi1d_b inp vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, p side
 XMtop_p virtual_p phi1 vx vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 700 ohm at ss 0 C, settles in phase 1
-XMtop_dummy_p virtual_p phi1_b virtual_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ half of XMtop, takes back its channel charge when phi1 opens
+XMtop_dummy_p virtual_p phi1_b virtual_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as wide as XMtop, takes back its charge when phi1 opens; a half-size dummy took back only half
 * Connect DAC reference, p side
 * Each reference switch is the same transmission gate, so either decision kicks the two bottom plates
 * alike and the select edges leave no bit-dependent differential charge.
@@ -124,11 +125,11 @@ XClsp_p_18 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.
 XClsp_p_19 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
 * Charge level shift from bias, p side
 XMlsn_p ngate_p phi1 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small, charge injection on the gate
-XMlsn_dummy_p ngate_p phi1_b ngate_p vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of XMlsn, takes back its channel charge
+XMlsn_dummy_p ngate_p phi1_b ngate_p vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as wide as XMlsn, takes back its charge
 XMlsp_p_n pgate_p phi1 vbp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ charges 1.9 pF near mid-rail in phase 1
 XMlsp_p_p pgate_p phi1_b vbp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
-XMlsp_dummy_p_n pgate_p phi1_b pgate_p vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half of XMlsp_p_n, takes back its channel charge
-XMlsp_dummy_p_p pgate_p phi1 pgate_p vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ half of XMlsp_p_p, takes back its channel charge
+XMlsp_dummy_p_n pgate_p phi1_b pgate_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as XMlsp_p_n, takes back its charge
+XMlsp_dummy_p_p pgate_p phi1 pgate_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as wide as XMlsp_p_p, takes back its charge
 * Switch amplifier supply, p side
 XMhead_p header_p phi2_b vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.25 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.25, L 0.25 for power-down leakage
 XMfoot_p footer_p phi2 vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
@@ -166,7 +167,7 @@ XMin_n_n bottom_n phi1d inn vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.
 XMin_n_p bottom_n phi1d_b inn vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
 * Tie virtual ground to vx, n side
 XMtop_n virtual_n phi1 vx vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 700 ohm at ss 0 C, settles in phase 1
-XMtop_dummy_n virtual_n phi1_b virtual_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ half of XMtop, takes back its channel charge when phi1 opens
+XMtop_dummy_n virtual_n phi1_b virtual_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as wide as XMtop, takes back its charge when phi1 opens; a half-size dummy took back only half
 * Connect DAC reference, n side
 XMrefp_n_p bottom_n seln_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ about 400 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
 XMrefp_n_n bottom_n seln vrefp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matches the vrefn gate, nearly off at 1.3 V
@@ -266,11 +267,11 @@ XClsp_n_18 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.
 XClsp_n_19 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
 * Charge level shift from bias, n side
 XMlsn_n ngate_n phi1 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small, charge injection on the gate
-XMlsn_dummy_n ngate_n phi1_b ngate_n vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ half of XMlsn, takes back its channel charge
+XMlsn_dummy_n ngate_n phi1_b ngate_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as wide as XMlsn, takes back its charge
 XMlsp_n_n pgate_n phi1 vbp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ charges 1.9 pF near mid-rail in phase 1
 XMlsp_n_p pgate_n phi1_b vbp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x n width for mobility
-XMlsp_dummy_n_n pgate_n phi1_b pgate_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half of XMlsp_n_n, takes back its channel charge
-XMlsp_dummy_n_p pgate_n phi1 pgate_n vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ half of XMlsp_n_p, takes back its channel charge
+XMlsp_dummy_n_n pgate_n phi1_b pgate_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as XMlsp_n_n, takes back its charge
+XMlsp_dummy_n_p pgate_n phi1 pgate_n vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as wide as XMlsp_n_p, takes back its charge
 * Switch amplifier supply, n side
 XMhead_n header_n phi2_b vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.25 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.25, L 0.25 for power-down leakage
 XMfoot_n footer_n phi2 vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel

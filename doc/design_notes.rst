@@ -132,3 +132,83 @@ loaded the output and the settling error at ss rose to 0.41% (70 C) and 1.0% (0 
 not kept. A trace of the same run shows the amplifier current at the end of phase 2 at about 37 µA,
 dipping by about 6% on some cycles with the bit pattern, which keeps the wake-up row from settling
 inside 5%. The wake-up row stays pending.
+
+Second integrator charged with the first one's common mode
+----------------------------------------------------------
+
+In the whole modulator at tt and +0.5 FS, vcm climbed from 0.80 V to 1.00 V and vx from 0.40 V to
+0.44 V over the 45 µs run, the first integrator's output common mode ended 0.13 V above the moved
+vcm, and the second's 0.5 V to 0.7 V above it (scratch copy of the ``dc`` bench that writes the
+integrator outputs, virtual grounds and taps, tt, schematic). The second integrator returned each
+bottom plate of Cs2 to vcm in its integrating phase, so the first integrator's common-mode error
+entered it as charge, Cs2 (x1cm - vcm) a cycle against 2 Ccm2. One switch between the two bottom
+plates on phi1d now transfers only the differential charge. In the same run the second
+integrator's common mode came to -33 mV to -44 mV, vcm to 0.837 V and vx to 0.408 V; the first
+integrator's stayed at +120 mV.
+
+First integrator's fixed common-mode charge
+-------------------------------------------
+
+The first integrator's output common mode sits at its fixed common-mode charge per cycle over
+2 Ccm1 = 0.3 pF above vcm. With the taps held by ideal sources and the second integrator repaired
+(scratch copies, 20 µs, tt, +0.5 FS, schematic, read at cycle 96) it read +114 mV, about 34 fC.
+Replacing one group of devices at a time by ideal switches gave each contribution:
+
+================================================  ==========  =========
+Devices made ideal                                Change      Charge
+================================================  ==========  =========
+Top-plate switches XMtop (phi1)                   -21 mV      6.3 fC
+Level-shift charging switches XMlsn, XMlsp        -19 mV      5.7 fC
+Common-mode feedback switches                     -13 mV      3.9 fC
+Supply switches XMhead, XMfoot                    -39 mV      11.8 fC
+Second integrator's input switches on x1          +15 mV      -4.6 fC
+================================================  ==========  =========
+
+The rest, about 6 fC, matches the virtual grounds ending phase 2 2.1 mV to 2.5 mV above vx, against
+the 2.3 pF of Cs1, wire and Ccm1 that phase 1 returns to vx. The supply switches' share is their gate
+overlap: the 40 µm header and the 20 µm footer kick header_p up and footer_p down when phase 2 ends,
+and the amplifier passes the difference to the output while the virtual ground is held. A 40 µm
+footer (20 fingers of 2/0.15, with the replica footer at 2/0.15) cancelled it and more: -49 mV.
+Half-size dummies on the top-plate and level-shift switches took -12 mV and -9 mV, half of what the
+ideal switches took, and common-mode switches with NMOS as wide as PMOS (16 µm) took -15 mV. All four
+together left +37 mV at tt, +19 mV at ss and +37 mV at ff (ideal taps). Full-size dummies then took
+the common mode at tt to +19 mV to +22 mV (real taps), and the settling error at ss and 0 C fell
+from 0.238% to 0.140% (``settle`` bench, scratch copy), since the wider footer leaves Mn more drain
+voltage.
+
+A 60 µm footer, tried to cancel the rest, brought the first integrator to -6 mV at tt but the
+second integrator to +101 mV, because the replica footer that grew with it no longer matched the
+second integrator's footers. It was not kept: each footer is as wide as its header instead, which
+cancels the overlap and not a tuned sum.
+
+Second integrator's own common-mode charge
+------------------------------------------
+
+The second integrator has the same switches against a common-mode feedback of only 2 Ccm2 = 40 fF,
+so each femtocoulomb a cycle moves its output common mode by 25 mV. With its bottom plates joined it
+read +72 mV at ss and rising (ideal taps, 20 µs, +0.5 FS, schematic). Footers as wide as its headers,
+half-size dummies and balanced common-mode switches took it to +28 mV, and Ccm2 of 40 fF instead of
+20 fF to +15 mV. Its minimum-width level-shift switches doubled to 0.84 µm so that their dummies can
+be half their width.
+
+Divider taps against the residual charge
+----------------------------------------
+
+With the common-mode charge cancelled, the 200 kΩ divider still let vcm sit 11 mV high at tt
+(50 kΩ at vcm). A 40 kΩ divider of ten 4 kΩ res_high_po units (w 0.69 µm, l 7.4 µm, 4.01 kΩ at tt
+in a DC run of one unit) holds vcm within 3 mV and vx within 2 mV of their nominal values at the
+ends of the integrating phases (tt, +0.5 FS). It draws 25 µA from the references and nothing from
+vdd. A 20 kΩ divider was no better at the phase ends. Neither holds the taps through the first
+cycles after release, when the level-shift capacitors are recharged through the virtual grounds
+(vx 0.372 V and vcm 0.776 V at cycle 8 with 40 kΩ), and the taps spike by 10 mV to 18 mV at the phase
+edges in between; the bench samples the taps at the phase ends, where the switches sample them.
+
+DAC reference switches of unequal charge
+----------------------------------------
+
+Each side of the first integrator connected vrefp through a 24 µm PMOS and vrefn through a 4 µm
+NMOS, so the two decisions kicked the bottom plates differently. Each reference switch is now the
+same transmission gate (24 µm PMOS and 4 µm NMOS), so either decision kicks both sides alike. The
+added devices are nearly off at their references, so the on-resistance stays 330 Ω at vrefp and
+319 Ω at vrefn (DC run of the gates alone at ss, 0 C, 1.62 V), R_on Cs1 about 0.4 ns. The selects
+now drive twice their former gate width, 8 µm of NMOS and 48 µm of PMOS each.

@@ -6,7 +6,7 @@
 * The unit MIM is 5 x 5 um, about 50 fF: Cs2 = 6 units, Ci2 = 12 units, level shift 5 units each.
 * Each amplifier device is 2 fingers of the replica's width in dsm_bias, so a side draws 2 replica
 * currents (2 uA at 1 uA).
-* Common-mode feedback: two 40 fF capacitors on each virtual ground, gain 2 Ccm/Ci2 = 2/15 a cycle.
+* Common-mode feedback: two 60 fF capacitors on each virtual ground, gain 2 Ccm/Ci2 = 1/5 a cycle.
 * The fixed common-mode charge per cycle is cancelled where it is made: half-size dummies beside the
 * top-plate and level-shift switches, common-mode switches and supply switches with equal NMOS and
 * PMOS widths, so that their gate overlaps cancel.
@@ -73,16 +73,16 @@ XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=0.58 as=1.
 XMnc_p outp vcasn ncascode_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16 nf=2 $ 2 replica fingers of 1/0.5
 XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.5
 * Feed back common mode, p side
-XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF common-mode feedback, 20 fF left 28 mV at ss
-XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF common-mode feedback, 20 fF left 28 mV at ss
+XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF common-mode feedback, 40 fF left -33 mV at ff
+XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF common-mode feedback, 40 fF left -33 mV at ff
 XMcmr_p_own_n common_p_own phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmr_p_own_p common_p_own phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 40 fF plate
+XMcmr_p_own_p common_p_own phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 60 fF plate
 XMcmo_p_own_n common_p_own phi1 outp vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmo_p_own_p common_p_own phi1_b outp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 40 fF plate
+XMcmo_p_own_p common_p_own phi1_b outp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 60 fF plate
 XMcmr_p_cross_n common_p_cross phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmr_p_cross_p common_p_cross phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 40 fF plate
+XMcmr_p_cross_p common_p_cross phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 60 fF plate
 XMcmo_p_cross_n common_p_cross phi1 outn vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmo_p_cross_p common_p_cross phi1_b outn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 40 fF plate
+XMcmo_p_cross_p common_p_cross phi1_b outn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 60 fF plate
 * Reset in power-down, p side
 XMpdg_p virtual_p pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_p_n outp pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
@@ -92,8 +92,8 @@ Cwire_virtual_p virtual_p vss 55f $ wire estimate, route plus 50 fF level-shift 
 Cwire_bottom_p bottom_p vss 35f $ wire estimate, route plus 30 fF Cs2 bottom plate
 Cwire_ngate_p ngate_p vss 2f $ wire estimate
 Cwire_pgate_p pgate_p vss 2f $ wire estimate
-Cwire_common_p_own common_p_own vss 4f $ wire estimate, Ccm bottom plate
-Cwire_common_p_cross common_p_cross vss 4f $ wire estimate, Ccm bottom plate
+Cwire_common_p_own common_p_own vss 6f $ wire estimate, Ccm bottom plate
+Cwire_common_p_cross common_p_cross vss 6f $ wire estimate, Ccm bottom plate
 Cwire_outp outp vss 80f $ wire estimate, route plus 60 fF Ci2 bottom plate
 
 * Sample bottom plate, n side
@@ -149,16 +149,16 @@ XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=0.58 as=1.
 XMnc_n outn vcasn ncascode_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16 nf=2 $ 2 replica fingers of 1/0.5
 XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.5
 * Feed back common mode, n side
-XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF common-mode feedback, 20 fF left 28 mV at ss
-XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF common-mode feedback, 20 fF left 28 mV at ss
+XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF common-mode feedback, 40 fF left -33 mV at ff
+XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48 $ 60 fF common-mode feedback, 40 fF left -33 mV at ff
 XMcmr_n_own_n common_n_own phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmr_n_own_p common_n_own phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 40 fF plate
+XMcmr_n_own_p common_n_own phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 60 fF plate
 XMcmo_n_own_n common_n_own phi1 outn vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmo_n_own_p common_n_own phi1_b outn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 40 fF plate
+XMcmo_n_own_p common_n_own phi1_b outn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 60 fF plate
 XMcmr_n_cross_n common_n_cross phi2 vcm vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmr_n_cross_p common_n_cross phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 40 fF plate
+XMcmr_n_cross_p common_n_cross phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 60 fF plate
 XMcmo_n_cross_n common_n_cross phi1 outp vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmo_n_cross_p common_n_cross phi1_b outp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 40 fF plate
+XMcmo_n_cross_p common_n_cross phi1_b outp vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 60 fF plate
 * Reset in power-down, n side
 XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_n outn pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
@@ -168,7 +168,7 @@ Cwire_virtual_n virtual_n vss 55f $ wire estimate, route plus 50 fF level-shift 
 Cwire_bottom_n bottom_n vss 35f $ wire estimate, route plus 30 fF Cs2 bottom plate
 Cwire_ngate_n ngate_n vss 2f $ wire estimate
 Cwire_pgate_n pgate_n vss 2f $ wire estimate
-Cwire_common_n_own common_n_own vss 4f $ wire estimate, Ccm bottom plate
-Cwire_common_n_cross common_n_cross vss 4f $ wire estimate, Ccm bottom plate
+Cwire_common_n_own common_n_own vss 6f $ wire estimate, Ccm bottom plate
+Cwire_common_n_cross common_n_cross vss 6f $ wire estimate, Ccm bottom plate
 Cwire_outn outn vss 80f $ wire estimate, route plus 60 fF Ci2 bottom plate
 .ends dsm_int2

@@ -149,6 +149,32 @@ if x2n_low lt rail_margin
 end
 
 * Report common mode, taps and rail margin
+* Find the smallest sampled distance from either rail as well
+* The continuous figure above also catches glitches at the phase edges.
+let sampled_margin = 10
+let cycle = first_cycle
+while cycle le last_cycle
+  let time_first = (cycle + 0.5)*period - 1e-9
+  let time_second = (cycle + 1)*period - 1e-9
+  meas tran first_p find v(xdut.x1p) at=$&time_first
+  meas tran first_n find v(xdut.x1n) at=$&time_first
+  meas tran second_p find v(xdut.x2p) at=$&time_second
+  meas tran second_n find v(xdut.x2n) at=$&time_second
+  let margins = vector(8)
+  let margins[0] = first_p
+  let margins[1] = first_n
+  let margins[2] = second_p
+  let margins[3] = second_n
+  let margins[4] = supply - first_p
+  let margins[5] = supply - first_n
+  let margins[6] = supply - second_p
+  let margins[7] = supply - second_n
+  if vecmin(margins) lt sampled_margin
+    let sampled_margin = vecmin(margins)
+  end
+  let cycle = cycle + 1
+end
+
 let cm_error_mv = cm_error*1e3
 let cm_wake_error_mv = cm_wake_error*1e3
 let tap_error_mv = tap_error*1e3
@@ -156,5 +182,6 @@ echo "cm_error_mv = $&cm_error_mv"
 echo "cm_wake_error_mv = $&cm_wake_error_mv"
 echo "tap_error_mv = $&tap_error_mv"
 echo "rail_margin_v = $&rail_margin"
+echo "rail_margin_sampled_v = $&sampled_margin"
 .endc
 .end

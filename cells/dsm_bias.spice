@@ -128,19 +128,20 @@ XCcn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF against cascode s
 XCcp vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF against cascode source kicks, small for wake-up
 
 * Divide references for vcm and vx
-* Ten 4 kohm units, 5 : 4 : 1 from vrefp to vrefn, so vcm = 0.8 V and vx = 0.4 V.
-* The taps are 10 kohm (vcm) and 3.6 kohm (vx) so that the integrators' residual common-mode charge
-* moves them by a few mV; the divider draws 25 uA from the references, not from vdd.
-XRd1 vrefp div_1 vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd2 div_1 div_2 vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd3 div_2 div_3 vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd4 div_3 div_4 vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd5 div_4 vcm vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd6 vcm div_6 vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd7 div_6 div_7 vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd8 div_7 div_8 vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd9 div_8 vx vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
-XRd10 vx vrefn vss sky130_fd_pr__res_high_po w=0.69 l=7.4 $ 4 kohm unit
+* Ten 3 kohm units, 5 : 4 : 1 from vrefp to vrefn, so vcm = 0.8 V and vx = 0.4 V.
+* The taps are 7.5 kohm (vcm) and 2.7 kohm (vx) so that the integrators' common-mode charge moves
+* them by a few mV, also while the common mode wakes; the divider draws 33 uA from the references,
+* not from vdd.
+XRd1 vrefp div_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd2 div_1 div_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd3 div_2 div_3 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd4 div_3 div_4 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd5 div_4 vcm vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd6 vcm div_6 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd7 div_6 div_7 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd8 div_7 div_8 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd9 div_8 vx vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd10 vx vrefn vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 * Decouple taps, 10.4 pF each
 XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit

@@ -27,9 +27,9 @@ XMtop_dummy_p virtual_p phi1_b virtual_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 
 * Connect DAC reference, p side
 * Each reference switch is the same transmission gate, so either decision kicks the two bottom plates
 * alike and the select edges leave no bit-dependent differential charge.
-XMrefp_p_p bottom_p selp_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ about 400 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefp_p_p bottom_p selp_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 330 ohm as a gate at ss 0 C, R_on x Cs1 about 0.4 ns
 XMrefp_p_n bottom_p selp vrefp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matches the vrefn gate, nearly off at 1.3 V
-XMrefn_p_n bottom_p seln vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 330 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefn_p_n bottom_p seln vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 320 ohm as a gate at ss 0 C, R_on x Cs1 about 0.4 ns
 XMrefn_p_p bottom_p seln_b vrefn vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ matches the vrefp gate, off at 0.3 V
 * Place sampling capacitor, p side
 XCs_p_1 virtual_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Cs1
@@ -169,9 +169,9 @@ XMin_n_p bottom_n phi1d_b inn vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as
 XMtop_n virtual_n phi1 vx vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 700 ohm at ss 0 C, settles in phase 1
 XMtop_dummy_n virtual_n phi1_b virtual_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as wide as XMtop, takes back its charge when phi1 opens; a half-size dummy took back only half
 * Connect DAC reference, n side
-XMrefp_n_p bottom_n seln_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ about 400 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefp_n_p bottom_n seln_b vrefp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 330 ohm as a gate at ss 0 C, R_on x Cs1 about 0.4 ns
 XMrefp_n_n bottom_n seln vrefp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matches the vrefn gate, nearly off at 1.3 V
-XMrefn_n_n bottom_n selp vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 330 ohm at ss 0 C, R_on x Cs1 under 0.5 ns
+XMrefn_n_n bottom_n selp vrefn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 320 ohm as a gate at ss 0 C, R_on x Cs1 about 0.4 ns
 XMrefn_n_p bottom_n selp_b vrefn vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ matches the vrefp gate, off at 0.3 V
 * Place sampling capacitor, n side
 XCs_n_1 virtual_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Cs1

@@ -7,7 +7,7 @@
 * currents (20 uA at 1 uA). Change the finger count, not the finger width: the kit bins by finger width.
 * Ci1 has its bottom plate on the virtual ground: its parasitic costs less there in feedback factor
 * than it would cost on the output in load.
-* Common-mode feedback: two 300 fF capacitors on each virtual ground, gain 2 Ccm/Ci1 = 1/8 a cycle.
+* Common-mode feedback: two 150 fF capacitors on each virtual ground, gain 2 Ccm/Ci1 = 1/16 a cycle.
 * The feedback leaves the output common mode at the fixed charge per cycle over 2 Ccm, so that charge
 * is cancelled where it is made: dummies beside the top-plate and level-shift switches, and
 * common-mode switches and supply switches with equal NMOS and PMOS widths, so that their gate
@@ -139,16 +139,16 @@ XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=5.8 as=6.
 XMnc_p outp vcasn ncascode_p vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=2.9 as=3.19 pd=25.8 ps=28.38 nf=20 $ 20 replica fingers of 1/0.5
 XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5, weak inversion for gm/Id
 * Feed back common mode, p side
-XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 300 fF common-mode feedback, 150 fF took 13 us to wake
-XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 300 fF common-mode feedback, 150 fF took 13 us to wake
-XMcmr_p_own_n common_p_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmr_p_own_p common_p_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ mid-rail at ss 0 C, twice the 150 fF pair's width so Ccm does not lag into a slow tail
-XMcmo_p_own_n common_p_own phi2 outp vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmo_p_own_p common_p_own phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ mid-rail at ss 0 C, twice the 150 fF pair's width so Ccm does not lag into a slow tail
-XMcmr_p_cross_n common_p_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmr_p_cross_p common_p_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ mid-rail at ss 0 C, twice the 150 fF pair's width so Ccm does not lag into a slow tail
-XMcmo_p_cross_n common_p_cross phi2 outn vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmo_p_cross_p common_p_cross phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ mid-rail at ss 0 C, twice the 150 fF pair's width so Ccm does not lag into a slow tail
+XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
+XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
+XMcmr_p_own_n common_p_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmr_p_own_p common_p_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmo_p_own_n common_p_own phi2 outp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmo_p_own_p common_p_own phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmr_p_cross_n common_p_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmr_p_cross_p common_p_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmo_p_cross_n common_p_cross phi2 outn vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmo_p_cross_p common_p_cross phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
 * Reset in power-down, p side
 XMpdg_p virtual_p pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_p_n outp pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
@@ -158,8 +158,8 @@ Cwire_virtual_p virtual_p vss 780f $ wire estimate, route plus 480 fF Ci1 and 29
 Cwire_bottom_p bottom_p vss 130f $ wire estimate, route plus 120 fF Cs1 bottom plate
 Cwire_ngate_p ngate_p vss 5f $ wire estimate
 Cwire_pgate_p pgate_p vss 5f $ wire estimate
-Cwire_common_p_own common_p_own vss 30f $ wire estimate, Ccm bottom plate
-Cwire_common_p_cross common_p_cross vss 30f $ wire estimate, Ccm bottom plate
+Cwire_common_p_own common_p_own vss 15f $ wire estimate, Ccm bottom plate
+Cwire_common_p_cross common_p_cross vss 15f $ wire estimate, Ccm bottom plate
 Cwire_outp outp vss 30f $ wire estimate, route
 
 * Sample bottom plate, n side
@@ -281,16 +281,16 @@ XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=5.8 as=6.
 XMnc_n outn vcasn ncascode_n vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=2.9 as=3.19 pd=25.8 ps=28.38 nf=20 $ 20 replica fingers of 1/0.5
 XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5, weak inversion for gm/Id
 * Feed back common mode, n side
-XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 300 fF common-mode feedback, 150 fF took 13 us to wake
-XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 300 fF common-mode feedback, 150 fF took 13 us to wake
-XMcmr_n_own_n common_n_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmr_n_own_p common_n_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ mid-rail at ss 0 C, twice the 150 fF pair's width so Ccm does not lag into a slow tail
-XMcmo_n_own_n common_n_own phi2 outn vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmo_n_own_p common_n_own phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ mid-rail at ss 0 C, twice the 150 fF pair's width so Ccm does not lag into a slow tail
-XMcmr_n_cross_n common_n_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmr_n_cross_p common_n_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ mid-rail at ss 0 C, twice the 150 fF pair's width so Ccm does not lag into a slow tail
-XMcmo_n_cross_n common_n_cross phi2 outp vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
-XMcmo_n_cross_p common_n_cross phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ mid-rail at ss 0 C, twice the 150 fF pair's width so Ccm does not lag into a slow tail
+XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
+XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
+XMcmr_n_own_n common_n_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmr_n_own_p common_n_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmo_n_own_n common_n_own phi2 outn vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmo_n_own_p common_n_own phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmr_n_cross_n common_n_cross phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmr_n_cross_p common_n_cross phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
+XMcmo_n_cross_n common_n_cross phi2 outp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
+XMcmo_n_cross_p common_n_cross phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
 * Reset in power-down, n side
 XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_n outn pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
@@ -300,7 +300,7 @@ Cwire_virtual_n virtual_n vss 780f $ wire estimate, route plus 480 fF Ci1 and 29
 Cwire_bottom_n bottom_n vss 130f $ wire estimate, route plus 120 fF Cs1 bottom plate
 Cwire_ngate_n ngate_n vss 5f $ wire estimate
 Cwire_pgate_n pgate_n vss 5f $ wire estimate
-Cwire_common_n_own common_n_own vss 30f $ wire estimate, Ccm bottom plate
-Cwire_common_n_cross common_n_cross vss 30f $ wire estimate, Ccm bottom plate
+Cwire_common_n_own common_n_own vss 15f $ wire estimate, Ccm bottom plate
+Cwire_common_n_cross common_n_cross vss 15f $ wire estimate, Ccm bottom plate
 Cwire_outn outn vss 30f $ wire estimate, route
 .ends dsm_int1

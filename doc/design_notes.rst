@@ -212,3 +212,57 @@ same transmission gate (24 µm PMOS and 4 µm NMOS), so either decision kicks bo
 added devices are nearly off at their references, so the on-resistance stays 330 Ω at vrefp and
 319 Ω at vrefn (DC run of the gates alone at ss, 0 C, 1.62 V), R_on Cs1 about 0.4 ns. The selects
 now drive twice their former gate width, 8 µm of NMOS and 48 µm of PMOS each.
+
+Common mode too slow to wake
+----------------------------
+
+With the charge cancelled, the ``wake`` bench at tt read 22.5 µs: the first integrator's common mode
+took 13.0 µs to come within 5 mV, and the amplifier current at the end of phase 2 was last outside
+5% at 22.5 µs (schematic). The common mode falls about 0.1 V below vcm in the first cycles after
+release, while the level-shift capacitors are recharged through the virtual grounds, and the
+feedback removes 1/16 of it a cycle. Common-mode capacitors of 300 fF (gain 1/8 a cycle) with
+switches twice as wide (32 µm NMOS and PMOS) brought the row to 8.7 µs at tt, 9.3 µs at ss and
+19.6 µs at ff, where the amplifier current still moved with the bit pattern (common mode 3.8 µs).
+The settling error at ss fell to 0.172% at 0 C but rose from 0.023% to 0.097% at 70 C, above its
+0.05% limit (``settle`` bench); 225 fF with 24 µm switches gave 9.4 µs at tt and 0.051% at 70 C. The
+feedback stays at 150 fF, and the wake-up row stays open.
+
+The doubled feedback pulled vcm 9.3 mV low while the common mode woke (cycle 10, ``dc`` bench, tt,
++0.5 FS, 40 kΩ divider). The divider is now 30 kΩ (ten 3 kΩ units, l 5.25 µm, 33 µA from the
+references), which keeps the taps within a few mV from five cycles after release.
+
+Rail margin and the select glitch
+---------------------------------
+
+The ``dc`` bench reads the rail margin continuously and at the ends of the phases. At tt and +0.5 FS
+the continuous figure fell to 0.238 V once (1 ns to 3 ns after a clk rise at 4.79 µs) while the sampled
+one stayed above 0.5 V. A copy of the bench that saves the selects shows the glitch of the
+integrating phase's end: at the clk rise selp falls and seln rises for about 2.5 ns while phi2
+falls, the opposite reference kicks x1 by 0.42 V a side, and x1 returns when phi1 rises. Every
+continuous minimum below 0.3 V in the corner runs falls 1 ns to 3 ns after a clk rise. The decision
+path that holds the selects to the end of the phase removes these glitches; until then the
+continuous rail margin reads them.
+
+Common mode after the repair
+----------------------------
+
+The ``dc`` bench at each corner and ±0.5 FS (schematic) now reads:
+
+======  =======  ============  ==============  =========  ===============  ==============  =========
+Corner  Input    Common mode   Common mode     Taps       Rail margin,     Rail margin,    Power
+                 from 5 µs     from cycle 10              continuous       phase ends
+======  =======  ============  ==============  =========  ===============  ==============  =========
+tt      -0.5 FS  24.2 mV       101.4 mV        4.6 mV     0.275 V          0.551 V         64.4 µW
+tt      +0.5 FS  24.3 mV       101.4 mV        4.6 mV     0.204 V          0.551 V         64.3 µW
+ss      -0.5 FS  8.7 mV        14.8 mV         2.9 mV     0.453 V          0.572 V         53.3 µW
+ss      +0.5 FS  9.8 mV        14.7 mV         2.9 mV     0.466 V          0.574 V         53.2 µW
+ff      -0.5 FS  29.2 mV       55.3 mV         2.0 mV     0.154 V          0.547 V         81.4 µW
+ff      +0.5 FS  28.3 mV       55.4 mV         1.9 mV     0.364 V          0.500 V         81.6 µW
+======  =======  ============  ==============  =========  ===============  ==============  =========
+
+Every continuous rail margin below 0.3 V falls 2 ns after a clk rise, in the select glitch. The
+``settle`` bench at ss reads 0.139% at 0 C (0.238% before the repair) and 0.024% at 70 C (0.016%
+before). The ``wake`` bench reads 24.5 µs at tt, 23.9 µs at ss and 23.7 µs at ff: the common mode
+is within 5 mV after 13.7 µs, 15.7 µs and 17.6 µs, and the amplifier current at the end of phase 2
+still moves by more than 5% with the bit pattern. The quiescent current at tt, 27 C and 1.8 V
+(``iq`` bench) moved from 41.88 µA to 42.24 µA with the wider footers.

@@ -266,3 +266,17 @@ before). The ``wake`` bench reads 24.5 µs at tt, 23.9 µs at ss and 23.7 µs at
 is within 5 mV after 13.7 µs, 15.7 µs and 17.6 µs, and the amplifier current at the end of phase 2
 still moves by more than 5% with the bit pattern. The quiescent current at tt, 27 C and 1.8 V
 (``iq`` bench) moved from 41.88 µA to 42.24 µA with the wider footers.
+
+Wake-up after the repair
+------------------------
+
+A copy of the ``wake`` bench that prints each phase-2 sample at tt (schematic) shows why the row
+still reads 24.5 µs. The amplifier is nearly off for the first two phases after release (5% to 8% of
+its final current at cycles 7 and 8), so the virtual grounds are not held and the first
+integrator's common mode drops to 248 mV below its final value at cycle 8. The feedback then takes
+it back by 1/16 a cycle: -104 mV at cycle 17, -24 mV at cycle 45, within 5 mV from cycle 73
+(13.7 µs). The amplifier current is within 10% of its final value from cycle 12, but from then on it
+alternates between about 0.99 and 1.05 of the last sample with the bit pattern, so against that one
+sample it is never settled within 5%. Holding the first integrator in its power-down reset until
+the bias boost has ended would remove the drop; that needs a port from the bias generator to the
+integrators.

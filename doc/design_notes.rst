@@ -235,7 +235,7 @@ Rail margin and the select glitch
 ---------------------------------
 
 The ``dc`` bench reads the rail margin continuously and at the ends of the phases. At tt and +0.5 FS
-the continuous figure fell to 0.238 V once (1 ns to 3 ns after a clk rise at 4.79 µs) while the sampled
+the continuous figure fell to 0.238 V once (2 ns after a clk rise at 4.79 µs, schematic) while the sampled
 one stayed above 0.5 V. A copy of the bench that saves the selects shows the glitch of the
 integrating phase's end: at the clk rise selp falls and seln rises for about 2.5 ns while phi2
 falls, the opposite reference kicks x1 by 0.42 V a side, and x1 returns when phi1 rises. Every

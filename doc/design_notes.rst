@@ -249,3 +249,151 @@ the quantizer; it stops before the spectrum, because 256 cycles hold no whole to
 without a transfer in the 546 cycles from cycle 10 on (smallest step 128 mV). The ideal loop on this 8192-cycle tone reads 96.7 dB or 101.9 dB
 for amplitudes of 0.50118723 and 0.501187 FS: with 12 noise bins in the band, the figure is a coarse
 estimate, so compare the transistor and ideal figures on the same record only.
+
+Second integrator charged with the first one's common mode
+----------------------------------------------------------
+
+In the whole modulator at tt and +0.5 FS, vcm climbed from 0.80 V to 1.00 V and vx from 0.40 V to
+0.44 V over the 45 µs run, the first integrator's output common mode ended 0.13 V above the moved
+vcm, and the second's 0.5 V to 0.7 V above it (scratch copy of the ``dc`` bench that writes the
+integrator outputs, virtual grounds and taps, tt, schematic). The second integrator returned each
+bottom plate of Cs2 to vcm in its integrating phase, so the first integrator's common-mode error
+entered it as charge, Cs2 (x1cm - vcm) a cycle against 2 Ccm2. One switch between the two bottom
+plates on phi1d now transfers only the differential charge. In the same run the second
+integrator's common mode came to -33 mV to -44 mV, vcm to 0.837 V and vx to 0.408 V; the first
+integrator's stayed at +120 mV.
+
+First integrator's fixed common-mode charge
+-------------------------------------------
+
+The first integrator's output common mode sits at its fixed common-mode charge per cycle over
+2 Ccm1 = 0.3 pF above vcm. With the taps held by ideal sources and the second integrator repaired
+(scratch copies, 20 µs, tt, +0.5 FS, schematic, read at cycle 96) it read +114 mV, about 34 fC.
+Replacing one group of devices at a time by ideal switches gave each contribution:
+
+================================================  ==========  =========
+Devices made ideal                                Change      Charge
+================================================  ==========  =========
+Top-plate switches XMtop (phi1)                   -21 mV      6.3 fC
+Level-shift charging switches XMlsn, XMlsp        -19 mV      5.7 fC
+Common-mode feedback switches                     -13 mV      3.9 fC
+Supply switches XMhead, XMfoot                    -39 mV      11.8 fC
+Second integrator's input switches on x1          +15 mV      -4.6 fC
+================================================  ==========  =========
+
+The rest, about 6 fC, matches the virtual grounds ending phase 2 2.1 mV to 2.5 mV above vx, against
+the 2.3 pF of Cs1, wire and Ccm1 that phase 1 returns to vx. The supply switches' share is their gate
+overlap: the 40 µm header and the 20 µm footer kick header_p up and footer_p down when phase 2 ends,
+and the amplifier passes the difference to the output while the virtual ground is held. A 40 µm
+footer (20 fingers of 2/0.15, with the replica footer at 2/0.15) cancelled it and more: -49 mV.
+Half-size dummies on the top-plate and level-shift switches took -12 mV and -9 mV, half of what the
+ideal switches took, and common-mode switches with NMOS as wide as PMOS (16 µm) took -15 mV. All four
+together left +37 mV at tt, +19 mV at ss and +37 mV at ff (ideal taps). Full-size dummies then took
+the common mode at tt to +19 mV to +22 mV (real taps), and the settling error at ss and 0 C fell
+from 0.238% to 0.140% (``settle`` bench, scratch copy), since the wider footer leaves Mn more drain
+voltage.
+
+A 60 µm footer, tried to cancel the rest, brought the first integrator to -6 mV at tt but the
+second integrator to +101 mV, because the replica footer that grew with it no longer matched the
+second integrator's footers. It was not kept: each footer is as wide as its header instead, which
+cancels the overlap and not a tuned sum.
+
+Second integrator's own common-mode charge
+------------------------------------------
+
+The second integrator has the same switches against a common-mode feedback of only 2 Ccm2 = 40 fF,
+so each femtocoulomb a cycle moves its output common mode by 25 mV. With its bottom plates joined it
+read +72 mV at ss and rising (ideal taps, 20 µs, +0.5 FS, schematic). Footers as wide as its headers,
+half-size dummies and balanced common-mode switches took it to +28 mV, and Ccm2 of 40 fF instead of
+20 fF to +15 mV. Its minimum-width level-shift switches doubled to 0.84 µm so that their dummies can
+be half their width.
+
+Divider taps against the residual charge
+----------------------------------------
+
+With the common-mode charge cancelled, the 200 kΩ divider still let vcm sit 11 mV high at tt
+(50 kΩ at vcm). A 40 kΩ divider of ten 4 kΩ res_high_po units (w 0.69 µm, l 7.4 µm, 4.01 kΩ at tt
+in a DC run of one unit) holds vcm within 3 mV and vx within 2 mV of their nominal values at the
+ends of the integrating phases (tt, +0.5 FS). It draws 25 µA from the references and nothing from
+vdd. A 20 kΩ divider was no better at the phase ends. Neither holds the taps through the first
+cycles after release, when the level-shift capacitors are recharged through the virtual grounds
+(vx 0.372 V and vcm 0.776 V at cycle 8 with 40 kΩ), and the taps spike by 10 mV to 18 mV at the phase
+edges in between; the bench samples the taps at the phase ends, where the switches sample them.
+
+DAC reference switches of unequal charge
+----------------------------------------
+
+Each side of the first integrator connected vrefp through a 24 µm PMOS and vrefn through a 4 µm
+NMOS, so the two decisions kicked the bottom plates differently. Each reference switch is now the
+same transmission gate (24 µm PMOS and 4 µm NMOS), so either decision kicks both sides alike. The
+added devices are nearly off at their references, so the on-resistance stays 330 Ω at vrefp and
+319 Ω at vrefn (DC run of the gates alone at ss, 0 C, 1.62 V), R_on Cs1 about 0.4 ns. The selects
+now drive twice their former gate width, 8 µm of NMOS and 48 µm of PMOS each.
+
+Common mode too slow to wake
+----------------------------
+
+With the charge cancelled, the ``wake`` bench at tt read 22.5 µs: the first integrator's common mode
+took 13.0 µs to come within 5 mV, and the amplifier current at the end of phase 2 was last outside
+5% at 22.5 µs (schematic). The common mode falls about 0.1 V below vcm in the first cycles after
+release, while the level-shift capacitors are recharged through the virtual grounds, and the
+feedback removes 1/16 of it a cycle. Common-mode capacitors of 300 fF (gain 1/8 a cycle) with
+switches twice as wide (32 µm NMOS and PMOS) brought the row to 8.7 µs at tt, 9.3 µs at ss and
+19.6 µs at ff, where the amplifier current still moved with the bit pattern (common mode 3.8 µs).
+The settling error at ss fell to 0.172% at 0 C but rose from 0.023% to 0.097% at 70 C, above its
+0.05% limit (``settle`` bench); 225 fF with 24 µm switches gave 9.4 µs at tt and 0.051% at 70 C. The
+feedback stays at 150 fF, and the wake-up row stays open.
+
+The doubled feedback pulled vcm 9.3 mV low while the common mode woke (cycle 10, ``dc`` bench, tt,
++0.5 FS, 40 kΩ divider). The divider is now 30 kΩ (ten 3 kΩ units, l 5.25 µm, 33 µA from the
+references), which keeps the taps within a few mV from five cycles after release.
+
+Rail margin and the select glitch
+---------------------------------
+
+The ``dc`` bench reads the rail margin continuously and at the ends of the phases. At tt and +0.5 FS
+the continuous figure fell to 0.238 V once (2 ns after a clk rise at 4.79 µs, schematic) while the sampled
+one stayed above 0.5 V. A copy of the bench that saves the selects shows the glitch of the
+integrating phase's end: at the clk rise selp falls and seln rises for about 2.5 ns while phi2
+falls, the opposite reference kicks x1 by 0.42 V a side, and x1 returns when phi1 rises. Every
+continuous minimum below 0.3 V in the corner runs falls 1 ns to 3 ns after a clk rise. The decision
+path that holds the selects to the end of the phase removes these glitches; until then the
+continuous rail margin reads them.
+
+Common mode after the repair
+----------------------------
+
+The ``dc`` bench at each corner and ±0.5 FS (schematic) now reads:
+
+======  =======  ============  ==============  =========  ===============  ==============  =========
+Corner  Input    Common mode   Common mode     Taps       Rail margin,     Rail margin,    Power
+                 from 5 µs     from cycle 10              continuous       phase ends
+======  =======  ============  ==============  =========  ===============  ==============  =========
+tt      -0.5 FS  24.2 mV       101.4 mV        4.6 mV     0.275 V          0.551 V         64.4 µW
+tt      +0.5 FS  24.3 mV       101.4 mV        4.6 mV     0.204 V          0.551 V         64.3 µW
+ss      -0.5 FS  8.7 mV        14.8 mV         2.9 mV     0.453 V          0.572 V         53.3 µW
+ss      +0.5 FS  9.8 mV        14.7 mV         2.9 mV     0.466 V          0.574 V         53.2 µW
+ff      -0.5 FS  29.2 mV       55.3 mV         2.0 mV     0.154 V          0.547 V         81.4 µW
+ff      +0.5 FS  28.3 mV       55.4 mV         1.9 mV     0.364 V          0.500 V         81.6 µW
+======  =======  ============  ==============  =========  ===============  ==============  =========
+
+Every continuous rail margin below 0.3 V falls 2 ns after a clk rise, in the select glitch. The
+``settle`` bench at ss reads 0.139% at 0 C (0.238% before the repair) and 0.024% at 70 C (0.016%
+before). The ``wake`` bench reads 24.5 µs at tt, 23.9 µs at ss and 23.7 µs at ff: the common mode
+is within 5 mV after 13.7 µs, 15.7 µs and 17.6 µs, and the amplifier current at the end of phase 2
+still moves by more than 5% with the bit pattern. The quiescent current at tt, 27 C and 1.8 V
+(``iq`` bench) moved from 41.88 µA to 42.24 µA with the wider footers.
+
+Wake-up after the repair
+------------------------
+
+A copy of the ``wake`` bench that prints each phase-2 sample at tt (schematic) shows why the row
+still reads 24.5 µs. The amplifier is nearly off for the first two phases after release (5% to 8% of
+its final current at cycles 7 and 8), so the virtual grounds are not held and the first
+integrator's common mode drops to 248 mV below its final value at cycle 8. The feedback then takes
+it back by 1/16 a cycle: -104 mV at cycle 17, -24 mV at cycle 45, within 5 mV from cycle 73
+(13.7 µs). The amplifier current is within 10% of its final value from cycle 12, but from then on it
+alternates between about 0.99 and 1.05 of the last sample with the bit pattern, so against that one
+sample it is never settled within 5%. Holding the first integrator in its power-down reset until
+the bias boost has ended would remove the drop; that needs a port from the bias generator to the
+integrators.

@@ -91,10 +91,10 @@ cphi2 phi2 0 95f
 cphi2_b phi2_b 0 186f
 cphi2d phi2d 0 68f
 cphi2d_b phi2d_b 0 97f
-cselp selp 0 17f
-cselp_b selp_b 0 52f
-cseln seln 0 17f
-cseln_b seln_b 0 52f
+cselp selp 0 24f
+cselp_b selp_b 0 94f
+cseln seln 0 24f
+cseln_b seln_b 0 94f
 clatch latch 0 10f
 cbs bs 0 50f
 cdecp decp 0 5f

@@ -124,19 +124,19 @@ XMlatch_keep_n latch latch_keep_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=
 * Gate selp by phi2d
 * decp and decn are the quantizer's frozen bit, steady from the freeze to the next freeze,
 * so a select can change only with phi2d.
-XMselp_gate_p1 selp_b phi2d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
-XMselp_gate_p2 selp_b decp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
-XMselp_gate_n1 selp_b phi2d selp_gate_stack1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
-XMselp_gate_n2 selp_gate_stack1 decp vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
-XMselp_driver_p selp selp_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 7 fF plus wire
-XMselp_driver_n selp selp_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ load 7 fF plus wire
+XMselp_gate_p1 selp_b phi2d vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 84 fF plus wire, two 24 um reference gates
+XMselp_gate_p2 selp_b decp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 84 fF plus wire, two 24 um reference gates
+XMselp_gate_n1 selp_b phi2d selp_gate_stack1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 84 fF plus wire, two 24 um reference gates
+XMselp_gate_n2 selp_gate_stack1 decp vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 84 fF plus wire, two 24 um reference gates
+XMselp_driver_p selp selp_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 14 fF plus wire, two 4 um reference gates
+XMselp_driver_n selp selp_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ load 14 fF plus wire, two 4 um reference gates
 
 * Gate seln by phi2d
-XMseln_gate_p1 seln_b phi2d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
-XMseln_gate_p2 seln_b decn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
-XMseln_gate_n1 seln_b phi2d seln_gate_stack1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
-XMseln_gate_n2 seln_gate_stack1 decn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 42 fF plus wire
-XMseln_driver_p seln seln_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 7 fF plus wire
-XMseln_driver_n seln seln_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ load 7 fF plus wire
+XMseln_gate_p1 seln_b phi2d vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 84 fF plus wire, two 24 um reference gates
+XMseln_gate_p2 seln_b decn vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 84 fF plus wire, two 24 um reference gates
+XMseln_gate_n1 seln_b phi2d seln_gate_stack1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 84 fF plus wire, two 24 um reference gates
+XMseln_gate_n2 seln_gate_stack1 decn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 84 fF plus wire, two 24 um reference gates
+XMseln_driver_p seln seln_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 14 fF plus wire, two 4 um reference gates
+XMseln_driver_n seln seln_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ load 14 fF plus wire, two 4 um reference gates
 
 .ends dsm_clkgen

@@ -38,10 +38,13 @@ XCf2n7 yn bottom_f2_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ Cf2, 50 fF unit 7 of 
 XCf2n8 yn bottom_f2_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ Cf2, 50 fF unit 8 of 8, x2 weight 1
 
 * Reset sum nodes on phi2
-XMrpn yp phi2 vcm vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ sum node reset, 0.7 pF load
-XMrpp yp phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 2x n width for mobility
-XMrnn yn phi2 vcm vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ sum node reset, 0.7 pF load
-XMrnp yn phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 2x n width for mobility
+* Keep these wide: x1's step couples through Cf1 onto the sum node, and the reset switch, at vcm where
+* both devices are near threshold at ss and 0 C, carries Cf1's charge from x1 until the node is back at
+* vcm. At 3 um it left a 38 ns tail of 0.07% on the first integrator's settling.
+XMrpn yp phi2 vcm vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 0.7 pF sum node near vcm, fast against the first integrator's settling
+XMrpp yp phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
+XMrnn yn phi2 vcm vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 0.7 pF sum node near vcm, fast against the first integrator's settling
+XMrnp yn phi2_b vcm vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
 
 * Reset Cu bottom plates on phi2d
 XMu2pn bottom_u_p phi2d vcm vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 50 fF load
@@ -55,15 +58,19 @@ XMu1nn bottom_u_n phi1d inn vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as
 XMu1np bottom_u_n phi1d_b inn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 2x n width for mobility
 
 * Sample x1 crossed on phi2d
-XMf12pn bottom_f1_p phi2d x1n vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 200 fF load
-XMf12pp bottom_f1_p phi2d_b x1n vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 2x n width for mobility
-XMf12nn bottom_f1_n phi2d x1p vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 200 fF load
-XMf12np bottom_f1_n phi2d_b x1p vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 2x n width for mobility
+* Use low-threshold devices here: x1 sits near 0.8 V, where a standard gate at ss, 1.62 V and 0 C is
+* near threshold on both sides. The 1.5 um standard gate charged Cf1 with a 36 ns time constant and
+* left a 2% to 3% tail on the first integrator (0.238% settling error); 16 times wider it still loaded
+* x1 enough to leave 0.074%.
+XMf12pn bottom_f1_p phi2d x1n vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ low threshold at mid-rail, 200 fF load
+XMf12pp bottom_f1_p phi2d_b x1n vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
+XMf12nn bottom_f1_n phi2d x1p vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ low threshold at mid-rail, 200 fF load
+XMf12np bottom_f1_n phi2d_b x1p vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
 * Return Cf1 to vcm on phi1d
-XMf11pn bottom_f1_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 200 fF load
-XMf11pp bottom_f1_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 2x n width for mobility
-XMf11nn bottom_f1_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 200 fF load
-XMf11np bottom_f1_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 2x n width for mobility
+XMf11pn bottom_f1_p phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as the x1 switch, so Cf1 reaches vcm before the latch
+XMf11pp bottom_f1_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
+XMf11nn bottom_f1_n phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as the x1 switch, so Cf1 reaches vcm before the latch
+XMf11np bottom_f1_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
 
 * Reset Cf2 to vcm on phi2d
 XMf22pn bottom_f2_p phi2d vcm vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 400 fF load

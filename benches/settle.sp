@@ -3,7 +3,11 @@
 * integrator's Cs2 and the feedforward sum's Cf1 path. Phases come from dsm_clkgen with clk low for 48% of
 * the period, and the biases from dsm_bias at the corner's trim code. The clock stops low in the last
 * phase 2, so the amplifier's own final value is read 1.5 us later in the same run.
-.option num_threads=1 method=gear reltol=1e-4
+* The bench also prints the smallest drain-source margin (Vds - Vdsat) of the amplifier stack over the
+* first integrator's output swing at -2 dBFS, and the amplifier's DC gain from its devices.
+* Run at reltol 1e-5 and the default trtol: the figure resolves 0.05% of a 0.25 V step, 125 uV, and the
+* configuration's trtol 20 lets the time step grow past the slow tail.
+.option num_threads=1 method=gear reltol=1e-5 trtol=7
 
 * Set the run
 .param period = 195.3125n
@@ -14,6 +18,13 @@
 .param u = 0
 .param select_every = 2
 .include benches/integrator_drive.spice
+
+* Set the output swing for the stack margin
+* loop/coefficients.py prints |x1| <= 0.456 FS differential at -2 dBFS, so each side swings 0.114 V
+* about vcm with FS = 1 V.
+.param swing = {0.456*(vrefp - vrefn)/4}
+vmark_top mark_top 0 {(vrefp + vrefn)/2 + swing}
+vmark_bottom mark_bottom 0 {(vrefp + vrefn)/2 - swing}
 
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
@@ -33,9 +44,24 @@ vmark_end mark_end 0 {end_rise}
 vmark_final mark_final 0 {final_at}
 vmark_warm mark_warm 0 {start - 1n}
 
-.save v(x1p) v(x1n) v(xint1.virtual_p) v(xint1.virtual_n) v(mark_step) v(mark_end) v(mark_final) v(mark_warm)
-+ v(xint1.footer_p) v(xint1.ncascode_p) v(xint1.pcascode_p) v(xint1.header_p) v(vdd)
+.save v(x1p) v(x1n) v(mark_step) v(mark_end) v(mark_final) v(mark_warm) v(mark_top) v(mark_bottom)
 + @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
++ @m.xint1.xmhead_p.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmhead_p.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xint1.xmp_p.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmp_p.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xint1.xmpc_p.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmpc_p.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xint1.xmnc_p.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmnc_p.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xint1.xmfoot_p.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmfoot_p.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xint1.xmhead_n.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmhead_n.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xint1.xmp_n.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmp_n.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xint1.xmpc_n.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmpc_n.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xint1.xmnc_n.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmnc_n.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xint1.xmn_n.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmn_n.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xint1.xmfoot_n.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmfoot_n.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xint1.xmp_p.msky130_fd_pr__pfet_01v8[gm] @m.xint1.xmp_p.msky130_fd_pr__pfet_01v8[gds]
++ @m.xint1.xmpc_p.msky130_fd_pr__pfet_01v8[gm] @m.xint1.xmpc_p.msky130_fd_pr__pfet_01v8[gds]
++ @m.xint1.xmnc_p.msky130_fd_pr__nfet_01v8[gm] @m.xint1.xmnc_p.msky130_fd_pr__nfet_01v8[gds]
++ @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[gm] @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[gds]
 .tran 1n {final_at + 10n}
 
 .control
@@ -45,13 +71,11 @@ let step_time = v(mark_step)[0]
 let end_time = v(mark_end)[0]
 let final_time = v(mark_final)[0]
 let x1 = v(x1p) - v(x1n)
-let residual = v(xint1.virtual_p) - v(xint1.virtual_n)
 
 * Read x1 before the step, at the normal end and at the held end
 meas tran x1_begin find x1 at=$&step_time
 meas tran x1_end find x1 at=$&end_time
 meas tran x1_final find x1 at=$&final_time
-meas tran residual_final find residual at=$&final_time
 
 * Report the settling error in % of the step
 let step_v = x1_final - x1_begin
@@ -59,10 +83,25 @@ let error_pct = 100*abs(x1_end - x1_final)/abs(step_v)
 echo "step_v = $&step_v"
 echo "error_pct = $&error_pct"
 
-* Estimate the loop gain from the residual at the virtual ground
-* The circuit is symmetric, so the differential residual is x1 over the amplifier gain.
-* beta = Ci1/(Ci1 + Cs1 + 2 Ccm + level shift and parasitics) is about 4.8/7.3 pF.
-let amp_gain_db = 20*log10(abs(x1_final/residual_final))
+* Estimate the amplifier gain from its devices at the held end
+* The residual at the virtual grounds carries the offset that the level-shift capacitors store, so the
+* gain comes from the p side's own gm and gds: the input devices' gm over the cascoded output
+* conductance. beta = Ci1/(Ci1 + Cs1 + 2 Ccm + level shift and parasitics) is about 4.8/7.3 pF.
+foreach device p pc nc n
+  set type = nfet
+  strcmp match $device p
+  if $match = 0
+    set type = pfet
+  end
+  strcmp match $device pc
+  if $match = 0
+    set type = pfet
+  end
+  meas tran gm_m{$device} find @m.xint1.xm{$device}_p.msky130_fd_pr__{$type}_01v8[gm] at=$&final_time
+  meas tran gds_m{$device} find @m.xint1.xm{$device}_p.msky130_fd_pr__{$type}_01v8[gds] at=$&final_time
+end
+let output_conductance = gds_mpc*gds_mp/gm_mpc + gds_mnc*gds_mn/gm_mnc
+let amp_gain_db = 20*log10((gm_mp + gm_mn)/output_conductance)
 let loop_gain_db = amp_gain_db + 20*log10(4.8/7.3)
 echo "amp_gain_db = $&amp_gain_db"
 echo "loop_gain_db = $&loop_gain_db"
@@ -82,14 +121,71 @@ echo "warm_ratio = $&warm_ratio"
 echo "iq_p_ua = $&iq_p_ua"
 echo "iq_n_ua = $&iq_n_ua"
 
-* Report the drain margins of the p side at the held end
-let mn_vds = v(xint1.ncascode_p) - v(xint1.footer_p)
-let mnc_vds = v(x1p) - v(xint1.ncascode_p)
-let mpc_vsd = v(xint1.pcascode_p) - v(x1p)
-let mp_vsd = v(xint1.header_p) - v(xint1.pcascode_p)
-meas tran mn_vds_final find mn_vds at=$&final_time
-meas tran mnc_vds_final find mnc_vds at=$&final_time
-meas tran mpc_vsd_final find mpc_vsd at=$&final_time
-meas tran mp_vsd_final find mp_vsd at=$&final_time
+* Read the stack margins at the held end
+* Each margin is |Vds| - |Vdsat| from the device's own model, in mV. The header and footer carry the
+* same current at every output level, and so do the sources of the cascodes, so only the cascodes'
+* drain voltages follow the output: Mpc is read at the top of the swing and Mnc at the bottom.
+let top = v(mark_top)[0]
+let bottom = v(mark_bottom)[0]
+meas tran outp_held find v(x1p) at=$&final_time
+meas tran outn_held find v(x1n) at=$&final_time
+let stack_margin_mv = 1e6
+let amplifier_margin_mv = 1e6
+foreach side p n
+  strcmp match $side p
+  if $match = 0
+    let out_held = outp_held
+  else
+    let out_held = outn_held
+  end
+  foreach device head p pc nc n foot
+    set type = nfet
+    set label = m$device
+    strcmp match $device head
+    if $match = 0
+      set type = pfet
+      set label = header
+    end
+    strcmp match $device p
+    if $match = 0
+      set type = pfet
+    end
+    strcmp match $device pc
+    if $match = 0
+      set type = pfet
+    end
+    strcmp match $device foot
+    if $match = 0
+      set label = footer
+    end
+    meas tran vds_held find @m.xint1.xm{$device}_{$side}.msky130_fd_pr__{$type}_01v8[vds] at=$&final_time
+    meas tran vdsat_held find @m.xint1.xm{$device}_{$side}.msky130_fd_pr__{$type}_01v8[vdsat] at=$&final_time
+    let vds_swing = abs(vds_held)
+    strcmp match $device pc
+    if $match = 0
+      let vds_swing = abs(vds_held) - (top - out_held)
+    end
+    strcmp match $device nc
+    if $match = 0
+      let vds_swing = abs(vds_held) - (out_held - bottom)
+    end
+    let margin_mv = 1000*(vds_swing - abs(vdsat_held))
+    echo "margin_{$label}_{$side}_mv = $&margin_mv"
+    if margin_mv < stack_margin_mv
+      let stack_margin_mv = margin_mv
+    end
+    strcmp match $device head
+    if $match <> 0
+      strcmp match $device foot
+      if $match <> 0
+        if margin_mv < amplifier_margin_mv
+          let amplifier_margin_mv = margin_mv
+        end
+      end
+    end
+  end
+end
+echo "stack_margin_mv = $&stack_margin_mv"
+echo "amplifier_margin_mv = $&amplifier_margin_mv"
 .endc
 .end

@@ -18,8 +18,11 @@
 .param end_rise = {start + cycles*period}
 .param clk_count = {warm_cycles + cycles - (hold == 1 ? 1 : 0)}
 
-* Supply
-vsupply vdd 0 {vdd}
+* Drive supply, references, reference current and trim pins
+* Name these files without a folder: ngspice finds a nested include beside the file that includes it,
+* and the trim search runs its decks from another folder.
+.include pin_drivers.spice
+.include trim_pins.spice
 
 * Clock through 50 ohm with 0.5 ns edges
 * The train runs from before the release, since the release synchronizer needs a clock edge.
@@ -44,28 +47,6 @@ rpd pd_bench pd 50
 * Make the phases
 xclkgen vdd 0 clk pd decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch
 + selp selp_b seln seln_b dsm_clkgen
-
-* References through 50 ohm
-vrefp_source vrefp_bench 0 {vrefp}
-rrefp vrefp_bench vrefp 50
-vrefn_source vrefn_bench 0 {vrefn}
-rrefn vrefn_bench vrefn 50
-
-* Reference current with 10 Mohm in parallel
-* Feed it from its own bench supply so that it stays out of the vdd reading.
-vbench bench 0 {vdd}
-iref_source bench iref {iref}
-riref bench iref 10meg
-
-* Trim pins from trim_code through 1 kohm
-vtrim3 trim3_bench 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-rtrim3 trim3_bench trim3 1k
-vtrim2 trim2_bench 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-rtrim2 trim2_bench trim2 1k
-vtrim1 trim1_bench 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-rtrim1 trim1_bench trim1 1k
-vtrim0 trim0_bench 0 {vdd*(trim_code - 2*floor(trim_code/2))}
-rtrim0 trim0_bench trim0 1k
 
 * Make the biases and references
 xbias vdd 0 iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx dsm_bias

@@ -1,8 +1,12 @@
 * First-integrator small-step overshoot
-* The first integrator takes a 10 mV differential step at its quiescent point: the input sits 10 mV above
-* full scale and selp fires in every cycle, so x1 moves by a1 (u - v) = 2.5 mV a cycle while each switch works
-* at its real level. The drive holds the last phase 2; the overshoot is the largest excursion past the held
-* final value, in % of that step.
+* Two identical first integrators, each with its real loads (a second integrator and a feedforward sum)
+* and its own bias generator, run from the same clock generator, phases and selects. Both sample an input
+* at full scale while selp fires in every cycle, so each switch works at its real level and x1 stays put.
+* Before the last sampling phase the input of one of them steps by 10 mV, so its x1 moves by
+* a1 10 mV = 2.5 mV in the last integrating phase. The overshoot is read on the difference of the two
+* outputs, where every disturbance that both see (the DAC switch kick, clock feedthrough) cancels. The
+* drive holds the last phase 2; the overshoot is the largest excursion past the held final difference,
+* in % of the step.
 .option num_threads=1 method=gear reltol=1e-4
 
 * Set the run
@@ -11,22 +15,46 @@
 .param warm_cycles = 24
 .param cycles = 5
 .param hold = 2
-.param u = {vrefp - vrefn + 10m}
+.param u = {vrefp - vrefn}
 .param select_every = 1
+.param step = 10m
 .include benches/integrator_drive.spice
 
-* First integrator
+* Step the input of the second copy
+* The step comes in the middle of the phase 2 before the last sampling phase, while Cs1 sits on the
+* reference, so it is settled through the 1 kohm pin resistance when phase 1 samples it.
+.param step_at = {last_rise - (period - high)/2}
+vinp_step inp_step_bench 0 PWL(0 {(vrefp + vrefn + u)/2} {step_at} {(vrefp + vrefn + u)/2}
++ {step_at + edge} {(vrefp + vrefn + u + step)/2})
+rinp_step inp_step_bench inp_step 1k
+vinn_step inn_step_bench 0 PWL(0 {(vrefp + vrefn - u)/2} {step_at} {(vrefp + vrefn - u)/2}
++ {step_at + edge} {(vrefp + vrefn - u - step)/2})
+rinn_step inn_step_bench inn_step 1k
+
+* First integrator without the step, with its loads
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
-* Load with the second integrator and the sum
 xint2 vdd 0 x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b pd x2p x2n dsm_int2
 xffsum vdd 0 inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
 + yp yn dsm_ffsum
 
+* First integrator with the step, with its loads and its own bias generator
+* Its own bias keeps the load on each bias generator that of one macro.
+xbias_step vdd 0 iref_step trim3 trim2 trim1 trim0 pd vrefp vrefn vbn_step vbp_step vcasn_step vcasp_step
++ vcm_step vx_step dsm_bias
+iref_step_source bench iref_step {iref}
+riref_step bench iref_step 10meg
+xint1_step vdd 0 inp_step inn_step vrefp vrefn vcm_step vx_step vbn_step vbp_step vcasn_step vcasp_step
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p_step x1n_step dsm_int1
+xint2_step vdd 0 x1p_step x1n_step vcm_step vx_step vbn_step vbp_step vcasn_step vcasp_step
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b pd x2p_step x2n_step dsm_int2
+xffsum_step vdd 0 inp_step inn_step x1p_step x1n_step x2p_step x2n_step vcm_step
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b yp_step yn_step dsm_ffsum
+
 * Mark the times of the held phase
-* x1 is read at the last clk fall, before phase 2 starts. The window opens 2 ns after selp rises, so the
-* clock feedthrough before the step reaches the bottom plates is not counted as overshoot.
+* The difference is read at the last clk fall, before phase 2 starts, and the window covers the whole
+* integrating phase and its hold, since the disturbances that both copies see cancel.
 .param begin_at = {last_fall}
 .param window_end = {last_fall + 300n}
 .param final_at = {last_fall + 1.5u}
@@ -34,30 +62,28 @@ vmark_begin mark_begin 0 {begin_at}
 vmark_window mark_window 0 {window_end}
 vmark_final mark_final 0 {final_at}
 
-.save v(x1p) v(x1n) v(selp) v(mark_begin) v(mark_window) v(mark_final)
+.save v(x1p) v(x1n) v(x1p_step) v(x1n_step) v(mark_begin) v(mark_window) v(mark_final)
 .tran 1n {final_at + 10n}
 
 .control
 echo "step1: running the transient"
 run
 let begin_time = v(mark_begin)[0]
-meas tran selp_rise when v(selp)=0.8 rise=1 td=$&begin_time
-let step_time = selp_rise + 2e-9
 let window_time = v(mark_window)[0]
 let final_time = v(mark_final)[0]
-let x1 = v(x1p) - v(x1n)
+let difference = (v(x1p_step) - v(x1n_step)) - (v(x1p) - v(x1n))
 
-* Read x1 before the step and at the held end
-meas tran x1_begin find x1 at=$&begin_time
-meas tran x1_final find x1 at=$&final_time
-meas tran x1_high max x1 from=$&step_time to=$&window_time
-meas tran x1_low min x1 from=$&step_time to=$&window_time
+* Read the difference before the step and at the held end
+meas tran difference_begin find difference at=$&begin_time
+meas tran difference_final find difference at=$&final_time
+meas tran difference_high max difference from=$&begin_time to=$&window_time
+meas tran difference_low min difference from=$&begin_time to=$&window_time
 
 * Report the excursion past the final value in % of the step
-let step_v = x1_final - x1_begin
-let past = x1_high - x1_final
+let step_v = difference_final - difference_begin
+let past = difference_high - difference_final
 if step_v < 0
-  let past = x1_final - x1_low
+  let past = difference_final - difference_low
 end
 let overshoot_pct = 100*past/abs(step_v)
 if overshoot_pct < 0

@@ -132,3 +132,203 @@ loaded the output and the settling error at ss rose to 0.41% (70 C) and 1.0% (0 
 not kept. A trace of the same run shows the amplifier current at the end of phase 2 at about 37 µA,
 dipping by about 6% on some cycles with the bit pattern, which keeps the wake-up row from settling
 inside 5%. The wake-up row stays pending.
+
+Slow settling tail from the feedforward sum
+-------------------------------------------
+
+At ss, 1.62 V and 0 C the first integrator settled with two time constants: about 10 ns, then a tail of
+about 35 ns that carried 2% to 3% of the step (``settle`` bench, 0.238%, schematic). A copy of the
+bench that saves the loads of x1 (schematic, ss, 0 C, reltol 1e-4) found the tail in the feedforward
+sum. Its x1 switch, a 1.5 µm NMOS and 3 µm PMOS transmission gate at about 0.8 V, has both devices
+near threshold there, and Cf1's bottom plates still lagged x1 by 13 mV at the end of the phase and by
+2.8 mV 56 ns later. The second integrator's input switches lagged by 0.08 mV and the common-mode
+feedback capacitors by less. Each change below was one scratch copy, schematic, ss, 0 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feedforward sum
+     - Settling error
+   * - As drawn (x1 switch 1.5/3 µm, sum reset 3/6 µm)
+     - 0.238%
+   * - Removed from the load (a measurement only)
+     - 0.0068%
+   * - x1 switch 16 times wider, standard devices
+     - 0.074%
+   * - x1 switch of low-threshold devices, 6/12 µm at L = 0.35 µm
+     - 0.067%
+   * - The same, and the sum reset switches four times wider (12/24 µm)
+     - 0.0185%
+   * - The same, and Cf1's return switch to vcm of low-threshold devices as well
+     - 0.0191%
+
+The wide standard switch removed the lag but loaded x1 with its own capacitance, so the main time
+constant grew from 8.7 ns to about 11 ns. With a fast x1 switch a second tail of about 38 ns remained:
+x1's step couples through Cf1 onto the sum node, and the 3 µm reset switch, also near vcm, carried
+that charge from x1 until the node returned to vcm. The sum now uses low-threshold x1 and return
+switches (nfet_01v8_lvt 6 µm, pfet_01v8_lvt 12 µm, L = 0.35 µm) and 12/24 µm reset switches. The
+``settle`` bench reads 0.0187% at ss and 0 C and 0.0126% at ss and 70 C (schematic, reltol 1e-5),
+against 0.05%. The amplifier stack was not the slow element: see the next section.
+
+The switches that sum x2 (3/6 µm at mid-rail, 400 fF) are of the same kind as the old x1 switch. They
+act in phase 1 and load the second integrator, not the first, so the ``settle`` bench does not see
+them; they set how much of x2 reaches the comparator before the latch.
+
+Headroom of the first-integrator amplifier stack
+------------------------------------------------
+
+The ``settle`` bench now prints Vds - Vdsat of each device of the first integrator's amplifier
+stack, from the device's own vdsat, at the held end of phase 2. The header, Mp, Mn and the footer
+carry the same current at every output level, so they are read there; Mpc is read at the top and
+Mnc at the bottom of the output swing at -2 dBFS, vcm ± 0.114 V (loop/coefficients.py: |x1| ≤ 0.456
+FS differential). Figures from the ``settle`` bench, schematic, ss, 1.62 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Vds at 0 C
+     - Vdsat at 0 C
+     - Margin at 0 C
+     - Margin at 70 C
+   * - Header (supply switch)
+     - 2.9 mV
+     - 593 mV
+     - -590 mV
+     - -698 mV
+   * - Mp
+     - 205 mV
+     - 72 mV
+     - 132 mV
+     - 129 mV
+   * - Mpc, output at 0.914 V
+     - 497 mV
+     - 92 mV
+     - 405 mV
+     - 381 mV
+   * - Mnc, output at 0.686 V
+     - 416 mV
+     - 70 mV
+     - 346 mV
+     - 309 mV
+   * - Mn
+     - 269 mV
+     - 55 mV
+     - 213 mV
+     - 218 mV
+   * - Footer (supply switch)
+     - 0.7 mV
+     - 318 mV
+     - -318 mV
+     - -385 mV
+
+Both sides agree within 1.1 mV. Every amplifying device keeps at least 131 mV (Mp), so none is near
+the edge of saturation, and the gain from the devices' own gm and gds is 77.9 dB at 0 C and 75.5 dB at
+70 C. The 51 dB that the review read came from the differential residual at the virtual grounds, which
+holds an offset of about 0.37 mV at 0 C (0.055 mV at 70 C) that the level-shift capacitors store, not
+x1 over the gain; the bench no longer reads the gain that way. The header and the footer are switches
+in deep triode, so they can never meet a saturation margin: ``stack_margin_mv`` is -590 mV and the
+``stack_margin`` row fails until the first integrator cuts its current at the cascode gates instead
+of with series header and footer devices, as the architecture suggests. ``amplifier_margin_mv``
+prints the margin of the four amplifying devices alone (131.5 mV at 0 C, 129.2 mV at 70 C).
+
+Settling figure against the simulator tolerance
+-----------------------------------------------
+
+The settle deck set reltol 1e-4 and gear, but the configuration's trtol 20 reached it as well. With
+the new feedforward sum at ss and 0 C (schematic), the figure is 0.018660% at reltol 1e-4 and trtol 7,
+and 0.018700% at reltol 1e-5 and trtol 7: it moves by 0.00004%, against a tenth of the limit, 0.005%.
+The deck now runs at reltol 1e-5 and trtol 7 (80 s a run).
+
+Overshoot read on two integrators
+---------------------------------
+
+The ``step1`` and ``step2`` benches now run two identical integrators from one clock generator, with
+the same phases and selects, each with its real loads. The first-integrator pair has a second
+integrator, a feedforward sum and a bias generator each; both sample full scale with selp in every
+cycle, and one input steps by 10 mV before the last sampling phase. The second-integrator pair has a
+sum each and samples x1 at vcm from bench sources, one of which steps by 10 mV. The overshoot is read
+on the difference of the two outputs, so the DAC switch kick that swamped the old bench cancels. The
+window covers the whole integrating phase. At ss (schematic) the first-integrator difference moves
+the wrong way first, as far as -3.9 mV in the first 10 ns after the clk fall (the input step fed
+through Cs1 and Ci1 before the amplifier acts), then rises without overshoot: 1.64 mV at 20 ns, 2.40 mV at 40 ns,
+2.499 mV at 80 ns and 2.5004 mV at 300 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - ``stability1`` (2.5 mV step)
+     - 0%
+     - 0%
+     - 0%
+   * - ``stability2`` (5 mV step)
+     - 0%
+     - 0%
+     - 0%
+
+The steps read 2.499 to 2.500 mV and 4.999 to 5.003 mV (``step1`` and ``step2`` benches, schematic).
+The first-integrator row had read 43% to 80% with one integrator.
+
+Trim history run
+----------------
+
+The ``iq_history`` command bench reads codes 8, 0 and 15 in one run by the reading sequence (pd
+released once with clk running, then for each code 64 cycles, clk stopped low, the current averaged
+over 1 µs from 2 µs later; the code changes while clk is stopped), then reads codes 0 and 15 afresh
+with ``benches/iq.sp`` and prints the largest difference. Results at 27 C and 1.8 V (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 8
+     - Code 0 after 8
+     - Code 0 fresh
+     - Code 15 after 0
+     - Code 15 fresh
+     - Largest difference
+   * - tt
+     - 41.859 µA
+     - 22.094 µA
+     - 22.010 µA
+     - 58.834 µA
+     - 58.596 µA
+     - 0.41%
+   * - ss
+     - 43.117 µA
+     - 22.680 µA
+     - 22.622 µA
+     - 59.732 µA
+     - 59.685 µA
+     - 0.26%
+   * - ff
+     - 40.614 µA
+     - 21.603 µA
+     - 21.466 µA
+     - 57.426 µA
+     - 57.632 µA
+     - 0.64%
+
+Every difference is under 0.7%, about a tenth of the 6.25% trim step, so a reading does not depend
+on the code read before it. The code-8 readings agree with the trim table within 0.04% (tt) and 0.02% (ss).
+
+Repeated pin drivers and comments against the netlists
+------------------------------------------------------
+
+The integrator benches' drive file repeated the supply, reference, reference-current and trim pin
+drivers of the macro pin drivers. Both now include ``benches/pin_drivers.spice`` (supply, references,
+iref) and ``benches/trim_pins.spice`` (trim pins from trim_code), so each block is written once; the
+trim history deck includes only the first and drives its trim pins itself. A nested include names its
+file without a folder, because ngspice looks for it beside the file that includes it and the trim
+search runs its decks from another folder.
+
+The bias generator's comments call its replica inverter one tenth of a first-integrator side
+(``replica: Mp / 10`` and the like), while the first integrator builds each amplifier device from 20
+fingers of the replica's width, so the replica is one twentieth of a side. The architecture calls the
+second integrator's amplifier about a quarter of the first, while its devices are 2 fingers of the
+replica against 20, one tenth. Those comments belong to the bias generator and the architecture and
+are left to them.

@@ -2,8 +2,10 @@
 * Phases, bias and references for the integrator benches (step1, step2, settle) from the real blocks:
 * dsm_clkgen makes every phase from clk, and dsm_bias makes vbn, vbp, vcasn, vcasp, vcm and vx.
 * The including deck sets: period, high (clk high time), warm_cycles (even: clock cycles from before the
-* power-down release to the first counted cycle, for the bias to wake), cycles (odd), hold (1 or 2), u and
-* select_every (2: decp in even cycles and decn in odd ones, ending on decp; 1: decp in every cycle).
+* power-down release to the first counted cycle, for the bias to wake), cycles (odd), hold (1 or 2), u,
+* select_every (2: decp in even cycles and decn in odd ones, ending on decp; 1: decp in every cycle) and
+* quiet_cycles (even: cycles from the start with no decision, so no DAC charge reaches the first integrator
+* while its bias wakes).
 * After the counted cycles the clock stops: hold = 2 stops it low and keeps the phase 2 of the last
 * cycle, hold = 1 stops it high and keeps the phase 1 of the last cycle, so a bench reads the amplifier's
 * own final value in the same run.
@@ -32,12 +34,15 @@ rclk clk_bench clk 50
 
 * Stand in for the comparator decisions
 * A decision rises 1 ns after clk falls and falls when clk rises again; the last decp holds.
-.param decision_count = {(warm_cycles + cycles - 1)/select_every}
+* Start the decisions after the quiet cycles: a DAC step that the first integrator takes while its
+* amplifier is still waking leaves x1 at a level that depends on the simulator's tolerance.
+.param decision_start = {first_rise + quiet_cycles*period + high + 1n}
+.param decision_count = {(warm_cycles + cycles - 1 - quiet_cycles)/select_every}
 .param decn_level = {select_every == 2 ? vdd : 0}
-vdecp_train decp_mid 0 PULSE(0 {vdd} {first_rise + high + 1n} {edge} {edge} {period - high - 1n - edge} {select_every*period} {floor(decision_count)})
+vdecp_train decp_mid 0 PULSE(0 {vdd} {decision_start} {edge} {edge} {period - high - 1n - edge} {select_every*period} {floor(decision_count)})
 vdecp_hold decp_bench decp_mid PWL(0 0 {last_fall + 1n} 0 {last_fall + 1n + edge} {hold == 2 ? vdd : 0})
 rdecp decp_bench decp 50
-vdecn decn_bench 0 PULSE(0 {decn_level} {first_rise + period + high + 1n} {edge} {edge} {period - high - 1n - edge} {2*period} {floor(decision_count)})
+vdecn decn_bench 0 PULSE(0 {decn_level} {decision_start + period} {edge} {edge} {period - high - 1n - edge} {2*period} {floor(decision_count)})
 rdecn decn_bench decn 50
 
 * Release power-down with the clock running

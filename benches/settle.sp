@@ -3,6 +3,8 @@
 * integrator's Cs2 and the feedforward sum's Cf1 path. Phases come from dsm_clkgen with clk low for 48% of
 * the period, and the biases from dsm_bias at the corner's trim code. The clock stops low in the last
 * phase 2, so the amplifier's own final value is read 1.5 us later in the same run.
+* No decision comes in the first 16 cycles, while the bias wakes, so x1 starts at 0 and then alternates
+* between -0.25 V and 0: the held step ends at -0.25 V, about the edge of the swing at -2 dBFS.
 * The bench also prints the smallest drain-source margin (Vds - Vdsat) of the amplifier stack over the
 * first integrator's output swing at -2 dBFS, and the amplifier's DC gain from its devices.
 * Run at reltol 1e-5 and the default trtol: the figure resolves 0.05% of a 0.25 V step, 125 uV, and the
@@ -16,6 +18,7 @@
 .param cycles = 7
 .param hold = 2
 .param u = 0
+.param quiet_cycles = 16
 .param select_every = 2
 .include benches/integrator_drive.spice
 

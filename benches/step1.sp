@@ -16,6 +16,7 @@
 .param cycles = 5
 .param hold = 2
 .param u = {vrefp - vrefn}
+.param quiet_cycles = 0
 .param select_every = 1
 .param step = 10m
 .include benches/integrator_drive.spice

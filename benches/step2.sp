@@ -14,6 +14,7 @@
 .param cycles = 5
 .param hold = 1
 .param u = 0
+.param quiet_cycles = 0
 .param select_every = 2
 .param step = 10m
 .include benches/integrator_drive.spice

@@ -167,8 +167,8 @@ constant grew from 8.7 ns to about 11 ns. With a fast x1 switch a second tail of
 x1's step couples through Cf1 onto the sum node, and the 3 µm reset switch, also near vcm, carried
 that charge from x1 until the node returned to vcm. The sum now uses low-threshold x1 and return
 switches (nfet_01v8_lvt 6 µm, pfet_01v8_lvt 12 µm, L = 0.35 µm) and 12/24 µm reset switches. The
-``settle`` bench reads 0.0187% at ss and 0 C and 0.0126% at ss and 70 C (schematic, reltol 1e-5),
-against 0.05%. The amplifier stack was not the slow element: see the next section.
+``settle`` bench now reads 0.0225% at ss and 0 C and 0.0156% at ss and 70 C (schematic, reltol 1e-5,
+with the step that ends at -0.25 V described under the simulator tolerance below), against 0.05%. The amplifier stack was not the slow element: see the next section.
 
 The switches that sum x2 (3/6 µm at mid-rail, 400 fF) are of the same kind as the old x1 switch. They
 act in phase 1 and load the second integrator, not the first, so the ``settle`` bench does not see
@@ -199,8 +199,8 @@ FS differential). Figures from the ``settle`` bench, schematic, ss, 1.62 V:
    * - Mp
      - 205 mV
      - 72 mV
-     - 132 mV
-     - 129 mV
+     - 131 mV
+     - 128 mV
    * - Mpc, output at 0.914 V
      - 497 mV
      - 92 mV
@@ -210,35 +210,65 @@ FS differential). Figures from the ``settle`` bench, schematic, ss, 1.62 V:
      - 416 mV
      - 70 mV
      - 346 mV
-     - 309 mV
+     - 308 mV
    * - Mn
      - 269 mV
      - 55 mV
-     - 213 mV
-     - 218 mV
+     - 212 mV
+     - 217 mV
    * - Footer (supply switch)
      - 0.7 mV
      - 318 mV
      - -318 mV
      - -385 mV
 
-Both sides agree within 1.1 mV. Every amplifying device keeps at least 131 mV (Mp), so none is near
-the edge of saturation, and the gain from the devices' own gm and gds is 77.9 dB at 0 C and 75.5 dB at
-70 C. The 51 dB that the review read came from the differential residual at the virtual grounds, which
-holds an offset of about 0.37 mV at 0 C (0.055 mV at 70 C) that the level-shift capacitors store, not
-x1 over the gain; the bench no longer reads the gain that way. The header and the footer are switches
+Both sides agree within 2.1 mV; the table gives the smaller. The held outputs sit about 60 mV above
+vcm at 0 C, where the common mode of this bench settles, so the n side's Mpc is read at 0.995 V as
+well, where it keeps 325 mV. Every amplifying device keeps at least 128 mV (Mp), so none is near
+the edge of saturation, and the gain from the devices' own gm and gds is 77.8 dB at 0 C and 75.6 dB at
+70 C. The 51 dB that the review read was x1 over the differential residual at the virtual grounds at
+one held state, which takes the residual's offset for gain error. Two held states in scratch copies of
+the bench (ss, 0 C, schematic) give x1 = -0.130 V with 0.3745 mV of residual and x1 = -0.262 V with
+0.3944 mV: a gain of 76.4 dB and an offset of 0.355 mV, which the level-shift capacitors and the
+switches' charge leave. The bench no longer reads the gain from the residual. The header and the footer are switches
 in deep triode, so they can never meet a saturation margin: ``stack_margin_mv`` is -590 mV and the
 ``stack_margin`` row fails until the first integrator cuts its current at the cascode gates instead
 of with series header and footer devices, as the architecture suggests. ``amplifier_margin_mv``
-prints the margin of the four amplifying devices alone (131.5 mV at 0 C, 129.2 mV at 70 C).
+prints the margin of the four amplifying devices alone (130.9 mV at 0 C, 128.0 mV at 70 C).
 
 Settling figure against the simulator tolerance
 -----------------------------------------------
 
 The settle deck set reltol 1e-4 and gear, but the configuration's trtol 20 reached it as well. With
-the new feedforward sum at ss and 0 C (schematic), the figure is 0.018660% at reltol 1e-4 and trtol 7,
-and 0.018700% at reltol 1e-5 and trtol 7: it moves by 0.00004%, against a tenth of the limit, 0.005%.
-The deck now runs at reltol 1e-5 and trtol 7 (80 s a run).
+the new feedforward sum at ss and 0 C (schematic), the figure first read 0.018620% at reltol 1e-4 and
+trtol 20, 0.018660% at reltol 1e-4 and trtol 7 and 0.018700% at reltol 1e-5, but 0.0087% at reltol
+1e-6. The step was the same; the level was not. The decisions began at the first cycle, while the
+bias was still waking, and the first DAC steps met an amplifier that carried 0.4 µA at reltol 1e-5
+and 1.8 µA at reltol 1e-6 at the same instant. The integrator, with no loop around it, kept what
+those steps left: x1 alternated between +0.118 V and -0.130 V at reltol 1e-5 and between +0.198 V and
+-0.050 V at reltol 1e-6. The drive now gives no decision for the first 16 cycles, so x1 starts at 0
+once the bias has woken and then alternates between -0.25 V and 0, and the held step ends at -0.25 V,
+about the edge of the swing. Figures at ss and 0 C (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerance
+     - Settling error
+   * - reltol 1e-4, trtol 20
+     - 0.022417%
+   * - reltol 1e-4, trtol 7
+     - 0.022496%
+   * - reltol 1e-5, trtol 7 (the deck)
+     - 0.022496%
+   * - reltol 1e-6, trtol 7
+     - 0.023255%
+
+The figure moves by less than 0.0001% between reltol 1e-4 and 1e-5 and by 0.0008% to 1e-6, against
+a tenth of the limit, 0.005%. The deck runs at reltol 1e-5 and trtol 7, about 75 s a run. The x1
+trajectories at reltol 1e-5 and 1e-6 agree within 0.1 mV. Both show x1 drifting by about -0.9 mV a
+cycle: each selp step moves x1 by 249.3 mV and each seln step by 247.7 mV, a bit-dependent charge of
+the DAC switches (0.6% of the step) that is the first integrator's to balance.
 
 Overshoot read on two integrators
 ---------------------------------

@@ -7,8 +7,8 @@
 * between -0.25 V and 0: the held step ends at -0.25 V, about the edge of the swing at -2 dBFS.
 * The bench also prints the smallest drain-source margin (Vds - Vdsat) of the amplifier stack over the
 * first integrator's output swing at -2 dBFS, and the amplifier's DC gain from its devices.
-* Run at reltol 1e-5 and the default trtol: the figure resolves 0.05% of a 0.25 V step, 125 uV, and the
-* configuration's trtol 20 lets the time step grow past the slow tail.
+* Run at reltol 1e-5 and trtol 7 in place of the configuration's 1e-3 and 20: the figure resolves 0.05%
+* of a 0.25 V step, 125 uV. The design notes compare it at reltol 1e-4 and 1e-6.
 .option num_threads=1 method=gear reltol=1e-5 trtol=7
 
 * Set the run

@@ -170,9 +170,12 @@ switches (nfet_01v8_lvt 6 µm, pfet_01v8_lvt 12 µm, L = 0.35 µm) and 12/24 µm
 ``settle`` bench now reads 0.0225% at ss and 0 C and 0.0156% at ss and 70 C (schematic, reltol 1e-5,
 with the step that ends at -0.25 V described under the simulator tolerance below), against 0.05%. The amplifier stack was not the slow element: see the next section.
 
-The switches that sum x2 (3/6 µm at mid-rail, 400 fF) are of the same kind as the old x1 switch. They
-act in phase 1 and load the second integrator, not the first, so the ``settle`` bench does not see
-them; they set how much of x2 reaches the comparator before the latch.
+The switches that sum x2 (3/6 µm near mid-rail, 400 fF) are of the same kind as the old x1 switch.
+They act on the second integrator, not the first, so the ``settle`` figure does not see them. In a
+scratch copy of the bench (ss, 0 C, schematic) Cf2's bottom plates ended phase 2 8.8 mV from vcm after
+holding x2 = -0.92 V, about 1% left with a time constant near 20 ns, while Cf1's plates reached vcm
+within 0.02 mV by the end of phase 1. That residue is a small change of the x2 weight at the
+comparator, which the loop tolerates; the x2 switches stay as they are.
 
 Headroom of the first-integrator amplifier stack
 ------------------------------------------------

@@ -170,6 +170,14 @@ switches (nfet_01v8_lvt 6 µm, pfet_01v8_lvt 12 µm, L = 0.35 µm) and 12/24 µm
 ``settle`` bench now reads 0.0225% at ss and 0 C and 0.0156% at ss and 70 C (schematic, reltol 1e-5,
 with the step that ends at -0.25 V described under the simulator tolerance below), against 0.05%. The amplifier stack was not the slow element: see the next section.
 
+The new switches cost gate charge on the phases. Read from the devices at 0.8 V (schematic), phi2d and
+phi1d each carry about 17 fF more at ff and 13 fF more at ss, phi2d_b and phi1d_b about 18 fF and
+14 fF more, phi2 18 fF and 15 fF more and phi2_b 23 fF and 21 fF more. The active power at tt rose
+from 66.6 to 67.4 µW to 68.1 to 69.1 µW (``dc`` bench), and the whole sign-off run of this change
+read a wake-up time of 24.3 µs to 24.9 µs (``wake`` bench, schematic, tt, ss and ff), against 23.9 µs
+to 24.5 µs before. The clock generator's bench loads its phases with fixed capacitors that predate
+these switches.
+
 The switches that sum x2 (3/6 µm near mid-rail, 400 fF) are of the same kind as the old x1 switch.
 They act on the second integrator, not the first, so the ``settle`` figure does not see them. In a
 scratch copy of the bench (ss, 0 C, schematic) Cf2's bottom plates ended phase 2 8.8 mV from vcm after

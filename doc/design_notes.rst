@@ -191,7 +191,7 @@ Headroom of the first-integrator amplifier stack
 The ``settle`` bench now prints Vds - Vdsat of each device of the first integrator's amplifier
 stack, from the device's own vdsat, at the held end of phase 2. The header, Mp, Mn and the footer
 carry the same current at every output level, so they are read there; Mpc is read at the top and
-Mnc at the bottom of the output swing at -2 dBFS, vcm ± 0.114 V (loop/coefficients.py: |x1| ≤ 0.456
+Mnc at the bottom of the output swing at -2 dBFS, vcm ± 0.114 V (loop/coefficients.py: ``|x1| <= 0.456``
 FS differential). Figures from the ``settle`` bench, schematic, ss, 1.62 V:
 
 .. list-table::

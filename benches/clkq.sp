@@ -39,14 +39,14 @@ xquant vdd_quant 0 yp yn latch pd decp decn bs dsm_quant
 
 * Load phases with the integrators' and sum's gate loads plus 10 fF of wire
 * The quantizer in this bench loads latch, so latch carries wire only.
-cphi1 phi1 0 57f
-cphi1_b phi1_b 0 77f
+cphi1 phi1 0 126f
+cphi1_b phi1_b 0 98f
 cphi1d phi1d 0 89f
 cphi1d_b phi1d_b 0 140f
-cphi2 phi2 0 95f
-cphi2_b phi2_b 0 186f
-cphi2d phi2d 0 68f
-cphi2d_b phi2d_b 0 97f
+cphi2 phi2 0 229f
+cphi2_b phi2_b 0 216f
+cphi2d phi2d 0 85f
+cphi2d_b phi2d_b 0 115f
 cselp selp 0 24f
 cselp_b selp_b 0 94f
 cseln seln 0 24f

@@ -83,14 +83,14 @@ xclkgen vdd_clk 0 clk pd decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d p
 xquant vdd_quant 0 yp yn latch pd decp decn bs dsm_quant
 
 * Load phases with the integrators' and sum's gate loads plus 10 fF of wire
-cphi1 phi1 0 57f
-cphi1_b phi1_b 0 77f
+cphi1 phi1 0 126f
+cphi1_b phi1_b 0 98f
 cphi1d phi1d 0 89f
 cphi1d_b phi1d_b 0 140f
-cphi2 phi2 0 95f
-cphi2_b phi2_b 0 186f
-cphi2d phi2d 0 68f
-cphi2d_b phi2d_b 0 97f
+cphi2 phi2 0 229f
+cphi2_b phi2_b 0 216f
+cphi2d phi2d 0 85f
+cphi2d_b phi2d_b 0 115f
 cselp selp 0 24f
 cselp_b selp_b 0 94f
 cseln seln 0 24f

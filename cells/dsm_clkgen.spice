@@ -37,15 +37,15 @@ XMphase1_gate_n2 phase1_gate_stack1 ready phase1_gate_stack2 vss sky130_fd_pr__n
 XMphase1_gate_n3 phase1_gate_stack2 clk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives phi1 driver, predriver and delay
 
 * Drive phi1
-XMphi1_driver_p phi1 phase1_start_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 47 fF plus wire
-XMphi1_driver_n phi1 phase1_start_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ load 47 fF plus wire
+XMphi1_driver_p phi1 phase1_start_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 116 fF plus wire
+XMphi1_driver_n phi1 phase1_start_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ load 116 fF plus wire
 
 * Drive phi1_b
 * phi1_b follows phi1 by one small stage; phi1 opens first.
 XMphase1_predriver_p phase1_start phase1_start_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives phi1_b driver
 XMphase1_predriver_n phase1_start phase1_start_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ drives phi1_b driver
-XMphi1_b_driver_p phi1_b phase1_start vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 67 fF plus wire; on in power-down
-XMphi1_b_driver_n phi1_b phase1_start vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ load 67 fF plus wire
+XMphi1_b_driver_p phi1_b phase1_start vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 88 fF plus wire; on in power-down
+XMphi1_b_driver_n phi1_b phase1_start vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ load 88 fF plus wire
 
 * Delay phase 1 end
 * The long NMOS delays only the end of phase 1 and sets most of the gap before phase 2;
@@ -75,15 +75,15 @@ XMphase2_gate_p2 phase2_gate_stack2 clk phase2_gate_stack1 vdd sky130_fd_pr__pfe
 XMphase2_gate_p3 phase2_start phi1d phase2_gate_stack2 vdd sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ long channel delays phase 2 after phi1d, the gap behind phi1d
 
 * Drive phi2_b
-XMphi2_b_driver_p phi2_b phase2_start vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ load 176 fF plus wire; on in power-down
-XMphi2_b_driver_n phi2_b phase2_start vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ load 176 fF plus wire
+XMphi2_b_driver_p phi2_b phase2_start vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ load 206 fF plus wire; on in power-down
+XMphi2_b_driver_n phi2_b phase2_start vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 $ load 206 fF plus wire
 
 * Drive phi2
 * phi2 follows phi2_b by one small stage, which the NMOS and PMOS switches tolerate.
 XMphase2_predriver_p phase2_start_b phase2_start vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives phi2 driver; on in power-down
 XMphase2_predriver_n phase2_start_b phase2_start vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ drives phi2 driver
-XMphi2_driver_p phi2 phase2_start_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 85 fF plus wire
-XMphi2_driver_n phi2 phase2_start_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 85 fF plus wire
+XMphi2_driver_p phi2 phase2_start_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 219 fF plus wire
+XMphi2_driver_n phi2 phase2_start_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 219 fF plus wire
 
 * Delay phase 2 end
 * The long PMOS delays only the end of phase 2 and sets most of the gap before phase 1;
@@ -92,15 +92,15 @@ XMphase2_delay_p phase2_delayed_b phase2_start vdd vdd sky130_fd_pr__pfet_01v8 W
 XMphase2_delay_n phase2_delayed_b phase2_start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ fast start of phi2d
 
 * Drive phi2d
-XMphi2d_driver_p phi2d phase2_delayed_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 58 fF plus wire and select gates
-XMphi2d_driver_n phi2d phase2_delayed_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ load 58 fF plus wire and select gates
+XMphi2d_driver_p phi2d phase2_delayed_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 75 fF plus wire and select gates
+XMphi2d_driver_n phi2d phase2_delayed_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ load 75 fF plus wire and select gates
 
 * Drive phi2d_b
 * phi2d_b rises last at the end of phase 2 and gates phase 1.
 XMphase2d_predriver_p phase2_delayed phase2_delayed_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives phi2d_b driver
 XMphase2d_predriver_n phase2_delayed phase2_delayed_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ drives phi2d_b driver
-XMphi2d_b_driver_p phi2d_b phase2_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 87 fF plus wire; on in power-down
-XMphi2d_b_driver_n phi2d_b phase2_delayed vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 87 fF plus wire
+XMphi2d_b_driver_p phi2d_b phase2_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 105 fF plus wire; on in power-down
+XMphi2d_b_driver_n phi2d_b phase2_delayed vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 105 fF plus wire
 
 * Open latch after phi1 falls, close at phase 2 start
 * latch is the comparator clock and the freeze: it rises after phi1 falls while phi1d is still high,

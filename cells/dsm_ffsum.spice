@@ -62,15 +62,15 @@ XMu1np bottom_u_n phi1d_b inn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=
 * near threshold on both sides. The 1.5 um standard gate charged Cf1 with a 36 ns time constant and
 * left a 2% to 3% tail on the first integrator (0.238% settling error); 16 times wider it still loaded
 * x1 enough to leave 0.074%.
-XMf12pn bottom_f1_p phi2d x1n vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ low threshold at mid-rail, 200 fF load
-XMf12pp bottom_f1_p phi2d_b x1n vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
-XMf12nn bottom_f1_n phi2d x1p vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ low threshold at mid-rail, 200 fF load
-XMf12np bottom_f1_n phi2d_b x1p vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
+XMf12pn bottom_f1_p phi2d x1n vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ eight times the first cut: near threshold at mid-rail at ss 0 C, 200 fF load
+XMf12pp bottom_f1_p phi2d_b x1n vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
+XMf12nn bottom_f1_n phi2d x1p vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ eight times the first cut: near threshold at mid-rail at ss 0 C, 200 fF load
+XMf12np bottom_f1_n phi2d_b x1p vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
 * Return Cf1 to vcm on phi1d
-XMf11pn bottom_f1_p phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as the x1 switch, so Cf1 reaches vcm before the latch
-XMf11pp bottom_f1_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
-XMf11nn bottom_f1_n phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ same as the x1 switch, so Cf1 reaches vcm before the latch
-XMf11np bottom_f1_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ 2x n width for mobility
+XMf11pn bottom_f1_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ same as the x1 switch, so Cf1 reaches vcm before the latch
+XMf11pp bottom_f1_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
+XMf11nn bottom_f1_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ same as the x1 switch, so Cf1 reaches vcm before the latch
+XMf11np bottom_f1_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
 
 * Reset Cf2 to vcm on phi2d
 XMf22pn bottom_f2_p phi2d vcm vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 400 fF load

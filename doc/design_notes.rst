@@ -638,3 +638,24 @@ fingers of the replica's width, so the replica is one twentieth of a side. The a
 second integrator's amplifier about a quarter of the first, while its devices are 2 fingers of the
 replica against 20, one tenth. Those comments belong to the bias generator and the architecture and
 are left to them.
+
+Low-threshold switches in the feedforward sum
+---------------------------------------------
+
+The repair of the settling tail first used low-threshold devices (nfet_01v8_lvt and pfet_01v8_lvt)
+for the feedforward sum's x1 and Cf1 return switches. The specification builds the macro from
+nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only, so they were replaced by standard
+transmission gates eight times the first cut's width (12 µm NMOS and 24 µm PMOS at L = 0.15 µm).
+With the repaired common mode, the ``settle`` bench at ss and 0 C read 0.0120% with the
+low-threshold gates, 0.0150% with the 12/24 µm standard gates and 0.0163% with 24/48 µm standard
+gates, whose own capacitance loads x1 (schematic, one run each on the merged cells).
+
+Phase loads of the clock generator bench
+----------------------------------------
+
+The balanced reference switches, the switch dummies, the equal-width common-mode switches and the
+wider sum switches added gate load to the phases. The ``clkq`` and ``decide`` benches now load phi1
+with 126 fF, phi1_b with 98 fF, phi2 with 229 fF, phi2_b with 216 fF, phi2d with 85 fF, phi2d_b with
+115 fF and each select pair with 24 fF and 94 fF (gate area at about 10 fF/µm² plus 10 fF of wire).
+The select gates and drivers doubled with their loads. At ss the window reads 89.3 ns and the gap
+3.6 ns, and at ff the gap reads 1.78 ns (``clkq`` bench, schematic).

@@ -2,14 +2,8 @@
 .include cells/dsm_top.spice
 .include benches/macro_pins.spice
 
-* Input and clock
+* Set the input
 .param vin = 0.5
-.param vin_cm = {(vrefp + vrefn)/2}
-.param clk_period = 195.3125n
-.param clk_low = {clk_period/2}
-.param clk_delay = {clk_period/2}
-.param clk_cycles = 1000000
-.param pd_release = 1u
 
 * Bring the input value into the control section
 vvin_probe vin_probe 0 {vin}

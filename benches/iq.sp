@@ -5,12 +5,6 @@
 * Run 64 clk cycles after release, then stop clk low
 * The reading follows the trim sequence: pd falls while clk runs, 64 cycles load the level-shift
 * capacitors with the code's bias, clk stops low, and the current is averaged over 1 us from 2 us later.
-.param vin = 0
-.param vin_cm = {(vrefp + vrefn)/2}
-.param clk_period = 195.3125n
-.param clk_low = {clk_period/2}
-.param clk_delay = {clk_period/2}
-.param pd_release = 1u
 .param clk_cycles = 69
 .param clk_stop = {clk_delay + clk_cycles*clk_period}
 .param read_start = {clk_stop + 2u}

@@ -4,11 +4,6 @@
 
 * Hold pd high for the whole run
 .param vin = 0.5
-.param vin_cm = {(vrefp + vrefn)/2}
-.param clk_period = 195.3125n
-.param clk_low = {clk_period/2}
-.param clk_delay = {clk_period/2}
-.param clk_cycles = 1000000
 .param pd_release = 1
 
 .save v(vdd) i(vsupply)

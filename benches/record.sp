@@ -15,20 +15,9 @@
 .param pd_release = 1u
 .param vin_cm = {(vrefp + vrefn)/2}
 
-* Pin drivers as in benches/macro_pins.spice, with a tone in place of the DC input
-* Supply
-vsupply vdd 0 {vdd}
-
-* References through 50 ohm
-vrefp_source vrefp_bench 0 {vrefp}
-rrefp vrefp_bench vrefp 50
-vrefn_source vrefn_bench 0 {vrefn}
-rrefn vrefn_bench vrefn 50
-
-* Reference current with 10 Mohm in parallel, fed from its own bench supply
-vbench bench 0 {vdd}
-iref_source bench iref {iref}
-riref bench iref 10meg
+* Drive the supply, references, reference current and trim pins as every bench does
+.include benches/pin_drivers.spice
+.include benches/trim_pins.spice
 
 * Clock through 50 ohm with 0.5 ns edges
 vclk_source clk_bench 0 PULSE(0 {vdd} {clk_delay} 0.5n 0.5n {clk_period - clk_low - 0.5n} {clk_period})
@@ -43,16 +32,6 @@ vinp_source inp_bench 0 SIN({vin_cm} {amplitude_fs*(vrefp - vrefn)/2} {tone_hz} 
 rinp inp_bench inp 1k
 vinn_source inn_bench 0 SIN({vin_cm} {amplitude_fs*(vrefp - vrefn)/2} {tone_hz} 0 0 180)
 rinn inn_bench inn 1k
-
-* Trim pins from trim_code
-vtrim3 trim3_bench 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-rtrim3 trim3_bench trim3 1k
-vtrim2 trim2_bench 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-rtrim2 trim2_bench trim2 1k
-vtrim1 trim1_bench 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-rtrim1 trim1_bench trim1 1k
-vtrim0 trim0_bench 0 {vdd*(trim_code - 2*floor(trim_code/2))}
-rtrim0 trim0_bench trim0 1k
 
 * Macro with its bitstream load
 xdut vdd 0 clk pd inp inn vrefp vrefn iref trim3 trim2 trim1 trim0 bs dsm_top

@@ -2,14 +2,7 @@
 .include cells/dsm_top.spice
 .include benches/macro_pins.spice
 
-* Release pd at 1 us with clk running and a zero input
-.param vin = 0
-.param vin_cm = {(vrefp + vrefn)/2}
-.param clk_period = 195.3125n
-.param clk_low = {clk_period/2}
-.param clk_delay = {clk_period/2}
-.param clk_cycles = 1000000
-.param pd_release = 1u
+* The pin drivers' defaults release pd at 1 us with clk running and a zero input.
 
 * Start the amplifier gates at their leaked levels
 * After a long power-down the floating level-shift capacitors have leaked to vss on the NMOS side

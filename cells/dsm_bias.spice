@@ -1,6 +1,7 @@
 * Bias generator
 .subckt dsm_bias vdd vss iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx
-* Replica sizes are one tenth of one first-integrator amplifier side in W, with the same L:
+* Replica sizes are one finger of each first-integrator amplifier device, which has 20, so the
+* replica is a twentieth of a side, with the same L:
 * Mp 4/0.5, Mpc 2/0.5, Mnc 1/0.5, Mn 2/0.5, header 2/0.25, footer 2/0.15.
 * Change them together with the amplifier, in the replica group below and in the two detectors.
 * Build the amplifier devices from fingers of these widths: the kit bins by finger width, and a single
@@ -58,12 +59,12 @@ XMsn2 vcasn reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 
 XMsn3 vcasn reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, four give the replica current
 XMsn4 vcasn reference vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ unit of the reference diode, four give the replica current
 
-* ---- Replica inverter: every size here is one tenth of a first-integrator side ----
+* ---- Replica inverter: every size here is one finger of a first-integrator device, a twentieth of a side ----
 * Replicate PMOS side, diode gives vbp
 * Current flows down through the stack and the resistor, so vcasp sits one resistor drop below vbp.
-XMhr header_replica vss vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: amplifier header / 10, always on
-XMpr mid_p vbp header_replica vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ replica: Mp / 10
-XMpcr vbp vcasp mid_p vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: Mpc / 10
+XMhr header_replica vss vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: amplifier header / 20, always on
+XMpr mid_p vbp header_replica vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ replica: Mp / 20
+XMpcr vbp vcasp mid_p vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: Mpc / 20
 * Drop cascode bias below vbp
 XRp1 vbp resistor_p1 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 225 kohm sets Mp drain margin
 XRp2 resistor_p1 resistor_p2 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 225 kohm sets Mp drain margin
@@ -75,9 +76,9 @@ XRn2 resistor_n1 resistor_n2 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 ko
 XRn3 resistor_n2 resistor_n3 vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 300 kohm sets Mn drain margin
 XRn4 resistor_n3 vbn vss sky130_fd_pr__res_high_po w=0.35 l=76.1 $ 75 kohm unit, 300 kohm sets Mn drain margin
 * Replicate NMOS side, diode gives vbn
-XMncr vbn vcasn mid_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ replica: Mnc / 10
-XMnr mid_n vbn footer_replica vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: Mn / 10
-XMfr footer_replica vdd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: amplifier footer / 10, always on
+XMncr vbn vcasn mid_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ replica: Mnc / 20
+XMnr mid_n vbn footer_replica vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: Mn / 20
+XMfr footer_replica vdd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ replica: amplifier footer / 20, always on
 * ---- End of replica inverter; the detectors below copy Mp and Mn ----
 
 * Detect vbp at its level

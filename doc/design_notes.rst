@@ -659,3 +659,37 @@ with 126 fF, phi1_b with 98 fF, phi2 with 229 fF, phi2_b with 216 fF, phi2d with
 115 fF and each select pair with 24 fF and 94 fF (gate area at about 10 fF/µm² plus 10 fF of wire).
 The select gates and drivers doubled with their loads. At ss the window reads 89.3 ns and the gap
 3.6 ns, and at ff the gap reads 1.78 ns (``clkq`` bench, schematic).
+
+Wake-up after the common-mode and decision-path repairs
+-------------------------------------------------------
+
+With the common mode repaired, the frozen decision path and the faster feedforward sum, the ``wake``
+bench at tt reads 12.96 µs (schematic): the replica current is within 5% after 1.05 µs and the
+first-integrator amplifier current after 2.6 µs, so the amplifier current no longer moves with the bit
+pattern, but the output common mode needs 12.96 µs to come within 5 mV. It falls about 0.25 V in the
+first cycles after release, while the level-shift capacitors are still charging and the amplifier is
+weak, and the feedback removes 2 Ccm1/Ci1 = 1/16 of the error a cycle. Two stronger feedbacks were
+tried on the repaired circuit (scratch copies, schematic, ``settle`` at ss 0 C and 70 C, ``wake`` at
+tt, ss and ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ccm1 and its switches
+     - Settling, ss 0 C / 70 C
+     - Wake-up, tt / ss / ff
+   * - 150 fF, 16 µm (kept)
+     - 0.015% / 0.016%
+     - 12.96 µs at tt
+   * - 225 fF, 24 µm
+     - 0.030% / 0.038%
+     - 9.8 / 12.6 / 6.7 µs
+   * - 300 fF, 32 µm
+     - 0.059% / 0.080%
+     - 8.5 / 8.5 / 23.1 µs
+
+At 300 fF the amplifier current at ff moved with the bit pattern again and settling failed at ss.
+With the 600 fF attempt of the first cut these are three recorded attempts, so the wake-up row stays
+open with 12.96 µs. The drop itself is the better target: holding the first integrator's outputs at
+vcm and its virtual grounds at vx until the bias generator's detectors end the boost would remove
+it, but it needs a ready signal from dsm_bias to dsm_int1, a port that the block plan does not have.

@@ -5,7 +5,8 @@ The plan of the modulator was read by reviewers who had no part in it, with only
 specification and the plan in hand. Each finding below is a concrete case that breaks the plan, with
 its severity, the fix that the design carries and the test or run that covers it. Findings R1 to R10
 come from the first reading, R11 to R16 from a second reading and from a simulation of the first bias
-generator. No limit of the specification was eased by any fix.
+generator, and R17 to R23 from a reading of the first whole circuit's netlists and waveforms and of a
+long tone record. No limit of the specification was eased by any fix.
 
 A row marked pending in the last column is on ``signoff/pending`` with its reason; you can see its
 latest figure in the sign-off report.
@@ -132,3 +133,54 @@ latest figure in the sign-off report.
      - The boost feeds vbn and vbp and ends when the bias itself detects that both have reached
        their levels.
      - ``wakeup`` row at ss from leaked levels
+   * - R17
+     - In the dc run at tt and +0.5 FS, vcm climbs to 1.02 V and vx to 0.44 V, the first
+       integrator's output common mode ends 0.12 V above vcm and the second's 0.4 V to 0.65 V above
+       it, with x2p 10 mV from the supply.
+     - serious
+     - The second integrator joins its two Cs2 bottom plates instead of returning them to vcm; the
+       first integrator's fixed common-mode charge is cancelled where it is made (switch dummies,
+       equal-width switches, footers as wide as headers); the divider is 30 kΩ.
+     - Project rows ``output_common_mode``, ``bias_taps`` and ``output_rail_margin`` (``dc``
+       bench, ±0.5 FS, tt, ss and ff)
+   * - R18
+     - At ss and 0 C the held phase of the first integrator has a 30 ns tail of 2% to 3% of the
+       step, and Mp keeps only 0.205 V of drain voltage in a six-device stack.
+     - serious
+     - The tail came from the feedforward sum's x1 and reset switches near mid-rail, which are
+       wider now. The header and footer remain in the stack.
+     - ``settling`` row at ss, 0 C and 70 C; project row ``stack_margin`` (pending: the header
+       and footer are switches in triode)
+   * - R19
+     - The settle step is 0.25 V, so 0.05% is 125 µV, near the tolerance of a node at reltol 1e-4.
+     - moderate
+     - The ``settle`` deck runs at reltol 1e-5 and trtol 7; one run each at 1e-4, 1e-5 and 1e-6
+       is recorded.
+     - Convergence runs in the design notes
+   * - R20
+     - A 2.5 mV step is smaller than the differential kick of unequal DAC switches, so the
+       overshoot row read 43% to 80%.
+     - serious
+     - Two identical integrators in one deck, the overshoot read on their difference; every DAC
+       reference switch of the first integrator is the same transmission gate.
+     - ``stability1`` and ``stability2`` rows
+   * - R21
+     - Comments disagreed with the netlists, and bench blocks were repeated.
+     - minor
+     - Comments corrected; the pin drivers and default timing are written once in
+       ``benches/pin_drivers.spice``, ``benches/trim_pins.spice`` and ``benches/macro_pins.spice``.
+     - Reading
+   * - R22
+     - An undecided comparator left both selects low, so 3 of 2060 integrating phases had no
+       reference.
+     - serious
+     - The quantizer freezes its bit when latch falls, before phi2d, and keeps the previous bit
+       when the comparator has not decided; decp, decn and bs carry that bit.
+     - Project row ``single_select`` (``decide`` bench, sum at 0 V and ±1 µV); the count of phases
+       without a transfer in ``make record``
+   * - R23
+     - The comparator's reset after the clk rise flipped the selects and bs for 1 ns to 2 ns.
+     - serious
+     - Nothing listens to the comparator after the freeze; the comparator is reset only after it.
+     - Project rows ``bitstream_frozen``, ``bitstream_setup`` and ``bitstream_hold_time``
+       (``decide`` bench, ±100 mV steps against the previous bit); ``make record``

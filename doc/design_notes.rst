@@ -693,3 +693,14 @@ With the 600 fF attempt of the first cut these are three recorded attempts, so t
 open with 12.96 µs. The drop itself is the better target: holding the first integrator's outputs at
 vcm and its virtual grounds at vx until the bias generator's detectors end the boost would remove
 it, but it needs a ready signal from dsm_bias to dsm_int1, a port that the block plan does not have.
+
+Decision at the freeze with the grown phase loads
+-------------------------------------------------
+
+With the phase loads of the grown integrators, the ``decide`` bench at ss failed single_select and
+bitstream_frozen (schematic): phi1 fell later, the comparator started later, and a ±1 µV sum
+resolved at the freeze itself. The held bit then settled after phi2d had opened the selects, so one
+window saw seln and then selp. The same bench passed with the old phase loads. The short NMOS that
+starts phi2d (XMphase2_delay_n) is now 0.5 µm long, which gives a bit caught at the freeze time to
+resolve before the selects open. ``decide`` passes at tt, ss and ff, and ``clkq`` reads an 89.08 ns
+window at ss and a 1.83 ns gap and a 0.57 ns decision margin at ff.

@@ -664,9 +664,11 @@ Wake-up after the common-mode and decision-path repairs
 -------------------------------------------------------
 
 With the common mode repaired, the frozen decision path and the faster feedforward sum, the ``wake``
-bench at tt reads 12.96 µs (schematic): the replica current is within 5% after 1.05 µs and the
-first-integrator amplifier current after 2.6 µs, so the amplifier current no longer moves with the bit
-pattern, but the output common mode needs 12.96 µs to come within 5 mV. It falls about 0.25 V in the
+bench reads 12.96 µs at tt, 16.3 µs at ss and 24.9 µs at ff (schematic, ``signoff run`` on commit
+f7e1f7b). At tt and ss the replica current is within 5% after 1.0 µs to 2.0 µs and the
+first-integrator amplifier current after 2.4 µs to 2.6 µs, but the output common mode needs 13 µs to
+16 µs to come within 5 mV. At ff the common mode is within 5 mV after 8.5 µs, and the amplifier
+current at the end of phase 2 still moves by more than 5% with the bit pattern. It falls about 0.25 V in the
 first cycles after release, while the level-shift capacitors are still charging and the amplifier is
 weak, and the feedback removes 2 Ccm1/Ci1 = 1/16 of the error a cycle. Two stronger feedbacks were
 tried on the repaired circuit (scratch copies, schematic, ``settle`` at ss 0 C and 70 C, ``wake`` at

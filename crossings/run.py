@@ -60,8 +60,13 @@ def run_case(case):
     lines = result.stdout.splitlines()
     figures = [line for line in lines if line.startswith(f"{bench} ")]
     rows = [line for line in lines if line.startswith("row ")]
-    ran = result.returncode == 0 and bool(figures)
-    print(f"crossings: done {name} ({'ran' if ran else 'FAILED TO RUN'})", flush=True)
+    # A missed row still ran: signoff sim exits 1 for it, and only a missing figure line means
+    # that a simulation did not run.
+    expected = 2 if "vin=-0.5,0.5" in arguments else 1
+    ran = len(figures) >= expected and not any("exited with" in line or line.lower().startswith("error") for line in lines)
+    missed = [line for line in rows if line.startswith("row ") and ", missed " in line]
+    state = "ran" if ran else "FAILED TO RUN"
+    print(f"crossings: done {name} ({state}, {len(missed)} rows missed)", flush=True)
     return name, block, " ".join(command), ran, figures, rows
 
 

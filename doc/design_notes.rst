@@ -706,3 +706,42 @@ window saw seln and then selp. The same bench passed with the old phase loads. T
 starts phi2d (XMphase2_delay_n) is now 0.5 µm long, which gives a bit caught at the freeze time to
 resolve before the selects open. ``decide`` passes at tt, ss and ff, and ``clkq`` reads an 89.08 ns
 window at ss and a 1.83 ns gap and a 0.57 ns decision margin at ff.
+
+Bit latch flipped by a loose truncation tolerance
+-------------------------------------------------
+
+The first 8192-cycle tone record of the repaired modulator (``make record`` on commit 06aafd2, tt,
+schematic, trap, reltol 1e-3, trtol 20) read 50.3 dB in-band SNDR against 101.9 dB for the ideal loop
+on the same record, with no integrating phase without a transfer. Its noise floor was flat from
+10 kHz to 160 kHz, so the error was not shaped. A least-squares fit of each phase's x1 step to
+a1 (u - v) left a white residual of 1.6 mV rms. A scratch copy of the ``dc`` bench at ss and +0.5 FS
+that saves the quantizer's nodes found 9 of 158 cycles whose frozen bit differed from the sign of the
+sum at the latch, for sums of up to 178 mV: the comparator decided, the bit latch took the decision,
+and it flipped back within 0.6 ns after latch fell, with no device driving it. The simulator took
+steps of 0.55 ns to 0.65 ns across that edge, because trtol 20 leaves the truncation error almost
+unchecked. The same deck at trtol 7 lost no bit, and its integrator outputs stayed 0.51 V from the
+rails instead of 0.21 V. The same run at ss had shown the second integrator swinging ±0.55 V, eight
+times the ideal loop's swing, which the lost bits explain.
+
+The modulator benches now run at trtol 7. A 300 plus 512-cycle record gave these x1 step residuals
+(tt, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerances
+     - x1 step residual
+     - ngspice time
+   * - trap, reltol 1e-3, trtol 20
+     - 1.12 mV rms
+     - 4.2 min
+   * - trap, reltol 1e-3, trtol 7
+     - 0.137 mV rms
+     - 7.1 min
+   * - trap, reltol 1e-4, trtol 7
+     - 0.016 mV rms
+     - 16.5 min
+
+The residual falls by a factor of 8.5 from reltol 1e-3 to 1e-4, so at reltol 1e-3 the simulator,
+not the circuit, sets the noise floor of a transistor record. A residual of 0.137 mV a cycle on x1 is
+0.55 mV at the input, white, or about 34 µV in the band against a 0.35 V rms tone, about 80 dB.

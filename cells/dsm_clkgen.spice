@@ -89,7 +89,7 @@ XMphi2_driver_n phi2 phase2_start_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 a
 * The long PMOS delays only the end of phase 2 and sets most of the gap before phase 1;
 * the short NMOS keeps phi2d close behind phi2 at the start.
 XMphase2_delay_p phase2_delayed_b phase2_start vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ long channel sets the gap, 1.5 ns or more at ff; on in power-down
-XMphase2_delay_n phase2_delayed_b phase2_start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ phi2d 0.5 ns after the freeze, so a bit caught at the freeze resolves first
+XMphase2_delay_n phase2_delayed_b phase2_start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ phi2d about 1 ns after the freeze, so a bit caught at the freeze resolves first
 
 * Drive phi2d
 XMphi2d_driver_p phi2d phase2_delayed_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 75 fF plus wire and select gates

@@ -55,10 +55,10 @@ XMclear_gate clear_stack latch vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0
 * Hold bit between freezes
 * The pair leans to bit = 0 (weak pull-up on bit, strong pull-down), so the operating point of a
 * quantizer started with pd low does not sit balanced and tip to 1 before its first decision.
-XMhold_p bit bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak, leans the pair to 0; off in power-down
-XMhold_n bit bit_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ strong, leans the pair to 0
-XMhold_b_p bit_b bit vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ weaker than a gated stack
-XMhold_b_n bit_b bit vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMhold_p bit bit_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ leans the pair to 0; twice the first cut so a bit caught at the freeze resolves fast; off in power-down
+XMhold_n bit bit_b vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.84 ps=3.84 nf=1 $ strong, leans the pair to 0
+XMhold_b_p bit_b bit vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.4872 as=0.4872 pd=3.84 ps=3.84 nf=1 $ weaker than a gated stack
+XMhold_b_n bit_b bit vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half the pull-up, as in the first cut
 
 * Clear bit in power-down
 XMforce_clear bit pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ bs = 0 in power-down

@@ -745,3 +745,14 @@ The modulator benches now run at trtol 7. A 300 plus 512-cycle record gave these
 The residual falls by a factor of 8.5 from reltol 1e-3 to 1e-4, so at reltol 1e-3 the simulator,
 not the circuit, sets the noise floor of a transistor record. A residual of 0.137 mV a cycle on x1 is
 0.55 mV at the input, white, or about 34 µV in the band against a 0.35 V rms tone, about 80 dB.
+
+Decision at the freeze, at trtol 7
+----------------------------------
+
+At trtol 7 the ``decide`` bench at ss failed again for the ±1 µV sums (schematic, crossing run
+``make crossings``, ss at 1.62 V and 0 C): the comparator resolved at the freeze, the held bit took
+part of the decision, and it resolved after phi2d, so the window saw one select and then the other.
+The phi2d start device (XMphase2_delay_n) 1 µm long instead of 0.5 µm, the bit latch's hold pair
+twice as wide, or both, each passed ``decide`` and ``clkq`` at tt, ss and ff. Both are kept:
+the window at ss reads 88.8 ns, the gap at ff 1.92 ns and the decision margin at ff 0.54 ns, and
+``quant_offset`` reads 16.8 mV (3 sigma, 8 samples, tt) and ``pd`` 0.003 µA at ff.

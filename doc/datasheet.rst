@@ -169,3 +169,49 @@ The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml``
 
 Noise and the model rows (dynamic range, peak SNDR, model agreement) are not yet estimated: the
 real-number model and the ``.noise`` estimate come next.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges with
+``make crossings`` (``crossings/run.py`` on the configuration ``crossings/crossings.toml``, schematic,
+trap at reltol 1e-3 and trtol 7, the trim code of each process corner). The decision-path cases were
+run again after the last quantizer change (commit fff63e7); the others ran on commit 791b31f plus
+the trtol change, whose cells differ from fff63e7 only in the quantizer's hold pair and the phi2d
+start device. The table gives every row that the benches judge there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Met
+     - Missed
+   * - ss, 1.62 V, 0 C
+     - settling 0.0156%, dc mean error 0 FS, output common mode 4.0 mV, taps 3.2 mV, rail margin
+       0.51 V, window 89.1 ns, single select and frozen bit, stability2 0%
+     - stack_margin -590 mV (pending)
+   * - ff, 1.62 V, 70 C
+     - settling 0.0078%, dc mean error 0.0125 FS, taps 4.7 mV, rail margin 0.46 V, gap 2.76 ns,
+       decision margin 1.0 ns, pd 0.003 µA, single select and frozen bit
+     - output_common_mode 73 mV against 50 mV (pending); stack_margin -742 mV
+   * - tt, res and cap low
+     - settling 0.0034%, dc mean error 0.0125 FS, output common mode 40 mV, rail margin 0.48 V,
+       gap 2.45 ns, single select and frozen bit
+     - stack_margin -792 mV
+   * - ss, res and cap low
+     - settling 0.0082%, dc mean error 0 FS, output common mode 6.5 mV, window 89.1 ns
+     - stack_margin -590 mV
+   * - ff, 1.98 V, 70 C, res and cap high
+     - settling 0.0038%, dc mean error 0.0125 FS, output common mode 47 mV, taps 8.0 mV, gap
+       1.83 ns, decision margin 0.55 ns, pd 0.003 µA
+     - stack_margin -1014 mV
+   * - tt, input common mode 0.775 V and 0.825 V
+     - dc mean error 0 to 0.0125 FS, taps 6.1 mV and 6.5 mV, rail margin 0.40 V and 0.52 V
+     - output_common_mode 135 mV and 128 mV against 50 mV (pending)
+
+The quiescent current after trim moved by -6.7% to +9.9% from target over the crossings (reported,
+no limit). At ss and tt the ``pd`` bench read 1.5 nA to 1.7 nA, which signoff did not judge because a
+value that small looked to it like a missing unit prefix; the row's own corner, ff at 1.98 V and
+70 C, reads 0.003 µA and is judged. The input common mode charges Cs1 by 30 fC a cycle at ±25 mV,
+which the common-mode feedback turns into about 100 mV of output common mode; the loop still
+converts, but the row is open, as is the ff low-supply case.

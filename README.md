@@ -21,42 +21,69 @@ feedforward (CIFF), summed by a passive capacitor network at a dynamic comparato
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/dsm.toml` on commit 6788799, on
-transistor-level schematics (no extracted layout, no model yet). That run ended SIGNOFF FAIL only
-because the pending list still named rows that it met; the list was then cut to the rows below that
-are not met.
+Every figure below comes from one run, `signoff run signoff/dsm.toml` inside `.ci/run` on a clean
+clone of commit fff63e7, on transistor-level schematics (no extracted layout, no model yet). It ended
+SIGNOFF OPEN: every row that failed is on the pending list.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| dc_typical: bitstream mean error, 5 DC inputs | ≤ 0.03 FS | 0.0125 FS (one count) at every input | tt | met |
+| dc_typical: bitstream mean error, 5 DC inputs | ≤ 0.03 FS | 0 to 0.0125 FS | tt | met |
 | dc_corners: mean error at ±0.5 FS, from power-down | ≤ 0.03 FS | 0 to 0.0125 FS | tt, ss, ff | met |
-| dc_mismatch: mean error at ±0.5 FS, 4 seeds | ≤ 0.03 FS | 0 to 0.025 FS | tt | met |
-| power: active power | ≤ 150 µW | 66.6 to 67.4 µW | tt | met |
-| pd_current: power-down supply current | ≤ 2 µA | 0.004 µA | ff | met |
-| iq_trimmed: quiescent current after trim | ±10% | -0.3% to +3.2% | tt, ss, ff | met |
-| iq_trimmed_mismatch: the same, 8 seeds | ±10% | -2.1% to +3.0% | tt | met |
-| trim_table: picked code less the table's | 0 LSB | 0 | tt, ss, ff | met |
+| dc_mismatch: mean error at ±0.5 FS, 4 seeds | ≤ 0.03 FS | 0 to 0.0125 FS | tt | met |
+| settling: first-integrator settling error | ≤ 0.05% | 0.0165% (0 C), 0.0173% (70 C) | ss | met on the schematic; the extracted layout is not drawn yet |
+| stability1: first-integrator overshoot | ≤ 10% | 0% | tt, ss, ff | met |
 | stability2: second-integrator overshoot | ≤ 10% | 0% | tt, ss, ff | met |
-| settling: first-integrator settling error | ≤ 0.05% | 0.016% (70 C), 0.238% (0 C) | ss | pending |
-| stability1: first-integrator overshoot | ≤ 10% | 43% to 80% | tt, ss, ff | pending |
-| wakeup: wake-up time | ≤ 10 µs | 23.9 to 24.5 µs | tt, ss, ff | pending |
-| iq_untrimmed (reported) | none | -3.4% to +2.6% | tt, ss, ff | reported |
-| iq_drift (reported) | none | -7.1% to +11.5% | tt, ss, ff at 1.62/1.98 V, 0/70 C | reported |
+| power: active power | ≤ 150 µW | 67.2 to 68.3 µW | tt | met |
+| pd_current: power-down supply current | ≤ 2 µA | 0.003 µA | ff | met |
+| iq_trimmed: quiescent current after trim | ±10% | -2.3% to +3.4% | tt, ss, ff | met |
+| iq_trimmed_mismatch: the same, 8 seeds | ±10% | -2.2% to +3.2% | tt | met |
+| trim_table: picked code less the table's | 0 LSB | 0 | tt, ss, ff | met |
+| wakeup: wake-up time | ≤ 10 µs | 14.9 to 24.9 µs | tt, ss, ff | pending |
+| iq_untrimmed (reported) | none | -2.3% to +3.4% | tt, ss, ff | reported |
+| iq_drift (reported) | none | -9.7% to +11.0% | tt, ss, ff at 1.62/1.98 V, 0/70 C | reported |
 | dynamic_range, model_agreement, sndr_peak, dynamic_range_95 | | no model yet | | pending |
 
 Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Result |
 |---|---|---|
-| phase_gap: non-overlap gap | ≥ 1.5 ns | 1.69 ns at ff, 3.18 ns at ss |
-| integrating_window: selp/seln closing to phi2 opening, clk low 48% | ≥ 86 ns | 89.2 ns at ss |
-| decision_margin: 1 mV decision before phi2d | ≥ 0 ns | 1.05 ns at ff |
-| bitstream_hold, powerdown_state | pass | pass at tt, ss, ff |
-| comparator_offset: 3 sigma, 8 seeds | ±20 mV | -15.5 to +18.7 mV |
+| output_common_mode: integrator output common mode from vcm, ±0.5 FS | ≤ 50 mV | 4.2 to 33.8 mV at tt, ss, ff |
+| bias_taps: vcm and vx from 0.8 V and 0.4 V | ≤ 10 mV | 1.6 to 4.2 mV |
+| output_rail_margin: integrator outputs from either rail | ≥ 0.25 V | 0.45 to 0.51 V |
+| stack_margin: first-integrator stack Vds - Vdsat at ss, 0 C | ≥ 50 mV | -590 mV (header and footer switches in triode; amplifying devices 131 mV), pending |
+| trim_history: codes 0 and 15 read after code 8 against fresh readings | ≤ 6.25% | 0.006% to 0.032% |
+| phase_gap: non-overlap gap | ≥ 1.5 ns | 1.92 ns at ff, 3.66 ns at ss |
+| integrating_window: selp/seln closing to phi2 opening, clk low 48% | ≥ 86 ns | 88.8 ns at ss |
+| decision_margin: 1 mV decided before the freeze | ≥ 0 ns | 0.54 ns at ff |
+| single_select, bitstream_frozen, bitstream_hold, powerdown_state | pass | pass at tt, ss, ff |
+| bitstream_setup, bitstream_hold_time: bs steady around the clk rise | ≥ 83.75 ns, ≥ 102.5 ns | 89.7 ns at ss, 103.1 ns at ff |
+| comparator_offset: 3 sigma, 8 seeds | ±20 mV | -14.5 to +16.8 mV |
 
-The datasheet (`doc/datasheet.rst`) gives the pins, the operating sequence and the trim procedure. The
-design review table is `doc/design_review.rst` and the design failures met on the way are in
-`doc/design_notes.rst`.
+The crossing runs (`make crossings`) are in the datasheet's notes. Two cases miss the
+output_common_mode row and are on the pending list: an input common mode of 0.775 V or 0.825 V
+(128 to 135 mV) and ff at 1.62 V and 70 C (73 mV).
+
+### Transistor record
+
+`make record` on commit 06aafd2 (common mode and decision path repaired, tt, schematic, trap at
+reltol 1e-3 and trtol 20) took 36.6 minutes of one core and read:
+
+| Figure | Transistors | Ideal loop, same record |
+|---|---|---|
+| In-band SNDR, -6 dBFS at 1875 Hz, Hann window | 50.3 dB | 101.9 dB |
+| Integrating phases without a transfer (smallest x1 step) | 0 of 8192 (117 mV) | |
+
+The 80 dB target is not met by that record, and the simulator's tolerance set its floor: at trtol 20
+the bit latch of the quantizer flipped numerically in a few percent of the cycles, and each phase's
+x1 step carried a white residual of 1.6 mV rms. Shorter records of 300 plus 512 cycles on the final
+cells gave a residual of 1.12 mV rms at reltol 1e-3 and trtol 20, 0.137 mV at reltol 1e-3 and trtol 7
+(7.1 minutes) and 0.016 mV at reltol 1e-4 and trtol 7 (16.5 minutes), so the residual follows the
+tolerance, not the circuit. 0.137 mV a cycle corresponds to about 80 dB, so the benches now run at
+trtol 7. A full record at trtol 7 takes about 75 minutes of one core.
+
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating sequence, the trim procedure and
+the crossings. The design review table is `doc/design_review.rst` and the design failures met on the
+way are in `doc/design_notes.rst`.
 
 ## Blocks
 
@@ -102,13 +129,18 @@ Pass the project's own tests:
 
     make test
 
-One whole-modulator DC run (45 µs of transient, 292 transistors) takes about 3 minutes of ngspice
-time at tt with the trapezoidal method at reltol 1e-3 and trtol 20 (run above; the first cut took
-12 minutes at gear and reltol 1e-4, see the design notes). A whole `.ci/run` on a clean clone took 15.7 and 18.6 minutes on
-8 cores and 121 and 143 CPU-minutes in two runs (`time` around `.ci/run`); on 2 cores expect
-about 70 minutes.
+One whole-modulator DC run (45 µs of transient, about 330 transistors) takes about 2 minutes of ngspice
+time at tt with the trapezoidal method at reltol 1e-3 and trtol 7. Do not loosen trtol: at trtol 20 the
+simulator stepped 0.6 ns across the quantizer's bit latch and flipped it (see the design notes).
+A whole `.ci/run` on a clean clone of commit fff63e7 took 14.5 minutes on 8 cores and 88 CPU-minutes
+(`time` around `.ci/run`, with one other ngspice run on the machine); on 2 cores expect about
+50 minutes.
 
 `make trim` searches the trim code at each process corner and rewrites `trim/codes.spice`.
+`make record` runs the whole modulator at tt for 300 plus 8192 cycles with a -6 dBFS tone at 1875 Hz
+and prints its in-band SNDR, the count of integrating phases without a transfer and the ideal loop's
+SNDR on the same record; it runs outside CI. `make crossings` runs each block's shortest bench at the
+crossings of the supply, temperature, passive and input common-mode ranges, also outside CI.
 `make bench BENCH=settle CORNER=ss` runs one bench at one corner. `.ci/run` is the CI job: it
 installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/`
 and prints `signoff/pending`.

@@ -80,8 +80,9 @@ corner, kept as ``target_ua`` in ``benches/iq.sp``.
 Results
 -------
 
-The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml`` on commit
-6788799, from schematic simulation. A row that is not met is on the pending list with its reason.
+The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml`` inside ``.ci/run``
+on a clean clone of commit fff63e7, from schematic simulation. A row that is not met is on the
+pending list with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +94,7 @@ The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml``
      - Status
    * - dc_typical: bitstream mean error, 5 DC inputs
      - ≤ 0.03 FS
-     - 0.0125 FS (one count) at every input
+     - 0 to 0.0125 FS
      - tt
      - met
    * - dc_corners: mean error at ±0.5 FS, from power-down
@@ -103,32 +104,17 @@ The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml``
      - met
    * - dc_mismatch: mean error at ±0.5 FS, 4 seeds
      - ≤ 0.03 FS
-     - 0 to 0.025 FS
+     - 0 to 0.0125 FS
      - tt
      - met
-   * - power: active power
-     - ≤ 150 µW
-     - 66.6 to 67.4 µW
-     - tt
-     - met
-   * - pd_current: power-down supply current
-     - ≤ 2 µA
-     - 0.004 µA
-     - ff
-     - met
-   * - iq_trimmed: quiescent current after trim
-     - ±10%
-     - -0.3% to +3.2%
-     - tt, ss, ff
-     - met
-   * - iq_trimmed_mismatch: the same, 8 seeds
-     - ±10%
-     - -2.1% to +3.0%
-     - tt
-     - met
-   * - trim_table: picked code less the table's
-     - 0 LSB
-     - 0
+   * - settling: first-integrator settling error
+     - ≤ 0.05%
+     - 0.0165% (0 C), 0.0173% (70 C)
+     - ss
+     - met on the schematic
+   * - stability1: first-integrator overshoot
+     - ≤ 10%
+     - 0%
      - tt, ss, ff
      - met
    * - stability2: second-integrator overshoot
@@ -136,29 +122,44 @@ The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml``
      - 0%
      - tt, ss, ff
      - met
-   * - settling: first-integrator settling error
-     - ≤ 0.05%
-     - 0.016% (70 C), 0.238% (0 C)
-     - ss
-     - pending
-   * - stability1: first-integrator overshoot
-     - ≤ 10%
-     - 43% to 80%
+   * - power: active power
+     - ≤ 150 µW
+     - 67.2 to 68.3 µW
+     - tt
+     - met
+   * - pd_current: power-down supply current
+     - ≤ 2 µA
+     - 0.003 µA
+     - ff
+     - met
+   * - iq_trimmed: quiescent current after trim
+     - ±10%
+     - -2.3% to +3.4%
      - tt, ss, ff
-     - pending
+     - met
+   * - iq_trimmed_mismatch: the same, 8 seeds
+     - ±10%
+     - -2.2% to +3.2%
+     - tt
+     - met
+   * - trim_table: picked code less the table's
+     - 0 LSB
+     - 0
+     - tt, ss, ff
+     - met
    * - wakeup: wake-up time
      - ≤ 10 µs
-     - 23.9 to 24.5 µs
+     - 14.9 to 24.9 µs
      - tt, ss, ff
      - pending
    * - iq_untrimmed (reported)
      - none
-     - -3.4% to +2.6%
+     - -2.3% to +3.4%
      - tt, ss, ff
      - reported
    * - iq_drift (reported)
      - none
-     - -7.1% to +11.5%
+     - -9.7% to +11.0%
      - tt, ss, ff at 1.62/1.98 V, 0/70 C
      - reported
    * - dynamic_range, model_agreement, sndr_peak, dynamic_range_95
@@ -167,8 +168,11 @@ The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml``
      -  
      - pending
 
-Noise and the model rows (dynamic range, peak SNDR, model agreement) are not yet estimated: the
-real-number model and the ``.noise`` estimate come next.
+The integrators' output common mode stays within 4.2 mV to 33.8 mV of vcm, vcm and vx within 4.2 mV
+of their nominal values, and every integrator output at least 0.45 V from either rail over the dc
+runs at tt, ss and ff. bs is steady for at least 89.7 ns before and 103.1 ns after each clk rise
+(clk low 48% and high 52% of the period). Noise and the model rows (dynamic range, peak SNDR, model
+agreement) are not yet estimated: the real-number model and the ``.noise`` estimate come next.
 
 Crossings
 ---------

@@ -692,7 +692,9 @@ tt, ss and ff):
 
 At 300 fF the amplifier current at ff moved with the bit pattern again and settling failed at ss.
 With the 600 fF attempt of the first cut these are three recorded attempts, so the wake-up row stays
-open with 12.96 µs. The drop itself is the better target: holding the first integrator's outputs at
+open with 12.96 µs. After the decision-path changes the clean-clone run on commit fff63e7 read 15.3 µs at tt, 14.9 µs
+at ss and 24.9 µs at ff for the row; the amplifier current at the end of phase 2 moved with the bit
+pattern at tt and ff again. The drop itself is the better target: holding the first integrator's outputs at
 vcm and its virtual grounds at vx until the bias generator's detectors end the boost would remove
 it, but it needs a ready signal from dsm_bias to dsm_int1, a port that the block plan does not have.
 

@@ -92,7 +92,7 @@ way are in `doc/design_notes.rst`.
 | dsm_int1 | First integrator: pseudo-differential cascoded class-C inverters with switched bias, Cs1 1.2 pF, Ci1 4.8 pF |
 | dsm_int2 | Second integrator: the same circuit scaled down, Cs2 0.3 pF, Ci2 0.6 pF |
 | dsm_ffsum | Passive feedforward sum at the quantizer input, Cu : Cf1 : Cf2 = 1 : 4 : 8 |
-| dsm_quant | Dynamic latched comparator, NAND SR latch, bs buffer |
+| dsm_quant | Dynamic latched comparator, latch that freezes the bit at the start of phase 2, bs buffer |
 | dsm_clkgen | Non-overlapping phases, delayed phases, comparator clock, DAC select gating, release synchronizer |
 | dsm_bias | Trimmed iref mirror, replica inverter, cascode biases, vcm and vx divider, start-up boost |
 
@@ -129,7 +129,7 @@ Pass the project's own tests:
 
     make test
 
-One whole-modulator DC run (45 µs of transient, about 330 transistors) takes about 2 minutes of ngspice
+One whole-modulator DC run (45 µs of transient, 323 transistors) takes about 2 minutes of ngspice
 time at tt with the trapezoidal method at reltol 1e-3 and trtol 7. Do not loosen trtol: at trtol 20 the
 simulator stepped 0.6 ns across the quantizer's bit latch and flipped it (see the design notes).
 A whole `.ci/run` on a clean clone of commit fff63e7 took 14.5 minutes on 8 cores and 88 CPU-minutes

@@ -79,7 +79,9 @@ x1 step carried a white residual of 1.6 mV rms. Shorter records of 300 plus 512 
 cells gave a residual of 1.12 mV rms at reltol 1e-3 and trtol 20, 0.137 mV at reltol 1e-3 and trtol 7
 (7.1 minutes) and 0.016 mV at reltol 1e-4 and trtol 7 (16.5 minutes), so the residual follows the
 tolerance, not the circuit. 0.137 mV a cycle corresponds to about 80 dB, so the benches now run at
-trtol 7. A full record at trtol 7 takes about 75 minutes of one core.
+trtol 7. A full record at trtol 7 needs about 75 minutes of one core; the one started on commit
+9bd01dc stopped at the bench's 60-minute limit, now raised to 150 minutes, so no full record at trtol 7
+exists yet.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating sequence, the trim procedure and
 the crossings. The design review table is `doc/design_review.rst` and the design failures met on the

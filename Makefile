@@ -5,7 +5,7 @@ CORNER ?= tt
 VIN ?= 0.5
 PYTHON ?= python3
 
-.PHONY: all main test coefficients trim signoff bench crossings record clean
+.PHONY: all main test coefficients trim signoff bench crossings record layout clean
 
 all: test main
 
@@ -45,3 +45,8 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Draw the first integrator in Magic and write build/layout/dsm_int1.gds
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dsm_int1.tcl </dev/null

@@ -153,14 +153,6 @@ XMcmo_p_cross_p common_p_cross phi2_b outn vdd sky130_fd_pr__pfet_01v8 W=16 L=0.
 XMpdg_p virtual_p pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_p_n outp pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_p_p outp pd_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
-* Estimate wires and bottom plates, p side
-Cwire_virtual_p virtual_p vss 780f $ wire estimate, route plus 480 fF Ci1 and 290 fF level-shift bottom plates
-Cwire_bottom_p bottom_p vss 130f $ wire estimate, route plus 120 fF Cs1 bottom plate
-Cwire_ngate_p ngate_p vss 5f $ wire estimate
-Cwire_pgate_p pgate_p vss 5f $ wire estimate
-Cwire_common_p_own common_p_own vss 15f $ wire estimate, Ccm bottom plate
-Cwire_common_p_cross common_p_cross vss 15f $ wire estimate, Ccm bottom plate
-Cwire_outp outp vss 30f $ wire estimate, route
 
 * Sample bottom plate, n side
 XMin_n_n bottom_n phi1d inn vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ input at 0.55 to 1.05 V, about 6 ns with Cs1 at ss
@@ -295,12 +287,4 @@ XMcmo_n_cross_p common_n_cross phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.
 XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_n outn pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_p outn pd_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
-* Estimate wires and bottom plates, n side
-Cwire_virtual_n virtual_n vss 780f $ wire estimate, route plus 480 fF Ci1 and 290 fF level-shift bottom plates
-Cwire_bottom_n bottom_n vss 130f $ wire estimate, route plus 120 fF Cs1 bottom plate
-Cwire_ngate_n ngate_n vss 5f $ wire estimate
-Cwire_pgate_n pgate_n vss 5f $ wire estimate
-Cwire_common_n_own common_n_own vss 15f $ wire estimate, Ccm bottom plate
-Cwire_common_n_cross common_n_cross vss 15f $ wire estimate, Ccm bottom plate
-Cwire_outn outn vss 30f $ wire estimate, route
 .ends dsm_int1

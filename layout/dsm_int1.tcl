@@ -333,7 +333,8 @@ proc transistor {name x y side} {
         set x_drain [expr {$cx + 0.65}]
     }
     # Tie the gate pads on metal2
-    set alternate [expr {$nf > 1 && $l < 0.19}]
+    # The generator alternates the gate contacts of gates shorter than 0.26 um
+    set alternate [expr {$nf > 1 && $l < 0.26}]
     set top_pads {}
     set bottom_pads {}
     for {set k 0} {$k < $nf} {incr k} {

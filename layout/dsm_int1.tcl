@@ -70,6 +70,13 @@ proc stub {x y1 y2} {
     vstrap metal3 $x [expr {min($y1,$y2) - 0.17}] [expr {max($y1,$y2) + 0.17}] 0.34
 }
 
+# Run a stub from a metal2 strap at y to the net's track on a bus, and note where it lands
+proc to_bus {side net x y} {
+    global bus_y bus_x
+    stub $x $y $bus_y($side,$net)
+    lappend bus_x($side,$net) $x
+}
+
 # Place a generated cell with its lower-left corner at (x, y), reusing one cell for equal parameters
 # The generator places a new device by its diffusion, not its bounding box, so each device is made
 # once in a scratch cell and then placed with getcell, which places by the bounding box.
@@ -154,19 +161,20 @@ dict for {letter g} $groups {
     }
 }
 
-# Seed rows of the upper-left quadrant of the 14 x 14 inner array
-# Each seed (r, c) places the p side at (r, c) and (13-r, 13-c), the n side at (r, 13-c) and
-# (13-r, c), so every group of each side has its centroid at the array's centre. "h" is the odd
-# unit of Clsp (19 a side): p at (r, c), n at (r, 13-c), dummies at the other two places. "D" is a
-# dummy.
+# Seeds of the upper half of the p side's 14 x 7 half-array
+# Each seed (r, c) places a pair of units at (r, c) and (13-r, 6-c), so every group of the p side
+# has its centroid at the half-array's centre, and Cs1 and Ci1 keep their ratio under a linear
+# gradient. The n side mirrors the p side about the array's vertical axis, so that each half
+# carries only its own side's nets. "h" is the odd unit of Clsp (19 a side), with a dummy as its
+# partner. "D" is a dummy. The dummies inside the array sit next to the ring, which ties them.
 set seeds {
-    {I S I P I P P}
-    {I N I S I N I}
-    {P I S I P I I}
-    {I O I S X I N}
-    {I P I S I P I}
-    {N I S I N I D}
-    {I P h I P I D}
+    {D I h I D I P}
+    {I S I P I N I}
+    {P I S I N I P}
+    {I N I S I P I}
+    {I P I S I N I}
+    {P I S I N I P}
+    {I O I S X I P}
 }
 
 # Fill the 16 x 16 array: ring of dummies, inner 14 x 14 from the seeds
@@ -186,22 +194,25 @@ for {set r 0} {$r < 7} {incr r} {
         put $r $c $tp $bp $letter
         put $r [expr {13 - $c}] $tn $bn $letter
         if {$letter ne "h"} {
-            put [expr {13 - $r}] [expr {13 - $c}] $tp $bp $letter
-            put [expr {13 - $r}] $c $tn $bn $letter
+            put [expr {13 - $r}] [expr {6 - $c}] $tp $bp $letter
+            put [expr {13 - $r}] [expr {7 + $c}] $tn $bn $letter
         }
     }
 }
 
 # Unit geometry, from the generator's 7.07 x 7.07 cell, relative to the unit's centre
-# plate (metal3) +-4.465 x +-3.735, capm -4.265..2.805 x +-3.535, top metal4 -4.07..2.61 x +-3.34
+# plate (metal3) +-4.465 x +-3.735, capm -4.265..2.805 x +-3.535, top metal4 -4.07..2.61 x +-3.34,
+# bottom-plate metal4 strip 3.965..4.445 x +-3.675
 set pitch_x 10.2
 set x_top_stub -1.5
 set x_bottom_stub 3.6
-set track_pitch 0.6
+set track_pitch 0.8
 
 # Order the nets within a channel
-set net_order {vss virtual_p virtual_n bottom_p bottom_n outp outn ngate_p ngate_n pgate_p pgate_n
-    common_p_own common_n_own common_p_cross common_n_cross}
+# Gates and outputs keep apart, and the bottom plates keep apart from the virtual grounds and the
+# gates: the top-plate group starts with the output.
+set net_order {bottom_p bottom_n common_p_own common_n_own common_p_cross common_n_cross
+    outp outn virtual_p virtual_n pgate_p pgate_n ngate_p ngate_n}
 proc ordered {nets} {
     global net_order
     set result {}
@@ -210,14 +221,17 @@ proc ordered {nets} {
 }
 
 # Lay out the rows and channels from the top down
+# A channel holds first the bottom-plate nets of the row above, then the top-plate nets of the row
+# below. A net that both need takes one track in the second group.
 set cy(0) 0.0
-set channel_tracks(-1) [list [list vss 5.5]]
 for {set i 0} {$i < 16} {incr i} {
     set bottoms {}
     set tops {}
     for {set j 0} {$j < 16} {incr j} {
-        lappend bottoms [lindex $unit($i,$j) 1]
-        if {$i < 15} { lappend tops [lindex $unit([expr {$i + 1}],$j) 0] }
+        if {[lindex $unit($i,$j) 2] ne "D"} { lappend bottoms [lindex $unit($i,$j) 1] }
+        if {$i < 15 && [lindex $unit([expr {$i + 1}],$j) 2] ne "D"} {
+            lappend tops [lindex $unit([expr {$i + 1}],$j) 0]
+        }
     }
     set tracks {}
     set y [expr {$cy($i) - 3.735 - 0.45}]
@@ -235,7 +249,7 @@ for {set i 0} {$i < 16} {incr i} {
     }
     set channel_tracks($i) $tracks
     if {$i < 15} {
-        set cy([expr {$i + 1}]) [expr {$y + $track_pitch - 0.2 - 1.25 - 3.735}]
+        set cy([expr {$i + 1}]) [expr {min($y + $track_pitch - 0.2, $cy($i) - 3.735 - 0.45) - 1.25 - 3.735}]
     }
 }
 
@@ -262,7 +276,20 @@ proc track_y {k net} {
 # Connect each unit: bottom plate down to channel i, top plate up to channel i-1
 for {set i 0} {$i < 16} {incr i} {
     for {set j 0} {$j < 16} {incr j} {
-        lassign $unit($i,$j) top bottom
+        lassign $unit($i,$j) top bottom letter
+        if {$letter eq "D"} {
+            # Short the dummy's plates on metal4
+            rect metal4 [expr {$cx($j) + 2.4}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 4.2}] [expr {$cy($i) + 3.34}]
+            # Join it to the dummy beside it in the ring
+            if {($i == 0 || $i == 15) && $j < 15} {
+                rect metal4 [expr {$cx($j) + 4.2}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 6.2}] [expr {$cy($i) + 3.34}]
+            }
+            # Join it to the dummy above, across the channel
+            if {$i > 0 && ([lindex $unit([expr {$i - 1}],$j) 2] eq "D")} {
+                vstrap metal4 [expr {$cx($j) + $x_top_stub}] [expr {$cy($i) + 3.2}] [expr {$cy([expr {$i - 1}]) - 3.2}] 2.0
+            }
+            continue
+        }
         # Drop the bottom plate on metal3 to its track
         set x [expr {$cx($j) + $x_bottom_stub}]
         set y [track_y $i $bottom]
@@ -270,7 +297,7 @@ for {set i 0} {$i < 16} {incr i} {
         via via2 $x $y
         # Lift the top plate on metal4, then step down to its track beside the stub
         set x [expr {$cx($j) + $x_top_stub}]
-        if {$i == 0} { set y [expr {$cy(0) + 5.5}] } else { set y [track_y [expr {$i - 1}] $top] }
+        set y [track_y [expr {$i - 1}] $top]
         vstrap metal4 $x [expr {$cy($i) + 3.2}] [expr {$y + 0.2}] 0.6
         via via3 $x $y
         hstrap metal3 $y [expr {$x - 0.25}] [expr {$x + 0.95}] 0.4
@@ -295,14 +322,12 @@ proc fingers {w nf} {
     return $nf
 }
 
-# Draw one transistor and connect its source, drain and gate to the bus
-# side n: the cell's bottom at y, stubs down; side p: the cell's top at y, stubs up.
-proc transistor {name x y side} {
-    global mos bus_y
-    lassign $mos($name) type drain gate source w l nf_schematic
-    set nf [fingers $w $nf_schematic]
-    set fw [expr {$w / $nf}]
-    set fw [expr {round($fw * 200.0) / 200.0}]
+# Draw one generated device and wire it by a finger plan
+# stripes: the net of each source or drain stripe, left to right (nf + 1 of them); gates: the net
+# of each finger; stub_x: each net's stub, as an offset from the device's centre. side n: the
+# cell's bottom at y, stubs down; side p: the cell's top at y, stubs up. Returns the right edge.
+proc device {type fw l nf x y side stripes gates stub_x} {
+    global bus_y bus_x
     set pitch [finger_pitch $l $nf]
     set extra [expr {$type eq "pfet" ? 0.835 : 0.78}]
     set hw [expr {$nf * $pitch / 2.0 + $extra}]
@@ -319,77 +344,141 @@ proc transistor {name x y side} {
     }
     lassign $placed x1 y1 x2 y2
     if {abs(($x1 + $x2) / 400.0 - $cx) > 0.003 || abs(($y1 + $y2) / 400.0 - $cyy) > 0.003} {
-        error "layout: $name placed at [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}], not $cx $cyy"
+        error "layout: device placed at [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}], not $cx $cyy"
     }
     set goff [expr {$type eq "pfet" ? 0.35 : 0.305}]
     set y_top [expr {$cyy + $fw / 2.0 + $goff}]
     set y_bottom [expr {$cyy - $fw / 2.0 - $goff}]
-    # Choose the stubs: source left, gate centre, drain right
-    set x_source [expr {$cx - $hw + 0.35}]
-    set x_drain [expr {$cx + $hw - 0.35}]
-    set x_gate $cx
-    if {$nf == 1} {
-        set x_source [expr {$cx - 0.65}]
-        set x_drain [expr {$cx + 0.65}]
-    }
-    # Tie the gate pads on metal2
-    # The generator alternates the gate contacts of gates shorter than 0.26 um
+
+    # Find each finger's gate pads
+    # The generator alternates the gate contacts of gates shorter than 0.26 um; longer gates have
+    # both, and a second gate net takes the bottom ones.
     set alternate [expr {$nf > 1 && $l < 0.26}]
-    set top_pads {}
-    set bottom_pads {}
+    set gate_nets {}
+    foreach g $gates { if {[lsearch -exact $gate_nets $g] < 0} { lappend gate_nets $g } }
     for {set k 0} {$k < $nf} {incr k} {
         set xp [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
-        if {$alternate && $k % 2 == 0} { lappend bottom_pads $xp } else { lappend top_pads $xp }
-    }
-    # Grow every gate pad to the minimum metal1 area, used or not
-    for {set k 0} {$k < $nf} {incr k} {
-        set xp [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
-        foreach yg [list $y_top $y_bottom] {
-            if {$alternate && (($k % 2 == 0) != ($yg == $y_bottom))} { continue }
+        set rows [list $y_top $y_bottom]
+        if {$alternate} { set rows [expr {$k % 2 == 0 ? $y_bottom : $y_top}] }
+        # Grow every gate pad to the minimum metal1 area, used or not
+        foreach yg $rows {
             rect metal1 [expr {$xp - 0.145}] [expr {$yg - 0.16}] [expr {$xp + 0.145}] [expr {$yg + 0.16}]
         }
+        set g [lindex $gates $k]
+        if {!$alternate} {
+            set rows [expr {[lsearch -exact $gate_nets $g] == 0 ? $y_top : $y_bottom}]
+        }
+        lappend pads($g,$rows) $xp
     }
-    set gate_ends {}
-    foreach pads [list $top_pads $bottom_pads] yg [list $y_top $y_bottom] {
-        if {[llength $pads] == 0} { continue }
-        foreach xp $pads { via via1 $xp $yg }
-        set xs [concat $pads $x_gate]
-        hstrap metal2 $yg [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] 0.32
-        via via2 $x_gate $yg
-        lappend gate_ends $yg
+
+    # Tie the gate pads on metal2 and drop a stub through every strap of the net
+    foreach g $gate_nets {
+        set xg [expr {$cx + [dict get $stub_x $g]}]
+        set ends {}
+        foreach yg [list $y_top $y_bottom] {
+            if {![info exists pads($g,$yg)]} { continue }
+            foreach xp $pads($g,$yg) { via via1 $xp $yg }
+            set xs [concat $pads($g,$yg) $xg]
+            hstrap metal2 $yg [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] 0.32
+            via via2 $xg $yg
+            lappend ends $yg
+        }
+        set far [expr {$side eq "n" ? [tcl::mathfunc::max {*}$ends] : [tcl::mathfunc::min {*}$ends]}]
+        vstrap metal3 $xg [expr {min($far, $bus_y($side,$g)) - 0.17}] [expr {max($far, $bus_y($side,$g)) + 0.17}] 0.34
+        via via2 $xg $bus_y($side,$g)
+        lappend bus_x($side,$g) $xg
     }
-    # Tie the source and drain stripes on metal2
-    if {$nf == 1} {
-        set y_source $cyy
-        set y_drain $cyy
-    } else {
-        set y_source [expr {$cyy - $fw / 4.0}]
-        set y_drain [expr {$cyy + $fw / 4.0}]
-    }
-    set sources {}
-    set drains {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-        if {$k % 2 == 0} {
-            via via1 $xs $y_source
-            lappend sources $xs
+
+    # Tie the source and drain stripes on metal2, one strap a net
+    # A single finger's two straps run outwards at mid-height; otherwise the straps share the
+    # stripe height.
+    set nets {}
+    foreach n $stripes { if {[lsearch -exact $nets $n] < 0} { lappend nets $n } }
+    set levels [llength $nets]
+    for {set k 0} {$k < $levels} {incr k} {
+        if {$nf == 1 || $levels == 1} {
+            set ys([lindex $nets $k]) $cyy
+        } elseif {$levels == 2} {
+            set ys([lindex $nets $k]) [expr {$cyy + ($k == 0 ? -0.25 : 0.25) * $fw}]
         } else {
-            via via1 $xs $y_drain
-            lappend drains $xs
+            set ys([lindex $nets $k]) [expr {$cyy + ($k - ($levels - 1) / 2.0) * 0.3 * $fw}]
         }
     }
-    foreach xs [list [concat $sources $x_source] [concat $drains $x_drain]] ys [list $y_source $y_drain] {
-        hstrap metal2 $ys [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] 0.32
+    for {set k 0} {$k <= $nf} {incr k} {
+        set n [lindex $stripes $k]
+        set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        via via1 $xs $ys($n)
+        lappend places($n) $xs
     }
-    # Run the stubs to the bus
-    set ends [expr {$side eq "n" ? "min" : "max"}]
-    stub $x_source $y_source $bus_y($side,$source)
-    stub $x_drain $y_drain $bus_y($side,$drain)
-    set far [expr {$side eq "n" ? [tcl::mathfunc::max {*}$gate_ends] : [tcl::mathfunc::min {*}$gate_ends]}]
-    foreach yg $gate_ends { via via2 $x_gate $yg }
-    vstrap metal3 $x_gate [expr {min($far, $bus_y($side,$gate)) - 0.17}] [expr {max($far, $bus_y($side,$gate)) + 0.17}] 0.34
-    via via2 $x_gate $bus_y($side,$gate)
+    foreach n $nets {
+        set xn [expr {$cx + [dict get $stub_x $n]}]
+        if {$nf == 1 && $levels == 2} {
+            # Run each strap of a single finger out to its own stub
+            foreach xs $places($n) {
+                hstrap metal2 $ys($n) [expr {min($xs, $xn) - 0.13}] [expr {max($xs, $xn) + 0.13}] 0.32
+            }
+        } else {
+            set xs [concat $places($n) $xn]
+            hstrap metal2 $ys($n) [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] 0.32
+        }
+        to_bus $side $n $xn $ys($n)
+    }
     return [expr {$x + 2 * $hw}]
+}
+
+# Draw one transistor of the schematic, or nf_use of its fingers
+# Source left, gate centre, drain right; a single finger's stubs sit 0.65 um from its centre.
+proc transistor {name x y side {nf_use 0}} {
+    global mos
+    lassign $mos($name) type drain gate source w l nf_schematic
+    set nf [fingers $w $nf_schematic]
+    set fw [expr {round($w / $nf * 200.0) / 200.0}]
+    if {$nf_use > 0} { set nf $nf_use }
+    set stripes {}
+    set gates {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend stripes [expr {$k % 2 == 0 ? $source : $drain}] }
+    for {set k 0} {$k < $nf} {incr k} { lappend gates $gate }
+    set pitch [finger_pitch $l $nf]
+    set hw [expr {$nf * $pitch / 2.0 + ($type eq "pfet" ? 0.835 : 0.78)}]
+    if {$nf == 1} {
+        set stub_x [dict create $source -0.65 $drain 0.65 $gate 0.0]
+    } else {
+        set stub_x [dict create $source [expr {0.35 - $hw}] $drain [expr {$hw - 0.35}] $gate 0.0]
+    }
+    if {$source eq $drain} { dict set stub_x $source [expr {0.35 - $hw}] }
+    return [device $type $fw $l $nf $x $y $side $stripes $gates $stub_x]
+}
+
+# Draw two transistors that share their source as one interdigitated device
+# Drain stripes go A B B A A B B A ..., each with its two fingers, so both sides have one centroid.
+# Side A's gates take the top contacts and side B's the bottom ones.
+proc interdigitated {name_a name_b x y side} {
+    global mos
+    lassign $mos($name_a) type drain_a gate_a source w l nf_a
+    lassign $mos($name_b) type_b drain_b gate_b source_b w_b l_b nf_b
+    if {$source ne $source_b || $w != $w_b || $l != $l_b || $nf_a != $nf_b || $type ne $type_b} {
+        error "layout: $name_a and $name_b do not share a source and a size"
+    }
+    set nf [expr {2 * $nf_a}]
+    set fw [expr {round($w / $nf_a * 200.0) / 200.0}]
+    set stripes {}
+    set gates {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            lappend stripes $source
+        } else {
+            lappend stripes [expr {(($k - 1) / 2) % 4 == 0 || (($k - 1) / 2) % 4 == 3 ? $drain_a : $drain_b}]
+        }
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set d [expr {$k / 2}]
+        if {$k % 2 == 1} { set d [expr {($k - 1) / 2}] }
+        lappend gates [expr {$d % 4 == 0 || $d % 4 == 3 ? $gate_a : $gate_b}]
+    }
+    set hw [expr {$nf * [finger_pitch $l $nf] / 2.0 + ($type eq "pfet" ? 0.835 : 0.78)}]
+    set stub_x [dict create $source [expr {0.35 - $hw}] $drain_a [expr {1.0 - $hw}] $gate_a [expr {1.65 - $hw}] \
+        $gate_b [expr {$hw - 1.65}] $drain_b [expr {$hw - 1.0}]]
+    return [device $type $fw $l $nf $x $y $side $stripes $gates $stub_x]
 }
 
 # Width of a transistor's generated cell
@@ -458,27 +547,32 @@ foreach type {nfet pfet} {
 # ------------------------------------------------------------------------------------------------
 # Trunks and bus
 
-set left_nets {vss virtual_p bottom_p outp ngate_p pgate_p common_p_own common_p_cross}
-set right_nets {vss virtual_n bottom_n outn ngate_n pgate_n common_n_own common_n_cross}
+# Order the trunks so that no gate or output runs beside a bottom plate, and space them 2.5 um
+# apart: at 1 um pitch the 250 um trunks coupled 26 fF from each output to its bottom plate.
+set left_nets {vss bottom_p common_p_own common_p_cross ngate_p pgate_p virtual_p outp}
+set right_nets {vss bottom_n common_n_own common_n_cross ngate_n pgate_n virtual_n outn}
+set trunk_pitch 2.5
 set center [expr {($array_left + $array_right) / 2.0}]
 set row_half [expr {max($width(nfet), $width(pfet)) / 2.0}]
 set inner_left [expr {min($array_left - 0.3, $center - $row_half) - 2.0}]
 set inner_right [expr {max($array_right + 0.9, $center + $row_half) + 2.0}]
 set k 0
-foreach n $left_nets { set trunk_x(L,$n) [expr {$inner_left - $k * 1.0}]; incr k }
+foreach n $left_nets { set trunk_x(L,$n) [expr {$inner_left - $k * $trunk_pitch}]; incr k }
 set k 0
-foreach n $right_nets { set trunk_x(R,$n) [expr {$inner_right + $k * 1.0}]; incr k }
+foreach n $right_nets { set trunk_x(R,$n) [expr {$inner_right + $k * $trunk_pitch}]; incr k }
 set bus_left [expr {$trunk_x(L,[lindex $left_nets end]) - 1.0}]
 set jumper_left [expr {$trunk_x(R,[lindex $right_nets end]) + 1.0}]
 
-# Order the buses: supplies, clocks and selects, references and biases, inputs, then inner nets
+# Order the buses: inner analog nets, vss, references and biases, vdd, clocks and selects
 # The NMOS row and the array reach the upper bus, the PMOS row the lower one, so that stubs from
 # the two rows never meet; metal3 jumpers beyond the right trunks join the nets of both buses.
+# Each track runs only between its outermost connections, p-side nets on the left half and n-side
+# nets on the right half, so that the inner nets of the two sides do not run side by side.
 set ports [regexp -all -inline {\S+} [lindex [regexp -inline {\.subckt dsm_int1 ([^\n]*)} $text] 1]]
-set preferred {vdd vss phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b
-    pd pd_b vrefp vrefn vcm vx vbn vbp vcasn vcasp inp inn bottom_p bottom_n common_p_own
-    common_n_own common_p_cross common_n_cross virtual_p virtual_n ngate_p ngate_n pgate_p pgate_n
-    outp outn}
+set preferred {outp outn virtual_p virtual_n pgate_p pgate_n ngate_p ngate_n bottom_p bottom_n
+    common_p_own common_n_own common_p_cross common_n_cross vss vrefp vrefn vcm vx vbn vbp vcasn
+    vcasp inp inn vdd phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd
+    pd_b}
 set wanted(n) [concat $ports $left_nets $right_nets]
 set wanted(p) {vdd}
 foreach name [array names mos] {
@@ -495,14 +589,13 @@ foreach side {n p} {
 }
 set both {}
 foreach net $bus_nets(p) { if {[lsearch -exact $bus_nets(n) $net] >= 0} { lappend both $net } }
-set bus_right [expr {$jumper_left + [llength $both] * 0.8 + 0.5}]
-set lowest [lindex [lindex $channel_tracks(15) end] 1]
-set nrow_base [expr {$lowest - 3.0 - $height(nfet)}]
+
+set nrow_base [expr {$array_bottom - 3.0 - $height(nfet)}]
 set y [expr {$nrow_base - 2.0}]
 foreach side {n p} {
     foreach net $bus_nets($side) {
         set bus_y($side,$net) $y
-        hstrap metal2 $y $bus_left $bus_right 0.3
+        set bus_x($side,$net) {}
         set y [expr {$y - $track_pitch}]
     }
     set y [expr {$y - 1.0}]
@@ -514,43 +607,54 @@ set k 0
 foreach net $both {
     set x [expr {$jumper_left + $k * 0.8}]
     stub $x $bus_y(n,$net) $bus_y(p,$net)
+    lappend bus_x(n,$net) $x
+    lappend bus_x(p,$net) $x
     incr k
 }
 
-# Label the ports on their upper bus tracks
-set k 0
-foreach n $ports {
-    box values [u $bus_left] [u [expr {$bus_y(n,$n) - 0.15}]] [u [expr {$bus_left + 0.6}]] [u [expr {$bus_y(n,$n) + 0.15}]]
-    label $n FreeSans 0.3 0 0 0 c metal2
-    port make [incr k]
-}
-
-# Run the channel tracks to the trunks, and the trunks down to the bus
+# Run the channel tracks to the trunks
 foreach k [lsort -integer [array names channel_tracks]] {
     foreach t $channel_tracks($k) {
         lassign $t n y
         set xs {}
         # Collect the stub places on this track
-        if {$k >= 0} {
-            for {set j 0} {$j < 16} {incr j} {
-                if {[lindex $unit($k,$j) 1] eq $n} { lappend xs [expr {$cx($j) + $x_bottom_stub}] }
+        for {set j 0} {$j < 16} {incr j} {
+            if {[lindex $unit($k,$j) 2] ne "D" && [lindex $unit($k,$j) 1] eq $n} {
+                lappend xs [expr {$cx($j) + $x_bottom_stub}]
             }
         }
         if {$k < 15} {
             for {set j 0} {$j < 16} {incr j} {
-                if {[lindex $unit([expr {$k + 1}],$j) 0] eq $n} { lappend xs [expr {$cx($j) + $x_top_stub + 0.7}] }
+                set below $unit([expr {$k + 1}],$j)
+                if {[lindex $below 2] ne "D" && [lindex $below 0] eq $n} { lappend xs [expr {$cx($j) + $x_top_stub + 0.7}] }
             }
         }
-        if {[info exists trunk_x(L,$n)]} { lappend xs $trunk_x(L,$n); via via2 $trunk_x(L,$n) $y }
-        if {[info exists trunk_x(R,$n)]} { lappend xs $trunk_x(R,$n); via via2 $trunk_x(R,$n) $y }
+        foreach side {L R} {
+            if {[info exists trunk_x($side,$n)]} {
+                lappend xs $trunk_x($side,$n)
+                via via2 $trunk_x($side,$n) $y
+                if {![info exists trunk_top($side,$n)]} { set trunk_top($side,$n) [expr {$y + 0.3}] }
+            }
+        }
         hstrap metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.3
     }
 }
-set trunk_top [expr {$cy(0) + 5.5 + 0.3}]
+
+# Tie the dummy ring to the vss trunks at the bottom row
+set y [expr {$cy(15)}]
+rect metal4 [expr {$trunk_x(L,vss) - 0.3}] [expr {$y - 1.0}] [expr {$cx(0) - 3.9}] [expr {$y + 1.0}]
+via via3 $trunk_x(L,vss) $y
+rect metal4 [expr {$cx(15) + 4.3}] [expr {$y - 1.0}] [expr {$trunk_x(R,vss) + 0.3}] [expr {$y + 1.0}]
+via via3 $trunk_x(R,vss) $y
+set trunk_top(L,vss) [expr {$y + 0.3}]
+set trunk_top(R,vss) [expr {$y + 0.3}]
+
+# Run the trunks down to the upper bus
 foreach side {L R} nets [list $left_nets $right_nets] {
     foreach n $nets {
-        vstrap metal3 $trunk_x($side,$n) [expr {$bus_y(n,$n) - 0.3}] $trunk_top 0.6
+        vstrap metal3 $trunk_x($side,$n) [expr {$bus_y(n,$n) - 0.3}] $trunk_top($side,$n) 0.4
         via via2 $trunk_x($side,$n) $bus_y(n,$n)
+        lappend bus_x(n,$n) $trunk_x($side,$n)
     }
 }
 
@@ -574,14 +678,33 @@ foreach type {nfet pfet} {
         set y [expr {$nrow_base + 0.21}]
         hstrap metal1 $y [expr {$row_left - 1.0}] $row_right 0.23
         via via1 [expr {$row_left - 0.6}] $y
-        stub [expr {$row_left - 0.6}] $y $bus_y(n,vss)
+        to_bus n vss [expr {$row_left - 0.6}] $y
     } else {
         set y [expr {$prow_top - 0.265}]
         hstrap metal1 $y [expr {$row_left - 1.0}] $row_right 0.23
         via via1 [expr {$row_left - 0.6}] $y
-        stub [expr {$row_left - 0.6}] $y $bus_y(p,vdd)
+        to_bus p vdd [expr {$row_left - 0.6}] $y
         rect nwell [expr {$row_left - 0.2}] [expr {$prow_top - $height(pfet)}] [expr {$row_right + 0.2}] $prow_top
     }
+}
+
+# ------------------------------------------------------------------------------------------------
+# Draw the bus tracks between their outermost connections and label the ports
+
+foreach side {n p} {
+    foreach net $bus_nets($side) {
+        set xs $bus_x($side,$net)
+        if {[llength $xs] == 0} { set xs [list [expr {$bus_left + 0.3}]] }
+        set bus_from($side,$net) [expr {[tcl::mathfunc::min {*}$xs] - 0.45}]
+        hstrap metal2 $bus_y($side,$net) $bus_from($side,$net) [expr {[tcl::mathfunc::max {*}$xs] + 0.45}] 0.3
+    }
+}
+set k 0
+foreach n $ports {
+    set x $bus_from(n,$n)
+    box values [u $x] [u [expr {$bus_y(n,$n) - 0.15}]] [u [expr {$x + 0.3}]] [u [expr {$bus_y(n,$n) + 0.15}]]
+    label $n FreeSans 0.3 0 0 0 c metal2
+    port make [incr k]
 }
 
 # ------------------------------------------------------------------------------------------------

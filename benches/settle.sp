@@ -89,7 +89,7 @@ echo "error_pct = $&error_pct"
 * Estimate the amplifier gain from its devices at the held end
 * The residual at the virtual grounds carries the offset that the level-shift capacitors store, so the
 * gain comes from the p side's own gm and gds: the input devices' gm over the cascoded output
-* conductance. beta = Ci1/(Ci1 + Cs1 + 2 Ccm + level shift and parasitics) is about 4.8/7.3 pF.
+* conductance. beta = Ci1/(Ci1 + Cs1 + 2 Ccm + level shift and parasitics) is about 4.8/7.4 pF.
 foreach device p pc nc n
   set type = nfet
   strcmp match $device p
@@ -105,7 +105,7 @@ foreach device p pc nc n
 end
 let output_conductance = gds_mpc*gds_mp/gm_mpc + gds_mnc*gds_mn/gm_mnc
 let amp_gain_db = 20*log10((gm_mp + gm_mn)/output_conductance)
-let loop_gain_db = amp_gain_db + 20*log10(4.8/7.3)
+let loop_gain_db = amp_gain_db + 20*log10(4.8/7.4)
 echo "amp_gain_db = $&amp_gain_db"
 echo "loop_gain_db = $&loop_gain_db"
 

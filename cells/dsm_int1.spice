@@ -2,12 +2,13 @@
 .subckt dsm_int1 vdd vss inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd outp outn
 * Samples inp/inn on Cs1 in phase 1 (bottom plate on phi1d, top plate at vx on phi1) and integrates
 * Cs1 (in - ref) into Ci1 in phase 2, so x1 = outp - outn moves by a1 (u - v), a1 = Cs1/Ci1 = 1/4.
-* The unit MIM is 7.07 x 7.07 um, about 100 fF: Cs1 = 12 units, Ci1 = 48 units.
+* The unit MIM is 7.07 x 7.07 um, about 100 fF: Cs1 = 12 units, Ci1 = 48 units, each common-mode
+* capacitor 2 units, so the drawn block is one array of equal units.
 * Each amplifier device is 20 fingers of the replica's width in dsm_bias, so a side draws 20 replica
 * currents (20 uA at 1 uA). Change the finger count, not the finger width: the kit bins by finger width.
 * Ci1 has its bottom plate on the virtual ground: its parasitic costs less there in feedback factor
 * than it would cost on the output in load.
-* Common-mode feedback: two 150 fF capacitors on each virtual ground, gain 2 Ccm/Ci1 = 1/16 a cycle.
+* Common-mode feedback: two 200 fF capacitors on each virtual ground, gain 2 Ccm/Ci1 = 1/12 a cycle.
 * The feedback leaves the output common mode at the fixed charge per cycle over 2 Ccm, so that charge
 * is cancelled where it is made: dummies beside the top-plate and level-shift switches, and
 * common-mode switches and supply switches with equal NMOS and PMOS widths, so that their gate
@@ -139,8 +140,10 @@ XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=5.8 as=6.
 XMnc_p outp vcasn ncascode_p vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=2.9 as=3.19 pd=25.8 ps=28.38 nf=20 $ 20 replica fingers of 1/0.5
 XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5, weak inversion for gm/Id
 * Feed back common mode, p side
-XCcm_p_own virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
-XCcm_p_cross virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
+XCcm_p_own_1 virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
+XCcm_p_own_2 virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
+XCcm_p_cross_1 virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
+XCcm_p_cross_2 virtual_p common_p_cross sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
 XMcmr_p_own_n common_p_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
 XMcmr_p_own_p common_p_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
 XMcmo_p_own_n common_p_own phi2 outp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
@@ -158,8 +161,8 @@ Cwire_virtual_p virtual_p vss 780f $ wire estimate, route plus 480 fF Ci1 and 29
 Cwire_bottom_p bottom_p vss 130f $ wire estimate, route plus 120 fF Cs1 bottom plate
 Cwire_ngate_p ngate_p vss 5f $ wire estimate
 Cwire_pgate_p pgate_p vss 5f $ wire estimate
-Cwire_common_p_own common_p_own vss 15f $ wire estimate, Ccm bottom plate
-Cwire_common_p_cross common_p_cross vss 15f $ wire estimate, Ccm bottom plate
+Cwire_common_p_own common_p_own vss 20f $ wire estimate, Ccm bottom plates
+Cwire_common_p_cross common_p_cross vss 20f $ wire estimate, Ccm bottom plates
 Cwire_outp outp vss 30f $ wire estimate, route
 
 * Sample bottom plate, n side
@@ -281,8 +284,10 @@ XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=5.8 as=6.
 XMnc_n outn vcasn ncascode_n vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=2.9 as=3.19 pd=25.8 ps=28.38 nf=20 $ 20 replica fingers of 1/0.5
 XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5, weak inversion for gm/Id
 * Feed back common mode, n side
-XCcm_n_own virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
-XCcm_n_cross virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF common-mode feedback
+XCcm_n_own_1 virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
+XCcm_n_own_2 virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
+XCcm_n_cross_1 virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
+XCcm_n_cross_2 virtual_n common_n_cross sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
 XMcmr_n_own_n common_n_own phi1 vcm vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
 XMcmr_n_own_p common_n_own phi1_b vcm vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ mid-rail at ss 0 C, an 8 um pair left Ccm lagging into a slow tail
 XMcmo_n_own_n common_n_own phi2 outn vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as wide as the PMOS so that the two gate overlaps cancel
@@ -300,7 +305,7 @@ Cwire_virtual_n virtual_n vss 780f $ wire estimate, route plus 480 fF Ci1 and 29
 Cwire_bottom_n bottom_n vss 130f $ wire estimate, route plus 120 fF Cs1 bottom plate
 Cwire_ngate_n ngate_n vss 5f $ wire estimate
 Cwire_pgate_n pgate_n vss 5f $ wire estimate
-Cwire_common_n_own common_n_own vss 15f $ wire estimate, Ccm bottom plate
-Cwire_common_n_cross common_n_cross vss 15f $ wire estimate, Ccm bottom plate
+Cwire_common_n_own common_n_own vss 20f $ wire estimate, Ccm bottom plates
+Cwire_common_n_cross common_n_cross vss 20f $ wire estimate, Ccm bottom plates
 Cwire_outn outn vss 30f $ wire estimate, route
 .ends dsm_int1

@@ -161,42 +161,58 @@ dict for {letter g} $groups {
     }
 }
 
-# Seeds of the upper half of the p side's 14 x 7 half-array
-# Each seed (r, c) places a pair of units at (r, c) and (13-r, 6-c), so every group of the p side
-# has its centroid at the half-array's centre, and Cs1 and Ci1 keep their ratio under a linear
-# gradient. The n side mirrors the p side about the array's vertical axis, so that each half
-# carries only its own side's nets. "h" is the odd unit of Clsp (19 a side), with a dummy as its
-# partner. "D" is a dummy. The dummies inside the array sit next to the ring, which ties them.
-set seeds {
-    {D I h I D I P}
-    {I S I P I N I}
-    {P I S I N I P}
-    {I N I S I P I}
-    {I P I S I N I}
-    {P I S I N I P}
-    {I O I S X I P}
+# The p side's 14 x 7 half-array, top row first
+# Rows 0 to 8 hold Cs1 (S) and Ci1 (I), point-symmetric about their centre, so that the two keep
+# their ratio under a linear gradient. Rows 9 to 13, next to the transistors, hold the level-shift
+# (N, P) and common-mode (O own, X cross) capacitors, point-symmetric about their own centre, so
+# that the gate nets stay short. The n side mirrors the p side about the array's vertical axis,
+# so that each half carries only its own side's nets. D is a dummy.
+set half {
+    {I I S I I D I}
+    {I S I I I S I}
+    {I I I S I I I}
+    {S I I I I I S}
+    {I I I D I I I}
+    {S I I I I I S}
+    {I I I S I I I}
+    {I S I I I S I}
+    {I D I I S I I}
+    {P N P O P N D}
+    {N P X P N P P}
+    {P N P P P N P}
+    {P P N P X P N}
+    {D N P O P N P}
 }
 
-# Fill the 16 x 16 array: ring of dummies, inner 14 x 14 from the seeds
+# Check that each group pairs off about its region's centre
+foreach {first last} {0 8 9 13} {
+    for {set r $first} {$r <= $last} {incr r} {
+        for {set c 0} {$c < 7} {incr c} {
+            set partner [lindex $half [expr {$first + $last - $r}] [expr {6 - $c}]]
+            if {[lindex $half $r $c] ne $partner} { error "layout: the half-array is not symmetric at $r $c" }
+        }
+    }
+}
+
+# Fill the 16 x 16 array: ring of dummies, inner 14 x 14 from the half-array and its mirror
+# A dummy inside that no ring dummy touches from above or below is loose: its plates are shorted
+# and its bottom plate goes to a vss track.
 for {set i 0} {$i < 16} {incr i} {
     for {set j 0} {$j < 16} {incr j} { set unit($i,$j) {vss vss D} }
 }
-proc put {r c top bottom letter} {
-    global unit
-    set unit([expr {$r + 1}],[expr {$c + 1}]) [list $top $bottom $letter]
-}
-for {set r 0} {$r < 7} {incr r} {
+for {set r 0} {$r < 14} {incr r} {
     for {set c 0} {$c < 7} {incr c} {
-        set letter [lindex $seeds $r $c]
-        if {$letter eq "D"} { continue }
-        set key [expr {$letter eq "h" ? "P" : $letter}]
-        lassign [dict get $groups $key] tp bp tn bn
-        put $r $c $tp $bp $letter
-        put $r [expr {13 - $c}] $tn $bn $letter
-        if {$letter ne "h"} {
-            put [expr {13 - $r}] [expr {6 - $c}] $tp $bp $letter
-            put [expr {13 - $r}] [expr {7 + $c}] $tn $bn $letter
+        set letter [lindex $half $r $c]
+        if {$letter eq "D"} {
+            if {$r != 0 && $r != 13} {
+                set unit([expr {$r + 1}],[expr {$c + 1}]) {vss vss L}
+                set unit([expr {$r + 1}],[expr {14 - $c}]) {vss vss L}
+            }
+            continue
         }
+        lassign [dict get $groups $letter] tp bp tn bn
+        set unit([expr {$r + 1}],[expr {$c + 1}]) [list $tp $bp $letter]
+        set unit([expr {$r + 1}],[expr {14 - $c}]) [list $tn $bn $letter]
     }
 }
 
@@ -211,7 +227,7 @@ set track_pitch 0.8
 # Order the nets within a channel
 # Gates and outputs keep apart, and the bottom plates keep apart from the virtual grounds and the
 # gates: the top-plate group starts with the output.
-set net_order {bottom_p bottom_n common_p_own common_n_own common_p_cross common_n_cross
+set net_order {vss bottom_p bottom_n common_p_own common_n_own common_p_cross common_n_cross
     outp outn virtual_p virtual_n pgate_p pgate_n ngate_p ngate_n}
 proc ordered {nets} {
     global net_order
@@ -229,7 +245,7 @@ for {set i 0} {$i < 16} {incr i} {
     set tops {}
     for {set j 0} {$j < 16} {incr j} {
         if {[lindex $unit($i,$j) 2] ne "D"} { lappend bottoms [lindex $unit($i,$j) 1] }
-        if {$i < 15 && [lindex $unit([expr {$i + 1}],$j) 2] ne "D"} {
+        if {$i < 15 && [lsearch {D L} [lindex $unit([expr {$i + 1}],$j) 2]] < 0} {
             lappend tops [lindex $unit([expr {$i + 1}],$j) 0]
         }
     }
@@ -277,7 +293,7 @@ proc track_y {k net} {
 for {set i 0} {$i < 16} {incr i} {
     for {set j 0} {$j < 16} {incr j} {
         lassign $unit($i,$j) top bottom letter
-        if {$letter eq "D"} {
+        if {$letter eq "D" || $letter eq "L"} {
             # Short the dummy's plates on metal4
             rect metal4 [expr {$cx($j) + 2.4}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 4.2}] [expr {$cy($i) + 3.34}]
             # Join it to the dummy beside it in the ring
@@ -285,16 +301,17 @@ for {set i 0} {$i < 16} {incr i} {
                 rect metal4 [expr {$cx($j) + 4.2}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 6.2}] [expr {$cy($i) + 3.34}]
             }
             # Join it to the dummy above, across the channel
-            if {$i > 0 && ([lindex $unit([expr {$i - 1}],$j) 2] eq "D")} {
+            if {$letter eq "D" && $i > 0 && ([lindex $unit([expr {$i - 1}],$j) 2] eq "D")} {
                 vstrap metal4 [expr {$cx($j) + $x_top_stub}] [expr {$cy($i) + 3.2}] [expr {$cy([expr {$i - 1}]) - 3.2}] 2.0
             }
-            continue
+            if {$letter eq "D"} { continue }
         }
         # Drop the bottom plate on metal3 to its track
         set x [expr {$cx($j) + $x_bottom_stub}]
         set y [track_y $i $bottom]
         vstrap metal3 $x [expr {$y - 0.2}] [expr {$cy($i) - 3.6}] 0.6
         via via2 $x $y
+        if {$letter eq "L"} { continue }
         # Lift the top plate on metal4, then step down to its track beside the stub
         set x [expr {$cx($j) + $x_top_stub}]
         set y [track_y [expr {$i - 1}] $top]
@@ -618,19 +635,24 @@ foreach k [lsort -integer [array names channel_tracks]] {
         lassign $t n y
         set xs {}
         # Collect the stub places on this track
+        set sides {}
         for {set j 0} {$j < 16} {incr j} {
             if {[lindex $unit($k,$j) 2] ne "D" && [lindex $unit($k,$j) 1] eq $n} {
                 lappend xs [expr {$cx($j) + $x_bottom_stub}]
+                lappend sides [expr {$j < 8 ? "L" : "R"}]
             }
         }
         if {$k < 15} {
             for {set j 0} {$j < 16} {incr j} {
                 set below $unit([expr {$k + 1}],$j)
-                if {[lindex $below 2] ne "D" && [lindex $below 0] eq $n} { lappend xs [expr {$cx($j) + $x_top_stub + 0.7}] }
+                if {[lsearch {D L} [lindex $below 2]] < 0 && [lindex $below 0] eq $n} {
+                    lappend xs [expr {$cx($j) + $x_top_stub + 0.7}]
+                    lappend sides [expr {$j < 8 ? "L" : "R"}]
+                }
             }
         }
         foreach side {L R} {
-            if {[info exists trunk_x($side,$n)]} {
+            if {[info exists trunk_x($side,$n)] && [lsearch $sides $side] >= 0} {
                 lappend xs $trunk_x($side,$n)
                 via via2 $trunk_x($side,$n) $y
                 if {![info exists trunk_top($side,$n)]} { set trunk_top($side,$n) [expr {$y + 0.3}] }
@@ -646,8 +668,9 @@ rect metal4 [expr {$trunk_x(L,vss) - 0.3}] [expr {$y - 1.0}] [expr {$cx(0) - 3.9
 via via3 $trunk_x(L,vss) $y
 rect metal4 [expr {$cx(15) + 4.3}] [expr {$y - 1.0}] [expr {$trunk_x(R,vss) + 0.3}] [expr {$y + 1.0}]
 via via3 $trunk_x(R,vss) $y
-set trunk_top(L,vss) [expr {$y + 0.3}]
-set trunk_top(R,vss) [expr {$y + 0.3}]
+foreach side {L R} {
+    if {![info exists trunk_top($side,vss)]} { set trunk_top($side,vss) [expr {$y + 0.3}] }
+}
 
 # Run the trunks down to the upper bus
 foreach side {L R} nets [list $left_nets $right_nets] {

@@ -5,7 +5,7 @@ CORNER ?= tt
 VIN ?= 0.5
 PYTHON ?= python3
 
-.PHONY: all main test coefficients trim signoff bench crossings record layout clean
+.PHONY: all main test coefficients trim signoff bench crossings record layout layout-picture clean
 
 all: test main
 
@@ -50,3 +50,7 @@ clean:
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dsm_int1.tcl </dev/null
+
+# Write the committed picture of the first integrator's layout
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/dsm_int1.gds doc/dsm_int1_layout.png

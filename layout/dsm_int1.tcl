@@ -341,8 +341,8 @@ proc fingers {w nf} {
 
 # Draw one generated device and wire it by a finger plan
 # stripes: the net of each source or drain stripe, left to right (nf + 1 of them); gates: the net
-# of each finger; stub_x: each net's stub, as an offset from the device's centre. side n: the
-# cell's bottom at y, stubs down; side p: the cell's top at y, stubs up. Returns the right edge.
+# of each finger; stub_x: each net's stub, as an offset from the device's centre. The cell's top
+# is at y, and its stubs run up to the bus of side n (NMOS) or p (PMOS). Returns the right edge.
 proc device {type fw l nf x y side stripes gates stub_x} {
     global bus_y bus_x
     set pitch [finger_pitch $l $nf]
@@ -350,11 +350,11 @@ proc device {type fw l nf x y side stripes gates stub_x} {
     set hw [expr {$nf * $pitch / 2.0 + $extra}]
     set hh [expr {$fw / 2.0 + ($type eq "pfet" ? 1.095 : 0.995)}]
     set cx [expr {$x + $hw}]
-    set cyy [expr {$side eq "n" ? $y + $hh : $y - $hh}]
+    set cyy [expr {$y - $hh}]
     # Magic's own bounding box leaves out the implants (NMOS) or the well's growth (PMOS)
     if {$type eq "nfet"} {
         set placed [place sky130_fd_pr__nfet_01v8 [expr {$cx - $hw + 0.21}] [expr {$cyy - $hh + 0.21}] \
-            w $fw l $l nf $nf topc 1 botc 1 viagb 100]
+            w $fw l $l nf $nf topc 1 botc 1 viagt 100]
     } else {
         set placed [place sky130_fd_pr__pfet_01v8 [expr {$cx - $hw + 0.265}] [expr {$cyy - $hh + 0.265}] \
             w $fw l $l nf $nf topc 1 botc 1 viagt 100]
@@ -400,7 +400,7 @@ proc device {type fw l nf x y side stripes gates stub_x} {
             via via2 $xg $yg
             lappend ends $yg
         }
-        set far [expr {$side eq "n" ? [tcl::mathfunc::max {*}$ends] : [tcl::mathfunc::min {*}$ends]}]
+        set far [tcl::mathfunc::min {*}$ends]
         vstrap metal3 $xg [expr {min($far, $bus_y($side,$g)) - 0.17}] [expr {max($far, $bus_y($side,$g)) + 0.17}] 0.34
         via via2 $xg $bus_y($side,$g)
         lappend bus_x($side,$g) $xg
@@ -571,18 +571,44 @@ set right_nets {vss bottom_n common_n_own common_n_cross ngate_n pgate_n virtual
 set trunk_pitch 2.5
 set center [expr {($array_left + $array_right) / 2.0}]
 set row_half [expr {max($width(nfet), $width(pfet)) / 2.0}]
-set inner_left [expr {min($array_left - 0.3, $center - $row_half) - 2.0}]
-set inner_right [expr {max($array_right + 0.9, $center + $row_half) + 2.0}]
+set inner_left [expr {$array_left - 2.0}]
+set inner_right [expr {$array_right + 2.0}]
 set k 0
 foreach n $left_nets { set trunk_x(L,$n) [expr {$inner_left - $k * $trunk_pitch}]; incr k }
 set k 0
 foreach n $right_nets { set trunk_x(R,$n) [expr {$inner_right + $k * $trunk_pitch}]; incr k }
-set bus_left [expr {$trunk_x(L,[lindex $left_nets end]) - 1.0}]
-set jumper_left [expr {$trunk_x(R,[lindex $right_nets end]) + 1.0}]
+
+# Lay out the rows: the NMOS row keeps clear of the trunks, whose stubs come down into the bus it
+# reaches from below
+proc row_places {names start keepouts} {
+    global gap
+    set x $start
+    set places {}
+    foreach name $names {
+        set w [lindex [transistor_size $name] 0]
+        foreach zone $keepouts {
+            lassign $zone z1 z2
+            if {$x < $z2 && $x + $w > $z1} { set x [expr {$z2 + $gap}] }
+        }
+        lappend places $x
+        set x [expr {$x + $w + $gap}]
+    }
+    return [list $places [expr {$x - $gap}]]
+}
+set keepouts [list [list [expr {$trunk_x(L,[lindex $left_nets end]) - 0.8}] [expr {$trunk_x(L,vss) + 0.8}]] \
+    [list [expr {$trunk_x(R,vss) - 0.8}] [expr {$trunk_x(R,[lindex $right_nets end]) + 0.8}]]]
+set zones [expr {$trunk_x(R,[lindex $right_nets end]) - $trunk_x(R,vss) + 1.6 + $gap}]
+lassign [row_places $order(nfet) [expr {$center - $width(nfet) / 2.0 - $zones}] $keepouts] places(nfet) end(nfet)
+lassign [row_places $order(pfet) [expr {$center - $width(pfet) / 2.0}] {}] places(pfet) end(pfet)
+set rows_left [expr {min([lindex $places(nfet) 0], [lindex $places(pfet) 0])}]
+set rows_right [expr {max($end(nfet), $end(pfet))}]
+set bus_left [expr {min($trunk_x(L,[lindex $left_nets end]), $rows_left) - 1.5}]
+set bus_right [expr {max($trunk_x(R,[lindex $right_nets end]), $rows_right) + 1.5}]
 
 # Order the buses: inner analog nets, vss, references and biases, vdd, clocks and selects
-# The NMOS row and the array reach the upper bus, the PMOS row the lower one, so that stubs from
-# the two rows never meet; metal3 jumpers beyond the right trunks join the nets of both buses.
+# The array reaches the upper bus from above and the NMOS row from below; the PMOS row reaches the
+# lower bus, between the two rows. Metal3 jumpers beyond the rows join the nets of both buses,
+# p-side nets on the left and the others on the right.
 # Each track runs only between its outermost connections, p-side nets on the left half and n-side
 # nets on the right half, so that the inner nets of the two sides do not run side by side.
 set ports [regexp -all -inline {\S+} [lindex [regexp -inline {\.subckt dsm_int1 ([^\n]*)} $text] 1]]
@@ -607,26 +633,34 @@ foreach side {n p} {
 set both {}
 foreach net $bus_nets(p) { if {[lsearch -exact $bus_nets(n) $net] >= 0} { lappend both $net } }
 
-set nrow_base [expr {$array_bottom - 3.0 - $height(nfet)}]
-set y [expr {$nrow_base - 2.0}]
+set y [expr {$array_bottom - 2.0}]
 foreach side {n p} {
     foreach net $bus_nets($side) {
         set bus_y($side,$net) $y
         set bus_x($side,$net) {}
         set y [expr {$y - $track_pitch}]
     }
-    set y [expr {$y - 1.0}]
+    if {$side eq "n"} {
+        set nrow_top [expr {$y - 1.2}]
+        set y [expr {$nrow_top - $height(nfet) - 2.0}]
+    }
 }
-set prow_top [expr {$y - 1.0}]
+set prow_top [expr {$y - 1.2}]
 
 # Join the two buses
-set k 0
+set kl 0
+set kr 0
 foreach net $both {
-    set x [expr {$jumper_left + $k * 0.8}]
+    if {[lsearch -exact $left_nets $net] >= 0} {
+        set x [expr {$bus_left - $kl * 0.8}]
+        incr kl
+    } else {
+        set x [expr {$bus_right + $kr * 0.8}]
+        incr kr
+    }
     stub $x $bus_y(n,$net) $bus_y(p,$net)
     lappend bus_x(n,$net) $x
     lappend bus_x(p,$net) $x
-    incr k
 }
 
 # Run the channel tracks to the trunks
@@ -685,20 +719,18 @@ foreach side {L R} nets [list $left_nets $right_nets] {
 # Place the rows
 
 foreach type {nfet pfet} {
-    set x [expr {$center - $width($type) / 2.0 + $gap / 2.0}]
-    set row_left $x
-    foreach name $order($type) {
+    set row_left [lindex $places($type) 0]
+    foreach name $order($type) x $places($type) {
         if {$type eq "nfet"} {
-            set x [transistor $name $x $nrow_base n]
+            set right [transistor $name $x $nrow_top n]
         } else {
-            set x [transistor $name $x $prow_top p]
+            set right [transistor $name $x $prow_top p]
         }
-        set x [expr {$x + $gap}]
     }
-    set row_right [expr {$x - $gap}]
+    set row_right $right
     # Tie the guard rings to the body rail and the rail to the bus
     if {$type eq "nfet"} {
-        set y [expr {$nrow_base + 0.21}]
+        set y [expr {$nrow_top - 0.21}]
         hstrap metal1 $y [expr {$row_left - 1.0}] $row_right 0.23
         via via1 [expr {$row_left - 0.6}] $y
         to_bus n vss [expr {$row_left - 0.6}] $y
@@ -717,7 +749,7 @@ foreach type {nfet pfet} {
 foreach side {n p} {
     foreach net $bus_nets($side) {
         set xs $bus_x($side,$net)
-        if {[llength $xs] == 0} { set xs [list [expr {$bus_left + 0.3}]] }
+        if {[llength $xs] == 0} { set xs [list [expr {$rows_left + 0.5}]] }
         set bus_from($side,$net) [expr {[tcl::mathfunc::min {*}$xs] - 0.45}]
         hstrap metal2 $bus_y($side,$net) $bus_from($side,$net) [expr {[tcl::mathfunc::max {*}$xs] + 0.45}] 0.3
     }

@@ -539,6 +539,19 @@ proc row_order {type} {
             set right [linsert $right 0 $other]
         }
     }
+    # Put the devices that reach the other side's nets next to the middle
+    set own {}
+    set crossing {}
+    foreach name $left {
+        set reaches 0
+        foreach net [lrange $mos($name) 1 3] {
+            if {[regexp {(_n$|_n_|^outn$)} $net]} { set reaches 1 }
+        }
+        if {$reaches} { lappend crossing $name } else { lappend own $name }
+    }
+    set left [concat $own $crossing]
+    set right {}
+    foreach name $left { set right [linsert $right 0 [twin $name]] }
     return [concat $left $middle $right]
 }
 

@@ -552,7 +552,7 @@ proc row_order {type} {
     set left [concat $own $crossing]
     set right {}
     foreach name $left { set right [linsert $right 0 [twin $name]] }
-    return [concat $left $middle $right]
+    return [list $left $middle $right]
 }
 
 # Keep the schematic's order of devices
@@ -563,7 +563,8 @@ foreach line [split $text "\n"] {
 }
 set gap 0.8
 foreach type {nfet pfet} {
-    set order($type) [row_order $type]
+    set parts($type) [row_order $type]
+    set order($type) [concat {*}$parts($type)]
     set width($type) 0.0
     set height($type) 0.0
     foreach name $order($type) {
@@ -591,28 +592,44 @@ foreach n $left_nets { set trunk_x(L,$n) [expr {$inner_left - $k * $trunk_pitch}
 set k 0
 foreach n $right_nets { set trunk_x(R,$n) [expr {$inner_right + $k * $trunk_pitch}]; incr k }
 
-# Lay out the rows: the NMOS row keeps clear of the trunks, whose stubs come down into the bus it
-# reaches from below
-proc row_places {names start keepouts} {
-    global gap
-    set x $start
-    set places {}
-    foreach name $names {
+# Lay out the rows, mirrored about the array's centre
+# The middle devices sit at the centre; the p-side devices go out to the left in order, and each
+# n-side twin takes the mirrored place. The NMOS row keeps clear of the trunks, whose stubs come
+# down into the bus that it reaches from below.
+proc row_places {parts keepouts} {
+    global gap center
+    lassign $parts left middle right
+    set mid_width [expr {-$gap}]
+    foreach name $middle { set mid_width [expr {$mid_width + [lindex [transistor_size $name] 0] + $gap}] }
+    set x [expr {$center - max($mid_width, 0.0) / 2.0}]
+    foreach name $middle {
+        set place($name) $x
+        set x [expr {$x + [lindex [transistor_size $name] 0] + $gap}]
+    }
+    set edge [expr {$center - max($mid_width, 0.0) / 2.0 - $gap}]
+    foreach name [lreverse $left] {
+        set twin_name [twin $name]
         set w [lindex [transistor_size $name] 0]
+        set x [expr {$edge - $w}]
         foreach zone $keepouts {
             lassign $zone z1 z2
-            if {$x < $z2 && $x + $w > $z1} { set x [expr {$z2 + $gap}] }
+            if {$x < $z2 && $x + $w > $z1} { set x [expr {$z1 - $gap - $w}] }
         }
-        lappend places $x
-        set x [expr {$x + $w + $gap}]
+        set place($name) $x
+        set place($twin_name) [expr {2 * $center - $x - $w}]
+        set edge [expr {$x - $gap}]
     }
-    return [list $places [expr {$x - $gap}]]
+    set places {}
+    foreach name [concat $left $middle $right] { lappend places $place($name) }
+    return $places
 }
-set keepouts [list [list [expr {$trunk_x(L,[lindex $left_nets end]) - 0.8}] [expr {$trunk_x(L,vss) + 0.8}]] \
-    [list [expr {$trunk_x(R,vss) - 0.8}] [expr {$trunk_x(R,[lindex $right_nets end]) + 0.8}]]]
-set zones [expr {$trunk_x(R,[lindex $right_nets end]) - $trunk_x(R,vss) + 1.6 + $gap}]
-lassign [row_places $order(nfet) [expr {$center - $width(nfet) / 2.0 - $zones}] $keepouts] places(nfet) end(nfet)
-lassign [row_places $order(pfet) [expr {$center - $width(pfet) / 2.0}] {}] places(pfet) end(pfet)
+set keepouts [list [list [expr {$trunk_x(L,[lindex $left_nets end]) - 0.8}] [expr {$trunk_x(L,vss) + 0.8}]]]
+set places(nfet) [row_places $parts(nfet) $keepouts]
+set places(pfet) [row_places $parts(pfet) {}]
+foreach type {nfet pfet} {
+    set name [lindex $order($type) end]
+    set end($type) [expr {[lindex $places($type) end] + [lindex [transistor_size $name] 0]}]
+}
 set rows_left [expr {min([lindex $places(nfet) 0], [lindex $places(pfet) 0])}]
 set rows_right [expr {max($end(nfet), $end(pfet))}]
 set bus_left [expr {min($trunk_x(L,[lindex $left_nets end]), $rows_left) - 1.5}]

@@ -222,6 +222,9 @@ for {set r 0} {$r < 14} {incr r} {
 set pitch_x 10.2
 set x_top_stub -1.5
 set x_bottom_stub 3.6
+# The n half's units are flipped left to right, so that the two halves mirror each other in every
+# wire; its stubs and straps take the mirrored offsets.
+proc flip {j} { return [expr {$j >= 8 ? -1.0 : 1.0}] }
 set track_pitch 0.8
 
 # Order the nets within a channel
@@ -275,6 +278,13 @@ for {set i 0} {$i < 16} {incr i} {
     for {set j 0} {$j < 16} {incr j} {
         set cx($j) [expr {$x0 + $j * $pitch_x}]
         place sky130_fd_pr__cap_mim_m3_1 [expr {$cx($j) - 4.465}] [expr {$cy($i) - 3.735}] w 7.07 l 7.07
+        if {[flip $j] < 0} {
+            sideways
+            set flipped [box values]
+            if {abs(([lindex $flipped 0] + [lindex $flipped 2]) / 400.0 - $cx($j)) > 0.003} {
+                error "layout: flipped unit $i $j moved"
+            }
+        }
     }
 }
 set array_left [expr {$cx(0) - 4.465}]
@@ -293,32 +303,33 @@ proc track_y {k net} {
 for {set i 0} {$i < 16} {incr i} {
     for {set j 0} {$j < 16} {incr j} {
         lassign $unit($i,$j) top bottom letter
+        set f [flip $j]
         if {$letter eq "D" || $letter eq "L"} {
             # Short the dummy's plates on metal4
-            rect metal4 [expr {$cx($j) + 2.4}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 4.2}] [expr {$cy($i) + 3.34}]
+            rect metal4 [expr {$cx($j) + 2.4 * $f}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 4.2 * $f}] [expr {$cy($i) + 3.34}]
             # Join it to the dummy beside it in the ring
             if {($i == 0 || $i == 15) && $j < 15} {
-                rect metal4 [expr {$cx($j) + 4.2}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 6.2}] [expr {$cy($i) + 3.34}]
+                rect metal4 [expr {$cx($j) + 3.9}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 6.3}] [expr {$cy($i) + 3.34}]
             }
             # Join it to the dummy above, across the channel
             if {$letter eq "D" && $i > 0 && ([lindex $unit([expr {$i - 1}],$j) 2] eq "D")} {
-                vstrap metal4 [expr {$cx($j) + $x_top_stub}] [expr {$cy($i) + 3.2}] [expr {$cy([expr {$i - 1}]) - 3.2}] 2.0
+                vstrap metal4 [expr {$cx($j) + $x_top_stub * $f}] [expr {$cy($i) + 3.2}] [expr {$cy([expr {$i - 1}]) - 3.2}] 2.0
             }
             if {$letter eq "D"} { continue }
         }
         # Drop the bottom plate on metal3 to its track
-        set x [expr {$cx($j) + $x_bottom_stub}]
+        set x [expr {$cx($j) + $x_bottom_stub * $f}]
         set y [track_y $i $bottom]
         vstrap metal3 $x [expr {$y - 0.2}] [expr {$cy($i) - 3.6}] 0.6
         via via2 $x $y
         if {$letter eq "L"} { continue }
         # Lift the top plate on metal4, then step down to its track beside the stub
-        set x [expr {$cx($j) + $x_top_stub}]
+        set x [expr {$cx($j) + $x_top_stub * $f}]
         set y [track_y [expr {$i - 1}] $top]
         vstrap metal4 $x [expr {$cy($i) + 3.2}] [expr {$y + 0.2}] 0.6
         via via3 $x $y
-        hstrap metal3 $y [expr {$x - 0.25}] [expr {$x + 0.95}] 0.4
-        via via2 [expr {$x + 0.7}] $y
+        hstrap metal3 $y [expr {$x - 0.25 * $f}] [expr {$x + 0.95 * $f}] 0.4
+        via via2 [expr {$x + 0.7 * $f}] $y
     }
 }
 
@@ -463,6 +474,12 @@ proc transistor {name x y side {nf_use 0}} {
         set stub_x [dict create $source [expr {0.35 - $hw}] $drain [expr {$hw - 0.35}] $gate 0.0]
     }
     if {$source eq $drain} { dict set stub_x $source [expr {0.35 - $hw}] }
+    # Mirror an n-side twin's wiring
+    global mirrored
+    if {[info exists mirrored($name)]} {
+        set stripes [lreverse $stripes]
+        dict for {net offset} $stub_x { dict set stub_x $net [expr {-$offset}] }
+    }
     return [device $type $fw $l $nf $x $y $side $stripes $gates $stub_x]
 }
 
@@ -619,6 +636,8 @@ proc row_places {parts keepouts} {
         set place($twin_name) [expr {2 * $center - $x - $w}]
         set edge [expr {$x - $gap}]
     }
+    global mirrored
+    foreach name $right { set mirrored($name) 1 }
     set places {}
     foreach name [concat $left $middle $right] { lappend places $place($name) }
     return $places
@@ -642,8 +661,10 @@ set bus_right [expr {max($trunk_x(R,[lindex $right_nets end]), $rows_right) + 1.
 # Each track runs only between its outermost connections, p-side nets on the left half and n-side
 # nets on the right half, so that the inner nets of the two sides do not run side by side.
 set ports [regexp -all -inline {\S+} [lindex [regexp -inline {\.subckt dsm_int1 ([^\n]*)} $text] 1]]
-set preferred {outp outn virtual_p virtual_n pgate_p pgate_n ngate_p ngate_n bottom_p bottom_n
-    common_p_own common_n_own common_p_cross common_n_cross vss vrefp vrefn vcm vx vbn vbp vcasn
+# The inner nets run p side out, n side back, so that each p-side track has the mirror image of
+# its n-side twin's neighbours.
+set preferred {outp virtual_p pgate_p ngate_p bottom_p common_p_own common_p_cross common_n_cross
+    common_n_own bottom_n ngate_n pgate_n virtual_n outn vss vrefp vrefn vcm vx vbn vbp vcasn
     vcasp inp inn vdd phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd
     pd_b}
 set wanted(n) [concat $ports $left_nets $right_nets]
@@ -702,7 +723,7 @@ foreach k [lsort -integer [array names channel_tracks]] {
         set sides {}
         for {set j 0} {$j < 16} {incr j} {
             if {[lindex $unit($k,$j) 2] ne "D" && [lindex $unit($k,$j) 1] eq $n} {
-                lappend xs [expr {$cx($j) + $x_bottom_stub}]
+                lappend xs [expr {$cx($j) + $x_bottom_stub * [flip $j]}]
                 lappend sides [expr {$j < 8 ? "L" : "R"}]
             }
         }
@@ -710,7 +731,7 @@ foreach k [lsort -integer [array names channel_tracks]] {
             for {set j 0} {$j < 16} {incr j} {
                 set below $unit([expr {$k + 1}],$j)
                 if {[lsearch {D L} [lindex $below 2]] < 0 && [lindex $below 0] eq $n} {
-                    lappend xs [expr {$cx($j) + $x_top_stub + 0.7}]
+                    lappend xs [expr {$cx($j) + ($x_top_stub + 0.7) * [flip $j]}]
                     lappend sides [expr {$j < 8 ? "L" : "R"}]
                 }
             }
@@ -730,7 +751,7 @@ foreach k [lsort -integer [array names channel_tracks]] {
 set y [expr {$cy(15)}]
 rect metal4 [expr {$trunk_x(L,vss) - 0.3}] [expr {$y - 1.0}] [expr {$cx(0) - 3.9}] [expr {$y + 1.0}]
 via via3 $trunk_x(L,vss) $y
-rect metal4 [expr {$cx(15) + 4.3}] [expr {$y - 1.0}] [expr {$trunk_x(R,vss) + 0.3}] [expr {$y + 1.0}]
+rect metal4 [expr {$cx(15) + 3.9}] [expr {$y - 1.0}] [expr {$trunk_x(R,vss) + 0.3}] [expr {$y + 1.0}]
 via via3 $trunk_x(R,vss) $y
 foreach side {L R} {
     if {![info exists trunk_top($side,vss)]} { set trunk_top($side,vss) [expr {$y + 0.3}] }

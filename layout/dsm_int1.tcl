@@ -221,7 +221,6 @@ for {set r 0} {$r < 14} {incr r} {
 # bottom-plate metal4 strip 3.965..4.445 x +-3.675
 set pitch_x 10.2
 set x_top_stub -1.5
-set x_bottom_stub 3.6
 # The n half's units are flipped left to right, so that the two halves mirror each other in every
 # wire; its stubs and straps take the mirrored offsets.
 proc flip {j} { return [expr {$j >= 8 ? -1.0 : 1.0}] }
@@ -240,36 +239,41 @@ proc ordered {nets} {
 }
 
 # Lay out the rows and channels from the top down
-# A channel holds first the bottom-plate nets of the row above, then the top-plate nets of the row
-# below. A net that both need takes one track in the second group.
+# Rows face each other in pairs, 2p above and 2p+1 below, and share channel p between them: the
+# upper row's stubs go down and the lower row's go up, so that a net that both rows use takes one
+# track. Between pairs the rows stand 1.27 um apart, the bottom-plate spacing (capm.2b).
+# Every track keeps its top-plate pads 1.2 um from both rows' bottom plates.
 set cy(0) 0.0
-for {set i 0} {$i < 16} {incr i} {
-    set bottoms {}
-    set tops {}
-    for {set j 0} {$j < 16} {incr j} {
-        if {[lindex $unit($i,$j) 2] ne "D"} { lappend bottoms [lindex $unit($i,$j) 1] }
-        if {$i < 15 && [lsearch {D L} [lindex $unit([expr {$i + 1}],$j) 2]] < 0} {
-            lappend tops [lindex $unit([expr {$i + 1}],$j) 0]
+for {set p 0} {$p < 8} {incr p} {
+    set upper [expr {2 * $p}]
+    set lower [expr {$upper + 1}]
+    set nets {}
+    foreach i [list $upper $lower] {
+        for {set j 0} {$j < 16} {incr j} {
+            lassign $unit($i,$j) top bottom letter
+            if {$letter eq "D"} { continue }
+            lappend nets $bottom
+            if {$letter ne "L"} { lappend nets $top }
         }
     }
     set tracks {}
-    set y [expr {$cy($i) - 3.735 - 0.45}]
-    set tops [lsort -unique $tops]
-    foreach n [ordered [lsort -unique $bottoms]] {
-        if {[lsearch $tops $n] >= 0} { continue }
+    set y [expr {$cy($upper) - 3.735 - 1.25 - 0.2}]
+    foreach n [ordered [lsort -unique $nets]] {
         lappend tracks [list $n $y]
         set y [expr {$y - $track_pitch}]
     }
-    # Keep top-plate pads 1.2 um from this row's bottom plates (capm.2b)
-    set y [expr {min($y, $cy($i) - 3.735 - 1.25 - 0.2)}]
-    foreach n [ordered $tops] {
-        lappend tracks [list $n $y]
-        set y [expr {$y - $track_pitch}]
-    }
-    set channel_tracks($i) $tracks
-    if {$i < 15} {
-        set cy([expr {$i + 1}]) [expr {min($y + $track_pitch - 0.2, $cy($i) - 3.735 - 0.45) - 1.25 - 3.735}]
-    }
+    set channel_tracks($p) $tracks
+    if {[llength $tracks] == 0} { set y [expr {$y - $track_pitch}] }
+    set cy($lower) [expr {$y + $track_pitch - 0.2 - 1.25 - 3.735}]
+    if {$p < 7} { set cy([expr {$lower + 1}]) [expr {$cy($lower) - 7.47 - 1.27}] }
+}
+
+# Stub places on a unit, as offsets from its centre before any flip
+# Upper row: bottom plate down at +3.6, top plate down on metal4 at -1.5 with its pad to the right.
+# Lower row: bottom plate up at -4.0, top plate up on metal4 at +0.9 with its pad to the left.
+proc stub_places {i} {
+    if {$i % 2 == 0} { return {3.6 -1.5 1.0} }
+    return {-4.0 0.9 -1.0}
 }
 
 # Place the units
@@ -299,7 +303,7 @@ proc track_y {k net} {
     error "no track for $net in channel $k"
 }
 
-# Connect each unit: bottom plate down to channel i, top plate up to channel i-1
+# Connect each unit to its pair's channel
 for {set i 0} {$i < 16} {incr i} {
     for {set j 0} {$j < 16} {incr j} {
         lassign $unit($i,$j) top bottom letter
@@ -317,19 +321,24 @@ for {set i 0} {$i < 16} {incr i} {
             }
             if {$letter eq "D"} { continue }
         }
-        # Drop the bottom plate on metal3 to its track
-        set x [expr {$cx($j) + $x_bottom_stub * $f}]
-        set y [track_y $i $bottom]
-        vstrap metal3 $x [expr {$y - 0.2}] [expr {$cy($i) - 3.6}] 0.6
+        # Run the bottom plate on metal3 to its track
+        lassign [stub_places $i] xb xt pad
+        set k [expr {$i / 2}]
+        set x [expr {$cx($j) + $xb * $f}]
+        set y [track_y $k $bottom]
+        set edge [expr {$i % 2 == 0 ? $cy($i) - 3.6 : $cy($i) + 3.6}]
+        vstrap metal3 $x [expr {min($y, $edge) - 0.2}] [expr {max($y, $edge) + 0.2}] 0.6
         via via2 $x $y
         if {$letter eq "L"} { continue }
-        # Lift the top plate on metal4, then step down to its track beside the stub
-        set x [expr {$cx($j) + $x_top_stub * $f}]
-        set y [track_y [expr {$i - 1}] $top]
-        vstrap metal4 $x [expr {$cy($i) + 3.2}] [expr {$y + 0.2}] 0.6
+        # Run the top plate on metal4 to its track, then step down beside the stub
+        set x [expr {$cx($j) + $xt * $f}]
+        set y [track_y $k $top]
+        set edge [expr {$i % 2 == 0 ? $cy($i) - 3.2 : $cy($i) + 3.2}]
+        vstrap metal4 $x [expr {min($y, $edge) - 0.2}] [expr {max($y, $edge) + 0.2}] 0.6
         via via3 $x $y
-        hstrap metal3 $y [expr {$x - 0.25 * $f}] [expr {$x + 0.95 * $f}] 0.4
-        via via2 [expr {$x + 0.7 * $f}] $y
+        set d [expr {$pad * $f}]
+        hstrap metal3 $y [expr {$x - 0.25 * $d}] [expr {$x + 0.95 * $d}] 0.4
+        via via2 [expr {$x + 0.7 * $d}] $y
     }
 }
 
@@ -719,19 +728,17 @@ foreach k [lsort -integer [array names channel_tracks]] {
     foreach t $channel_tracks($k) {
         lassign $t n y
         set xs {}
-        # Collect the stub places on this track
         set sides {}
-        for {set j 0} {$j < 16} {incr j} {
-            if {[lindex $unit($k,$j) 2] ne "D" && [lindex $unit($k,$j) 1] eq $n} {
-                lappend xs [expr {$cx($j) + $x_bottom_stub * [flip $j]}]
-                lappend sides [expr {$j < 8 ? "L" : "R"}]
-            }
-        }
-        if {$k < 15} {
+        # Collect the stub places on this track
+        foreach i [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
+            lassign [stub_places $i] xb xt pad
             for {set j 0} {$j < 16} {incr j} {
-                set below $unit([expr {$k + 1}],$j)
-                if {[lsearch {D L} [lindex $below 2]] < 0 && [lindex $below 0] eq $n} {
-                    lappend xs [expr {$cx($j) + ($x_top_stub + 0.7) * [flip $j]}]
+                lassign $unit($i,$j) top bottom letter
+                if {$letter eq "D"} { continue }
+                set f [flip $j]
+                if {$bottom eq $n} { lappend xs [expr {$cx($j) + $xb * $f}]; lappend sides [expr {$j < 8 ? "L" : "R"}] }
+                if {$letter ne "L" && $top eq $n} {
+                    lappend xs [expr {$cx($j) + ($xt + 0.7 * $pad) * $f}]
                     lappend sides [expr {$j < 8 ? "L" : "R"}]
                 }
             }

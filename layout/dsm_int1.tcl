@@ -465,7 +465,7 @@ proc device {type fw l nf x y side stripes gates stub_x} {
 
 # Draw one transistor of the schematic, or nf_use of its fingers
 # Source left, gate centre, drain right; a single finger's stubs sit 0.65 um from its centre.
-proc transistor {name x y side {nf_use 0}} {
+proc transistor {name x y side {nf_use 0} {mirror auto}} {
     global mos
     lassign $mos($name) type drain gate source w l nf_schematic
     set nf [fingers $w $nf_schematic]
@@ -485,7 +485,8 @@ proc transistor {name x y side {nf_use 0}} {
     if {$source eq $drain} { dict set stub_x $source [expr {0.35 - $hw}] }
     # Mirror an n-side twin's wiring
     global mirrored
-    if {[info exists mirrored($name)]} {
+    if {$mirror eq "auto"} { set mirror [info exists mirrored($name)] }
+    if {$mirror} {
         set stripes [lreverse $stripes]
         dict for {net offset} $stub_x { dict set stub_x $net [expr {-$offset}] }
     }
@@ -524,9 +525,38 @@ proc interdigitated {name_a name_b x y side} {
     return [device $type $fw $l $nf $x $y $side $stripes $gates $stub_x]
 }
 
+# Draw an amplifier pair: interdigitated where the two sides share a source, otherwise as four
+# blocks A B B A of half the fingers each, the right two wired as the mirror of the left two
+proc amplifier_pair {pair x y side} {
+    global mos gap
+    lassign [split $pair :] - a b
+    if {[lindex $mos($a) 3] eq [lindex $mos($b) 3]} {
+        return [interdigitated $a $b $x $y $side]
+    }
+    set nf [expr {[lindex $mos($a) 6] / 2}]
+    foreach name [list $a $b $b $a] mirror {0 0 1 1} {
+        set x [expr {[transistor $name $x $y $side $nf $mirror] + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
 # Width of a transistor's generated cell
 proc transistor_size {name} {
-    global mos
+    global mos gap
+    # An amplifier pair: one interdigitated device, or four blocks A B B A
+    if {[string match pair:* $name]} {
+        lassign [split $name :] - a b
+        lassign $mos($a) type drain gate source w l nf_schematic
+        set extra [expr {$type eq "pfet" ? 0.835 : 0.78}]
+        set fw [expr {round($w / $nf_schematic * 200.0) / 200.0}]
+        set hh [expr {$fw / 2.0 + ($type eq "pfet" ? 1.095 : 0.995)}]
+        if {$source eq [lindex $mos($b) 3]} {
+            set nf [expr {2 * $nf_schematic}]
+            return [list [expr {$nf * [finger_pitch $l $nf] + 2 * $extra}] [expr {2 * $hh}]]
+        }
+        set nf [expr {$nf_schematic / 2}]
+        return [list [expr {4 * ($nf * [finger_pitch $l $nf] + 2 * $extra) + 3 * $gap}] [expr {2 * $hh}]]
+    }
     lassign $mos($name) type drain gate source w l nf_schematic
     set nf [fingers $w $nf_schematic]
     set fw [expr {round($w / $nf * 200.0) / 200.0}]
@@ -560,6 +590,9 @@ proc row_order {type} {
         set other [twin $name]
         if {$other eq ""} {
             lappend middle $name
+        } elseif {[lindex $mos($name) 6] >= 4} {
+            # Keep the amplifier's twins together in the middle
+            if {[lsearch $middle "pair:$other:$name"] < 0} { lappend middle "pair:$name:$other" }
         } elseif {[lsearch $left $other] < 0 && [lsearch $right $name] < 0} {
             lappend left $name
             set right [linsert $right 0 $other]
@@ -779,10 +812,12 @@ foreach side {L R} nets [list $left_nets $right_nets] {
 foreach type {nfet pfet} {
     set row_left [lindex $places($type) 0]
     foreach name $order($type) x $places($type) {
-        if {$type eq "nfet"} {
-            set right [transistor $name $x $nrow_top n]
+        set top [expr {$type eq "nfet" ? $nrow_top : $prow_top}]
+        set side [expr {$type eq "nfet" ? "n" : "p"}]
+        if {[string match pair:* $name]} {
+            set right [amplifier_pair $name $x $top $side]
         } else {
-            set right [transistor $name $x $prow_top p]
+            set right [transistor $name $x $top $side]
         }
     }
     set row_right $right

@@ -6,7 +6,9 @@
 * No decision comes in the first 16 cycles, while the bias wakes, so x1 starts at 0 and then alternates
 * between -0.25 V and 0: the held step ends at -0.25 V, about the edge of the swing at -2 dBFS.
 * The bench also prints the smallest drain-source margin (Vds - Vdsat) of the amplifier stack over the
-* first integrator's output swing at -2 dBFS, and the amplifier's DC gain from its devices.
+* first integrator's output swing at -2 dBFS, and the amplifier's DC gain from its devices. These
+* read copies of the amplifier devices driven from the drawn block's nets, which work on the
+* extracted layout too.
 * Run at reltol 1e-5 and trtol 7 in place of the configuration's 1e-3 and 20: the figure resolves 0.05%
 * of a 0.25 V step, 125 uV. The design notes compare it at reltol 1e-4 and 1e-6.
 .option num_threads=1 method=gear reltol=1e-5 trtol=7
@@ -32,6 +34,14 @@ vmark_bottom mark_bottom 0 {(vrefp + vrefn)/2 - swing}
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
+* Copy each side's amplifier devices to read their currents and margins
+* The extracted first integrator renumbers its devices, so the reads below go to copies driven
+* from each side's own nets (benches/int1_sense.spice); they read the same currents and margins.
+.include benches/int1_sense.spice
+xsense_p vdd 0 x1p xint1.pgate_p xint1.pcascode_p xint1.header_p xint1.ncascode_p xint1.ngate_p
++ xint1.footer_p vcasp vcasn phi2 phi2_b int1_sense
+xsense_n vdd 0 x1n xint1.pgate_n xint1.pcascode_n xint1.header_n xint1.ncascode_n xint1.ngate_n
++ xint1.footer_n vcasp vcasn phi2 phi2_b int1_sense
 * Load with the second integrator and the sum
 xint2 vdd 0 x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b pd x2p x2n dsm_int2
@@ -48,23 +58,23 @@ vmark_final mark_final 0 {final_at}
 vmark_warm mark_warm 0 {start - 1n}
 
 .save v(x1p) v(x1n) v(mark_step) v(mark_end) v(mark_final) v(mark_warm) v(mark_top) v(mark_bottom)
-+ @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xint1.xmhead_p.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmhead_p.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xmp_p.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmp_p.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xmpc_p.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmpc_p.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xmnc_p.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmnc_p.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmfoot_p.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmfoot_p.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmhead_n.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmhead_n.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xmp_n.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmp_n.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xmpc_n.msky130_fd_pr__pfet_01v8[vds] @m.xint1.xmpc_n.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xint1.xmnc_n.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmnc_n.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmn_n.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmn_n.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmfoot_n.msky130_fd_pr__nfet_01v8[vds] @m.xint1.xmfoot_n.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xint1.xmp_p.msky130_fd_pr__pfet_01v8[gm] @m.xint1.xmp_p.msky130_fd_pr__pfet_01v8[gds]
-+ @m.xint1.xmpc_p.msky130_fd_pr__pfet_01v8[gm] @m.xint1.xmpc_p.msky130_fd_pr__pfet_01v8[gds]
-+ @m.xint1.xmnc_p.msky130_fd_pr__nfet_01v8[gm] @m.xint1.xmnc_p.msky130_fd_pr__nfet_01v8[gds]
-+ @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[gm] @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[gds]
++ @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id]
++ @m.xsense_p.xmhead.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmhead.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_p.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_p.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xsense_p.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_p.xmfoot.msky130_fd_pr__nfet_01v8[vds] @m.xsense_p.xmfoot.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_n.xmhead.msky130_fd_pr__pfet_01v8[vds] @m.xsense_n.xmhead.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_n.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xsense_n.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_n.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xsense_n.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_n.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xsense_n.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_n.xmfoot.msky130_fd_pr__nfet_01v8[vds] @m.xsense_n.xmfoot.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[gm] @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[gds]
++ @m.xsense_p.xmpc.msky130_fd_pr__pfet_01v8[gm] @m.xsense_p.xmpc.msky130_fd_pr__pfet_01v8[gds]
++ @m.xsense_p.xmnc.msky130_fd_pr__nfet_01v8[gm] @m.xsense_p.xmnc.msky130_fd_pr__nfet_01v8[gds]
++ @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[gm] @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[gds]
 .tran 1n {final_at + 10n}
 
 .control
@@ -100,8 +110,8 @@ foreach device p pc nc n
   if $match = 0
     set type = pfet
   end
-  meas tran gm_m{$device} find @m.xint1.xm{$device}_p.msky130_fd_pr__{$type}_01v8[gm] at=$&final_time
-  meas tran gds_m{$device} find @m.xint1.xm{$device}_p.msky130_fd_pr__{$type}_01v8[gds] at=$&final_time
+  meas tran gm_m{$device} find @m.xsense_p.xm{$device}.msky130_fd_pr__{$type}_01v8[gm] at=$&final_time
+  meas tran gds_m{$device} find @m.xsense_p.xm{$device}.msky130_fd_pr__{$type}_01v8[gds] at=$&final_time
 end
 let output_conductance = gds_mpc*gds_mp/gm_mpc + gds_mnc*gds_mn/gm_mnc
 let amp_gain_db = 20*log10((gm_mp + gm_mn)/output_conductance)
@@ -111,14 +121,14 @@ echo "loop_gain_db = $&loop_gain_db"
 
 * Report the quiescent current of each amplifier side
 let quiet_from = final_time - 200e-9
-meas tran current_p avg @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] from=$&quiet_from to=$&final_time
-meas tran current_n avg @m.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id] from=$&quiet_from to=$&final_time
+meas tran current_p avg @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] from=$&quiet_from to=$&final_time
+meas tran current_n avg @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id] from=$&quiet_from to=$&final_time
 let iq_p_ua = current_p*1e6
 let iq_n_ua = current_n*1e6
 * Check that the bias has woken by the end of the phase 2 before the counted cycles
 let warm_time = v(mark_warm)[0]
-meas tran current_warm find @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] at=$&warm_time
-meas tran current_last find @m.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] at=$&end_time
+meas tran current_warm find @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] at=$&warm_time
+meas tran current_last find @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] at=$&end_time
 let warm_ratio = current_warm/current_last
 echo "warm_ratio = $&warm_ratio"
 echo "iq_p_ua = $&iq_p_ua"
@@ -161,8 +171,8 @@ foreach side p n
     if $match = 0
       set label = footer
     end
-    meas tran vds_held find @m.xint1.xm{$device}_{$side}.msky130_fd_pr__{$type}_01v8[vds] at=$&final_time
-    meas tran vdsat_held find @m.xint1.xm{$device}_{$side}.msky130_fd_pr__{$type}_01v8[vdsat] at=$&final_time
+    meas tran vds_held find @m.xsense_{$side}.xm{$device}.msky130_fd_pr__{$type}_01v8[vds] at=$&final_time
+    meas tran vdsat_held find @m.xsense_{$side}.xm{$device}.msky130_fd_pr__{$type}_01v8[vdsat] at=$&final_time
     let vds_swing = abs(vds_held)
     strcmp match $device pc
     if $match = 0

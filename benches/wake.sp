@@ -10,8 +10,19 @@
 .ic v(xdut.xint1.ngate_p)=0 v(xdut.xint1.ngate_n)=0 v(xdut.xint1.pgate_p)={vdd} v(xdut.xint1.pgate_n)={vdd}
 + v(xdut.xint2.ngate_p)=0 v(xdut.xint2.ngate_n)=0 v(xdut.xint2.pgate_p)={vdd} v(xdut.xint2.pgate_n)={vdd}
 
+* Copy the first integrator's amplifier devices to read their currents
+* The extracted first integrator renumbers its devices, so the amplifier current comes from copies
+* driven from each side's own nets (benches/int1_sense.spice); they carry the same current.
+.include benches/int1_sense.spice
+xsense_p vdd 0 xdut.x1p xdut.xint1.pgate_p xdut.xint1.pcascode_p xdut.xint1.header_p
++ xdut.xint1.ncascode_p xdut.xint1.ngate_p xdut.xint1.footer_p xdut.vcasp xdut.vcasn xdut.phi2
++ xdut.phi2_b int1_sense
+xsense_n vdd 0 xdut.x1n xdut.xint1.pgate_n xdut.xint1.pcascode_n xdut.xint1.header_n
++ xdut.xint1.ncascode_n xdut.xint1.ngate_n xdut.xint1.footer_n xdut.vcasp xdut.vcasn xdut.phi2
++ xdut.phi2_b int1_sense
+
 .save v(xdut.x1p) v(xdut.x1n) v(vdd) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
++ @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id]
 .tran 3.0517578125n 26.1u
 
 .control
@@ -19,10 +30,10 @@ run
 
 * Sample the end of each phase 2, one grid step before the clk rise
 * The grid is a 64th of the clock period, so the clk rises at index 32 + 64 k.
-linearize v(xdut.x1p) v(xdut.x1n) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
+linearize v(xdut.x1p) v(xdut.x1n) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id]
 let common = (v(xdut.x1p) + v(xdut.x1n))/2
 let replica = @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
-let amplifier = @m.xdut.xint1.xmn_p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xint1.xmn_n.msky130_fd_pr__nfet_01v8[id]
+let amplifier = @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] + @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id]
 let last = 32 + 64*132 - 1
 let final_common = common[last]
 let final_replica = replica[last]

@@ -810,3 +810,42 @@ Each was run in scratch copies of ``settle`` (reltol 1e-4) and ``dc`` at vin = 0
 The landed first integrator keeps its header and footer, and the row stays pending with -590 mV.
 Attempt 3 is the base for a next try: its common-mode charge has to be traced as the supply
 switches' charge was, with the input devices' phase-1 channel charge as the first suspect.
+
+First-integrator layout
+-----------------------
+
+The first integrator is drawn by ``layout/dsm_int1.tcl`` (``make layout``) and signed off extracted
+by ``signoff/dsm_int1.toml``. Each failure met on the way, with its cause and its fix:
+
+- DRC, capm.2b and capm.11: a top-plate pad sat on the first track of its channel, 0.2 um below the
+  bottom plate above, and neighbouring bottom plates stood 1.17 um apart. A net that both a bottom
+  and a top plate used took the bottom plate's track. Pads now keep 1.2 um from every other bottom
+  plate, a shared net takes one track in the pads' band, and the units stand 10.2 um apart.
+- DRC, metal1 and metal2 by the hundred: every via missed its stripe by 0.21 um (NMOS) or 0.265 um
+  (PMOS). The generator places a new device by its diffusion, and Magic's own bounding box leaves out
+  the implants, so each device is now made once in a scratch cell, placed with getcell by its
+  bounding box, and checked against the centre that the wiring assumes.
+- DRC, metal1 spacing and area: single-finger devices had their source and drain pads 0.12 um
+  apart, and the unused gate pads were below the minimum metal1 area. The via pads are now as
+  narrow as the rules allow across the stripe, and every gate pad is grown to 0.093 um2.
+- DRC, metal3 spacing, and a short: stubs from the NMOS row coming down and from the PMOS row
+  coming up met in the one bus. Each row now has its own bus, and metal3 jumpers beyond the rows
+  join the nets of both.
+- LVS, ideal elements: the schematic's Cwire estimates can't be drawn. They are gone from
+  cells/dsm_int1.spice, and the extraction gives the real loads.
+- LVS, half of the header's fingers floating: the generator contacts gates shorter than 0.26 um
+  alternately at the top and bottom, and the script took that only below 0.19 um.
+- LVS, common-mode capacitors: the schematic's single 8.66 um devices against two units each in
+  the array. The schematic on main now has two units each.
+- Settling: the first DRC- and LVS-clean layout settled to 0.478% at ss 0 C against 0.05%
+  (``signoff sim`` of the settle bench on the extracted netlist). The same extracted netlist with
+  every wiring capacitor removed settled to 0.0087%, and the schematic without wire loads to
+  0.0084%; removing only the gate nets' wiring gave 0.040%, only the outputs' 0.048%. The wiring
+  was the cause: metal2 tracks 0.3 um apart across the whole array and bus coupled the p and n
+  sides, the outputs to the bottom plates, and each gate net carried 200 fF to 330 fF beside its
+  level-shift capacitor. In steps, each measured at ss 0 C: mirrored halves that keep each side's
+  nets on its own half, tracks only as long as their connections and trunks 2.5 um apart (0.071%
+  to 0.079%); level-shift and common-mode capacitors in the rows next to the transistors (0.064%);
+  the upper bus under the array, so that the trunks stop there (0.044%); rows paired face to face
+  so that each pair shares one channel (0.041% at 0 C, 0.045% at 70 C).
+

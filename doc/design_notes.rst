@@ -849,3 +849,10 @@ by ``signoff/dsm_int1.toml``. Each failure met on the way, with its cause and it
   the upper bus under the array, so that the trunks stop there (0.044%); rows paired face to face
   so that each pair shares one channel (0.041% at 0 C, 0.045% at 70 C).
 
+
+The extracted capacitor ratios (``python3 layout/ratio.py`` on the netlist that ``signoff extract
+signoff/dsm_int1.toml dsm_int1`` wrote from the final layout of this section) are a1 = Cs1/Ci1 =
+0.25148 on the p side and 0.25138 on the n side at the nominal MIM corner, 0.6% above 1/4, because
+Magic finds 79 fF of wiring beside each Cs1 and 285 fF beside each Ci1; the two sides differ by
+0.04% (1.00038, and 1.00034 at the high capacitance corner). Before the halves were mirrored unit
+for unit, the sides differed by 0.3%.

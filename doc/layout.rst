@@ -76,3 +76,44 @@ order.
      - Clock phases (phi2d and phi2d_b reach no device in this block)
    * - selp, selp_b, seln, seln_b, pd
      - DAC selects and power-down
+
+Results
+-------
+
+Figures from the extracted layout (Magic, capacitance only), ``signoff run signoff/dsm_int1.toml
+-j 2`` and ``python3 layout/ratio.py`` on ``build/extracted/dsm_int1.spice``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Condition
+   * - DRC (KLayout deck and Magic rules)
+     - no violation
+     -
+   * - LVS
+     - 250 devices and 27 ports match
+     -
+   * - Area
+     - 71 835 µm²
+     -
+   * - Wiring capacitance
+     - 3 708 fF
+     - all nets
+   * - a1 = Cs1/Ci1, p side
+     - 0.25148 (+0.59%)
+     - nominal MIM, wiring between the same nets included
+   * - a1 = Cs1/Ci1, n side
+     - 0.25138 (+0.55%)
+     - nominal MIM
+   * - a1 p side / a1 n side
+     - 1.00038
+     - nominal MIM; 1.00034 at the high capacitance corner
+   * - Settling error
+     - 0.0378% and 0.0433%
+     - ss, 1.62 V, 0 °C and 70 °C; the other blocks of the bench schematic
+
+Each capacitor is its MIM units plus the wiring that Magic extracted between its two nets, which is
+in parallel with it: 79 fF beside Cs1 and 285 fF beside Ci1 on each side, so a1 lies 0.6% above
+1/4. The two sides differ by 0.04%.

@@ -807,6 +807,19 @@ Each was run in scratch copies of ``settle`` (reltol 1e-4) and ``dc`` at vin = 0
        switches four times wider left it where it was. With a header on the PMOS side only it read
        -56 mV.
 
-The landed first integrator keeps its header and footer, and the row stays pending with -590 mV.
-Attempt 3 is the base for a next try: its common-mode charge has to be traced as the supply
-switches' charge was, with the input devices' phase-1 channel charge as the first suspect.
+A fourth attempt traced that common mode. A transmission gate per side joined pcascode and ncascode
+outside phase 2, so Mp and Mn stayed in saturation at their own current in both phases. The level
+shifts then moved by only ±2.2 mV, the current at code 8 fell back to 22.9 µA a side at tt, the
+stack margins read 127 / 204 / 227 mV and the settling 0.0127% at ss 0 C, but the common mode stayed
+68 mV low (``dc`` at tt, vin = 0.5). Reading the first integrator's stored charge,
+Ci1 (x1 - virtual ground), each cycle showed where it goes: 40 fC (both sides) leave Ci1 within 9 ns of
+the end of the integrating phase, against 0.3 fC with the header and footer. The cascode gates' swing
+couples through the cascodes' gate-source capacitance into the cascode nodes and through the input
+devices' gate-drain capacitance and the level-shift capacitors into the virtual ground while the
+amplifier still drives its output. The pull-off levels set it: with both gates pulled to vcm
+outside phase 2 (swings of 0.2 V and 0.5 V) the settled common mode read -5 mV, but it started
+434 mV low after release because Mnc conducts in phase 1 while the joined node is low; Mpc pulled to
+vcm conducted the same way (+84 mV); pull-offs to vss and vrefp read -64 mV. Joining the cascode nodes
+also runs the amplifier in both phases, 118 µW at code 8 (tt) against 67 µW. A next try needs
+pull-off levels that hold both cascodes off at any level of the joined node, or a turn-off that
+ends the amplifier's drive before the cascode gates swing.

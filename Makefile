@@ -4,6 +4,7 @@ CONFIG ?= signoff/dsm.toml
 CORNER ?= tt
 VIN ?= 0.5
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: all main test coefficients trim signoff bench crossings record layout layout-picture clean
 

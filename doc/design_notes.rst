@@ -823,3 +823,39 @@ vcm conducted the same way (+84 mV); pull-offs to vss and vrefp read -64 mV. Joi
 also runs the amplifier in both phases, 118 µW at code 8 (tt) against 67 µW. A next try needs
 pull-off levels that hold both cascodes off at any level of the joined node, or a turn-off that
 ends the amplifier's drive before the cascode gates swing.
+
+First-integrator pole above 1: where the charge comes in
+--------------------------------------------------------
+
+The model's fit reads a first-integrator pole of 1.012 at tt (see "First-integrator pole above 1"
+under Model). Scratch copies of the ``dc`` bench (tt, vin = 0.5, schematic) read Ci1's stored charge,
+C (x1 - virtual ground), at the end of each integrating phase, 9 ns later and at the end of the next
+phase 1, and regress its differential change on x1 over cycles 31 to 228:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First integrator
+     - Change over the hold, per x1
+     - Of it, in the 9 ns after the integrating phase
+   * - As landed (header and footer on phi2)
+     - +1.23%
+     - (common mode -0.3 fC, phase-1 drift +17 fC)
+   * - Header on phi2d_b and footer on phi2d
+     - +0.86%
+     - +0.41%
+   * - Current cut at the cascode gates, cascode nodes joined (fourth stack-margin attempt)
+     - +1.39%
+     - +1.39%
+
+The second integrator's Cs2 switches (16/32 µm) and the sum's Cf1 switches (12/24 µm) on x1 open with
+phi2d, after the amplifier has stopped at phi2, so their channel charge, which grows with the level
+of x1 in both halves of each transmission gate, lands on floating outputs. Keeping the amplifier on
+until phi2d falls lets it absorb that charge and takes a third of the pole away. The rest comes in
+phase 1, while the outputs float with the cascodes still biased; a current probe on the p side
+(same run, from 4 ns after the integrating phase to the end of phase 1) reads +25 fF per volt of
+output through Mpc and -26 fF and -27 fF through the two common-mode switches on that output. This
+change is not landed: it loads phi2d and phi2d_b with the supply switches' gates, so the clock
+generator's drivers and the timing rows have to be redone with it, and the pole alone does not close
+the dynamic range, which the first amplifier's flicker noise sets (see "Flicker noise of the first
+amplifier" under Model).

@@ -5,7 +5,7 @@ CORNER ?= tt
 VIN ?= 0.5
 PYTHON ?= python3
 
-.PHONY: all main test coefficients trim signoff bench crossings record clean
+.PHONY: all main test coefficients trim signoff bench crossings record spectrum model clean
 
 all: test main
 
@@ -38,6 +38,15 @@ crossings:
 # It takes about 35 minutes; RECORD_CYCLES=256 runs a short check of the bench in about 3 minutes.
 record:
 	signoff sim $(CONFIG) record --corner tt --samples 0 $(if $(RECORD_CYCLES),--at record_cycles=$(RECORD_CYCLES))
+
+# Run the fitted model without noise on the record's tone at tt and print it beside the transistor record
+# It fits the model at tt (about 2 minutes) and reads the record that make record leaves, if there is one.
+spectrum:
+	signoff sim $(CONFIG) spectrum --corner tt --samples 0
+
+# Fit the model at one corner and print its dynamic range and peak SNDR
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 # Run the whole sign-off
 signoff:

@@ -1,0 +1,74 @@
+* First-integrator steps for the model fit
+* The first integrator takes nine DAC steps at an input of 0.2 FS with its real loads, the selects
+* alternating from decp, so x1 climbs 0.1 FS a pair from about 0 to 0.4 FS and each step starts from
+* another level. model/fit.py fits the leak, the step gain and the input offset to the steps, and takes
+* the settling error of the last step against the amplifier's own final value, as the settle bench does.
+* Run at reltol 1e-5, as the settle bench: the leak moves a step by about 0.1 mV over the levels.
+.option num_threads=1 method=gear reltol=1e-5 trtol=7
+
+* Set the run
+.param period = 195.3125n
+.param high = {0.52*period}
+.param warm_cycles = 24
+.param cycles = 9
+.param hold = 2
+.param u = 0.2
+.param quiet_cycles = 24
+.param select_every = 2
+.include benches/integrator_drive.spice
+
+* First integrator
+xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
++ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
+* Load with the second integrator and the sum
+xint2 vdd 0 x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
++ phi2 phi2_b phi2d phi2d_b pd x2p x2n dsm_int2
+xffsum vdd 0 inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
++ yp yn dsm_ffsum
+
+* Mark the times of the counted cycles
+vmark_start mark_start 0 {start}
+vmark_step mark_step 0 {last_fall}
+vmark_end mark_end 0 {end_rise}
+vmark_final mark_final 0 {end_rise + 1.5u}
+vmark_input mark_input 0 {u}
+
+.save v(x1p) v(x1n) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input)
+.tran 1n {end_rise + 1.5u + 10n}
+
+.control
+echo "model_int1: running the transient"
+run
+let x1 = v(x1p) - v(x1n)
+let period = 195.3125e-9
+let start_time = v(mark_start)[0]
+let cycles = 9
+
+* Read x1 at the end of each phase 2, 1 ns before the clk rise
+let cycle = 0
+while cycle le cycles
+  let read_time = start_time + cycle*period - 1e-9
+  meas tran level find x1 at=$&read_time
+  echo "level_$&cycle = $&level"
+  let cycle = cycle + 1
+end
+
+* Read the held step as the settle bench does
+let step_time = v(mark_step)[0]
+let end_time = v(mark_end)[0]
+let final_time = v(mark_final)[0]
+meas tran x1_begin find x1 at=$&step_time
+meas tran x1_end find x1 at=$&end_time
+meas tran x1_final find x1 at=$&final_time
+let input_difference = v(inp) - v(inn)
+let reference_difference = v(vrefp) - v(vrefn)
+meas tran input_v find input_difference at=$&end_time
+meas tran reference_v find reference_difference at=$&end_time
+echo "x1_begin = $&x1_begin"
+echo "x1_end = $&x1_end"
+echo "x1_final = $&x1_final"
+echo "input_v = $&input_v"
+echo "reference_v = $&reference_v"
+echo "steps = $&cycles"
+.endc
+.end

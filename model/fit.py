@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Model parameters fitted from block simulations."""
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "loop"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import coefficients as loop  # noqa: E402
+from simulate import Parameters, cell_parameters  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CLOCK_HZ = 5.12e6
+OSR = 256
+BAND_HZ = CLOCK_HZ / (2 * OSR)
+# The spectra drop two bins of DC in a 2^17-cycle record, so in-band noise counts from there.
+RECORD_CYCLES = 1 << 17
+BAND_LOW_HZ = 2 * CLOCK_HZ / RECORD_CYCLES
+
+STEP_DECK = ROOT / "benches" / "model_int1.sp"
+NOISE_DECK = ROOT / "benches" / "model_noise.sp"
+COMPARATOR_DECK = ROOT / "benches" / "quant_offset.sp"
+CELLS = ("dsm_bias", "dsm_clkgen", "dsm_int1", "dsm_int2", "dsm_ffsum", "dsm_quant")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+MIM_LINE = re.compile(r"^(x\S+)\s.*sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", re.I)
+CAPACITOR_LINE = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+([0-9.]+)([fp])", re.I)
+
+
+class FitError(RuntimeError):
+    """A block simulation that failed or a reading that the fit cannot use."""
+
+
+# Run block decks through signoff's header and netlist
+
+def prepare_deck(path, header, netlist, substitutions=None):
+    """Return a deck's text with signoff's header and cells in place of its own cell includes.
+
+    Includes of the listed leaf cells are dropped, since the netlist holds them. Other relative
+    includes are made absolute, because the deck runs in the run folder. A substitution replaces
+    a line of the deck that starts with its key.
+    """
+    lines = Path(path).read_text().splitlines()
+    title, body = lines[0], []
+    for line in lines[1:]:
+        found = re.match(r"^\.include\s+(\S+)", line, re.I)
+        if found:
+            target = found.group(1).strip("\"'")
+            if target in {f"cells/{cell}.spice" for cell in CELLS}:
+                continue
+            line = f".include {ROOT / target}"
+        for key, value in (substitutions or {}).items():
+            if line.startswith(key):
+                line = value
+        body.append(line)
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def run_deck(text, directory, name, log=print):
+    """Run one deck in ngspice and return its output; raise FitError on any failure."""
+    deck = Path(directory).resolve() / f"{name}.sp"
+    deck.write_text(text)
+    log(f"fit: running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=directory)
+    output = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(output)
+    if result.returncode != 0:
+        raise FitError(f"ngspice failed on {name} (exit {result.returncode}); see {deck.with_suffix('.log')}")
+    errors = [line for line in output.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    if errors:
+        raise FitError(f"ngspice reported '{errors[0].strip()}' on {name}; see {deck.with_suffix('.log')}")
+    return output
+
+
+def parse_figures(text, names, source="log"):
+    """Return the named 'name = number' figures of a log; each must appear and be finite."""
+    figures = {}
+    for match in filter(None, map(FIGURE.match, text.splitlines())):
+        if match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise FitError(f"{source}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FitError(f"{source}: no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise FitError(f"{source}: {', '.join(bad)} not finite")
+    return figures
+
+
+# Fit the first integrator's steps
+
+def step_pattern(steps):
+    """Return the DAC level of each step: decp (+1) first, then alternating."""
+    return np.array([1.0 if k % 2 == 0 else -1.0 for k in range(steps)])
+
+
+def fit_steps(levels, dac, input_fs):
+    """Fit x1(k+1) - x1(k) = -leak x1(k) + gain (input + offset - v(k)) to measured levels.
+
+    levels are x1 in FS at the end of each phase 2, one more than dac levels. Returns leak per
+    cycle, the step gain and the input-referred offset in FS.
+    """
+    levels = np.asarray(levels, dtype=float)
+    dac = np.asarray(dac, dtype=float)
+    if len(levels) != len(dac) + 1 or len(dac) < 4:
+        raise FitError(f"{len(levels)} levels for {len(dac)} steps: need one more level than steps, and 4 steps")
+    steps = np.diff(levels)
+    design = np.column_stack([-levels[:-1], np.ones(len(dac)), -dac])
+    solution, _, rank, _ = np.linalg.lstsq(design, steps, rcond=None)
+    if rank < 3:
+        raise FitError("the step levels do not separate leak, gain and offset")
+    leak, drive, gain = solution
+    if gain <= 0.0:
+        raise FitError(f"step gain {gain:.4g} is not positive: the steps do not follow the DAC")
+    return float(leak), float(gain), float(drive / gain - input_fs)
+
+
+def settling_error(begin, end, final):
+    """Return the part of a step left at the phase end against the held final value."""
+    step = final - begin
+    if step == 0.0:
+        raise FitError("the held step is zero")
+    return abs(end - final) / abs(step)
+
+
+def fit_integrator(output):
+    """Return leak, gain, offset (FS) and settling error from the step deck's output."""
+    count = int(parse_figures(output, ["steps"], "model_int1")["steps"])
+    names = [f"level_{k}" for k in range(count + 1)]
+    figures = parse_figures(output, names + ["x1_begin", "x1_end", "x1_final", "input_v", "reference_v"], "model_int1")
+    full_scale = figures["reference_v"]
+    levels = np.array([figures[name] for name in names]) / full_scale
+    leak, gain, offset = fit_steps(levels, step_pattern(count), figures["input_v"] / full_scale)
+    error = settling_error(figures["x1_begin"], figures["x1_end"], figures["x1_final"])
+    return {"leak": leak, "gain": gain, "offset_fs": offset, "settling_error": error, "full_scale_v": full_scale}
+
+
+# Integrate the noise spectra
+
+def read_spectrum(path):
+    """Return frequency and density (V^2/Hz) columns of a wrdata noise file."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no spectrum written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] < 2 or table.shape[0] < 10:
+        raise FitError(f"{path}: {table.shape} is not a spectrum")
+    frequency, density = table[:, 0], table[:, 1] ** 2
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise FitError(f"{path}: frequencies out of order or a density that is not finite")
+    return frequency, density
+
+
+def integrate(frequency, density, low=None, high=None):
+    """Return the integral of a density between low and high by the trapezoid rule in log f."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    low = frequency[0] if low is None else low
+    high = frequency[-1] if high is None else high
+    if low < frequency[0] or high > frequency[-1] or low >= high:
+        raise FitError(f"cannot integrate from {low:g} Hz to {high:g} Hz over {frequency[0]:g} to {frequency[-1]:g} Hz")
+    grid = np.unique(np.concatenate([[low, high], frequency[(frequency > low) & (frequency < high)]]))
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def in_band_of_sampled(frequency, density, low=BAND_LOW_HZ, band=BAND_HZ, osr=OSR):
+    """Return the in-band power of a noise sampled once a cycle.
+
+    The part in the band stays where it is; the part above folds evenly over the Nyquist band, so
+    1/OSR of it lands in the band.
+    """
+    inside = integrate(frequency, density, low, band)
+    above = integrate(frequency, density, band, None)
+    return inside + above / osr
+
+
+def per_cycle_rms(in_band_power, osr=OSR):
+    """Return the rms of a white per-cycle noise with the given in-band power."""
+    return math.sqrt(in_band_power * osr)
+
+
+# Read capacitors from the netlist
+
+def netlist_capacitors(netlist, cell, prefix):
+    """Return [(w, l)] of the MIM units of a cell whose instance names start with prefix."""
+    units, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        text = line.strip()
+        if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
+            inside = True
+        elif re.match(r"^\.ends", text, re.I):
+            inside = False
+        elif inside:
+            found = MIM_LINE.match(text)
+            if found and found.group(1).lower().startswith(prefix.lower()):
+                units.append((float(found.group(2)), float(found.group(3))))
+    if not units:
+        raise FitError(f"{netlist}: no MIM unit {prefix}* in {cell}")
+    return units
+
+
+def netlist_wire(netlist, cell, name):
+    """Return the value in farads of a plain capacitor of a cell."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        text = line.strip()
+        if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
+            inside = True
+        elif re.match(r"^\.ends", text, re.I):
+            inside = False
+        elif inside:
+            found = CAPACITOR_LINE.match(text)
+            if found and found.group(1).lower() == name.lower():
+                return float(found.group(4)) * (1e-15 if found.group(5).lower() == "f" else 1e-12)
+    raise FitError(f"{netlist}: no capacitor {name} in {cell}")
+
+
+def unit_farads(width, length):
+    """Return the nominal capacitance of a MIM unit, as loop/coefficients.py counts it."""
+    return loop.MIM_FARADS_PER_UM2 * (width + loop.MIM_EDGE_UM) * (length + loop.MIM_EDGE_UM)
+
+
+def sum_gain(netlist):
+    """Return the comparator's volts per FS of y = b0 u + k1 x1 + x2: Cf2 over the sum node."""
+    total = sum(unit_farads(*unit) for prefix in ("xcup", "xcf1p", "xcf2p")
+                for unit in netlist_capacitors(netlist, "dsm_ffsum", prefix))
+    feedback = sum(unit_farads(*unit) for unit in netlist_capacitors(netlist, "dsm_ffsum", "xcf2p"))
+    return feedback / (total + netlist_wire(netlist, "dsm_ffsum", "cwire_yp"))
+
+
+def fit_noise(directory, output, temperature_c, netlist, a1):
+    """Return the noise figures from the noise deck's spectra, all input-referred and differential."""
+    cs1 = parse_figures(output, ["cs1_f"], "model_noise")["cs1_f"]
+    if cs1 <= 0.0:
+        raise FitError(f"model_noise: Cs1 of {cs1} F")
+    kelvin = temperature_c + 273.15
+
+    # Amplifier and phase-2 switches, from the noise left on Ci1
+    state = read_spectrum(Path(directory) / "noise_state.txt")
+    amplifier_in_band = in_band_of_sampled(*state) / a1**2
+
+    # Sampling capacitors, from the phase-1 voltages they hold
+    sample_total = integrate(*read_spectrum(Path(directory) / "noise_sample.txt"))
+    shift_n_total = integrate(*read_spectrum(Path(directory) / "noise_shift_n.txt"))
+    shift_p_total = integrate(*read_spectrum(Path(directory) / "noise_shift_p.txt"))
+
+    # Refer the level-shift noise to the input
+    # A level-shift error is an amplifier input offset for one cycle, with the n and p gates weighted
+    # equally, and it moves the charge of Cs1 and the virtual ground's other capacitors.
+    virtual_other = netlist_wire(netlist, "dsm_int1", "cwire_virtual_p") + sum(
+        unit_farads(*unit) for unit in netlist_capacitors(netlist, "dsm_int1", "xccm_p_"))
+    nominal_cs1 = sum(unit_farads(*unit) for unit in netlist_capacitors(netlist, "dsm_int1", "xcs_p_"))
+    referral = (nominal_cs1 + virtual_other) / nominal_cs1
+    shift_total = 0.25 * (shift_n_total + shift_p_total) * referral**2
+
+    return {
+        "cs1_f": cs1,
+        "ktc_formula_v": math.sqrt(2 * BOLTZMANN * kelvin / cs1),
+        "sample_noise_v": math.sqrt(sample_total),
+        "level_shift_noise_v": math.sqrt(shift_total),
+        "ktc_noise_v": math.sqrt(sample_total + shift_total),
+        "amplifier_in_band_v": math.sqrt(amplifier_in_band),
+        "amplifier_noise_v": per_cycle_rms(amplifier_in_band),
+        "sampled_in_band_v": math.sqrt((sample_total + shift_total) / OSR),
+    }
+
+
+def netlist_resistors(netlist, cell="dsm_bias"):
+    """Return the instance names of a cell's res_high_po resistors."""
+    names, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        text = line.strip()
+        if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
+            inside = True
+        elif re.match(r"^\.ends", text, re.I):
+            inside = False
+        elif inside and re.search(r"\ssky130_fd_pr__res_high_po\b", text, re.I):
+            names.append(text.split()[0].lower())
+    return names
+
+
+def check_resistor_noise(output, names, instance="xbias"):
+    """Raise FitError unless each resistor's thermal noise reaches the deck's output."""
+    values = {}
+    for line in output.splitlines():
+        found = re.match(rf"^\s*onoise_r\.{instance}\.(\w+)\.rbody_thermal\s*=\s*(\S+)", line, re.I)
+        if found:
+            values[found.group(1).lower()] = float(found.group(2))
+    silent = [name for name in names if not values.get(name, 0.0) > 0.0]
+    if not names:
+        raise FitError("no poly resistor found in the netlist to check")
+    if silent:
+        raise FitError(f"poly resistors without noise in .noise: {', '.join(silent)}")
+    return len(names)
+
+
+def probe_lines(netlist):
+    """Return deck lines that place one probe of each Cs1 unit and sum their capacitance."""
+    places, sums = [], []
+    for index, (width, length) in enumerate(netlist_capacitors(netlist, "dsm_int1", "xcs_p_")):
+        places.append(f"vprobe_{index} probe_{index} 0 dc 0 ac 1")
+        places.append(f"xcprobe_{index} probe_{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}")
+        sums.append(f"let probe_total = probe_total + abs(i(vprobe_{index}))/(2*pi*1e6)")
+    return "\n".join(places), "\n".join(sums)
+
+
+# Fit every parameter at the corner that signoff gives
+
+def environment():
+    """Return signoff's run folder, header, netlist and temperature; raise FitError if unset."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    values = {name: os.environ.get(name) for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise FitError(f"{', '.join(missing)} must be set")
+    return values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], float(values["SIGNOFF_TEMP"])
+
+
+def fit(directory, header, netlist, temperature_c, noise=True, log=print):
+    """Simulate the block decks and return the model's parameters and every fitted figure."""
+    parameters = cell_parameters()
+    figures = {}
+
+    # Fit the first integrator's steps
+    output = run_deck(prepare_deck(STEP_DECK, header, netlist), directory, "model_int1", log)
+    steps = fit_integrator(output)
+    figures.update({f"int1_{key}": value for key, value in steps.items()})
+    parameters.full_scale_v = steps["full_scale_v"]
+    parameters.int1_leak = steps["leak"]
+    parameters.int1_settling_error = steps["settling_error"]
+    parameters.int1_offset_v = steps["offset_fs"] * steps["full_scale_v"]
+
+    # Fit the comparator offset
+    output = run_deck(prepare_deck(COMPARATOR_DECK, header, netlist), directory, "model_comparator", log)
+    comparator = parse_figures(output, ["offset_mv", "hysteresis_mv"], "model_comparator")
+    parameters.comparator_offset_v = comparator["offset_mv"] * 1e-3
+    parameters.sum_gain = sum_gain(netlist)
+    figures["comparator_hysteresis_mv"] = comparator["hysteresis_mv"]
+
+    # Estimate the noise
+    if noise:
+        places, sums = probe_lines(netlist)
+        load = sum(unit_farads(*unit) for unit in netlist_capacitors(netlist, "dsm_int2", "xcs_p_"))
+        load += sum(unit_farads(*unit) for unit in netlist_capacitors(netlist, "dsm_ffsum", "xcf1p"))
+        text = prepare_deck(NOISE_DECK, header, netlist, {
+            "* PROBES": places, "* PROBE_SUM": sums, ".param load_c": f".param load_c = {load:.6e}"})
+        output = run_deck(text, directory, "model_noise", log)
+        figures["noisy_resistors"] = check_resistor_noise(output, netlist_resistors(netlist))
+        noise_figures = fit_noise(directory, output, temperature_c, netlist, parameters.a1)
+        figures.update(noise_figures)
+        parameters.ktc_noise_v = noise_figures["ktc_noise_v"]
+        parameters.amplifier_noise_v = noise_figures["amplifier_noise_v"]
+    return parameters, figures
+
+
+def report(parameters, figures, log=print):
+    """Print every fitted parameter as 'name = value' with its unit in the name."""
+    log(f"int1_leak_ppm = {parameters.int1_leak * 1e6:.4g}")
+    log(f"int1_settling_error_pct = {parameters.int1_settling_error * 100:.4g}")
+    log(f"int1_step_gain = {figures['int1_gain']:.6g}")
+    log(f"int1_gain_from_cells = {parameters.a1 * (1 - parameters.int1_settling_error):.6g}")
+    log(f"int1_offset_mv = {parameters.int1_offset_v * 1e3:.4g}")
+    log(f"comparator_offset_mv = {parameters.comparator_offset_v * 1e3:.4g}")
+    log(f"comparator_hysteresis_mv = {figures['comparator_hysteresis_mv']:.4g}")
+    log(f"sum_gain_v_per_fs = {parameters.sum_gain:.4g}")
+    log(f"full_scale_v = {parameters.full_scale_v:.6g}")
+    if "cs1_f" in figures:
+        log(f"noisy_resistors = {figures['noisy_resistors']}")
+        log(f"cs1_pf = {figures['cs1_f'] * 1e12:.4g}")
+        log(f"ktc_formula_uv = {figures['ktc_formula_v'] * 1e6:.4g}")
+        log(f"sample_noise_uv = {figures['sample_noise_v'] * 1e6:.4g}")
+        log(f"level_shift_noise_uv = {figures['level_shift_noise_v'] * 1e6:.4g}")
+        log(f"ktc_noise_uv = {parameters.ktc_noise_v * 1e6:.4g}")
+        log(f"amplifier_noise_uv = {parameters.amplifier_noise_v * 1e6:.4g}")
+        log(f"amplifier_in_band_uv = {figures['amplifier_in_band_v'] * 1e6:.4g}")
+        log(f"sampled_in_band_uv = {figures['sampled_in_band_v'] * 1e6:.4g}")
+
+
+def main():
+    try:
+        directory, header, netlist, temperature = environment()
+        parameters, figures = fit(directory, header, netlist, temperature)
+        report(parameters, figures)
+    except (FitError, OSError) as error:
+        print(f"fit error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

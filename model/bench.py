@@ -95,7 +95,10 @@ def read_agree_samples(path, supply_v):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no samples written")
-    table = np.loadtxt(path, ndmin=2)
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: garbled samples ({error})") from None
     rises = FIRST_SAMPLE + GRID_PER_CYCLE * (loop.CYCLES_WINDOW - 1)
     if table.shape[1] != 6 or table.shape[0] <= rises:
         raise BenchError(f"{path}: {table.shape} samples, expected 6 columns and more than {rises} rows")

@@ -118,7 +118,7 @@ def fit_steps(levels, dac, input_fs):
     steps = np.diff(levels)
     design = np.column_stack([-levels[:-1], np.ones(len(dac)), -dac])
     solution, _, rank, _ = np.linalg.lstsq(design, steps, rcond=None)
-    if rank < 3:
+    if rank < 3 or np.linalg.cond(design) > 1e8:
         raise FitError("the step levels do not separate leak, gain and offset")
     leak, drive, gain = solution
     if gain <= 0.0:
@@ -153,8 +153,11 @@ def read_spectrum(path):
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: no spectrum written")
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] < 2 or table.shape[0] < 10:
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FitError(f"{path}: garbled spectrum ({error})") from None
+    if table.shape[1] < 2 or table.shape[0] < 2:
         raise FitError(f"{path}: {table.shape} is not a spectrum")
     frequency, density = table[:, 0], table[:, 1] ** 2
     if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):

@@ -182,7 +182,8 @@ def agree_bench():
         print(f"mean_delta_{name} = {delta:.6g}")
         print(f"x1_mean_transistors_{name}_mv = {1e3 * float(np.mean(x1)):.4g}")
         print(f"x1_mean_model_{name}_mv = {1e3 * float(np.mean(model_x1)):.4g}")
-        print(f"x1_rms_difference_{name}_mv = {1e3 * float(np.sqrt(np.mean((x1 - model_x1) ** 2))):.4g}")
+        print(f"x1_rms_transistors_{name}_mv = {1e3 * float(np.sqrt(np.mean(x1**2))):.4g}")
+        print(f"x1_rms_model_{name}_mv = {1e3 * float(np.sqrt(np.mean(model_x1**2))):.4g}")
         print(f"power_{name}_uw = {setup['power_uw']:.4g}", flush=True)
     print(f"mean_delta = {max(deltas):.6g}")
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model parameters fitted from block simulations."""
 
-import dataclasses
 import math
 import os
 import re
@@ -371,6 +370,7 @@ def fit(directory, header, netlist, temperature_c, noise=True, log=print):
 def report(parameters, figures, log=print):
     """Print every fitted parameter as 'name = value' with its unit in the name."""
     log(f"int1_leak_ppm = {parameters.int1_leak * 1e6:.4g}")
+    log(f"int1_pole = {1 - parameters.int1_leak:.6g}")
     log(f"int1_settling_error_pct = {parameters.int1_settling_error * 100:.4g}")
     log(f"int1_step_gain = {figures['int1_gain']:.6g}")
     log(f"int1_gain_from_cells = {parameters.a1 * (1 - parameters.int1_settling_error):.6g}")

@@ -42,7 +42,7 @@ record:
 # Run the fitted model without noise on the record's tone at tt and print it beside the transistor record
 # It fits the model at tt (about 2 minutes) and reads the record that make record leaves, if there is one.
 spectrum:
-	signoff sim $(CONFIG) spectrum --corner tt --samples 0
+	$(if $(RECORD),RECORD=$(RECORD)) signoff sim $(CONFIG) spectrum --corner tt --samples 0
 
 # Fit the model at one corner and print its dynamic range and peak SNDR
 model:

@@ -758,3 +758,59 @@ The phi2d start device (XMphase2_delay_n) 1 µm long instead of 0.5 µm, the bit
 twice as wide, or both, each passed ``decide`` and ``clkq`` at tt, ss and ff. Both are kept:
 the window at ss reads 88.8 ns, the gap at ff 1.92 ns and the decision margin at ff 0.54 ns, and
 ``quant_offset`` reads 16.8 mV (3 sigma, 8 samples, tt) and ``pd`` 0.003 µA at ff.
+
+Model
+=====
+
+The failures met while the real-number model and its fitting decks were built. Figures are from
+``signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`` on commit 6acafe8
+(schematic) unless another run is named.
+
+Floating nodes in the noise deck
+--------------------------------
+
+The first noise deck held the first integrator's virtual grounds, gates and outputs at their DC
+levels through noiseless 1 TΩ resistors. The off switches on the virtual grounds leak more than
+that, so the operating point put the output at the supply (1.8 V at tt) and the virtual ground at
+0.28 V against vx at 0.40 V, and the amplifier noise came from a railed stage. Noiseless 10 GH
+inductors to ideal sources at the taps' design levels now set those DC levels. They open above
+1 Hz, below the first counted bin (78 Hz in a 2^17-cycle record).
+
+First-integrator pole above 1
+-----------------------------
+
+The step deck reads steps that grow with x1. At tt the decp step is -0.1992 V from x1 = 0 and
+-0.1940 V from +0.40 V, and the decn step +0.2959 V from -0.21 V and +0.2995 V from +0.29 V. The
+same deck at -0.2 FS, where x1 falls instead of rising, shows the change with the opposite sign
+(scratch run at tt), so the steps follow the level and not the time since release. The fit reads a
+pole of 1.0123 at tt (1.0094 from the falling run), 1.0015 at ss and 1.0184 at ff: about 1% of x1
+reaches Ci1 again each cycle with its own sign. In the model at tt the pole costs 5.6 dB of the
+noiseless dynamic range (105.5 dB with the pole at 1, 99.9 dB as fitted) and 5.7 dB of the noiseless
+SNDR at -6 dBFS.
+
+The cause is not found yet. Charge that follows the output level and lands on the output once phi2
+has cut the amplifier would do it. Cf1's x1 sampling switches, which open on phi2d, are not the main
+part: at a tenth of their width they moved the pole only from 1.0123 to 1.0094 (scratch run at tt).
+The common-mode feedback switches on the outputs (XMcmo, 16 µm pairs opening with phi2), the second
+integrator's Cs2 switches and the cascodes are the next to try, one change a run. The cells are not
+changed by this work.
+
+Flicker noise of the first amplifier
+------------------------------------
+
+The noise deck estimates 27.6 µV in the band at tt from the amplifier and the phase-2 switches,
+25.6 µV at ss and 30.5 µV at ff, against 6.6 µV of flicker and 5 µV of thermal noise in the noise
+budget. At 1 kHz the Mn devices give 65 nV/√Hz each on the voltage across Ci1 and the Mp devices
+13 nV/√Hz, so the NMOS flicker noise sets it. With 7.5 µV (tt) of sampled kT/C, the model reads a
+dynamic range of 87.9 dB at tt, 88.8 dB at ss and 87.0 dB at ff, and the dynamic_range row is missed
+at every corner. The fix is in the amplifier: Mn (40/0.5 µm a side) needs several times its gate area,
+longer rather than wider to keep its gate capacitance on the virtual ground in check, or the flicker
+noise must be removed by the circuit (correlated double sampling or chopping).
+
+Comparator fault outside the ramp
+---------------------------------
+
+The planted comparator fault first drew the n-side input device at half width. Its offset was more
+than 20 mV, outside the ±20 mV ramp of ``quant_offset``, so the trip-point measures failed and the
+run was void, which is no catch. At 3.6 µm against 4 µm the offset is -7 mV at tt, and the
+comparator_offset row reads -22.6 mV (3 sigma of 8 samples) against -20 mV.

@@ -115,7 +115,8 @@ way are in `doc/design_notes.rst`.
 
 ## Tools
 
-You need ngspice 45, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
+You need ngspice 45, Icarus Verilog 13 (`iverilog` and `vvp`), Python 3 with numpy and pytest, and `signoff`,
+the project's sign-off command.
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
 
@@ -146,3 +147,48 @@ crossings of the supply, temperature, passive and input common-mode ranges, also
 `make bench BENCH=settle CORNER=ss` runs one bench at one corner. `.ci/run` is the CI job: it
 installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/`
 and prints `signoff/pending`.
+
+## Model
+
+`model/dsm_model.sv` is a real-number SystemVerilog model of the loop's difference equations in the
+order of the macro's phases. It adds the first integrator's leak, settling error and input offset,
+the comparator offset, and the sampled kT/C and amplifier noise from a seeded generator. Icarus runs
+it, and `model/simulate.py` compiles it with the parameters of one run.
+
+Each model bench fits the parameters at its own corner from short block decks that it simulates
+through signoff's header and netlist (`model/fit.py`):
+
+| Deck | Parameters |
+|---|---|
+| `benches/model_int1.sp`, nine DAC steps of the first integrator in its drive harness at 0.2 FS | leak (least squares over the steps), step gain, input offset, settling error of the last step against the held final value |
+| `benches/quant_offset.sp`, the comparator bench as it stands | comparator offset |
+| `benches/model_noise.sp`, `.noise` in each phase held by DC phase levels | sampled kT/C of Cs1 and of the level-shift capacitors, and the in-band noise of the amplifier and the phase-2 switches |
+
+The noise is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices do
+not remember being switched off, so the switched bias gets no credit for flicker noise. The model
+draws the amplifier noise as a white noise a cycle with the same in-band power. The noise deck
+also checks that every poly resistor of the bias generator makes noise, and fails if one does not.
+
+Run the model bench at one corner (about 2 minutes of one core):
+
+    make model CORNER=ff
+
+It prints every fitted parameter with its unit in its name (`int1_leak_ppm`, `int1_pole`,
+`int1_settling_error_pct`, `int1_offset_mv`, `comparator_offset_mv`, `cs1_pf`, `ktc_noise_uv`,
+`amplifier_noise_uv`, `amplifier_in_band_uv` and others), then `dr_db`, full-scale power over the
+in-band noise of a -60 dBFS record, and `sndr_db` of a -6 dBFS record. Both records are 2^17 cycles
+of a tone in bin 26 (1015.6 Hz, the coherent bin next to 1 kHz), after 1024 settling cycles, with a
+Hann window (`loop/spectrum.py`). `noiseless_dr_db` is the same record with the noise sources off.
+
+The `agree` bench fits the model without its noise, runs the whole transistor-level modulator at
+-0.5 and +0.5 FS as the `dc` bench does, and runs the model over the same decisions: the first
+decision after release is found on the transistors, and the 160 counted bits are the model's
+decisions 62 to 221 at every corner so far. It prints the counts of ones, `mean_delta` for each input
+and the larger of the two as `mean_delta`, and beside them the mean and rms of x1 on both and the
+supply power. One corner takes about 5 minutes of one core.
+
+`make spectrum` fits the model at tt, runs it with its noise off on the record of `make record`
+(300 plus 8192 cycles, -6 dBFS at 1875 Hz), and prints its in-band SNDR and noise floor beside the
+transistor record's, which it reads from `build/signoff/dsm.sim.record/spec/record/tt/record.txt`
+(or from `RECORD=path`). Without a record it says so and prints the model's figures alone.
+

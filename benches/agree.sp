@@ -1,5 +1,5 @@
 * Whole-modulator bitstream for the model agreement
-* The dc bench's run at one DC input, which writes bs, latch and x1 on the grid of an eighth of the
+* The dc bench's run at one DC input, which writes bs, x1 and x2 on the grid of an eighth of the
 * period for model/bench.py, with the time of the first decision after release.
 .include cells/dsm_top.spice
 .include benches/macro_pins.spice
@@ -8,7 +8,7 @@
 .param vin = 0.5
 vvin_probe vin_probe 0 {vin}
 
-.save v(bs) v(vdd) v(vin_probe) i(vsupply) v(xdut.latch) v(xdut.x1p) v(xdut.x1n)
+.save v(bs) v(vdd) v(vin_probe) i(vsupply) v(xdut.latch) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .tran 24.4140625n 44.85u
 
 .control
@@ -29,8 +29,8 @@ echo "first_latch_s = $&first_latch_s"
 
 * Write bs, latch and x1 on the grid
 * clk rises at grid points 4 + 8k, where the dc bench counts bs.
-linearize v(bs) v(xdut.x1p) v(xdut.x1n)
-wrdata agree_samples.txt v(bs) v(xdut.x1p) v(xdut.x1n)
+linearize v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata agree_samples.txt v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 echo "agree: samples written"
 .endc
 .end

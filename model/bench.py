@@ -91,7 +91,8 @@ def model_bench():
 # Agreement bench
 
 def read_agree_samples(path, supply_v):
-    """Return bs as +-1, and x1 in volts, at every clk rise of the agree deck's grid."""
+    """Return bs as +-1, x1 in volts and the sample times at the counted clk rises of the agree deck,
+    and x1 and x2 in volts at the clk rise before the first of them."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no samples written")
@@ -100,12 +101,14 @@ def read_agree_samples(path, supply_v):
     except ValueError as error:
         raise BenchError(f"{path}: garbled samples ({error})") from None
     rises = FIRST_SAMPLE + GRID_PER_CYCLE * (loop.CYCLES_WINDOW - 1)
-    if table.shape[1] != 6 or table.shape[0] <= rises:
-        raise BenchError(f"{path}: {table.shape} samples, expected 6 columns and more than {rises} rows")
+    if table.shape[1] != 10 or table.shape[0] <= rises:
+        raise BenchError(f"{path}: {table.shape} samples, expected 10 columns and more than {rises} rows")
     indices = FIRST_SAMPLE + GRID_PER_CYCLE * np.arange(loop.CYCLES_WINDOW)
     bits = np.where(table[indices, 1] > supply_v / 2, 1, -1)
     x1 = table[indices, 3] - table[indices, 5]
-    return bits, x1, table[indices, 0]
+    before = FIRST_SAMPLE - GRID_PER_CYCLE
+    start = (table[before, 3] - table[before, 5], table[before, 7] - table[before, 9])
+    return bits, x1, table[indices, 0], start
 
 
 def window_decisions(sample_times, first_decision_s, period_s=PERIOD_S):
@@ -162,7 +165,7 @@ def agree_bench():
         text = fit.prepare_deck(AGREE_DECK, header, netlist, {".param vin": f".param vin = {value}"})
         output = fit.run_deck(text, folder, "agree")
         setup = fit.parse_figures(output, ["supply_v", "vin_fs", "power_uw", "first_latch_s"], name)
-        bits, x1, times = read_agree_samples(folder / "agree_samples.txt", setup["supply_v"])
+        bits, x1, times, start = read_agree_samples(folder / "agree_samples.txt", setup["supply_v"])
         decisions = window_decisions(times, setup["first_latch_s"])
 
         # Run the model over the same decisions
@@ -170,6 +173,13 @@ def agree_bench():
                                           name="model", states=True)
         model_window = model_bits[decisions].astype(int)
         model_x1 = states[decisions, 0] * parameters.full_scale_v
+
+        # Run the model over the window alone from the transistors' state, to see its own errors
+        # The model has no wake-up, so from reset it can enter the window in another phase of the
+        # bit pattern; from the transistors' state the bits can be compared one by one.
+        aligned = simulate.run(parameters, folder, loop.CYCLES_WINDOW, dc_fs=setup["vin_fs"], name="aligned",
+                               initial=(start[0] / parameters.full_scale_v, start[1] / parameters.full_scale_v))
+        aligned = aligned.astype(int)
 
         # Compare counts and an analog figure beside them
         ones_transistors, ones_model = count_ones(bits), count_ones(model_window)
@@ -179,6 +189,8 @@ def agree_bench():
         print(f"ones_transistors_{name} = {ones_transistors}")
         print(f"ones_model_{name} = {ones_model}")
         print(f"bits_differing_{name} = {int(np.sum(bits != model_window))}")
+        print(f"ones_model_aligned_{name} = {count_ones(aligned)}")
+        print(f"bits_differing_aligned_{name} = {int(np.sum(bits != aligned))}")
         print(f"mean_delta_{name} = {delta:.6g}")
         print(f"x1_mean_transistors_{name}_mv = {1e3 * float(np.mean(x1)):.4g}")
         print(f"x1_mean_model_{name}_mv = {1e3 * float(np.mean(model_x1)):.4g}")

@@ -32,6 +32,8 @@ module dsm_model;
   parameter real tone_cycles = 0.0;                 // tone periods in the record (its FFT bin)
   parameter real dc_fs = 0.0;                       // FS, DC added to the tone
   parameter integer seed = 1;                       // noise generator seed
+  parameter real x1_initial = 0.0;                  // FS, x1 before the first cycle (0 after power-down)
+  parameter real x2_initial = 0.0;                  // FS, x2 before the first cycle
 
   real x1, x2, y, u, v, sampled;
   integer n, total, random_state, output_file, input_file, state_file, found;
@@ -67,10 +69,10 @@ module dsm_model;
     write_states = $value$plusargs("states=%s", state_name);
     if (write_states) state_file = $fopen(state_name, "w");
 
-    // Start from the power-down reset
+    // Start from the power-down reset or a given state
     random_state = seed;
-    x1 = 0.0;
-    x2 = 0.0;
+    x1 = x1_initial;
+    x2 = x2_initial;
     total = settle_cycles + cycles;
 
     for (n = 0; n < total; n = n + 1) begin

@@ -53,18 +53,20 @@ def cell_parameters(capacitors=None):
 
 
 def run(parameters, directory, cycles, settle_cycles=0, inputs=None, amplitude_fs=0.0,
-        tone_cycles=0.0, dc_fs=0.0, seed=1, name="model", states=False):
+        tone_cycles=0.0, dc_fs=0.0, seed=1, name="model", states=False, initial=(0.0, 0.0)):
     """Run the model once and return its bits as +-1, settle cycles included.
 
     inputs, when given, is the input of every cycle in FS units and replaces the tone. With
-    states, it returns the bits and an array of x1 and x2 after each cycle.
+    states, it returns the bits and an array of x1 and x2 after each cycle. initial is x1 and x2 in
+    FS before the first cycle.
     """
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     total = settle_cycles + cycles
     overrides = dataclasses.asdict(parameters)
     overrides.update(settle_cycles=settle_cycles, cycles=cycles, amplitude_fs=amplitude_fs,
-                     tone_cycles=tone_cycles, dc_fs=dc_fs, seed=seed)
+                     tone_cycles=tone_cycles, dc_fs=dc_fs, seed=seed, x1_initial=initial[0],
+                     x2_initial=initial[1])
     command = ["iverilog", "-g2012", "-o", str(directory / f"{name}.vvp")]
     for key, value in overrides.items():
         text = f"{value:d}" if isinstance(value, int) and key in ("settle_cycles", "cycles", "seed") else f"{float(value):.12e}"

@@ -173,7 +173,7 @@ def test_window_decisions_follow_the_first_decision():
 def test_missing_agree_samples_fail(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.read_agree_samples(tmp_path / "agree_samples.txt", 1.8)
-    (tmp_path / "short.txt").write_text("0 0 0 0 0 0\n" * 10)
+    (tmp_path / "short.txt").write_text("0 0 0 0 0 0 0 0 0 0\n" * 10)
     with pytest.raises(bench.BenchError):
         bench.read_agree_samples(tmp_path / "short.txt", 1.8)
 
@@ -237,3 +237,16 @@ def test_ideal_model_sndr_is_the_loop_sndr(tmp_path):
     ideal, _ = loop.simulate(parameters.a1, parameters.a2, parameters.b0, parameters.k1, parameters.k2, tone)
     import spectrum
     assert spectrum.sndr_db(bits[settle:], 7) == pytest.approx(spectrum.sndr_db(ideal[settle:], 7), abs=0.5)
+
+
+@needs_icarus
+def test_model_starts_from_a_given_state(tmp_path):
+    parameters = simulate.cell_parameters()
+    bits, states = simulate.run(parameters, tmp_path, 64, dc_fs=0.3, initial=(0.1, -0.2), states=True)
+    x1, x2 = 0.1, -0.2
+    for n in range(64):
+        x2 += parameters.a2 * x1
+        v = 1.0 if parameters.b0 * 0.3 + parameters.k1 * x1 + parameters.k2 * x2 > 0 else -1.0
+        x1 += parameters.a1 * (0.3 - v)
+        assert bits[n] == v
+        assert states[n] == pytest.approx([x1, x2], abs=1e-8)

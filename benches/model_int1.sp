@@ -1,9 +1,10 @@
 * First-integrator steps for the model fit
-* The first integrator takes nine DAC steps at an input of 0.2 FS with its real loads, the selects
-* alternating from decp, so x1 climbs 0.1 FS a pair from about 0 to 0.4 FS and each step starts from
-* another level. model/fit.py fits the leak, the step gain and the input offset to the steps, and takes
-* the settling error of the last step against the amplifier's own final value, as the settle bench does.
-* Run at reltol 1e-5, as the settle bench: the leak moves a step by about 0.1 mV over the levels.
+* The first integrator takes nine DAC steps at a DC input u with its real loads, the selects
+* alternating from decp, so x1 moves u/2 FS a pair and each step starts from another level.
+* model/fit.py runs it at u = +0.15 and -0.15 FS, fits the leak, the step gain and the input offset
+* to the steps of both, and takes the settling error of the last step against the amplifier's own
+* final value, as the settle bench does.
+* Run at reltol 1e-5, as the settle bench: a leak of 1e-3 moves a step by only 0.3 mV over the levels.
 .option num_threads=1 method=gear reltol=1e-5 trtol=7
 
 * Set the run
@@ -12,7 +13,7 @@
 .param warm_cycles = 24
 .param cycles = 9
 .param hold = 2
-.param u = 0.2
+.param u = 0.15
 .param quiet_cycles = 24
 .param select_every = 2
 .include benches/integrator_drive.spice

@@ -231,9 +231,11 @@ def spectrum_bench(record_path):
         print(f"transistor_sndr_db = {transistors['sndr_db']:.3f}")
         print(f"transistor_floor_dbfs_per_bin = {transistors['floor_dbfs_per_bin']:.3f}")
         print(f"sndr_difference_db = {model['sndr_db'] - transistors['sndr_db']:.3f}")
+        print("transistor_record = 1")
         print(f"transistor record: {record_path}")
     else:
         print(f"no transistor record at {record_path}: run make record first; only the model's figures are printed")
+        print("transistor_record = 0")
     print(f"progress: done in {time.time() - started:.0f} s")
 
 

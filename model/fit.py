@@ -26,6 +26,8 @@ RECORD_CYCLES = 1 << 17
 BAND_LOW_HZ = 2 * CLOCK_HZ / RECORD_CYCLES
 
 STEP_DECK = ROOT / "benches" / "model_int1.sp"
+# The step deck runs once with x1 climbing and once with it falling.
+STEP_INPUTS_FS = (0.15, -0.15)
 NOISE_DECK = ROOT / "benches" / "model_noise.sp"
 COMPARATOR_DECK = ROOT / "benches" / "quant_offset.sp"
 CELLS = ("dsm_bias", "dsm_clkgen", "dsm_int1", "dsm_int2", "dsm_ffsum", "dsm_quant")
@@ -104,25 +106,32 @@ def step_pattern(steps):
     return np.array([1.0 if k % 2 == 0 else -1.0 for k in range(steps)])
 
 
-def fit_steps(levels, dac, input_fs):
-    """Fit x1(k+1) - x1(k) = -leak x1(k) + gain (input + offset - v(k)) to measured levels.
+def fit_steps(runs):
+    """Fit x1(k+1) - x1(k) = -leak x1(k) + gain (input + offset - v(k)) + drift k to step runs.
 
-    levels are x1 in FS at the end of each phase 2, one more than dac levels. Returns leak per
-    cycle, the step gain and the input-referred offset in FS.
+    Each run is (levels, dac, input_fs): x1 in FS at the end of each phase 2, one more level than
+    DAC levels, and the run's input. The drift is shared by the runs: it is the bias still waking,
+    which moves every step alike in time, while the leak follows x1. With runs whose x1 climbs and
+    falls, the two are told apart. Returns the leak per cycle, the step gain, the input-referred
+    offset in FS and the drift in FS a cycle.
     """
-    levels = np.asarray(levels, dtype=float)
-    dac = np.asarray(dac, dtype=float)
-    if len(levels) != len(dac) + 1 or len(dac) < 4:
-        raise FitError(f"{len(levels)} levels for {len(dac)} steps: need one more level than steps, and 4 steps")
-    steps = np.diff(levels)
-    design = np.column_stack([-levels[:-1], np.ones(len(dac)), -dac])
-    solution, _, rank, _ = np.linalg.lstsq(design, steps, rcond=None)
-    if rank < 3 or np.linalg.cond(design) > 1e8:
-        raise FitError("the step levels do not separate leak, gain and offset")
-    leak, drive, gain = solution
+    rows, steps = [], []
+    for levels, dac, input_fs in runs:
+        levels = np.asarray(levels, dtype=float)
+        dac = np.asarray(dac, dtype=float)
+        if len(levels) != len(dac) + 1 or len(dac) < 4:
+            raise FitError(f"{len(levels)} levels for {len(dac)} steps: need one more level than steps, and 4 steps")
+        for k, v in enumerate(dac):
+            rows.append([-levels[k], input_fs - v, 1.0, k])
+        steps.extend(np.diff(levels))
+    design = np.array(rows)
+    solution, _, rank, _ = np.linalg.lstsq(design, np.array(steps), rcond=None)
+    if rank < 4 or np.linalg.cond(design) > 1e8:
+        raise FitError("the step levels do not separate leak, gain, offset and drift")
+    leak, gain, drive, drift = solution
     if gain <= 0.0:
         raise FitError(f"step gain {gain:.4g} is not positive: the steps do not follow the DAC")
-    return float(leak), float(gain), float(drive / gain - input_fs)
+    return float(leak), float(gain), float(drive / gain), float(drift)
 
 
 def settling_error(begin, end, final):
@@ -133,16 +142,28 @@ def settling_error(begin, end, final):
     return abs(end - final) / abs(step)
 
 
-def fit_integrator(output):
-    """Return leak, gain, offset (FS) and settling error from the step deck's output."""
-    count = int(parse_figures(output, ["steps"], "model_int1")["steps"])
+def read_steps(output, source="model_int1"):
+    """Return (levels, dac, input_fs), the settling error and the full scale of one step run."""
+    count = int(parse_figures(output, ["steps"], source)["steps"])
     names = [f"level_{k}" for k in range(count + 1)]
-    figures = parse_figures(output, names + ["x1_begin", "x1_end", "x1_final", "input_v", "reference_v"], "model_int1")
+    figures = parse_figures(output, names + ["x1_begin", "x1_end", "x1_final", "input_v", "reference_v"], source)
     full_scale = figures["reference_v"]
     levels = np.array([figures[name] for name in names]) / full_scale
-    leak, gain, offset = fit_steps(levels, step_pattern(count), figures["input_v"] / full_scale)
     error = settling_error(figures["x1_begin"], figures["x1_end"], figures["x1_final"])
-    return {"leak": leak, "gain": gain, "offset_fs": offset, "settling_error": error, "full_scale_v": full_scale}
+    return (levels, step_pattern(count), figures["input_v"] / full_scale), error, full_scale
+
+
+def fit_integrator(outputs):
+    """Return leak, gain, offset (FS), drift and the larger settling error from step runs' outputs."""
+    runs, errors, scales = [], [], []
+    for index, output in enumerate(outputs):
+        run, error, full_scale = read_steps(output, f"model_int1 run {index}")
+        runs.append(run)
+        errors.append(error)
+        scales.append(full_scale)
+    leak, gain, offset, drift = fit_steps(runs)
+    return {"leak": leak, "gain": gain, "offset_fs": offset, "drift_fs": drift,
+            "settling_error": max(errors), "full_scale_v": float(np.mean(scales))}
 
 
 # Integrate the noise spectra
@@ -336,8 +357,11 @@ def fit(directory, header, netlist, temperature_c, noise=True, log=print):
     figures = {}
 
     # Fit the first integrator's steps
-    output = run_deck(prepare_deck(STEP_DECK, header, netlist), directory, "model_int1", log)
-    steps = fit_integrator(output)
+    outputs = []
+    for index, value in enumerate(STEP_INPUTS_FS):
+        text = prepare_deck(STEP_DECK, header, netlist, {".param u =": f".param u = {value}"})
+        outputs.append(run_deck(text, directory, f"model_int1_{'climbing' if index == 0 else 'falling'}", log))
+    steps = fit_integrator(outputs)
     figures.update({f"int1_{key}": value for key, value in steps.items()})
     parameters.full_scale_v = steps["full_scale_v"]
     parameters.int1_leak = steps["leak"]
@@ -375,6 +399,7 @@ def report(parameters, figures, log=print):
     log(f"int1_step_gain = {figures['int1_gain']:.6g}")
     log(f"int1_gain_from_cells = {parameters.a1 * (1 - parameters.int1_settling_error):.6g}")
     log(f"int1_offset_mv = {parameters.int1_offset_v * 1e3:.4g}")
+    log(f"int1_drift_uv_per_cycle = {figures['int1_drift_fs'] * parameters.full_scale_v * 1e6:.4g}")
     log(f"comparator_offset_mv = {parameters.comparator_offset_v * 1e3:.4g}")
     log(f"comparator_hysteresis_mv = {figures['comparator_hysteresis_mv']:.4g}")
     log(f"sum_gain_v_per_fs = {parameters.sum_gain:.4g}")

@@ -15,44 +15,45 @@ CASES = Path(__file__).resolve().parent / "cases"
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
-def synthetic_levels(leak, gain, offset, input_fs, steps=9, start=0.0):
-    """Return x1 levels of the fitted step law, from a known leak, gain and offset."""
+def synthetic_run(leak, gain, offset, input_fs, drift=0.0, steps=9, start=0.0):
+    """Return one step run of the fitted step law, from a known leak, gain, offset and drift."""
     dac = fit.step_pattern(steps)
     levels = [start]
-    for v in dac:
-        levels.append((1 - leak) * levels[-1] + gain * (input_fs + offset - v))
-    return np.array(levels), dac
+    for k, v in enumerate(dac):
+        levels.append((1 - leak) * levels[-1] + gain * (input_fs + offset - v) + drift * k)
+    return np.array(levels), dac, input_fs
 
 
 # Fit the first integrator's steps
 
 @pytest.mark.parametrize("leak", [2e-3, -1.2e-2])
 @pytest.mark.parametrize("offset", [1e-3, -4e-3])
-def test_step_fit_recovers_leak_gain_and_offset(leak, offset):
-    levels, dac = synthetic_levels(leak, 0.2475, offset, 0.2)
-    found_leak, found_gain, found_offset = fit.fit_steps(levels, dac, 0.2)
+@pytest.mark.parametrize("drift", [0.0, 3e-4, -5e-4])
+def test_step_fit_recovers_leak_gain_offset_and_drift(leak, offset, drift):
+    runs = [synthetic_run(leak, 0.2475, offset, u, drift) for u in (0.15, -0.15)]
+    found_leak, found_gain, found_offset, found_drift = fit.fit_steps(runs)
     assert found_leak == pytest.approx(leak, abs=1e-9)
     assert found_gain == pytest.approx(0.2475, rel=1e-9)
     assert found_offset == pytest.approx(offset, abs=1e-9)
+    assert found_drift == pytest.approx(drift, abs=1e-12)
 
 
-def test_step_fit_rejects_two_level_pattern():
-    # With no input, x1 only alternates between two levels, which says nothing of the leak.
-    levels, dac = synthetic_levels(0.0, 0.25, 0.0, 0.0)
+def test_step_fit_needs_x1_climbing_and_falling():
+    # In one run x1 climbs with time, so a drift in time and a leak on x1 look alike.
     with pytest.raises(fit.FitError, match="separate"):
-        fit.fit_steps(levels, dac, 0.0)
+        fit.fit_steps([synthetic_run(0.0, 0.25, 0.0, 0.15)])
 
 
 def test_step_fit_rejects_reversed_dac():
-    levels, dac = synthetic_levels(0.0, 0.25, 0.0, 0.2)
+    runs = [synthetic_run(0.0, 0.25, 0.0, u) for u in (0.15, -0.15)]
     with pytest.raises(fit.FitError, match="not positive"):
-        fit.fit_steps(levels, -dac, 0.2)
+        fit.fit_steps([(levels, -dac, u) for levels, dac, u in runs])
 
 
 def test_step_fit_needs_one_more_level_than_steps():
-    levels, dac = synthetic_levels(0.0, 0.25, 0.0, 0.2)
+    levels, dac, u = synthetic_run(0.0, 0.25, 0.0, 0.15)
     with pytest.raises(fit.FitError, match="one more level"):
-        fit.fit_steps(levels[:-1], dac, 0.2)
+        fit.fit_steps([(levels[:-1], dac, u), synthetic_run(0.0, 0.25, 0.0, -0.15)])
 
 
 def test_settling_error_against_held_value():
@@ -62,19 +63,24 @@ def test_settling_error_against_held_value():
         fit.settling_error(0.2, 0.2, 0.2)
 
 
-def test_step_log_is_read():
-    figures = fit.fit_integrator((CASES / "model_step_log_good.txt").read_text())
+def test_step_logs_are_read():
+    # Two tt runs at +0.2 and -0.2 FS, whose steps grow with x1 (a pole above 1)
+    outputs = [(CASES / name).read_text() for name in ("model_step_log_climbing.txt", "model_step_log_falling.txt")]
+    figures = fit.fit_integrator(outputs)
     assert figures["full_scale_v"] == pytest.approx(0.996676)
     assert figures["gain"] == pytest.approx(0.25, abs=0.005)
-    assert figures["leak"] < 0, "the recorded tt run has a pole above 1"
-    assert figures["settling_error"] == pytest.approx(abs(0.20295 - 0.202949) / abs(0.202949 - 0.402114))
+    assert -0.0123 < figures["leak"] < -0.0093
+    climbing = abs(0.20295 - 0.202949) / abs(0.202949 - 0.402114)
+    falling = abs(-0.723716 - -0.723729) / abs(-0.723729 - -0.424735)
+    assert figures["settling_error"] == pytest.approx(max(climbing, falling))
 
 
 @pytest.mark.parametrize("name, message", [("model_step_log_missing.txt", "level_4"),
                                            ("model_step_log_garbled.txt", "not a number")])
 def test_missing_or_garbled_step_log_fails(name, message):
+    good = (CASES / "model_step_log_falling.txt").read_text()
     with pytest.raises(fit.FitError, match=message):
-        fit.fit_integrator((CASES / name).read_text())
+        fit.fit_integrator([(CASES / name).read_text(), good])
 
 
 # Integrate the noise

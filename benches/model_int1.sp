@@ -1,7 +1,7 @@
 * First-integrator steps for the model fit
 * The first integrator takes nine DAC steps at a DC input u with its real loads, the selects
 * alternating from decp, so x1 moves u/2 FS a pair and each step starts from another level.
-* model/fit.py runs it at u = +0.15 and -0.15 FS, fits the leak, the step gain and the input offset
+* model/fit.py runs it at u = +0.15 and -0.05 FS, fits the leak, the step gain and the input offset
 * to the steps of both, and takes the settling error of the last step against the amplifier's own
 * final value, as the settle bench does.
 * Run at reltol 1e-5, as the settle bench: a leak of 1e-3 moves a step by only 0.3 mV over the levels.

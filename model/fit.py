@@ -26,8 +26,9 @@ RECORD_CYCLES = 1 << 17
 BAND_LOW_HZ = 2 * CLOCK_HZ / RECORD_CYCLES
 
 STEP_DECK = ROOT / "benches" / "model_int1.sp"
-# The step deck runs once with x1 climbing and once with it falling.
-STEP_INPUTS_FS = (0.15, -0.15)
+# The step deck runs once with x1 climbing and once with it falling. Both runs start with decp, so
+# the falling run takes a smaller input to keep x1 inside the swing at -2 dBFS (-0.36 to +0.30 FS).
+STEP_INPUTS_FS = (0.15, -0.05)
 NOISE_DECK = ROOT / "benches" / "model_noise.sp"
 COMPARATOR_DECK = ROOT / "benches" / "quant_offset.sp"
 CELLS = ("dsm_bias", "dsm_clkgen", "dsm_int1", "dsm_int2", "dsm_ffsum", "dsm_quant")

@@ -160,7 +160,7 @@ through signoff's header and netlist (`model/fit.py`):
 
 | Deck | Parameters |
 |---|---|
-| `benches/model_int1.sp`, nine DAC steps of the first integrator in its drive harness at 0.2 FS | leak (least squares over the steps), step gain, input offset, settling error of the last step against the held final value |
+| `benches/model_int1.sp`, nine DAC steps of the first integrator in its drive harness, run at +0.15 and -0.05 FS so that x1 climbs in one run and falls in the other | leak, step gain, input offset and a drift in time shared by both runs (least squares over the 18 steps), settling error of the last step against the held final value (the larger of the two) |
 | `benches/quant_offset.sp`, the comparator bench as it stands | comparator offset |
 | `benches/model_noise.sp`, `.noise` in each phase held by DC phase levels | sampled kT/C of Cs1 and of the level-shift capacitors, and the in-band noise of the amplifier and the phase-2 switches |
 
@@ -185,7 +185,10 @@ The `agree` bench fits the model without its noise, runs the whole transistor-le
 decision after release is found on the transistors, and the 160 counted bits are the model's
 decisions 62 to 221 at every corner so far. It prints the counts of ones, `mean_delta` for each input
 and the larger of the two as `mean_delta`, and beside them the mean and rms of x1 on both and the
-supply power. One corner takes about 5 minutes of one core.
+supply power. The model has no wake-up, so it can enter the window in another phase of the bit
+pattern than the transistors. The bench therefore also runs the model over the window alone from the
+transistors' x1 and x2 just before it, and prints `ones_model_aligned_*` and
+`bits_differing_aligned_*` as a diagnostic. One corner takes about 7 minutes of one core.
 
 `make spectrum` fits the model at tt, runs it with its noise off on the record of `make record`
 (300 plus 8192 cycles, -6 dBFS at 1875 Hz), and prints its in-band SNDR and noise floor beside the

@@ -763,7 +763,7 @@ Model
 =====
 
 The failures met while the real-number model and its fitting decks were built. Figures are from
-``signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`` on commit 6acafe8
+``signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`` on commit 7b364ba
 (schematic) unless another run is named.
 
 Floating nodes in the noise deck
@@ -782,18 +782,40 @@ First-integrator pole above 1
 The step deck reads steps that grow with x1. At tt the decp step is -0.1992 V from x1 = 0 and
 -0.1940 V from +0.40 V, and the decn step +0.2959 V from -0.21 V and +0.2995 V from +0.29 V. The
 same deck at -0.2 FS, where x1 falls instead of rising, shows the change with the opposite sign
-(scratch run at tt), so the steps follow the level and not the time since release. The fit reads a
-pole of 1.0123 at tt (1.0094 from the falling run), 1.0015 at ss and 1.0184 at ff: about 1% of x1
-reaches Ci1 again each cycle with its own sign. In the model at tt the pole costs 5.6 dB of the
-noiseless dynamic range (105.5 dB with the pole at 1, 99.9 dB as fitted) and 5.7 dB of the noiseless
-SNDR at -6 dBFS.
+(scratch run at tt), so the steps follow the level and not the time since release. About 1% of x1
+reaches Ci1 again each cycle with its own sign, a pole above 1.
 
-The cause is not found yet. Charge that follows the output level and lands on the output once phi2
-has cut the amplifier would do it. Cf1's x1 sampling switches, which open on phi2d, are not the main
-part: at a tenth of their width they moved the pole only from 1.0123 to 1.0094 (scratch run at tt).
-The common-mode feedback switches on the outputs (XMcmo, 16 µm pairs opening with phi2), the second
-integrator's Cs2 switches and the cascodes are the next to try, one change a run. The cells are not
-changed by this work.
+The first fit took one run with x1 climbing, and read a pole of 1.0123 at tt but 1.0015 at ss. At ss
+the bias is still waking in the counted cycles, and in a single run a drift in time and a level
+dependence look alike, since x1 climbs with time. The fit now takes a climbing and a falling run
+with a drift term that both share, and reads 1.0119 at tt, 1.0116 at ss and 1.0177 at ff.
+
+The transistor record of ``make record`` (tt, 300 plus 8192 cycles, reltol 1e-3 and trtol 7, commit
+e19b65e, whose cells are those of this work) confirms the pole. Its x1 at the end of each phase 2
+follows x1(k+1) = 1.0122 x1(k) + 0.2491 (u - v), and the whole excess appears in phase 1: between
+the end of phase 2 and the next clk fall, x1 moves by +1.23% of its level. The x1 steps within
+phase 2, which ``loop/spectrum.py`` reads from the record, do not show it. The charge comes with
+the end of the integrating phase, when phi2 cuts the amplifier and the outputs float, so the
+switches and devices that release charge on the outputs then are the suspects. Cf1's x1 sampling
+switches are not the main part: at a tenth of their width they moved the pole only from 1.0123 to
+1.0094 (single-run fit, scratch run at tt). The common-mode feedback switches on the outputs
+(XMcmo, 16 µm pairs opening with phi2), the second integrator's Cs2 switches and the cascodes are
+the next to try, one change a run. The cells are not changed by this work.
+
+In the model at tt a pole of 1.0123 costs 5.6 dB of the noiseless dynamic range (105.5 dB with the
+pole at 1, 99.9 dB with it) and 5.7 dB of the noiseless SNDR at -6 dBFS.
+
+Third-order distortion of the first integrator
+----------------------------------------------
+
+The same transistor record reads an in-band SNDR of 64.6 dB against 101.9 dB for the ideal loop.
+Its third harmonic (bin 9) is at -71.0 dBFS and carries most of the in-band noise and distortion
+(-70.6 dBFS). The first integrator's error each cycle, x1's change less 0.2491 (u - v) and the pole,
+referred to the input, holds the same harmonic at -71.1 dBFS, so the first integrator makes it. A
+fit of the phase-1 move and of the phase-2 step to powers of x1 gives cubic terms of -0.0118 and
++0.0238 per V². The model is linear, so ``make spectrum`` reads the model well above the record, and
+the difference is this distortion. A cubic term in the model would need a step deck with a wider
+and denser spread of levels than its nine steps a run.
 
 Flicker noise of the first amplifier
 ------------------------------------
@@ -802,10 +824,21 @@ The noise deck estimates 27.6 µV in the band at tt from the amplifier and the p
 25.6 µV at ss and 30.5 µV at ff, against 6.6 µV of flicker and 5 µV of thermal noise in the noise
 budget. At 1 kHz the Mn devices give 65 nV/√Hz each on the voltage across Ci1 and the Mp devices
 13 nV/√Hz, so the NMOS flicker noise sets it. With 7.5 µV (tt) of sampled kT/C, the model reads a
-dynamic range of 87.9 dB at tt, 88.8 dB at ss and 87.0 dB at ff, and the dynamic_range row is missed
+dynamic range of 87.6 dB at tt, 88.8 dB at ss and 86.7 dB at ff, and the dynamic_range row is missed
 at every corner. The fix is in the amplifier: Mn (40/0.5 µm a side) needs several times its gate area,
 longer rather than wider to keep its gate capacitance on the virtual ground in check, or the flicker
 noise must be removed by the circuit (correlated double sampling or chopping).
+
+Agreement at the limit from reset
+---------------------------------
+
+The agree bench reads mean_delta of 0.025 FS at tt, exactly the limit: 39 ones on the transistors
+and 41 in the model at -0.5 FS. The model starts from the power-down reset with no wake-up, while
+the transistors' bias and common mode are still settling in the 64 cycles before the window, so the
+two enter the window in different phases of the bit pattern, and each count can be one off the
+ideal loop's in its own direction. Run over the window alone from the transistors' x1 and x2 just
+before it, the model counts exactly the transistors' ones at every corner and input, although 42 to
+68 of the 160 bits still differ one by one. The row is met, with no margin at tt.
 
 Comparator fault outside the ramp
 ---------------------------------

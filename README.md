@@ -190,6 +190,33 @@ pattern than the transistors. The bench therefore also runs the model over the w
 transistors' x1 and x2 just before it, and prints `ones_model_aligned_*` and
 `bits_differing_aligned_*` as a diagnostic. One corner takes about 7 minutes of one core.
 
+### Model results
+
+These figures come from `signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`
+on commit 7b364ba, with the model fitted on the transistor-level schematics. The run took 20 minutes
+on 2 cores and 37 CPU-minutes (about 4 minutes a corner for `model` and 8 for `agree`).
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| dr_db, dynamic range (model) | 87.6 dB | 88.8 dB | 86.7 dB | ≥ 90 dB: missed, pending |
+| sndr_db, -6 dBFS (model) | 82.3 dB | 82.9 dB | 80.9 dB | ≥ 80 dB (stretch): met |
+| mean_delta, model against transistors | 0.025 FS | 0.0125 FS | 0.0125 FS | ≤ 0.025 FS: met, at the limit at tt |
+| ones at -0.5 / +0.5 FS, transistors | 39 / 120 | 40 / 120 | 39 / 121 | |
+| ones at -0.5 / +0.5 FS, model from reset | 41 / 120 | 41 / 120 | 40 / 120 | |
+| ones at -0.5 / +0.5 FS, model from the transistors' state | 39 / 120 | 40 / 120 | 39 / 121 | |
+| noiseless_dr_db (model, noise off) | 98.2 dB | 104.6 dB | 95.4 dB | |
+| int1_pole | 1.0119 | 1.0116 | 1.0177 | |
+| int1_settling_error_pct | 0.0034% | 0.0113% | 0.0034% | |
+| int1_offset_mv | -0.81 | 4.22 | -1.02 | |
+| comparator_offset_mv | 0.0001 | 0.0003 | 0.0001 | |
+| cs1_pf | 1.251 | 1.432 | 1.084 | |
+| amplifier_in_band_uv (estimate from .noise) | 27.6 µV | 25.6 µV | 30.5 µV | |
+| sampled_in_band_uv, kT/C of Cs1 and level shift | 7.5 µV | 6.5 µV | 8.6 µV | |
+
+The amplifier's flicker noise sets the dynamic range, and the first integrator's pole above 1 raises
+the noiseless floor. Both are described in the design notes. The model reads a pole of 1.0119 at tt,
+and the transistor record of `make record` reads 1.0122 from its own x1.
+
 `make spectrum` fits the model at tt, runs it with its noise off on the record of `make record`
 (300 plus 8192 cycles, -6 dBFS at 1875 Hz), and prints its in-band SNDR and noise floor beside the
 transistor record's, which it reads from `build/signoff/dsm.sim.record/spec/record/tt/record.txt`

@@ -813,8 +813,9 @@ Its third harmonic (bin 9) is at -71.0 dBFS and carries most of the in-band nois
 (-70.6 dBFS). The first integrator's error each cycle, x1's change less 0.2491 (u - v) and the pole,
 referred to the input, holds the same harmonic at -71.1 dBFS, so the first integrator makes it. A
 fit of the phase-1 move and of the phase-2 step to powers of x1 gives cubic terms of -0.0118 and
-+0.0238 per V². The model is linear, so ``make spectrum`` reads the model well above the record, and
-the difference is this distortion. A cubic term in the model would need a step deck with a wider
++0.0238 per V². The model is linear, so ``make spectrum`` (commit 7b364ba, tt) reads the noiseless model
+at 94.5 dB and -111.3 dBFS a bin against the record's 64.6 dB and -81.4 dBFS a bin, and the
+difference is this distortion. A cubic term in the model would need a step deck with a wider
 and denser spread of levels than its nine steps a run.
 
 Flicker noise of the first amplifier

@@ -222,3 +222,10 @@ and the transistor record of `make record` reads 1.0122 from its own x1.
 transistor record's, which it reads from `build/signoff/dsm.sim.record/spec/record/tt/record.txt`
 (or from `RECORD=path`). Without a record it says so and prints the model's figures alone.
 
+`make spectrum` on commit 7b364ba (schematic, tt) took 3.7 minutes of one core. The model with its
+noise off read an in-band SNDR of 94.5 dB and a floor of -111.3 dBFS a bin, against 101.9 dB for the
+ideal loop on the same record. No transistor record was in the checkout for that run. The transistor
+record of `make record` on commit e19b65e (the same cells, tt, reltol 1e-3 and trtol 7) read 64.6 dB
+and -81.4 dBFS a bin in its own output. The 30 dB between the two is the first integrator's third
+harmonic (-71.0 dBFS in the record), which the linear model does not have (see the design notes).
+

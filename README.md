@@ -169,7 +169,7 @@ not remember being switched off, so the switched bias gets no credit for flicker
 draws the amplifier noise as a white noise a cycle with the same in-band power. The noise deck
 also checks that every poly resistor of the bias generator makes noise, and fails if one does not.
 
-Run the model bench at one corner (about 2 minutes of one core):
+Run the model bench at one corner (about 4 minutes of one core):
 
     make model CORNER=ff
 
@@ -188,7 +188,7 @@ and the larger of the two as `mean_delta`, and beside them the mean and rms of x
 supply power. The model has no wake-up, so it can enter the window in another phase of the bit
 pattern than the transistors. The bench therefore also runs the model over the window alone from the
 transistors' x1 and x2 just before it, and prints `ones_model_aligned_*` and
-`bits_differing_aligned_*` as a diagnostic. One corner takes about 7 minutes of one core.
+`bits_differing_aligned_*` as a diagnostic. One corner takes about 8 minutes of one core.
 
 ### Model results
 

@@ -2,7 +2,6 @@
 """Model, agreement and spectrum benches of the real-number model."""
 
 import argparse
-import dataclasses
 import math
 import os
 import sys

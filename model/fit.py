@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "loop"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import coefficients as loop  # noqa: E402
-from simulate import Parameters, cell_parameters  # noqa: E402
+from simulate import cell_parameters  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 5.12e6

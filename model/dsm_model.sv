@@ -92,7 +92,7 @@ module dsm_model;
       y = b0 * u + k1 * x1 + k2 * x2;
 
       // Gap: decide against the comparator offset
-      // The decision is frozen before phase 2 and is bs for the whole next cycle.
+      // The decision is frozen before phase 2 and drives bs until the next freeze.
       v = (y * sum_gain > comparator_offset_v) ? 1.0 : -1.0;
       $fdisplay(output_file, "%0d", (v > 0.0) ? 1 : -1);
 

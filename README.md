@@ -152,8 +152,9 @@ and prints `signoff/pending`.
 
 `model/dsm_model.sv` is a real-number SystemVerilog model of the loop's difference equations in the
 order of the macro's phases. It adds the first integrator's leak, settling error and input offset,
-the comparator offset, and the sampled kT/C and amplifier noise from a seeded generator. Icarus runs
-it, and `model/simulate.py` compiles it with the parameters of one run.
+the comparator offset, and the sampled kT/C and amplifier noise from a seeded generator. The second
+integrator and the sum are ideal (`int2_leak` is 0 and is not fitted), and the model is linear.
+Icarus runs it, and `model/simulate.py` compiles it with the parameters of one run.
 
 Each model bench fits the parameters at its own corner from short block decks that it simulates
 through signoff's header and netlist (`model/fit.py`):

@@ -847,4 +847,6 @@ Comparator fault outside the ramp
 The planted comparator fault first drew the n-side input device at half width. Its offset was more
 than 20 mV, outside the ±20 mV ramp of ``quant_offset``, so the trip-point measures failed and the
 run was void, which is no catch. At 3.6 µm against 4 µm the offset is -7 mV at tt, and the
-comparator_offset row reads -22.6 mV (3 sigma of 8 samples) against -20 mV.
+comparator_offset row reads -22.6 mV (3 sigma of 8 samples) against -20 mV (``signoff sim`` of
+``quant_offset`` on a patched copy). On the same copy the model bench at tt reads
+comparator_offset_mv = -7 against 0.0001 without the fault, and dr_db 87.4 dB against 87.6 dB.

@@ -214,6 +214,10 @@ on 2 cores and 37 CPU-minutes (about 4 minutes a corner for `model` and 8 for `a
 | amplifier_in_band_uv (estimate from .noise) | 27.6 µV | 25.6 µV | 30.5 µV | |
 | sampled_in_band_uv, kT/C of Cs1 and level shift | 7.5 µV | 6.5 µV | 8.6 µV | |
 
+After main's 200 fF common-mode capacitors were merged (commit adc6f5b), the same benches at tt read
+dr_db 87.6 dB, sndr_db 81.8 dB, mean_delta 0.0125 FS (40 and 120 ones on the transistors, 41 and 120
+in the model), a pole of 1.0116 and 28.6 µV of amplifier noise in the band, in 8.7 minutes on 2 cores.
+
 The amplifier's flicker noise sets the dynamic range, and the first integrator's pole above 1 raises
 the noiseless floor. Both are described in the design notes. The model reads a pole of 1.0119 at tt,
 and the transistor record of `make record` reads 1.0122 from its own x1.

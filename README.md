@@ -115,7 +115,8 @@ way are in `doc/design_notes.rst`.
 
 ## Tools
 
-You need ngspice 45, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
+You need ngspice 45, Icarus Verilog 13 (`iverilog` and `vvp`), Python 3 with numpy and pytest, and `signoff`,
+the project's sign-off command.
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
 
@@ -146,3 +147,90 @@ crossings of the supply, temperature, passive and input common-mode ranges, also
 `make bench BENCH=settle CORNER=ss` runs one bench at one corner. `.ci/run` is the CI job: it
 installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/`
 and prints `signoff/pending`.
+
+## Model
+
+`model/dsm_model.sv` is a real-number SystemVerilog model of the loop's difference equations in the
+order of the macro's phases. It adds the first integrator's leak, settling error and input offset,
+the comparator offset, and the sampled kT/C and amplifier noise from a seeded generator. The second
+integrator and the sum are ideal (`int2_leak` is 0 and is not fitted), and the model is linear.
+Icarus runs it, and `model/simulate.py` compiles it with the parameters of one run.
+
+Each model bench fits the parameters at its own corner from short block decks that it simulates
+through signoff's header and netlist (`model/fit.py`):
+
+| Deck | Parameters |
+|---|---|
+| `benches/model_int1.sp`, nine DAC steps of the first integrator in its drive harness, run at +0.15 and -0.05 FS so that x1 climbs in one run and falls in the other | leak, step gain, input offset and a drift in time shared by both runs (least squares over the 18 steps), settling error of the last step against the held final value (the larger of the two) |
+| `benches/quant_offset.sp`, the comparator bench as it stands | comparator offset |
+| `benches/model_noise.sp`, `.noise` in each phase held by DC phase levels | sampled kT/C of Cs1 and of the level-shift capacitors, and the in-band noise of the amplifier and the phase-2 switches |
+
+The noise is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices do
+not remember being switched off, so the switched bias gets no credit for flicker noise. The model
+draws the amplifier noise as a white noise a cycle with the same in-band power. The noise deck
+also checks that every poly resistor of the bias generator makes noise, and fails if one does not.
+
+Run the model bench at one corner (about 4 minutes of one core):
+
+    make model CORNER=ff
+
+It prints every fitted parameter with its unit in its name (`int1_leak_ppm`, `int1_pole`,
+`int1_settling_error_pct`, `int1_offset_mv`, `comparator_offset_mv`, `cs1_pf`, `ktc_noise_uv`,
+`amplifier_noise_uv`, `amplifier_in_band_uv` and others), then `dr_db`, full-scale power over the
+in-band noise of a -60 dBFS record, and `sndr_db` of a -6 dBFS record. Both records are 2^17 cycles
+of a tone in bin 26 (1015.6 Hz, the coherent bin next to 1 kHz), after 1024 settling cycles, with a
+Hann window (`loop/spectrum.py`). `noiseless_dr_db` is the same record with the noise sources off.
+
+The `agree` bench fits the model without its noise, runs the whole transistor-level modulator at
+-0.5 and +0.5 FS as the `dc` bench does, and runs the model over the same decisions: the first
+decision after release is found on the transistors, and the 160 counted bits are the model's
+decisions 62 to 221 at every corner so far. It prints the counts of ones, `mean_delta` for each input
+and the larger of the two as `mean_delta`, and beside them the mean and rms of x1 on both and the
+supply power. The model has no wake-up, so it can enter the window in another phase of the bit
+pattern than the transistors. The bench therefore also runs the model over the window alone from the
+transistors' x1 and x2 just before it, and prints `ones_model_aligned_*` and
+`bits_differing_aligned_*` as a diagnostic. One corner takes about 8 minutes of one core.
+
+### Model results
+
+These figures come from `signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`
+on commit 7b364ba, with the model fitted on the transistor-level schematics. The run took 20 minutes
+on 2 cores and 37 CPU-minutes (about 4 minutes a corner for `model` and 8 for `agree`).
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| dr_db, dynamic range (model) | 87.6 dB | 88.8 dB | 86.7 dB | ≥ 90 dB: missed, pending |
+| sndr_db, -6 dBFS (model) | 82.3 dB | 82.9 dB | 80.9 dB | ≥ 80 dB (stretch): met |
+| mean_delta, model against transistors | 0.025 FS | 0.0125 FS | 0.0125 FS | ≤ 0.025 FS: met, at the limit at tt |
+| ones at -0.5 / +0.5 FS, transistors | 39 / 120 | 40 / 120 | 39 / 121 | |
+| ones at -0.5 / +0.5 FS, model from reset | 41 / 120 | 41 / 120 | 40 / 120 | |
+| ones at -0.5 / +0.5 FS, model from the transistors' state | 39 / 120 | 40 / 120 | 39 / 121 | |
+| noiseless_dr_db (model, noise off) | 98.2 dB | 104.6 dB | 95.4 dB | |
+| int1_pole | 1.0119 | 1.0116 | 1.0177 | |
+| int1_settling_error_pct | 0.0034% | 0.0113% | 0.0034% | |
+| int1_offset_mv | -0.81 | 4.22 | -1.02 | |
+| comparator_offset_mv | 0.0001 | 0.0003 | 0.0001 | |
+| cs1_pf | 1.251 | 1.432 | 1.084 | |
+| amplifier_in_band_uv (estimate from .noise) | 27.6 µV | 25.6 µV | 30.5 µV | |
+| sampled_in_band_uv, kT/C of Cs1 and level shift | 7.5 µV | 6.5 µV | 8.6 µV | |
+
+After main's 200 fF common-mode capacitors were merged (commit adc6f5b), the same benches at tt read
+dr_db 87.6 dB, sndr_db 81.8 dB, mean_delta 0.0125 FS (40 and 120 ones on the transistors, 41 and 120
+in the model), a pole of 1.0116 and 28.6 µV of amplifier noise in the band, in 8.7 minutes on 2 cores.
+
+The amplifier's flicker noise sets the dynamic range, and the first integrator's pole above 1 raises
+the noiseless floor. Both are described in the design notes. The model reads a pole of 1.0119 at tt,
+and the transistor record of `make record` reads 1.0122 from its own x1.
+
+`make spectrum` fits the model at tt, runs it with its noise off on the record of `make record`
+(300 plus 8192 cycles, -6 dBFS at 1875 Hz), and prints its in-band SNDR and noise floor beside the
+transistor record's, which it reads from `build/signoff/dsm.sim.record/spec/record/tt/record.txt`
+(or from `RECORD=path`). Without a record it says so and prints the model's figures alone.
+
+`make spectrum` on commit 7b364ba (schematic, tt) took 3.7 minutes of one core. The model with its
+noise off read an in-band SNDR of 94.5 dB and a floor of -111.3 dBFS a bin, against 101.9 dB for the
+ideal loop on the same record. No transistor record was in the checkout for that run. The transistor
+record of `make record` on commit e19b65e (the same cells, tt, reltol 1e-3 and trtol 7) read 64.6 dB
+and -81.4 dBFS a bin in its own output. The 30 dB between the two is the first integrator's third
+harmonic (-71.0 dBFS in the record), which the linear model does not have (see the design notes).
+

@@ -824,70 +824,41 @@ also runs the amplifier in both phases, 118 µW at code 8 (tt) against 67 µW. A
 pull-off levels that hold both cascodes off at any level of the joined node, or a turn-off that
 ends the amplifier's drive before the cascode gates swing.
 
-Common-mode capacitors as array units
--------------------------------------
+First-integrator pole above 1: where the charge comes in
+--------------------------------------------------------
 
-The drawn first integrator puts every capacitor in one array of equal 7.07 µm units, and the
-150 fF common-mode capacitors (8.66 µm squares) were not units. Each is now two units, 200 fF, so
-the feedback removes 2 Ccm1/Ci1 = 1/12 of a common-mode error a cycle. On the schematic (scratch and
-``signoff sim`` runs of this change) the ``settle`` error at ss reads 0.0286% at 0 C and 0.0300% at
-70 C, against 0.0165% and 0.0173% with 150 fF, and the ``dc`` bench reads a common-mode error of
-4.2 mV to 10.3 mV at ss, 21.9 mV at tt and 21.6 mV to 22.6 mV at ff, with taps within 1.6 mV to
-4.5 mV and 0.50 V of rail margin or more.
-
-Stack margin: current cut at the cascode gates
-----------------------------------------------
-
-The ``stack_margin`` row fails because the header and footer supply switches are in deep triode
-(-590 mV at ss 0 C). Three attempts cut the first integrator's current at the cascode gates instead:
-the header and footer go, Mp's source goes to vdd and Mn's to vss, and one net for both sides'
-Mnc gates (and one for Mpc) goes to vcasn (vcasp) through a transmission gate in phase 2 and to vss
-(vdd) through a pull-down (pull-up) outside it. The replica lost its header and footer copies too.
-Each was run in scratch copies of ``settle`` (reltol 1e-4) and ``dc`` at vin = 0.5 (schematic).
+The model's fit reads a first-integrator pole of 1.012 at tt (see "First-integrator pole above 1"
+under Model). Scratch copies of the ``dc`` bench (tt, vin = 0.5, schematic) read Ci1's stored charge,
+C (x1 - virtual ground), at the end of each integrating phase, 9 ns later and at the end of the next
+phase 1, and regress its differential change on x1 over cycles 31 to 228:
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Stack margin (ss / tt / ff)
-     - What failed
-   * - 1: cascode gates fed from the replica's vcasn and vcasp, 2.6 pF on each
-     - 99 / 108 / 98 mV
-     - Settling 0.58% at ss 0 C, 0.29% at tt. The gates take about 0.6 µA (Mnc) and 1.2 µA (Mpc)
-       of charge on average, which flows through the replica's 300 kΩ and 225 kΩ drops: the drop
-       below vbp fell from 0.225 V to 0.084 V and x1's common mode sat 70 mV to 190 mV low.
-   * - 2: cascode gates from fixed divider taps, vcasn 0.9 V and vcasp 0.7 V
-     - -142 / -7 / 137 mV
-     - vcasp too high for the slow PMOS: at ss 0 C Mp's source-drain voltage went below its
-       saturation voltage and the amplifier carried 1.7 µA.
-   * - 3: vcasn from a 1.0 V divider tap, vcasp from vrefn through 3 kΩ, 10.4 pF on each, the
-       replica's cascodes on the same taps
-     - 118 / 195 / 216 mV
-     - Settling improved (0.0086% at ss 0 C), but the first integrator's output common mode sat
-       41 mV, 68 mV and 101 mV below vcm at ss, tt and ff (limit ±50 mV), vcm moved 4.7 mV, and the
-       current at code 8 rose by 28% to 46% (``iq``), because the input devices now sit in triode with
-       a full channel in phase 1: their gate charge changes when they enter saturation, which moved
-       the level shifts by +7 mV (Mn) and -4.3 mV (Mp). Two trials on attempt 3 did not move the
-       common mode toward vcm: 16 µm output dummies clocked by phi2 took it 10 mV lower, and pull-off
-       switches four times wider left it where it was. With a header on the PMOS side only it read
-       -56 mV.
+   * - First integrator
+     - Change over the hold, per x1
+     - Of it, in the 9 ns after the integrating phase
+   * - As landed (header and footer on phi2)
+     - +1.23%
+     - (common mode -0.3 fC, phase-1 drift +17 fC)
+   * - Header on phi2d_b and footer on phi2d
+     - +0.86%
+     - +0.41%
+   * - Current cut at the cascode gates, cascode nodes joined (fourth stack-margin attempt)
+     - +1.39%
+     - +1.39%
 
-A fourth attempt traced that common mode. A transmission gate per side joined pcascode and ncascode
-outside phase 2, so Mp and Mn stayed in saturation at their own current in both phases. The level
-shifts then moved by only ±2.2 mV, the current at code 8 fell back to 22.9 µA a side at tt, the
-stack margins read 127 / 204 / 227 mV and the settling 0.0127% at ss 0 C, but the common mode stayed
-68 mV low (``dc`` at tt, vin = 0.5). Reading the first integrator's stored charge,
-Ci1 (x1 - virtual ground), each cycle showed where it goes: 40 fC (both sides) leave Ci1 within 9 ns of
-the end of the integrating phase, against 0.3 fC with the header and footer. The cascode gates' swing
-couples through the cascodes' gate-source capacitance into the cascode nodes and through the input
-devices' gate-drain capacitance and the level-shift capacitors into the virtual ground while the
-amplifier still drives its output. The pull-off levels set it: with both gates pulled to vcm
-outside phase 2 (swings of 0.2 V and 0.5 V) the settled common mode read -5 mV, but it started
-434 mV low after release because Mnc conducts in phase 1 while the joined node is low; Mpc pulled to
-vcm conducted the same way (+84 mV); pull-offs to vss and vrefp read -64 mV. Joining the cascode nodes
-also runs the amplifier in both phases, 118 µW at code 8 (tt) against 67 µW. A next try needs
-pull-off levels that hold both cascodes off at any level of the joined node, or a turn-off that
-ends the amplifier's drive before the cascode gates swing.
+The second integrator's Cs2 switches (16/32 µm) and the sum's Cf1 switches (12/24 µm) on x1 open with
+phi2d, after the amplifier has stopped at phi2, so their channel charge, which grows with the level
+of x1 in both halves of each transmission gate, lands on floating outputs. Keeping the amplifier on
+until phi2d falls lets it absorb that charge and takes a third of the pole away. The rest comes in
+phase 1, while the outputs float with the cascodes still biased; a current probe on the p side
+(same run, from 4 ns after the integrating phase to the end of phase 1) reads +25 fF per volt of
+output through Mpc and -26 fF and -27 fF through the two common-mode switches on that output. This
+change is not landed: it loads phi2d and phi2d_b with the supply switches' gates, so the clock
+generator's drivers and the timing rows have to be redone with it, and the pole alone does not close
+the dynamic range, which the first amplifier's flicker noise sets (see "Flicker noise of the first
+amplifier" under Model).
 
 Model
 =====
@@ -980,40 +951,3 @@ run was void, which is no catch. At 3.6 µm against 4 µm the offset is -7 mV at
 comparator_offset row reads -22.6 mV (3 sigma of 8 samples) against -20 mV (``signoff sim`` of
 ``quant_offset`` on a patched copy). On the same copy the model bench at tt reads
 comparator_offset_mv = -7 against 0.0001 without the fault, and dr_db 87.4 dB against 87.6 dB.
-
-First-integrator pole above 1: where the charge comes in
---------------------------------------------------------
-
-The model's fit reads a first-integrator pole of 1.012 at tt (see "First-integrator pole above 1"
-under Model). Scratch copies of the ``dc`` bench (tt, vin = 0.5, schematic) read Ci1's stored charge,
-C (x1 - virtual ground), at the end of each integrating phase, 9 ns later and at the end of the next
-phase 1, and regress its differential change on x1 over cycles 31 to 228:
-
-.. list-table::
-   :header-rows: 1
-
-   * - First integrator
-     - Change over the hold, per x1
-     - Of it, in the 9 ns after the integrating phase
-   * - As landed (header and footer on phi2)
-     - +1.23%
-     - (common mode -0.3 fC, phase-1 drift +17 fC)
-   * - Header on phi2d_b and footer on phi2d
-     - +0.86%
-     - +0.41%
-   * - Current cut at the cascode gates, cascode nodes joined (fourth stack-margin attempt)
-     - +1.39%
-     - +1.39%
-
-The second integrator's Cs2 switches (16/32 µm) and the sum's Cf1 switches (12/24 µm) on x1 open with
-phi2d, after the amplifier has stopped at phi2, so their channel charge, which grows with the level
-of x1 in both halves of each transmission gate, lands on floating outputs. Keeping the amplifier on
-until phi2d falls lets it absorb that charge and takes a third of the pole away. The rest comes in
-phase 1, while the outputs float with the cascodes still biased; a current probe on the p side
-(same run, from 4 ns after the integrating phase to the end of phase 1) reads +25 fF per volt of
-output through Mpc and -26 fF and -27 fF through the two common-mode switches on that output. This
-change is not landed: it loads phi2d and phi2d_b with the supply switches' gates, so the clock
-generator's drivers and the timing rows have to be redone with it, and the pole alone does not close
-the dynamic range, which the first amplifier's flicker noise sets (see "Flicker noise of the first
-amplifier" under Model).
-

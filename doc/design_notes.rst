@@ -824,6 +824,134 @@ also runs the amplifier in both phases, 118 µW at code 8 (tt) against 67 µW. A
 pull-off levels that hold both cascodes off at any level of the joined node, or a turn-off that
 ends the amplifier's drive before the cascode gates swing.
 
+First-integrator pole above 1: where the charge comes in
+--------------------------------------------------------
+
+The model's fit reads a first-integrator pole of 1.012 at tt (see "First-integrator pole above 1"
+under Model). Scratch copies of the ``dc`` bench (tt, vin = 0.5, schematic) read Ci1's stored charge,
+C (x1 - virtual ground), at the end of each integrating phase, 9 ns later and at the end of the next
+phase 1, and regress its differential change on x1 over cycles 31 to 228:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First integrator
+     - Change over the hold, per x1
+     - Of it, in the 9 ns after the integrating phase
+   * - As landed (header and footer on phi2)
+     - +1.23%
+     - (common mode -0.3 fC, phase-1 drift +17 fC)
+   * - Header on phi2d_b and footer on phi2d
+     - +0.86%
+     - +0.41%
+   * - Current cut at the cascode gates, cascode nodes joined (fourth stack-margin attempt)
+     - +1.39%
+     - +1.39%
+
+The second integrator's Cs2 switches (16/32 µm) and the sum's Cf1 switches (12/24 µm) on x1 open with
+phi2d, after the amplifier has stopped at phi2, so their channel charge, which grows with the level
+of x1 in both halves of each transmission gate, lands on floating outputs. Keeping the amplifier on
+until phi2d falls lets it absorb that charge and takes a third of the pole away. The rest comes in
+phase 1, while the outputs float with the cascodes still biased; a current probe on the p side
+(same run, from 4 ns after the integrating phase to the end of phase 1) reads +25 fF per volt of
+output through Mpc and -26 fF and -27 fF through the two common-mode switches on that output. This
+change is not landed: it loads phi2d and phi2d_b with the supply switches' gates, so the clock
+generator's drivers and the timing rows have to be redone with it, and the pole alone does not close
+the dynamic range, which the first amplifier's flicker noise sets (see "Flicker noise of the first
+amplifier" under Model).
+
+Model
+=====
+
+The failures met while the real-number model and its fitting decks were built. Figures are from
+``signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`` on commit 7b364ba
+(schematic) unless another run is named.
+
+Floating nodes in the noise deck
+--------------------------------
+
+The first noise deck held the first integrator's virtual grounds, gates and outputs at their DC
+levels through noiseless 1 TΩ resistors. The off switches on the virtual grounds leak more than
+that, so the operating point put the output at the supply (1.8 V at tt) and the virtual ground at
+0.28 V against vx at 0.40 V, and the amplifier noise came from a railed stage. Noiseless 10 GH
+inductors to ideal sources at the taps' design levels now set those DC levels. They open above
+1 Hz, below the first counted bin (78 Hz in a 2^17-cycle record).
+
+First-integrator pole above 1
+-----------------------------
+
+The step deck reads steps that grow with x1. At tt the decp step is -0.1992 V from x1 = 0 and
+-0.1940 V from +0.40 V, and the decn step +0.2959 V from -0.21 V and +0.2995 V from +0.29 V. The
+same deck at -0.2 FS, where x1 falls instead of rising, shows the change with the opposite sign
+(scratch run at tt), so the steps follow the level and not the time since release. About 1% of x1
+reaches Ci1 again each cycle with its own sign, a pole above 1.
+
+The first fit took one run with x1 climbing, and read a pole of 1.0123 at tt but 1.0015 at ss. At ss
+the bias is still waking in the counted cycles, and in a single run a drift in time and a level
+dependence look alike, since x1 climbs with time. The fit now takes a climbing and a falling run
+with a drift term that both share, and reads 1.0119 at tt, 1.0116 at ss and 1.0177 at ff.
+
+The transistor record of ``make record`` (tt, 300 plus 8192 cycles, reltol 1e-3 and trtol 7, commit
+e19b65e, whose cells are those of this work) confirms the pole. Its x1 at the end of each phase 2
+follows x1(k+1) = 1.0122 x1(k) + 0.2491 (u - v), and the whole excess appears in phase 1: between
+the end of phase 2 and the next clk fall, x1 moves by +1.23% of its level. The x1 steps within
+phase 2, which ``loop/spectrum.py`` reads from the record, do not show it. The charge comes with
+the end of the integrating phase, when phi2 cuts the amplifier and the outputs float, so the
+switches and devices that release charge on the outputs then are the suspects. Cf1's x1 sampling
+switches are not the main part: at a tenth of their width they moved the pole only from 1.0123 to
+1.0094 (single-run fit, scratch run at tt). The common-mode feedback switches on the outputs
+(XMcmo, 16 µm pairs opening with phi2), the second integrator's Cs2 switches and the cascodes are
+the next to try, one change a run. The cells are not changed by this work.
+
+In the model at tt a pole of 1.0123 costs 5.6 dB of the noiseless dynamic range (105.5 dB with the
+pole at 1, 99.9 dB with it) and 5.7 dB of the noiseless SNDR at -6 dBFS.
+
+Third-order distortion of the first integrator
+----------------------------------------------
+
+The same transistor record reads an in-band SNDR of 64.6 dB against 101.9 dB for the ideal loop.
+Its third harmonic (bin 9) is at -71.0 dBFS and carries most of the in-band noise and distortion
+(-70.6 dBFS). The first integrator's error each cycle, x1's change less 0.2491 (u - v) and the pole,
+referred to the input, holds the same harmonic at -71.1 dBFS, so the first integrator makes it. A
+fit of the phase-1 move and of the phase-2 step to powers of x1 gives cubic terms of -0.0118 and
++0.0238 per V². The model is linear, so ``make spectrum`` (commit 7b364ba, tt) reads the noiseless model
+at 94.5 dB and -111.3 dBFS a bin against the record's 64.6 dB and -81.4 dBFS a bin, and the
+difference is this distortion. A cubic term in the model would need a step deck with a wider
+and denser spread of levels than its nine steps a run.
+
+Flicker noise of the first amplifier
+------------------------------------
+
+The noise deck estimates 27.6 µV in the band at tt from the amplifier and the phase-2 switches,
+25.6 µV at ss and 30.5 µV at ff, against 6.6 µV of flicker and 5 µV of thermal noise in the noise
+budget. At 1 kHz the Mn devices give 65 nV/√Hz each on the voltage across Ci1 and the Mp devices
+13 nV/√Hz, so the NMOS flicker noise sets it. With 7.5 µV (tt) of sampled kT/C, the model reads a
+dynamic range of 87.6 dB at tt, 88.8 dB at ss and 86.7 dB at ff, and the dynamic_range row is missed
+at every corner. The fix is in the amplifier: Mn (40/0.5 µm a side) needs several times its gate area,
+longer rather than wider to keep its gate capacitance on the virtual ground in check, or the flicker
+noise must be removed by the circuit (correlated double sampling or chopping).
+
+Agreement at the limit from reset
+---------------------------------
+
+The agree bench reads mean_delta of 0.025 FS at tt, exactly the limit: 39 ones on the transistors
+and 41 in the model at -0.5 FS. The model starts from the power-down reset with no wake-up, while
+the transistors' bias and common mode are still settling in the 64 cycles before the window, so the
+two enter the window in different phases of the bit pattern, and each count can be one off the
+ideal loop's in its own direction. Run over the window alone from the transistors' x1 and x2 just
+before it, the model counts exactly the transistors' ones at every corner and input, although 42 to
+68 of the 160 bits still differ one by one. The row is met, with no margin at tt.
+
+Comparator fault outside the ramp
+---------------------------------
+
+The planted comparator fault first drew the n-side input device at half width. Its offset was more
+than 20 mV, outside the ±20 mV ramp of ``quant_offset``, so the trip-point measures failed and the
+run was void, which is no catch. At 3.6 µm against 4 µm the offset is -7 mV at tt, and the
+comparator_offset row reads -22.6 mV (3 sigma of 8 samples) against -20 mV (``signoff sim`` of
+``quant_offset`` on a patched copy). On the same copy the model bench at tt reads
+comparator_offset_mv = -7 against 0.0001 without the fault, and dr_db 87.4 dB against 87.6 dB.
+
 First-integrator layout
 -----------------------
 

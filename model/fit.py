@@ -217,9 +217,21 @@ def per_cycle_rms(in_band_power, osr=OSR):
 
 # Read capacitors from the netlist
 
+# A drawn cell's extracted netlist renumbers its devices and has no wire estimates, so its units
+# are found by their nets (top plate first) and a wire estimate by the extracted wiring between
+# its two nets.
+UNIT_NETS = {
+    ("dsm_int1", "xcs_p_"): {("virtual_p", "bottom_p")},
+    ("dsm_int1", "xccm_p_"): {("virtual_p", "common_p_own"), ("virtual_p", "common_p_cross")},
+}
+WIRE_NETS = {("dsm_int1", "cwire_virtual_p"): {"virtual_p", "vss"}}
+PLAIN_LINE = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fp]?)$", re.I)
+
+
 def netlist_capacitors(netlist, cell, prefix):
     """Return [(w, l)] of the MIM units of a cell whose instance names start with prefix."""
-    units, inside = [], False
+    units, by_nets, inside = [], [], False
+    nets = UNIT_NETS.get((cell, prefix.lower()), set())
     for line in Path(netlist).read_text().splitlines():
         text = line.strip()
         if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
@@ -230,6 +242,10 @@ def netlist_capacitors(netlist, cell, prefix):
             found = MIM_LINE.match(text)
             if found and found.group(1).lower().startswith(prefix.lower()):
                 units.append((float(found.group(2)), float(found.group(3))))
+            elif "cap_mim_m3_1" in text and tuple(text.split()[1:3]) in nets:
+                size = dict(re.findall(r"\b([wl])=([0-9.]+)", text, re.I))
+                by_nets.append((float(size["w"]), float(size["l"])))
+    units = units or by_nets
     if not units:
         raise FitError(f"{netlist}: no MIM unit {prefix}* in {cell}")
     return units
@@ -237,7 +253,7 @@ def netlist_capacitors(netlist, cell, prefix):
 
 def netlist_wire(netlist, cell, name):
     """Return the value in farads of a plain capacitor of a cell."""
-    inside = False
+    inside, wiring = False, None
     for line in Path(netlist).read_text().splitlines():
         text = line.strip()
         if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
@@ -248,6 +264,15 @@ def netlist_wire(netlist, cell, name):
             found = CAPACITOR_LINE.match(text)
             if found and found.group(1).lower() == name.lower():
                 return float(found.group(4)) * (1e-15 if found.group(5).lower() == "f" else 1e-12)
+            found = PLAIN_LINE.match(text)
+            if found and {found.group(2), found.group(3)} == WIRE_NETS.get((cell, name.lower())):
+                scale = {"f": 1e-15, "p": 1e-12, "": 1.0}[found.group(5).lower()]
+                wiring = (wiring or 0.0) + float(found.group(4)) * scale
+    if wiring is not None:
+        return wiring
+    if (cell, name.lower()) in WIRE_NETS:
+        # The drawn cell's schematic keeps no wire estimate: it has no wiring of its own
+        return 0.0
     raise FitError(f"{netlist}: no capacitor {name} in {cell}")
 
 

@@ -988,7 +988,18 @@ by ``signoff/dsm_int1.toml``. Each failure met on the way, with its cause and it
   nets on its own half, tracks only as long as their connections and trunks 2.5 um apart (0.071%
   to 0.079%); level-shift and common-mode capacitors in the rows next to the transistors (0.064%);
   the upper bus under the array, so that the trunks stop there (0.044%); rows paired face to face
-  so that each pair shares one channel (0.041% at 0 C, 0.045% at 70 C).
+  so that each pair shares one channel (0.041% at 0 C, 0.045% at 70 C). These steps ran a copy of
+  the settle bench without its device reads. With the amplifier twins interdigitated, ``signoff run
+  signoff/dsm_int1.toml -j 1`` read 0.0378% at 0 C and 0.0433% at 70 C.
+- Settling row open: signoff counts the row as met on the schematic only, since the settle bench
+  also holds the clock generator, the bias, the second integrator and the sum, which are not
+  drawn. The row is on the pending list with the extracted figures.
+- Device reads: the settle and wake benches read the amplifier's current, gm, gds, Vds and Vdsat
+  by device name, which the extracted netlist renumbers. They now read copies of the amplifier
+  devices (benches/int1_sense.spice) whose terminals follow the drawn side's nets through ideal
+  buffers; a test keeps the copies' sizes equal to the schematic's. The model fit found Cs1 and
+  Ccm by instance name and the virtual ground's wire estimate by name; it now finds a drawn cell's
+  units by their nets and takes the extracted wiring from the virtual ground to vss.
 
 
 The extracted capacitor ratios (``python3 layout/ratio.py`` on the netlist that ``signoff extract

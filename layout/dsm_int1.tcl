@@ -5,16 +5,17 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dsm_int1.tcl
 #
 # Floorplan, top to bottom:
-#   capacitor array  16 x 16 unit MIMs, 186 active units in point-symmetric quads, a ring of dummies
+#   capacitor array  16 x 16 unit MIMs: 186 units in two mirrored halves, a ring of dummies
 #   array trunks     one metal3 trunk a net at each side: p-side nets left, n-side nets right
-#   NMOS row         switches and amplifier NMOS, bottom-aligned, metal3 stubs down to the bus
-#   bus              one metal2 track a net, labelled with the port names
-#   PMOS row         switches and amplifier PMOS, top-aligned, metal3 stubs up to the bus
+#   upper bus        one metal2 track a net, where the trunks end; the ports are labelled here
+#   NMOS row         switches and amplifier NMOS, top-aligned, metal3 stubs up to the upper bus
+#   lower bus        the PMOS row's tracks; metal3 jumpers beyond the rows join the two buses
+#   PMOS row         switches and amplifier PMOS, top-aligned, metal3 stubs up to the lower bus
 #
-# Every unit has its top plate on metal4 and its bottom plate on metal3. Below each array row runs
-# a channel of metal2 tracks: first the bottom-plate nets of the row above, then the top-plate nets
-# of the row below. Top-plate stubs climb on metal4 and step down through metal3 pads, which keep
-# 1.34 um from every MIM (capm.11).
+# Every unit has its top plate on metal4 and its bottom plate on metal3. The array rows face each
+# other in pairs around a channel of metal2 tracks. Top-plate stubs run on metal4 and step down
+# through metal3 pads, which keep 1.2 um from every other bottom plate (capm.2b) and 1.34 um from
+# every MIM (capm.11).
 
 set schematic cells/dsm_int1.spice
 set out_dir build/layout

@@ -997,7 +997,10 @@ by ``signoff/dsm_int1.toml``. Each failure met on the way, with its cause and it
 - Device reads: the settle and wake benches read the amplifier's current, gm, gds, Vds and Vdsat
   by device name, which the extracted netlist renumbers. They now read copies of the amplifier
   devices (benches/int1_sense.spice) whose terminals follow the drawn side's nets through ideal
-  buffers; a test keeps the copies' sizes equal to the schematic's. The model fit found Cs1 and
+  buffers; a test keeps the copies' sizes equal to the schematic's. On the schematic at ss 0 C the
+  copies read a stack margin of -590.2 mV, as the device reads did (-590 mV); on the extracted
+  layout -590.3 mV, with 18.7 µA a side and 77.4 dB of amplifier gain (``signoff sim
+  signoff/dsm_int1.toml settle --corner ss --at temp=0``). The model fit found Cs1 and
   Ccm by instance name and the virtual ground's wire estimate by name; it now finds a drawn cell's
   units by their nets and takes the extracted wiring from the virtual ground to vss.
 

@@ -5,7 +5,7 @@ CORNER ?= tt
 VIN ?= 0.5
 PYTHON ?= python3
 
-.PHONY: all main test coefficients trim signoff bench crossings record spectrum model clean
+.PHONY: all main test coefficients trim signoff bench crossings record spectrum model datasheet clean
 
 all: test main
 
@@ -47,6 +47,12 @@ spectrum:
 # Fit the model at one corner and print its dynamic range and peak SNDR
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# Draw the datasheet's curves into doc/ from fresh model, iq and settling runs
+# The marked sign-off figures come from the sign-off run's values.csv (VALUES=path names another one, or
+# several with commas); TRIM_CODES=0,1,...,15 reads every code. It takes about 15 CPU-minutes on 2 cores.
+datasheet:
+	$(PYTHON) doc/plots.py $(if $(VALUES),--values $(VALUES)) $(if $(TRIM_CODES),--codes $(TRIM_CODES))
 
 # Run the whole sign-off
 signoff:

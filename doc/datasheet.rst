@@ -2,15 +2,55 @@ Sugarloop modulator datasheet
 =============================
 
 Sugarloop is a second-order, single-bit, switched-capacitor delta-sigma modulator for a hearing-aid
-front end on SKY130. It samples at 5.12 MHz with an oversampling ratio of 256, so its band is 10 kHz.
-Both integrators use a switched-bias class-C inverter amplifier: a cascoded inverter on each side,
-whose gates are level-shifted from the virtual ground to the replica's bias by capacitors that are
-recharged in every sampling phase, and whose supply is cut while it samples. A passive capacitor sum
-forms u/8 + x1/2 + x2 at a dynamic comparator, so the noise transfer function is (1 - z^-1)^2.
+front end on SKY130, delivered as a hard macro. It samples at 5.12 MHz with an oversampling ratio of
+256, so its signal band is 10 kHz, and it is duty-cycled between audio frames through its power-down
+pin. Both integrators use a switched-bias class-C inverter amplifier: a cascoded inverter on each
+side, whose gates are level-shifted from the virtual ground to the replica's bias by capacitors that
+are recharged in every sampling phase, and whose supply is cut while it samples. A passive capacitor
+sum forms u/8 + x1/2 + x2 at a dynamic comparator, so the noise transfer function is (1 - z^-1)^2.
+The macro is trimmed once in production through four trim pins.
 
-Every figure on this page comes from transistor-level schematic simulation in ngspice with the kit's
-models, estimated wire loads and junction areas. Nothing on this page comes from an extracted layout
-or from the model, which do not exist yet.
+Every figure on this page says where it comes from: transistor-level schematic simulation in ngspice
+with the kit's models, estimated wire loads and junction areas ("schematic"), or the real-number model
+fitted at each corner from block simulations of the schematic ("model"). No figure on this page comes
+from an extracted layout yet. You decimate the bitstream yourself; the macro has no on-chip decimator.
+
+Block diagram
+-------------
+
+::
+
+               +---------+        +---------+
+   inp, inn -->|  int1   |--x1--->|  int2   |--x2--+
+        +----->|  a1=1/4 |   |    |  a2=1/2 |      |
+        |      +---------+   |    +---------+      v
+        |                    +-----------> ffsum: u/8 + x1/2 + x2 --> quant --> bs
+        |  DAC: vrefp or vrefn on Cs1, picked by selp or seln              |
+        +-----------------------------------------------------------------+
+
+   clk, pd ---------> clkgen: phi1, phi2, delayed phases, latch, selp, seln
+   iref, trim3..0 --> bias: vbn, vbp, vcasn, vcasp; vcm and vx from vrefp and vrefn
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - First integrator
+     - Pseudo-differential cascoded class-C inverters with switched bias, Cs1 1.2 pF, Ci1 4.8 pF,
+       bottom-plate sampling, switched-capacitor common-mode feedback, power-down reset
+   * - Second integrator
+     - The same circuit scaled down, Cs2 0.3 pF, Ci2 0.6 pF
+   * - Feedforward sum
+     - Passive capacitor network at the comparator input, Cu : Cf1 : Cf2 = 1 : 4 : 8
+   * - Quantizer
+     - Dynamic latched comparator, a latch that freezes the bit before the DAC selects open, bs buffer
+   * - Clock generator
+     - Non-overlapping phases with delayed phases, comparator clock, DAC select gating, power-down
+       gating and release synchronizer
+   * - Bias generator
+     - iref mirror with 4-bit binary trim, replica inverter, cascode biases, vcm and vx divider,
+       start-up boost
 
 Pins
 ----
@@ -35,7 +75,8 @@ Pins
      - Differential input, common mode (vrefp + vrefn)/2 ± 25 mV, full scale ±(vrefp - vrefn)
    * - vrefp, vrefn
      - input
-     - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider draws about 5 µA from it
+     - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider (40 kΩ) draws about 25 µA
+       from it and nothing from vdd, also in power-down
    * - iref
      - input
      - 1 µA sunk into the bias generator
@@ -48,7 +89,35 @@ Pins
        reference. It changes 1 ns to 10 ns after clk falls (1.37 ns at ff to 3.92 ns at ss in the
        decide bench, schematic) and holds until 1 ns after the next clk fall. Read it at the clk
        rise: setup is the clk low time less 10 ns and hold the clk high time plus 1 ns, at least
-       83.75 ns and 94.75 ns at 48% duty
+       83.75 ns and 94.75 ns over the duty range
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+   * - Supply vdd
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - 0 C to 70 C
+   * - Clock
+     - 5.12 MHz, duty 48% to 52%; the benches drive it through 50 Ω with 0.5 ns edges
+   * - Reference vrefp, vrefn
+     - 1.3 V and 0.3 V, each through 50 Ω or less; full scale is vrefp - vrefn, 1.0 V differential
+   * - Input
+     - Common mode 0.8 V ± 25 mV, each input through 1 kΩ; 0 dBFS is a sine of amplitude 1 FS
+   * - Reference current iref
+     - 1 µA sunk, from a source of 10 MΩ or more
+   * - Signal band
+     - 10 kHz at an oversampling ratio of 256
+   * - Process corners judged
+     - tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C,
+       resistors and capacitors low), with each corner's trim code
+   * - Trim
+     - Once, at 27 C and 1.8 V (see Trim)
 
 Operation
 ---------
@@ -56,7 +125,261 @@ Operation
 Hold pd high while the supply comes up, then release it while clk runs: the release is synchronized
 to clk, so the first phase after release is whole. After release the bias generator boosts vbn and
 vbp until its own detectors see them at their levels, and the modulator converts. Count the bits at
-the clk rise. The first 64 cycles after release are not part of any figure on this page.
+the clk rise, a 1 as +1 and a 0 as -1: the mean of the bits is the input in FS. The first 64 cycles
+after release are not part of any figure on this page, and the wake-up time below says how long the
+first integrator's common mode takes to settle.
+
+Electrical characteristics
+--------------------------
+
+The table lists the rows of the specification and the project's own rows. The transistor rows come
+from the sign-off run named in the README, ``signoff run signoff/dsm.toml`` inside ``.ci/run`` on a
+clean clone of commit fff63e7 (schematic). The model rows come from
+``signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`` on commit 7b364ba
+(model fitted on the schematic). A row that is not met is on the pending list (``signoff/pending``)
+with its reason. In-band noise is an estimate from ``.noise``: ngspice has no periodic noise analysis,
+and its devices are silent in transient and do not remember being switched off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 20 14 10 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corners
+     - From
+     - Status
+   * - dc_typical: bitstream mean error, 5 DC inputs, 160 cycles after 64
+     - ≤ 0.03 FS
+     - 0 to 0.0125 FS
+     - tt
+     - schematic
+     - met
+   * - dc_corners: mean error at ±0.5 FS, from power-down
+     - ≤ 0.03 FS
+     - 0 to 0.0125 FS
+     - tt, ss, ff
+     - schematic
+     - met
+   * - dc_mismatch: mean error at ±0.5 FS, 4 seeds
+     - ≤ 0.03 FS
+     - 0 to 0.0125 FS
+     - tt
+     - schematic
+     - met
+   * - settling: first-integrator settling error
+     - ≤ 0.05%
+     - 0.0165% (0 C), 0.0173% (70 C)
+     - ss, 1.62 V
+     - schematic
+     - met on the schematic; the row names the extracted layout, which is not simulated yet
+   * - stability1: first-integrator small-step overshoot
+     - ≤ 10%
+     - 0%
+     - tt, ss, ff
+     - schematic
+     - met
+   * - stability2: second-integrator small-step overshoot
+     - ≤ 10%
+     - 0%
+     - tt, ss, ff
+     - schematic
+     - met
+   * - power: active power
+     - ≤ 150 µW
+     - 67.2 to 68.3 µW
+     - tt
+     - schematic
+     - met
+   * - pd_current: power-down supply current
+     - ≤ 2 µA
+     - 0.003 µA
+     - ff, 1.98 V, 70 C
+     - schematic
+     - met
+   * - wakeup: wake-up time
+     - ≤ 10 µs
+     - 14.9 to 24.9 µs
+     - tt, ss, ff
+     - schematic
+     - missed, pending
+   * - iq_trimmed: quiescent current after trim
+     - ±10%
+     - -2.3% to +3.4%
+     - tt, ss, ff
+     - schematic
+     - met
+   * - iq_trimmed_mismatch: the same, 8 seeds
+     - ±10%
+     - -2.2% to +3.2%
+     - tt
+     - schematic
+     - met
+   * - trim_table: picked code less the table's
+     - 0 LSB
+     - 0
+     - tt, ss, ff
+     - schematic
+     - met
+   * - iq_untrimmed: error at code 8
+     - none
+     - -2.3% to +3.4%
+     - tt, ss, ff
+     - schematic
+     - reported
+   * - iq_drift: trimmed error over supply and temperature
+     - none
+     - -9.7% to +11.0%
+     - tt, ss, ff at 1.62/1.98 V, 0/70 C
+     - schematic
+     - reported
+   * - dynamic_range: in 10 kHz, worst corner
+     - ≥ 90 dB
+     - 86.7 dB (ff) to 88.8 dB (ss)
+     - tt, ss, ff
+     - model
+     - missed, pending
+   * - model_agreement: bitstream mean, model against transistors
+     - ≤ 0.025 FS
+     - 0.0125 to 0.025 FS
+     - tt, ss, ff
+     - model and schematic
+     - met, at the limit at tt
+   * - sndr_peak (stretch): -6 dBFS, 1 kHz
+     - ≥ 80 dB
+     - 80.9 dB (ff) to 82.9 dB (ss)
+     - tt, ss, ff
+     - model
+     - met
+   * - dynamic_range_95 (stretch)
+     - ≥ 95 dB
+     - 86.7 dB to 88.8 dB
+     - tt, ss, ff
+     - model
+     - missed (stretch, gates nothing)
+   * - In-band noise, amplifier and phase-2 switches (estimate from ``.noise``)
+     - none
+     - 25.6 µV (ss) to 30.5 µV (ff)
+     - tt, ss, ff
+     - schematic
+     - reported
+   * - In-band sampled kT/C of Cs1 and the level-shift capacitors (estimate from ``.noise``)
+     - none
+     - 6.5 µV (ss) to 8.6 µV (ff)
+     - tt, ss, ff
+     - schematic
+     - reported
+   * - output_common_mode: integrator output common mode from vcm
+     - ≤ 50 mV
+     - 4.2 to 33.8 mV
+     - tt, ss, ff
+     - schematic
+     - met at the corners; two crossings miss it (see Crossings)
+   * - bias_taps: vcm and vx from 0.8 V and 0.4 V
+     - ≤ 10 mV
+     - 1.6 to 4.2 mV
+     - tt, ss, ff
+     - schematic
+     - met
+   * - output_rail_margin: integrator outputs from either rail
+     - ≥ 0.25 V
+     - 0.45 to 0.51 V
+     - tt, ss, ff
+     - schematic
+     - met
+   * - stack_margin: first-integrator Vds - Vdsat
+     - ≥ 50 mV
+     - -590 mV (header and footer switches; amplifying devices 131 mV)
+     - ss, 0 C
+     - schematic
+     - missed, pending
+   * - trim_history: codes 0 and 15 read after code 8
+     - ≤ 6.25%
+     - 0.006% to 0.032%
+     - tt, ss, ff
+     - schematic
+     - met
+   * - phase_gap: non-overlap gap
+     - ≥ 1.5 ns
+     - 1.92 ns (ff), 3.66 ns (ss)
+     - tt, ss, ff
+     - schematic
+     - met
+   * - integrating_window: selp or seln closing to phi2 opening, clk low 48%
+     - ≥ 86 ns
+     - 88.8 ns
+     - ss
+     - schematic
+     - met
+   * - decision_margin: 1 mV decided before the freeze
+     - ≥ 0 ns
+     - 0.54 ns
+     - ff
+     - schematic
+     - met
+   * - single_select, bitstream_frozen, bitstream_hold, powerdown_state
+     - pass
+     - pass
+     - tt, ss, ff
+     - schematic
+     - met
+   * - bitstream_setup and bitstream_hold_time: bs steady around the clk rise
+     - ≥ 83.75 ns, ≥ 102.5 ns
+     - 89.7 ns (ss), 103.1 ns (ff)
+     - tt, ss, ff
+     - schematic
+     - met
+   * - comparator_offset: 3 sigma, 8 seeds
+     - ±20 mV
+     - -14.5 to +16.8 mV
+     - tt
+     - schematic
+     - met
+
+Runs made after the sign-off run moved some figures on the current cells. Each first-integrator
+common-mode capacitor is now two array units (200 fF), and ``signoff sim signoff/dsm.toml trim settle
+--samples 0`` on commit 4d525f4 (schematic) read a settling error of 0.0286% at 0 C and 0.0300% at
+70 C (ss, 1.62 V), with the quiescent current after trim at ERROR_RANGE. The model bench and the agree
+bench at tt on commit adc6f5b read dr_db 87.6 dB, sndr_db 81.8 dB and mean_delta 0.0125 FS. The
+sign-off run that the README names next replaces the whole table.
+
+Unmet and pending rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+These rows are printed as missed and stand on the pending list, so no release can be cut while they do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Cause and next step
+   * - wakeup
+     - 14.9 µs (ss) to 24.9 µs (tt, ff), schematic
+     - The replica current is within 5% after 1.0 µs to 2.0 µs, but the first integrator's output
+       common mode falls by about 0.25 V in the first cycles after release and the feedback removes
+       1/16 of it a cycle. Three stronger feedbacks cost settling or left a corner above 10 µs.
+       Holding the first integrator in reset until the bias detectors end the boost is the next step.
+   * - dynamic_range
+     - 86.7 dB (ff) to 88.8 dB (ss), model
+     - The first amplifier's flicker noise (25.6 µV to 30.5 µV in the band, estimate from ``.noise``,
+       against 6.6 µV in the noise budget) sets the floor. The input devices need several times their
+       gate area, or correlated double sampling or chopping. The first integrator's pole above 1 also
+       raises the noiseless floor.
+   * - stack_margin
+     - -590 mV at ss, 0 C, schematic
+     - The header and footer supply switches are in deep triode. Four attempts to cut the current at
+       the cascode gates instead are recorded in the design notes; each broke settling, the output
+       common mode or the power.
+   * - output_common_mode at two crossings
+     - 128 mV to 135 mV at an input common mode of 0.775 V and 0.825 V; 73 mV at ff, 1.62 V, 70 C
+     - Cs1 carries the input's common-mode offset to the virtual grounds, 30 fC a cycle at ±25 mV.
+       The loop still converts, and the mean error and the taps pass there.
+   * - settling on the extracted layout, the layout rows and the layout fault
+     - schematic only
+     - The first integrator's layout and its configuration of kind analog (DRC, LVS, extracted
+       settling) are not in this tree yet.
 
 Trim
 ----
@@ -71,111 +394,143 @@ each code in this sequence, which every bench and ``trim/pick.py`` follow:
 
 Do not step the code with clk held low: the level-shift capacitors take new bias only in phase 1, so
 the amplifier current would keep the previous code. ``trim/pick.py`` bisects from code 8 and picks the
-code whose reading is nearest the target; it stops on a reading that breaks the rising order.
+code whose reading is nearest the target. It stops on a reading that breaks the rising order. A code
+read after another code in the same run reads within 0.032% of a fresh reading (trim_history row), so
+you can step through the codes in one power-up as long as clk runs between readings.
 
 The target moved once in design, from 24 µA to 42 µA, when the first-integrator amplifier grew from
 10 µA to about 18 µA a side to meet settling (see the design notes). It is one constant for every
-corner, kept as ``target_ua`` in ``benches/iq.sp``.
+corner, kept as ``target_ua`` in ``benches/iq.sp``. Each step of the code moves the replica current
+by 6.25% of iref, and the supply current by about IQ_STEP.
 
-Results
--------
+.. figure:: iq_trim.png
 
-The table lists the figures of the sign-off run ``signoff run signoff/dsm.toml`` inside ``.ci/run``
-on a clean clone of commit fff63e7, from schematic simulation. A row that is not met is on the
-pending list with its reason.
+   Quiescent supply current against trim code at tt, ss and ff, clk held low, 27 C and 1.8 V
+   (schematic, ``iq`` bench at each code, ``make datasheet`` on commit COMMIT). The band is the
+   target ± 10%, and the crosses are the trimmed readings of the trim bench at each corner's code.
+
+Untrimmed spread and drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At code 8 the quiescent current lies within -2.3% to +3.4% of the target at tt, ss and ff (row
+iq_untrimmed, schematic), so every corner picks code 8 and the trimmed error equals the untrimmed one.
+Over supply and temperature the trimmed current moves by -9.7% to +11.0% from the target (row
+iq_drift, tt, ss and ff at 1.62 V and 1.98 V, 0 C and 70 C, schematic). Over the crossings of the
+specification's ranges it moved by -6.7% to +9.9%. Both are reported and carry no limit.
+
+Power-down and wake-up
+----------------------
+
+With pd high every phase and latch is low, the amplifier supply switches are open, the mirrors are
+off, vbn is at vss and vbp at vdd, the virtual grounds are tied to vx and the outputs to vcm, and bs
+is 0. The supply current is then 0.003 µA at ff, 1.98 V and 70 C (pd_current row, schematic). The
+vcm and vx divider stays on and draws about 25 µA from vrefp, not from vdd. The level-shift
+capacitors float in power-down and leak towards the rails.
+
+Release pd while clk runs. The bias generator boosts vbn and vbp until both reach their levels and
+then hands over to the replica, and the replica current is within 5% of its final value 1.0 µs to
+2.0 µs after release. The wake-up row ends when the first integrator's output common mode stays
+within 5 mV and the bias currents within 5% of their final values, and it reads 14.9 µs to 24.9 µs
+against the specification's 10 µs (schematic, tt, ss and ff). Allow 25 µs after release before you
+count bits for a measurement at the full dynamic range. The mean error of a DC input over 160 cycles
+after 64 cycles is already within 0.0125 FS.
+
+Model
+-----
+
+``model/dsm_model.sv`` is a real-number model of the loop, fitted at each corner from block
+simulations of the schematic: the first integrator's pole, settling error and input offset from two
+runs of nine DAC steps, the comparator offset from its bench, and the sampled kT/C and the
+amplifier's in-band noise from ``.noise`` (an estimate). The second integrator and the sum are ideal
+and the model is linear. ``make model CORNER=tt`` fits it and prints its figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Result
-     - Corners
-     - Status
-   * - dc_typical: bitstream mean error, 5 DC inputs
-     - ≤ 0.03 FS
-     - 0 to 0.0125 FS
+   * - Figure
      - tt
-     - met
-   * - dc_corners: mean error at ±0.5 FS, from power-down
-     - ≤ 0.03 FS
-     - 0 to 0.0125 FS
-     - tt, ss, ff
-     - met
-   * - dc_mismatch: mean error at ±0.5 FS, 4 seeds
-     - ≤ 0.03 FS
-     - 0 to 0.0125 FS
-     - tt
-     - met
-   * - settling: first-integrator settling error
-     - ≤ 0.05%
-     - 0.0165% (0 C), 0.0173% (70 C)
      - ss
-     - met on the schematic
-   * - stability1: first-integrator overshoot
-     - ≤ 10%
-     - 0%
-     - tt, ss, ff
-     - met
-   * - stability2: second-integrator overshoot
-     - ≤ 10%
-     - 0%
-     - tt, ss, ff
-     - met
-   * - power: active power
-     - ≤ 150 µW
-     - 67.2 to 68.3 µW
-     - tt
-     - met
-   * - pd_current: power-down supply current
-     - ≤ 2 µA
-     - 0.003 µA
      - ff
-     - met
-   * - iq_trimmed: quiescent current after trim
-     - ±10%
-     - -2.3% to +3.4%
-     - tt, ss, ff
-     - met
-   * - iq_trimmed_mismatch: the same, 8 seeds
-     - ±10%
-     - -2.2% to +3.2%
-     - tt
-     - met
-   * - trim_table: picked code less the table's
-     - 0 LSB
-     - 0
-     - tt, ss, ff
-     - met
-   * - wakeup: wake-up time
-     - ≤ 10 µs
-     - 14.9 to 24.9 µs
-     - tt, ss, ff
-     - pending
-   * - iq_untrimmed (reported)
-     - none
-     - -2.3% to +3.4%
-     - tt, ss, ff
-     - reported
-   * - iq_drift (reported)
-     - none
-     - -9.7% to +11.0%
-     - tt, ss, ff at 1.62/1.98 V, 0/70 C
-     - reported
-   * - dynamic_range, model_agreement, sndr_peak, dynamic_range_95
-     -  
-     - no model yet
-     -  
-     - pending
+   * - dr_db, dynamic range (model)
+     - 87.6 dB
+     - 88.8 dB
+     - 86.7 dB
+   * - sndr_db, -6 dBFS (model)
+     - 82.3 dB
+     - 82.9 dB
+     - 80.9 dB
+   * - mean_delta, model against transistors
+     - 0.025 FS
+     - 0.0125 FS
+     - 0.0125 FS
+   * - noiseless_dr_db (model, noise off)
+     - 98.2 dB
+     - 104.6 dB
+     - 95.4 dB
+   * - int1_pole
+     - 1.0119
+     - 1.0116
+     - 1.0177
+   * - int1_settling_error_pct
+     - 0.0034%
+     - 0.0113%
+     - 0.0034%
+   * - int1_offset_mv
+     - -0.81
+     - 4.22
+     - -1.02
+   * - comparator_offset_mv
+     - 0.0001
+     - 0.0003
+     - 0.0001
+   * - cs1_pf
+     - 1.251
+     - 1.432
+     - 1.084
+   * - amplifier_in_band_uv (estimate from ``.noise``)
+     - 27.6 µV
+     - 25.6 µV
+     - 30.5 µV
+   * - sampled_in_band_uv, kT/C of Cs1 and level shift (estimate from ``.noise``)
+     - 7.5 µV
+     - 6.5 µV
+     - 8.6 µV
 
-The integrators' output common mode stays within 4.2 mV to 33.8 mV of vcm, vcm and vx within 4.2 mV
-of their nominal values, and every integrator output at least 0.45 V from either rail over the dc
-runs at tt, ss and ff. bs is steady for at least 89.7 ns before and 103.1 ns after each clk rise
-(clk low 48% and high 52% of the period). Noise and the model rows (dynamic range, peak SNDR, model
-agreement) are not yet estimated: the real-number model and the ``.noise`` estimate come next.
+The figures come from the model run named under Electrical characteristics (commit 7b364ba, 20
+minutes on 2 cores).
+
+.. figure:: model_spectrum.png
+
+   Model spectrum at tt, -6 dBFS at 1015.6 Hz, 2^17 cycles with a Hann window (model fitted on the
+   schematic, the model bench's own record, ``make datasheet`` on commit COMMIT). SPECTRUM_TEXT
+
+.. figure:: model_sndr.png
+
+   In-band SNDR against input level, model at tt with its noise on (``make datasheet`` on commit
+   COMMIT). SNDR_TEXT
+
+First-integrator settling
+-------------------------
+
+.. figure:: int1_settling.png
+
+   First-integrator error in the held integrating phase at ss, 1.62 V and 0 C: x1 against its own
+   final value 1.5 µs later, in percent of a full DAC step (schematic, ``doc/settle_trace.sp``, a copy
+   of the ``settle`` bench that writes x1, ``make datasheet`` on commit COMMIT). SETTLE_TEXT
+
+Layout
+------
+
+.. figure:: dsm_int1_layout.png
+
+   The first integrator's layout, drawn by ``make layout`` from the kit's device generators, with its
+   capacitors in one common-centroid array of unit MIM capacitors and a ring of dummies.
+
+Notes
+-----
 
 Crossings
----------
+~~~~~~~~~
 
 Each block's shortest bench was run once at the crossings of the specification's ranges with
 ``make crossings`` (``crossings/run.py`` on the configuration ``crossings/crossings.toml``, schematic,
@@ -213,9 +568,64 @@ start device. The table gives every row that the benches judge there.
      - dc mean error 0 to 0.0125 FS, taps 6.1 mV and 6.5 mV, rail margin 0.40 V and 0.52 V
      - output_common_mode 135 mV and 128 mV against 50 mV (pending)
 
-The quiescent current after trim moved by -6.7% to +9.9% from target over the crossings (reported,
-no limit). At ss and tt the ``pd`` bench read 1.5 nA to 1.7 nA, which signoff did not judge because a
-value that small looked to it like a missing unit prefix; the row's own corner, ff at 1.98 V and
-70 C, reads 0.003 µA and is judged. The input common mode charges Cs1 by 30 fC a cycle at ±25 mV,
-which the common-mode feedback turns into about 100 mV of output common mode; the loop still
-converts, but the row is open, as is the ff low-supply case.
+At ss and tt the ``pd`` bench read 1.5 nA to 1.7 nA, which signoff did not judge because a value that
+small looked to it like a missing unit prefix; the row's own corner, ff at 1.98 V and 70 C, reads
+0.003 µA and is judged. The input common mode charges Cs1 by 30 fC a cycle at ±25 mV, which the
+common-mode feedback turns into about 100 mV of output common mode; the loop still converts, but the
+row is open, as is the ff low-supply case.
+
+Transistor record
+~~~~~~~~~~~~~~~~~
+
+``make record`` runs the whole transistor-level modulator at tt for 300 plus 8192 cycles with a
+-6 dBFS tone at 1875 Hz, outside CI. On commit e19b65e (schematic, trap at reltol 1e-3 and trtol 7)
+it read an in-band SNDR of 64.6 dB and a floor of -81.4 dBFS a bin, against 101.9 dB for the ideal
+loop on the same record. ``make spectrum`` on commit 7b364ba (schematic, tt, 3.7 minutes of one core)
+ran the fitted model with its noise off on the same tone and read 94.5 dB and -111.3 dBFS a bin. The
+30 dB between the two is the first integrator's third-order distortion, which the linear model does
+not have. An earlier record on commit 06aafd2 at trtol 20 read 50.3 dB, because the simulator flipped
+the quantizer's bit latch numerically in a few percent of the cycles; the benches now run at trtol 7.
+ngspice's devices are silent in transient, so a transistor record shows shaping and distortion, not
+noise.
+
+First integrator's pole above 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's fit reads a first-integrator pole of 1.0119 at tt, 1.0116 at ss and 1.0177 at ff: about
+1% of x1 reaches Ci1 again each cycle with its own sign. The transistor record confirms it at tt, where
+x1 follows x1(k+1) = 1.0122 x1(k) + 0.2491 (u - v), and the whole excess appears between the end of
+the integrating phase and the next clk fall, when the amplifier is cut and the outputs float. In the
+model at tt the pole costs 5.6 dB of the noiseless dynamic range and 5.7 dB of the noiseless SNDR at
+-6 dBFS. Keeping the amplifier on until phi2d falls took a third of it away in a scratch run; that
+change is not landed.
+
+Third-order distortion
+~~~~~~~~~~~~~~~~~~~~~~
+
+In the transistor record the third harmonic is at -71.0 dBFS and carries most of the in-band noise
+and distortion (-70.6 dBFS). The first integrator's own error each cycle, referred to the input,
+holds the same harmonic at -71.1 dBFS, so the first integrator makes it. A fit of its steps to powers
+of x1 gives cubic terms of -0.0118 and +0.0238 per V² in the two phases. The model is linear, so its
+SNDR at -6 dBFS leaves this distortion out, and a transistor-level SNDR near 65 dB at -6 dBFS is the
+better expectation for large signals until it is fixed.
+
+Flicker noise
+~~~~~~~~~~~~~
+
+The noise deck estimates 27.6 µV in the band at tt from the first amplifier and the phase-2
+switches, against 6.6 µV of flicker and 5 µV of thermal noise in the noise budget. At 1 kHz each NMOS
+input device gives 65 nV/√Hz on the voltage across Ci1 and each PMOS 13 nV/√Hz, so the NMOS flicker
+noise sets the floor. The estimate gives the switched bias no credit for flicker noise, because the
+device models do not remember being switched off, so the real floor may be lower, but nothing on this
+page shows it.
+
+Curves
+------
+
+``make datasheet`` (``doc/plots.py``) draws the four curves above from fresh runs: the model bench at
+tt, the ``iq`` bench at trim codes 0, 4, 8, 12 and 15 at tt, ss and ff (27 C, 1.8 V), and the settling
+trace deck at ss and 0 C through the scratch configuration ``doc/curves.toml``. It marks the sign-off
+figures on them from the sign-off run's ``build/signoff/dsm/spec/values.csv``, and stops with an error
+if that file is missing. Name another file, or several separated by commas, with ``VALUES=path``, and
+read every code with ``TRIM_CODES=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15``. RUN_TIME
+The layout picture comes from ``make layout``.

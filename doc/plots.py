@@ -19,11 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "loop"))
 sys.path.insert(0, str(ROOT / "model"))
 
-import matplotlib  # noqa: E402
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 import simulate  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -55,6 +50,17 @@ class CurveError(RuntimeError):
 
 def log(text):
     print(text, flush=True)
+
+
+def pyplot():
+    """Return matplotlib's pyplot on a file-only backend."""
+    # Import it here, so that the tests of the readers below run without matplotlib.
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
 
 
 # Read the sign-off figures
@@ -123,7 +129,7 @@ def run_signoff(arguments, folder, description):
 
 
 def parse_log(path, names):
-    """Return the named 'name = number' figures of a log; each must appear once or more."""
+    """Return the named 'name = number' figures of a log; each must appear and be finite."""
     path = Path(path)
     if not path.is_file():
         raise CurveError(f"{path}: no log")
@@ -137,6 +143,9 @@ def parse_log(path, names):
     missing = [name for name in names if name not in figures]
     if missing:
         raise CurveError(f"{path}: no {', '.join(missing)}")
+    bad = [name for name in names if not np.isfinite(figures[name])]
+    if bad:
+        raise CurveError(f"{path}: {', '.join(bad)} not finite")
     return figures
 
 
@@ -169,6 +178,7 @@ def tone_record(parameters, folder, level_dbfs, name):
 
 def draw_spectrum(bits, figures, path):
     """Draw the model's spectrum at -6 dBFS from the model bench's own record."""
+    plt = pyplot()
     record = bits[RECORD_SETTLE:]
     power = spectrum.spectrum(record)
     frequency = np.arange(len(power)) * spectrum.CLOCK_HZ / len(record)
@@ -193,6 +203,7 @@ def draw_spectrum(bits, figures, path):
 
 def draw_sndr(levels, sndr, figures, signoff, path):
     """Draw SNDR against input level with the dynamic-range line of the specification."""
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     axes.plot(levels, sndr, "o-", ms=3, color="tab:blue", label="model at tt, this run")
     span = np.array([-100.0, 0.0])
@@ -291,6 +302,7 @@ def read_iq(folder):
 
 def iq_curve(output, signoff, codes, reuse, jobs):
     """Read the quiescent current at each code at 27 C and 1.8 V, per corner, and draw it."""
+    plt = pyplot()
     folder = output / "iq"
     if not reuse:
         run_signoff([CONFIG, "iq", "--corner", ",".join(CORNERS), "--samples", "0", "-j", str(jobs),
@@ -329,6 +341,7 @@ def iq_curve(output, signoff, codes, reuse, jobs):
 
 def settling_curve(output, signoff, reuse):
     """Run the settling trace deck at ss, 0 C and draw x1's error in the held integrating phase."""
+    plt = pyplot()
     folder = output / "settle"
     if not reuse:
         run_signoff([CURVES_CONFIG, "settle_trace", "--corner", "ss", "--samples", "0", "--at", "temp=0"],

@@ -338,11 +338,43 @@ and its devices are silent in transient and do not remember being switched off.
      - met
 
 Runs made after the sign-off run moved some figures on the current cells. Each first-integrator
-common-mode capacitor is now two array units (200 fF), and ``signoff sim signoff/dsm.toml trim settle
---samples 0`` on commit 4d525f4 (schematic) read a settling error of 0.0286% at 0 C and 0.0300% at
-70 C (ss, 1.62 V), with the quiescent current after trim at ERROR_RANGE. The model bench and the agree
-bench at tt on commit adc6f5b read dr_db 87.6 dB, sndr_db 81.8 dB and mean_delta 0.0125 FS. The
-sign-off run that the README names next replaces the whole table.
+common-mode capacitor is now two array units (200 fF), and
+``signoff sim signoff/dsm.toml trim settle --samples 0`` on commit 4d525f4 (schematic, 12 CPU-minutes)
+read a settling error of 0.0286% at 0 C and 0.0300% at 70 C (ss, 1.62 V), a trimmed quiescent
+current error of +0.59% at tt, +3.40% at ss and -2.28% at ff at code 8, and a stack margin of
+-590 mV. ``signoff sim signoff/dsm.toml model --samples 0`` on the same commit (11 CPU-minutes) read
+these model figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, commit 4d525f4)
+     - tt
+     - ss
+     - ff
+   * - dr_db
+     - 87.6 dB
+     - 88.6 dB
+     - 86.8 dB
+   * - sndr_db, -6 dBFS
+     - 81.8 dB
+     - 82.5 dB
+     - 80.7 dB
+   * - noiseless_dr_db
+     - 98.1 dB
+     - 104.3 dB
+     - 94.6 dB
+   * - int1_pole
+     - 1.0116
+     - 1.0116
+     - 1.0175
+   * - amplifier_in_band_uv (estimate from ``.noise``)
+     - 28.6 µV
+     - 26.7 µV
+     - 31.5 µV
+
+After main's 200 fF common-mode capacitors were merged, the agree bench at tt (commit adc6f5b)
+read mean_delta 0.0125 FS. The sign-off run that the README names next replaces the whole table above.
 
 Unmet and pending rows
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -401,13 +433,16 @@ you can step through the codes in one power-up as long as clk runs between readi
 The target moved once in design, from 24 µA to 42 µA, when the first-integrator amplifier grew from
 10 µA to about 18 µA a side to meet settling (see the design notes). It is one constant for every
 corner, kept as ``target_ua`` in ``benches/iq.sp``. Each step of the code moves the replica current
-by 6.25% of iref, and the supply current by about IQ_STEP.
+by 6.25% of iref, and the supply current by about 2.5 µA, 6% of the target (``make datasheet``, tt).
 
 .. figure:: iq_trim.png
 
    Quiescent supply current against trim code at tt, ss and ff, clk held low, 27 C and 1.8 V
-   (schematic, ``iq`` bench at each code, ``make datasheet`` on commit COMMIT). The band is the
-   target ± 10%, and the crosses are the trimmed readings of the trim bench at each corner's code.
+   (schematic, ``iq`` bench at codes 0, 4, 8, 12 and 15, ``make datasheet`` on the cells of commit
+   4d525f4). The band is the target ± 10%, and the crosses are the trimmed readings of the trim bench
+   at each corner's code from the values file (for this picture,
+   ``signoff sim signoff/dsm.toml trim settle --samples 0`` on the same cells). Code 8 reads
+   42.25 µA at tt, 43.43 µA at ss and 41.04 µA at ff.
 
 Untrimmed spread and drift
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -502,12 +537,20 @@ minutes on 2 cores).
 .. figure:: model_spectrum.png
 
    Model spectrum at tt, -6 dBFS at 1015.6 Hz, 2^17 cycles with a Hann window (model fitted on the
-   schematic, the model bench's own record, ``make datasheet`` on commit COMMIT). SPECTRUM_TEXT
+   schematic, the model bench's own record, ``make datasheet`` on the cells of commit 4d525f4).
+   The in-band SNDR is 81.8 dB and the in-band floor -111.8 dBFS a bin (39 Hz bins); above 10 kHz
+   the quantization noise rises at 40 dB a decade.
 
 .. figure:: model_sndr.png
 
-   In-band SNDR against input level, model at tt with its noise on (``make datasheet`` on commit
-   COMMIT). SNDR_TEXT
+   In-band SNDR against input level, model at tt with its noise on, tone at 1015.6 Hz (``make
+   datasheet`` on the cells of commit 4d525f4). The model's parameters are read from the model
+   bench's log, which prints four digits, and its rerun at -6 dBFS reads 81.9 dB against the bench's
+   81.8 dB. SNDR rises with the level from 8.0 dB at -80 dBFS to a peak of 84.9 dB at -2 dBFS; at
+   0 dBFS the loop overloads (-12 dB). The dashed line is the specification's 90 dB dynamic range,
+   and the crosses are the values file's dr_db less 60 dB and sndr_db at tt (for this picture,
+   ``signoff sim signoff/dsm.toml model --samples 0`` on the same cells). The model is linear, so it
+   leaves out the first integrator's third-order distortion (see Notes).
 
 First-integrator settling
 -------------------------
@@ -516,7 +559,11 @@ First-integrator settling
 
    First-integrator error in the held integrating phase at ss, 1.62 V and 0 C: x1 against its own
    final value 1.5 µs later, in percent of a full DAC step (schematic, ``doc/settle_trace.sp``, a copy
-   of the ``settle`` bench that writes x1, ``make datasheet`` on commit COMMIT). SETTLE_TEXT
+   of the ``settle`` bench that writes x1, ``make datasheet`` on the cells of commit 4d525f4). The
+   error ends the phase at 0.0285% against the specification's 0.05% (the ``settle`` bench itself
+   reads 0.0286%, the cross), and it decays with one time constant of 10.5 ns from 1% to 0.1%, above
+   the 7.5 ns that the plan budgeted. The error crosses 0.05% about 6 ns before the phase ends, so a
+   shorter clk low time than 48% of the period leaves little margin.
 
 Layout
 ------
@@ -626,6 +673,14 @@ Curves
 tt, the ``iq`` bench at trim codes 0, 4, 8, 12 and 15 at tt, ss and ff (27 C, 1.8 V), and the settling
 trace deck at ss and 0 C through the scratch configuration ``doc/curves.toml``. It marks the sign-off
 figures on them from the sign-off run's ``build/signoff/dsm/spec/values.csv``, and stops with an error
-if that file is missing. Name another file, or several separated by commas, with ``VALUES=path``, and
-read every code with ``TRIM_CODES=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15``. RUN_TIME
+if that file is missing. No whole sign-off run of this tree was at hand for the committed pictures,
+so their values files were those of ``signoff sim`` runs of the trim, settle and model benches on
+the same cells, named in each caption; rerun ``make datasheet`` after the sign-off run to mark its
+figures instead. Name another file, or several separated by commas, with ``VALUES=path``, and
+read every code with ``TRIM_CODES=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15``. ``--reuse`` (run
+``python3 doc/plots.py --reuse``) redraws from the runs already in ``build/datasheet``. The run that
+made the committed pictures took 8.8 minutes and 12.5 CPU-minutes on 2 cores (model bench 3.1
+minutes, 15 ``iq`` runs 4.2 minutes, settling trace 1.3 minutes) and was redrawn with ``--reuse`` to
+add -2 and -1 dBFS to the level sweep and the time constant to the settling plot. Each picture is
+under 50 kB.
 The layout picture comes from ``make layout``.

@@ -34,7 +34,7 @@ IQ_DECK = ROOT / "benches" / "iq.sp"
 RECORD_CYCLES = 1 << 17
 RECORD_SETTLE = 1024
 TONE_BIN = 26
-LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -10, -6, -3, 0)
+LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -10, -6, -3, -2, -1, 0)
 SPECIFICATION_DR_DB = 90.0
 SETTLING_LIMIT_PCT = 0.05
 TRIM_WINDOW_PCT = 10.0
@@ -122,8 +122,13 @@ def run_signoff(arguments, folder, description):
     output = result.stdout + result.stderr
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "datasheet.log").write_text(output)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row it prints is missed, such as dynamic_range; the figures that the
+    # curves read must still be in the run's logs, and their readers fail if they are not.
+    if result.returncode not in (0, 1):
         raise CurveError(f"{description} failed (exit {result.returncode}): {output.strip()[-600:]}")
+    if result.returncode == 1:
+        log("  signoff sim exit 1, a printed row is missed: " + "; ".join(
+            line for line in output.splitlines() if line.startswith("row ") and " missed" in line))
     log(f"  done in {time.time() - started:.0f} s")
     return output
 
@@ -210,9 +215,9 @@ def draw_sndr(levels, sndr, figures, signoff, path):
     axes.plot(span, span + SPECIFICATION_DR_DB, "--", color="0.5", lw=0.8,
               label=f"dynamic range {SPECIFICATION_DR_DB:.0f} dB (specification)")
     axes.plot([-60.0, -6.0], [signoff["dynamic_range"] - 60.0, signoff["sndr_peak"]], "x", color="tab:red",
-              ms=7, label="sign-off run at tt (dr_db - 60 dB, sndr_db)")
+              ms=7, label="values.csv at tt (dr_db - 60 dB, sndr_db)")
     axes.set_xlim(-90, 2)
-    axes.set_ylim(-5, 100)
+    axes.set_ylim(-20, 100)
     axes.set_xlabel("Input level (dBFS)")
     axes.set_ylabel("SNDR in 10 kHz (dB)")
     axes.set_title(f"Model at tt, tone at 1015.6 Hz: dr_db {figures['dr_db']:.1f} dB", fontsize=9)
@@ -323,7 +328,7 @@ def iq_curve(output, signoff, codes, reuse, jobs):
         trimmed = target * (1 + pick_value(signoff, "iq_trimmed", corner) / 100)
         axes.plot([picked[corner]], [trimmed], "x", ms=8, color=COLOURS[corner])
         log(f"  {corner}: " + ", ".join(f"code {code} {readings[code]:.2f} uA" for code in sorted(readings)))
-    axes.plot([], [], "x", color="0.3", label="trimmed, sign-off run")
+    axes.plot([], [], "x", color="0.3", label="trimmed, values.csv")
     axes.set_xlabel("Trim code")
     axes.set_ylabel("Quiescent supply current (µA)")
     axes.set_title("clk held low, 27 C, 1.8 V, schematic", fontsize=9)
@@ -362,12 +367,20 @@ def settling_curve(output, signoff, reuse):
     since_ns = (time_s[held] - figures["step_time_s"]) * 1e9
     signoff_pct = pick_value(signoff, "settling", "ss", temp=0.0)
 
+    # Fit the settling time constant between 1% and 0.1% of the step
+    tail = (error_pct < 1.0) & (error_pct > 0.1)
+    if np.sum(tail) < 5:
+        raise CurveError("the settling trace has fewer than 5 points between 1% and 0.1% of the step")
+    slope = np.polyfit(since_ns[tail], np.log(error_pct[tail]), 1)[0]
+    tau_ns = -1.0 / slope
+    log(f"settling time constant between 1% and 0.1%: {tau_ns:.2f} ns")
+
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     axes.semilogy(since_ns, np.maximum(error_pct, 1e-5), color="tab:blue", lw=0.9,
-                  label=f"x1 error, this run ({figures['error_pct']:.4f}% at the phase end)")
+                  label=f"x1 error, this run ({figures['error_pct']:.4f}% at the phase end, τ {tau_ns:.1f} ns)")
     axes.axhline(SETTLING_LIMIT_PCT, color="tab:red", ls="--", lw=0.8, label="limit 0.05% (specification)")
     axes.plot([since_ns[-1]], [signoff_pct], "x", color="tab:red", ms=8,
-              label=f"sign-off run, {signoff_pct:.4f}%")
+              label=f"values.csv, {signoff_pct:.4f}%")
     axes.set_xlabel("Time from the clk fall (ns)")
     axes.set_ylabel("|x1 - final| / step (%)")
     axes.set_ylim(1e-4, 200)
@@ -377,7 +390,7 @@ def settling_curve(output, signoff, reuse):
     figure.tight_layout()
     figure.savefig(DOC / "int1_settling.png", dpi=DPI)
     plt.close(figure)
-    log(f"wrote doc/int1_settling.png: {figures['error_pct']:.4f}% at the phase end, sign-off run "
+    log(f"wrote doc/int1_settling.png: {figures['error_pct']:.4f}% at the phase end, values.csv "
         f"{signoff_pct:.4f}%")
     return figures
 

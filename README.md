@@ -116,7 +116,7 @@ way are in `doc/design_notes.rst`.
 ## Tools
 
 You need ngspice 45, Icarus Verilog 13 (`iverilog` and `vvp`), Python 3 with numpy and pytest, and `signoff`,
-the project's sign-off command.
+the project's sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`).
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
 
@@ -144,7 +144,10 @@ A whole `.ci/run` on a clean clone of commit fff63e7 took 14.5 minutes on 8 core
 and prints its in-band SNDR, the count of integrating phases without a transfer and the ideal loop's
 SNDR on the same record; it runs outside CI. `make crossings` runs each block's shortest bench at the
 crossings of the supply, temperature, passive and input common-mode ranges, also outside CI.
-`make bench BENCH=settle CORNER=ss` runs one bench at one corner. `.ci/run` is the CI job: it
+`make bench BENCH=settle CORNER=ss` runs one bench at one corner. `make datasheet` draws the
+datasheet's curves into `doc/` from fresh runs of the model, the `iq` bench and a settling trace, and
+marks the sign-off run's figures on them from `build/signoff/dsm/spec/values.csv`, so run the sign-off
+first (or name another values file with `VALUES=path`). `.ci/run` is the CI job: it
 installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/`
 and prints `signoff/pending`.
 

@@ -75,7 +75,7 @@ Pins
      - Differential input, common mode (vrefp + vrefn)/2 ± 25 mV, full scale ±(vrefp - vrefn)
    * - vrefp, vrefn
      - input
-     - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider (40 kΩ) draws about 25 µA
+     - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider (30 kΩ) draws about 33 µA
        from it and nothing from vdd, also in power-down
    * - iref
      - input
@@ -459,7 +459,7 @@ Power-down and wake-up
 With pd high every phase and latch is low, the amplifier supply switches are open, the mirrors are
 off, vbn is at vss and vbp at vdd, the virtual grounds are tied to vx and the outputs to vcm, and bs
 is 0. The supply current is then 0.003 µA at ff, 1.98 V and 70 C (pd_current row, schematic). The
-vcm and vx divider stays on and draws about 25 µA from vrefp, not from vdd. The level-shift
+vcm and vx divider stays on and draws about 33 µA from vrefp, not from vdd. The level-shift
 capacitors float in power-down and leak towards the rails.
 
 Release pd while clk runs. The bias generator boosts vbn and vbp until both reach their levels and

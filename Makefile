@@ -6,7 +6,7 @@ VIN ?= 0.5
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all main test coefficients trim signoff bench crossings record spectrum model datasheet layout layout-picture clean
+.PHONY: all main test coefficients trim signoff bench crossings record spectrum model datasheet layout extracted layout-picture clean
 
 all: test main
 
@@ -66,6 +66,11 @@ clean:
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dsm_int1.tcl </dev/null
+
+# Extract the drawn first integrator and merge its fingers for the whole-modulator runs
+extracted: layout
+	signoff extract signoff/dsm_int1.toml dsm_int1
+	$(PYTHON) layout/merge_fingers.py build/extracted/dsm_int1.spice build/extracted/dsm_int1_merged.spice
 
 # Write the committed picture of the first integrator's layout
 layout-picture: layout

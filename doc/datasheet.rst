@@ -549,8 +549,8 @@ minutes on 2 cores).
    81.8 dB. SNDR rises with the level from 8.0 dB at -80 dBFS to a peak of 84.9 dB at -2 dBFS; at
    0 dBFS the loop overloads (-12 dB). The dashed line is the specification's 90 dB dynamic range,
    and the crosses are the values file's dr_db less 60 dB and sndr_db at tt (for this picture,
-   ``signoff sim signoff/dsm.toml model --samples 0`` on the same cells). The model is linear, so it
-   leaves out the first integrator's third-order distortion (see Notes).
+   ``signoff sim signoff/dsm.toml model --samples 0`` on the same cells). The model is linear; the
+   third harmonic of the reltol 1e-3 transistor record comes from the simulator (see Notes).
 
 First-integrator settling
 -------------------------
@@ -629,8 +629,10 @@ Transistor record
 it read an in-band SNDR of 64.6 dB and a floor of -81.4 dBFS a bin, against 101.9 dB for the ideal
 loop on the same record. ``make spectrum`` on commit 7b364ba (schematic, tt, 3.7 minutes of one core)
 ran the fitted model with its noise off on the same tone and read 94.5 dB and -111.3 dBFS a bin. The
-30 dB between the two is the first integrator's third-order distortion, which the linear model does
-not have. An earlier record on commit 06aafd2 at trtol 20 read 50.3 dB, because the simulator flipped
+30 dB between the two is a third harmonic that the simulator's tolerance makes: two 4096-cycle
+records with the tone at 3750 Hz on the same cells read 73.3 dB at reltol 1e-3 and 91.0 dB at reltol
+1e-4 (ideal loop 97.5 dB), with the third harmonic at -71.1 dBFS and -97.3 dBFS (README, "Transistor
+record"). An earlier record on commit 06aafd2 at trtol 20 read 50.3 dB, because the simulator flipped
 the quantizer's bit latch numerically in a few percent of the cycles; the benches now run at trtol 7.
 ngspice's devices are silent in transient, so a transistor record shows shaping and distortion, not
 noise.
@@ -649,12 +651,12 @@ change is not landed.
 Third-order distortion
 ~~~~~~~~~~~~~~~~~~~~~~
 
-In the transistor record the third harmonic is at -71.0 dBFS and carries most of the in-band noise
-and distortion (-70.6 dBFS). The first integrator's own error each cycle, referred to the input,
-holds the same harmonic at -71.1 dBFS, so the first integrator makes it. A fit of its steps to powers
-of x1 gives cubic terms of -0.0118 and +0.0238 per V² in the two phases. The model is linear, so its
-SNDR at -6 dBFS leaves this distortion out, and a transistor-level SNDR near 65 dB at -6 dBFS is the
-better expectation for large signals until it is fixed.
+In the transistor record at reltol 1e-3 the third harmonic is at -71.0 dBFS and carries most of the
+in-band noise and distortion (-70.6 dBFS), and the first integrator's own error each cycle, referred
+to the input, holds the same harmonic. It is the simulator's: the same cells at reltol 1e-4 put the
+third harmonic at -97.3 dBFS and read 91.0 dB in-band SNDR on a 4096-cycle record (README,
+"Transistor record"). The model's linear SNDR at -6 dBFS is therefore the expectation; a full
+8192-cycle record at reltol 1e-4 (about three hours of one core) has not been run.
 
 Flicker noise
 ~~~~~~~~~~~~~

@@ -858,7 +858,11 @@ output through Mpc and -26 fF and -27 fF through the two common-mode switches on
 change is not landed: it loads phi2d and phi2d_b with the supply switches' gates, so the clock
 generator's drivers and the timing rows have to be redone with it, and the pole alone does not close
 the dynamic range, which the first amplifier's flicker noise sets (see "Flicker noise of the first
-amplifier" under Model).
+amplifier" under Model). Nor does it move the third harmonic: two 4096-cycle records at tt with a -6 dBFS tone
+at 2500 Hz (``signoff sim signoff/dsm.toml record --at record_cycles=4096 --at tone_hz=2500``, about
+36 minutes each, schematic, commit 4d525f4 and the same cells with the supply switches on phi2d) read
+the third harmonic at -70.1 dBFS and -69.9 dBFS. The bench's post script refuses a tone in bin 2 of a
+4096-cycle record, so both figures were read from the record files with ``loop/spectrum.py``.
 
 Model
 =====
@@ -918,6 +922,13 @@ fit of the phase-1 move and of the phase-2 step to powers of x1 gives cubic term
 at 94.5 dB and -111.3 dBFS a bin against the record's 64.6 dB and -81.4 dBFS a bin, and the
 difference is this distortion. A cubic term in the model would need a step deck with a wider
 and denser spread of levels than its nine steps a run.
+
+The distortion is the simulator's, not the circuit's. Two 4096-cycle records on the same cells (tt,
+schematic, commit e19b65e, tone at 3750 Hz in bin 3) read the third harmonic at -71.1 dBFS at the
+configuration's reltol 1e-3 and at -97.3 dBFS at reltol 1e-4, and the in-band SNDR at 73.3 dB and
+91.0 dB against 97.5 dB for the ideal loop (README, "Transistor record"). The pole above 1 is not:
+a scratch copy of the ``dc`` bench at reltol 1e-4 (tt, vin = 0.5, commit e19b65e) reads Ci1's charge
+growing by 1.21% of x1 a cycle over the hold, against 1.23% at reltol 1e-3.
 
 Flicker noise of the first amplifier
 ------------------------------------

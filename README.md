@@ -65,23 +65,39 @@ output_common_mode row and are on the pending list: an input common mode of 0.77
 
 ### Transistor record
 
-`make record` on commit 06aafd2 (common mode and decision path repaired, tt, schematic, trap at
-reltol 1e-3 and trtol 20) took 36.6 minutes of one core and read:
+`make record` on commit e19b65e (tt, schematic, trap at reltol 1e-3 and trtol 7, common-mode
+capacitors of 150 fF) took 65.7 minutes of one core and read:
 
 | Figure | Transistors | Ideal loop, same record |
 |---|---|---|
-| In-band SNDR, -6 dBFS at 1875 Hz, Hann window | 50.3 dB | 101.9 dB |
-| Integrating phases without a transfer (smallest x1 step) | 0 of 8192 (117 mV) | |
+| In-band SNDR, -6 dBFS at 1875 Hz, Hann window | 64.6 dB | 101.9 dB |
+| In-band noise and distortion | -70.6 dBFS | |
+| Third harmonic (bins 8 to 10, 5625 Hz) | -71.0 dBFS | |
+| The other nine noise bins | -81.2 dBFS | |
+| Integrating phases without a transfer (smallest x1 step) | 0 of 8192 (123 mV) | |
 
-The 80 dB target is not met by that record, and the simulator's tolerance set its floor: at trtol 20
-the bit latch of the quantizer flipped numerically in a few percent of the cycles, and each phase's
-x1 step carried a white residual of 1.6 mV rms. Shorter records of 300 plus 512 cycles on the final
-cells gave a residual of 1.12 mV rms at reltol 1e-3 and trtol 20, 0.137 mV at reltol 1e-3 and trtol 7
-(7.1 minutes) and 0.016 mV at reltol 1e-4 and trtol 7 (16.5 minutes), so the residual follows the
-tolerance, not the circuit. 0.137 mV a cycle corresponds to about 80 dB, so the benches now run at
-trtol 7. A full record at trtol 7 needs about 75 minutes of one core; the one started on commit
-9bd01dc stopped at the bench's 60-minute limit, now raised to 150 minutes, so no full record at trtol 7
-exists yet.
+Unlike the earlier record at trtol 20 (50.3 dB on commit 06aafd2, a white floor from bits that the
+bit latch lost numerically), this record loses no bit, and its in-band error is mostly the third
+harmonic of the tone: without it the record would read 75.2 dB. The simulator's tolerance sets both.
+Two shorter records on the same cells, 300 plus 4096 cycles with the tone in bin 3 (3750 Hz, so its
+third harmonic falls just above the band), differ only in reltol:
+
+| Record, tt, schematic, commit e19b65e | reltol 1e-3 | reltol 1e-4 |
+|---|---|---|
+| In-band SNDR (ideal loop on the same record: 97.5 dB) | 73.3 dB | 91.0 dB |
+| Third harmonic, 11.25 kHz | -71.1 dBFS | -97.3 dBFS |
+| Noise floor in the band | -85.3 dBFS a bin | -103.0 dBFS a bin |
+| Time, one core | 41.5 min | 97.3 min |
+
+The first is `signoff sim signoff/dsm.toml record --corner tt --samples 0 --at record_cycles=4096
+--at tone_hz=3750`; the second is the same run of a copy of `benches/record.sp` with `.option
+num_threads=1 method=trap reltol=1e-4 trtol=7` after its include line. At reltol 1e-4 the transistor
+record reads 91.0 dB, above the 80 dB target, so the configuration's reltol 1e-3, which the rows
+need for their run time, is what holds the full record at 64.6 dB. The first integrator's pole above
+1 (about 1.012, see the datasheet's notes) does not come from the tolerance: a `dc` run at reltol
+1e-4 reads it as well. A record with the drawn first integrator was not run in this session: with
+Magic's extraction a whole-modulator run took 2.4 times as long as on the schematic, which would
+have needed about two and a half hours of one core.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating sequence, the trim procedure and
 the crossings. The design review table is `doc/design_review.rst` and the design failures met on the

@@ -864,6 +864,22 @@ at 2500 Hz (``signoff sim signoff/dsm.toml record --at record_cycles=4096 --at t
 the third harmonic at -70.1 dBFS and -69.9 dBFS. The bench's post script refuses a tone in bin 2 of a
 4096-cycle record, so both figures were read from the record files with ``loop/spectrum.py``.
 
+Run time with the drawn first integrator
+----------------------------------------
+
+With the drawn first integrator in the whole-modulator configuration, ``.ci/run`` on a clean clone
+of commit 9ac4d11 took 44.5 minutes and 274 CPU-minutes on 8 cores, against 14.5 minutes and 88
+CPU-minutes before: Magic extracts every finger as a device, 366 transistors where the schematic has
+70, and a ``dc`` run took 3.6 minutes instead of 1.5 minutes. ``layout/merge_fingers.py`` (``make
+extracted``) writes the same netlist with each device's fingers merged back (nets, finger width and
+length kept, junctions summed); a ``dc`` run on it took 2.0 minutes and read the same mean error,
+78.1 µW against 78.1 µW and a common mode within 1 mV. It is not in the configuration yet: with it,
+``make trim`` picked code 7 at ss (40.75 µA, -3.0%, against +4.4% at code 8), and at code 7 the drawn
+first integrator settles to 0.071% at ss and 70 C against 0.05%. The ss reading at code 8 sits within
+0.3% of the midpoint between two codes, so the two netlists pick different codes there, and the
+settling margin at ss and 70 C is smaller than one trim step of current. The configuration keeps
+Magic's netlist, on which the search keeps code 8 at ss.
+
 Model
 =====
 

@@ -131,8 +131,8 @@ way are in `doc/design_notes.rst`.
 
 ## Tools
 
-You need ngspice 45, Icarus Verilog 13 (`iverilog` and `vvp`), Python 3 with numpy and pytest, and `signoff`,
-the project's sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`).
+You need ngspice 45, Icarus Verilog 13 (`iverilog` and `vvp`), Magic with the kit's sky130A set-up
+(`$PDK_ROOT`), Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. `make datasheet` also needs matplotlib (`python3 -m pip install matplotlib`).
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
 
@@ -151,11 +151,18 @@ Pass the project's own tests:
 One whole-modulator DC run (45 µs of transient, 323 transistors) takes about 2 minutes of ngspice
 time at tt with the trapezoidal method at reltol 1e-3 and trtol 7. Do not loosen trtol: at trtol 20 the
 simulator stepped 0.6 ns across the quantizer's bit latch and flipped it (see the design notes).
-A whole `.ci/run` on a clean clone of commit fff63e7 took 14.5 minutes on 8 cores and 88 CPU-minutes
-(`time` around `.ci/run`, with one other ngspice run on the machine); on 2 cores expect about
-50 minutes.
+A whole `.ci/run` on a clean clone of commit 94ebbda, with the drawn first integrator in the
+whole-modulator runs, took 36.8 minutes on 8 cores and 246 CPU-minutes (`time` around `.ci/run`,
+with one other ngspice run on the machine), above the 30 minutes and 200 CPU-minutes aimed at; on
+2 cores expect about two hours. It ended SIGNOFF OPEN for signoff/dsm.toml (wakeup 7.5 to 11.2 µs,
+dynamic_range 88.1 to 89.3 dB from the model, stack_margin -590 mV, all pending) and SIGNOFF PASS
+for signoff/dsm_int1.toml. The design notes ("Run time with the drawn first integrator") say why
+and how the finger merge of `make extracted` would cut it.
 
-`make trim` searches the trim code at each process corner and rewrites `trim/codes.spice`.
+`make layout` draws the first integrator in Magic (`layout/dsm_int1.tcl`) and `make extracted`
+also extracts it; `doc/layout.rst` describes the drawn block and its sign-off,
+`signoff run signoff/dsm_int1.toml`. `make trim` searches the trim code at each process corner and
+rewrites `trim/codes.spice`.
 `make record` runs the whole modulator at tt for 300 plus 8192 cycles with a -6 dBFS tone at 1875 Hz
 and prints its in-band SNDR, the count of integrating phases without a transfer and the ideal loop's
 SNDR on the same record; it runs outside CI. `make crossings` runs each block's shortest bench at the

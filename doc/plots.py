@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "loop"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import fit  # noqa: E402
 import simulate  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -40,7 +41,6 @@ SETTLING_LIMIT_PCT = 0.05
 TRIM_WINDOW_PCT = 10.0
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 DPI = 100
 
 
@@ -138,20 +138,10 @@ def parse_log(path, names):
     path = Path(path)
     if not path.is_file():
         raise CurveError(f"{path}: no log")
-    figures = {}
-    for match in filter(None, map(FIGURE.match, path.read_text().splitlines())):
-        if match.group(1) in names:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise CurveError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise CurveError(f"{path}: no {', '.join(missing)}")
-    bad = [name for name in names if not np.isfinite(figures[name])]
-    if bad:
-        raise CurveError(f"{path}: {', '.join(bad)} not finite")
-    return figures
+    try:
+        return fit.parse_figures(path.read_text(), names, source=str(path))
+    except fit.FitError as error:
+        raise CurveError(str(error)) from None
 
 
 # Model curves

@@ -8,17 +8,29 @@
 * Bring the input value into the control section
 vvin_probe vin_probe 0 {vin}
 
-.save v(bs) v(vdd) v(vin_probe) i(vsupply)
+.save v(bs) v(vdd) v(vin_probe) i(vsupply) i(vrefp_source) i(vrefn_source) i(vbench) v(vrefp) v(vrefn) v(iref)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) v(xdut.vx) v(vrefp_bench) v(vrefn_bench)
 .tran 24.4140625n 44.85u
 
 .control
 run
 
-* Average supply power over the counting window
+* Average the power of every pin over the counting window
+* A source that delivers current reads negative, so each pin's power is its voltage times the
+* negated reading; vrefn takes the divider's current back and counts negative.
+let refp_power = -v(vrefp)*i(vrefp_source)
+let refn_power = -v(vrefn)*i(vrefn_source)
+let iref_power = -v(iref)*i(vbench)
 meas tran supply_current avg i(vsupply) from=13.57422e-6 to=44.82422e-6
+meas tran refp_average avg refp_power from=13.57422e-6 to=44.82422e-6
+meas tran refn_average avg refn_power from=13.57422e-6 to=44.82422e-6
+meas tran iref_average avg iref_power from=13.57422e-6 to=44.82422e-6
 let supply = v(vdd)[0]
-let power = -supply*supply_current*1e6
+let supply_power = -supply*supply_current*1e6
+let reference_power = (refp_average + refn_average + iref_average)*1e6
+let power = supply_power + reference_power
+echo "supply_power_uw = $&supply_power"
+echo "reference_power_uw = $&reference_power"
 let vin = v(vin_probe)[0]
 set supply_value = "$&supply"
 set vin_value = "$&vin"

@@ -135,15 +135,16 @@ echo "iq_p_ua = $&iq_p_ua"
 echo "iq_n_ua = $&iq_n_ua"
 
 * Read the stack margins at the held end
-* Each margin is |Vds| - |Vdsat| from the device's own model, in mV. The header and footer carry the
-* same current at every output level, and so do the sources of the cascodes, so only the cascodes'
-* drain voltages follow the output: Mpc is read at the top of the swing and Mnc at the bottom.
+* Each margin is |Vds| - |Vdsat| from the device's own model, in mV. The sources of the cascodes carry
+* the same current at every output level, so only the cascodes' drain voltages follow the output:
+* Mpc is read at the top of the swing and Mnc at the bottom.
 let top = v(mark_top)[0]
 let bottom = v(mark_bottom)[0]
 meas tran outp_held find v(x1p) at=$&final_time
 meas tran outn_held find v(x1n) at=$&final_time
 let stack_margin_mv = 1e6
-let amplifier_margin_mv = 1e6
+let header_drop_mv = 0
+let footer_drop_mv = 0
 foreach side p n
   strcmp match $side p
   if $match = 0
@@ -151,14 +152,26 @@ foreach side p n
   else
     let out_held = outn_held
   end
-  foreach device head p pc nc n foot
+
+  * Read the supply switches' drop
+  * The header and footer are switches in triode by design, so their drop counts in the headroom
+  * and not in the margin.
+  meas tran header_vds find @m.xsense_{$side}.xmhead.msky130_fd_pr__pfet_01v8[vds] at=$&final_time
+  meas tran footer_vds find @m.xsense_{$side}.xmfoot.msky130_fd_pr__nfet_01v8[vds] at=$&final_time
+  let header_mv = 1000*abs(header_vds)
+  let footer_mv = 1000*abs(footer_vds)
+  echo "header_drop_{$side}_mv = $&header_mv"
+  echo "footer_drop_{$side}_mv = $&footer_mv"
+  if header_mv > header_drop_mv
+    let header_drop_mv = header_mv
+  end
+  if footer_mv > footer_drop_mv
+    let footer_drop_mv = footer_mv
+  end
+
+  * Read the amplifying devices' margins
+  foreach device p pc nc n
     set type = nfet
-    set label = m$device
-    strcmp match $device head
-    if $match = 0
-      set type = pfet
-      set label = header
-    end
     strcmp match $device p
     if $match = 0
       set type = pfet
@@ -166,10 +179,6 @@ foreach side p n
     strcmp match $device pc
     if $match = 0
       set type = pfet
-    end
-    strcmp match $device foot
-    if $match = 0
-      set label = footer
     end
     meas tran vds_held find @m.xsense_{$side}.xm{$device}.msky130_fd_pr__{$type}_01v8[vds] at=$&final_time
     meas tran vdsat_held find @m.xsense_{$side}.xm{$device}.msky130_fd_pr__{$type}_01v8[vdsat] at=$&final_time
@@ -183,22 +192,14 @@ foreach side p n
       let vds_swing = abs(vds_held) - (out_held - bottom)
     end
     let margin_mv = 1000*(vds_swing - abs(vdsat_held))
-    echo "margin_{$label}_{$side}_mv = $&margin_mv"
+    echo "margin_m{$device}_{$side}_mv = $&margin_mv"
     if margin_mv < stack_margin_mv
       let stack_margin_mv = margin_mv
     end
-    strcmp match $device head
-    if $match <> 0
-      strcmp match $device foot
-      if $match <> 0
-        if margin_mv < amplifier_margin_mv
-          let amplifier_margin_mv = margin_mv
-        end
-      end
-    end
   end
 end
+echo "header_drop_mv = $&header_drop_mv"
+echo "footer_drop_mv = $&footer_drop_mv"
 echo "stack_margin_mv = $&stack_margin_mv"
-echo "amplifier_margin_mv = $&amplifier_margin_mv"
 .endc
 .end

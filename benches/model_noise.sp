@@ -87,9 +87,13 @@ echo "state_dc_v = $&state_dc"
 echo "output_dc_v = $&output_dc"
 echo "virtual_dc_v = $&virtual_dc"
 echo "vx_dc_v = $&vx_dc"
-noise v(state) vinp_source dec 20 1 100g
+noise v(state) vinp_source dec 20 1 100g 1
 setplot noise1
 wrdata noise_state.txt onoise_spectrum
+
+* Keep each device's spectrum, so that fit.py can chop the amplifiers' share
+set filetype=ascii
+write noise_state.raw
 
 * Sample in phase 1
 alterparam phase = 1

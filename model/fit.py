@@ -215,6 +215,96 @@ def per_cycle_rms(in_band_power, osr=OSR):
     return math.sqrt(in_band_power * osr)
 
 
+def chopped_in_band_power(frequency, density, low=BAND_LOW_HZ, band=BAND_HZ, clock=CLOCK_HZ, osr=OSR):
+    """Return the in-band power of a sampled noise whose sign alternates every cycle.
+
+    The chopper shifts the sampled spectrum by half the clock: the part that was in the band leaves
+    it, and the part around clock/2 enters it. What lies above folds evenly, as without the chopper.
+    """
+    half = clock / 2
+    return (in_band_of_sampled(frequency, density, low, band, osr)
+            - integrate(frequency, density, low, band)
+            + integrate(frequency, density, half - band, half + band) * (1 - 1 / osr))
+
+
+def read_raw(path):
+    """Return the vectors of an ngspice ASCII raw file of one real plot as {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no raw file written")
+    lines = path.read_text().splitlines()
+    try:
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise FitError(f"{path}: not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[first:values_at]]
+    numbers = []
+    for line in lines[values_at + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers.append(float(words[-1]))
+        except ValueError:
+            raise FitError(f"{path}: garbled value line {line!r}") from None
+    if len(numbers) != points * len(names) or not names:
+        raise FitError(f"{path}: {len(numbers)} values for {points} points of {len(names)} vectors")
+    table = np.array(numbers).reshape(points, len(names))
+    return {name.lower(): table[:, k] for k, name in enumerate(names)}
+
+
+# The amplifier devices of the first integrator, by the nets of their channel. Each amplifier keeps
+# its side's node names; the chopper moves them between the sides, so their noise is what it chops.
+# A role with one net is the cascode, whose other end is an output; roles are tried in this order.
+AMPLIFIER_ROLES = (
+    ("header", "vdd", "header"),
+    ("mp", "header", "pcascode"),
+    ("mn", "ncascode", "footer"),
+    ("footer", "footer", "vss"),
+    ("mpc", "pcascode", None),
+    ("mnc", "ncascode", None),
+)
+
+
+def amplifier_devices(netlist, cell="dsm_int1"):
+    """Return {instance: role_side} for the amplifier devices of a cell, found by their nets."""
+    devices, inside = {}, False
+    for line in Path(netlist).read_text().splitlines():
+        text = line.strip()
+        if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
+            inside = True
+        elif re.match(r"^\.ends", text, re.I):
+            inside = False
+        elif inside and re.search(r"\ssky130_fd_pr__[np]fet_01v8\b", text, re.I):
+            words = text.split()
+            channel = {words[1].lower(), words[3].lower()}
+            found = [f"{role}_{side}" for role, one, other in AMPLIFIER_ROLES for side in ("p", "n")
+                     if all((net if net in ("vdd", "vss") else f"{net}_{side}") in channel
+                            for net in (one, other) if net)]
+            if found:
+                devices[words[0].lower()] = found[0]
+    roles = set(devices.values())
+    missing = [f"{role}_{side}" for role, _, _ in AMPLIFIER_ROLES for side in ("p", "n")
+               if f"{role}_{side}" not in roles]
+    if missing:
+        raise FitError(f"{netlist}: no amplifier device for {', '.join(missing)} in {cell}")
+    return devices
+
+
+def amplifier_spectra(vectors, devices, instance="xint1"):
+    """Return {role_side: density in V^2/Hz} summed over each role's devices (fingers)."""
+    spectra = {}
+    for name, role in devices.items():
+        key = next((vector for vector in vectors
+                    if re.fullmatch(rf"onoise[._]m\.{instance}\.{re.escape(name)}\.msky130_fd_pr__[np]fet_01v8", vector)), None)
+        if key is None:
+            raise FitError(f"no noise vector for amplifier device {name} ({role})")
+        spectra[role] = spectra.get(role, 0.0) + vectors[key] ** 2
+    return spectra
+
+
 # Read capacitors from the netlist
 
 # A drawn cell's extracted netlist renumbers its devices and has no wire estimates, so its units
@@ -289,8 +379,12 @@ def sum_gain(netlist):
     return feedback / (total + netlist_wire(netlist, "dsm_ffsum", "cwire_yp"))
 
 
-def fit_noise(directory, output, temperature_c, netlist, a1):
-    """Return the noise figures from the noise deck's spectra, all input-referred and differential."""
+def fit_noise(directory, output, temperature_c, netlist, a1, chopping):
+    """Return the noise figures from the noise deck's spectra, all input-referred and differential.
+
+    The model takes the chopped estimate of the amplifiers' noise where the step decks saw the chopper
+    toggle, and the unchopped one where they did not.
+    """
     cs1 = parse_figures(output, ["cs1_f"], "model_noise")["cs1_f"]
     if cs1 <= 0.0:
         raise FitError(f"model_noise: Cs1 of {cs1} F")
@@ -299,6 +393,19 @@ def fit_noise(directory, output, temperature_c, netlist, a1):
     # Amplifier and phase-2 switches, from the noise left on Ci1
     state = read_spectrum(Path(directory) / "noise_state.txt")
     amplifier_in_band = in_band_of_sampled(*state) / a1**2
+
+    # Split the amplifiers' own noise from the switches' and chop it
+    vectors = read_raw(Path(directory) / "noise_state.raw")
+    frequency = vectors["frequency"]
+    if not np.allclose(frequency, state[0]):
+        raise FitError("noise_state.raw and noise_state.txt differ in frequency")
+    spectra = amplifier_spectra(vectors, amplifier_devices(netlist))
+    amplifier = sum(spectra.values())
+    switches = np.maximum(state[1] - amplifier, 0.0)
+    chopped_in_band = (in_band_of_sampled(frequency, switches)
+                       + chopped_in_band_power(frequency, amplifier)) / a1**2
+    densities = {role: math.sqrt(np.exp(np.interp(math.log(1e3), np.log(frequency), np.log(np.maximum(density, 1e-300)))))
+                 for role, density in spectra.items()}
 
     # Sampling capacitors, from the phase-1 voltages they hold
     sample_total = integrate(*read_spectrum(Path(directory) / "noise_sample.txt"))
@@ -320,8 +427,13 @@ def fit_noise(directory, output, temperature_c, netlist, a1):
         "sample_noise_v": math.sqrt(sample_total),
         "level_shift_noise_v": math.sqrt(shift_total),
         "ktc_noise_v": math.sqrt(sample_total + shift_total),
-        "amplifier_in_band_v": math.sqrt(amplifier_in_band),
-        "amplifier_noise_v": per_cycle_rms(amplifier_in_band),
+        "unchopped_in_band_v": math.sqrt(amplifier_in_band),
+        "chopped_in_band_v": math.sqrt(chopped_in_band),
+        "amplifier_in_band_v": math.sqrt(chopped_in_band if chopping else amplifier_in_band),
+        "amplifier_noise_v": per_cycle_rms(chopped_in_band if chopping else amplifier_in_band),
+        "own_in_band_v": math.sqrt(in_band_of_sampled(frequency, amplifier) / a1**2),
+        "noise_gain": referral,
+        "densities_1khz": densities,
         "sampled_in_band_v": math.sqrt((sample_total + shift_total) / OSR),
     }
 
@@ -410,7 +522,8 @@ def fit(directory, header, netlist, temperature_c, noise=True, log=print):
             "* PROBES": places, "* PROBE_SUM": sums, ".param load_c": f".param load_c = {load:.6e}"})
         output = run_deck(text, directory, "model_noise", log)
         figures["noisy_resistors"] = check_resistor_noise(output, netlist_resistors(netlist))
-        noise_figures = fit_noise(directory, output, temperature_c, netlist, parameters.a1)
+        noise_figures = fit_noise(directory, output, temperature_c, netlist, parameters.a1,
+                                  figures.get("int1_chopping", 0.0) > 0.5)
         figures.update(noise_figures)
         parameters.ktc_noise_v = noise_figures["ktc_noise_v"]
         parameters.amplifier_noise_v = noise_figures["amplifier_noise_v"]
@@ -438,7 +551,13 @@ def report(parameters, figures, log=print):
         log(f"level_shift_noise_uv = {figures['level_shift_noise_v'] * 1e6:.4g}")
         log(f"ktc_noise_uv = {parameters.ktc_noise_v * 1e6:.4g}")
         log(f"amplifier_noise_uv = {parameters.amplifier_noise_v * 1e6:.4g}")
+        log(f"unchopped_in_band_uv = {figures['unchopped_in_band_v'] * 1e6:.4g}")
+        log(f"chopped_in_band_uv = {figures['chopped_in_band_v'] * 1e6:.4g}")
         log(f"amplifier_in_band_uv = {figures['amplifier_in_band_v'] * 1e6:.4g}")
+        log(f"amplifier_own_in_band_uv = {figures['own_in_band_v'] * 1e6:.4g}")
+        log(f"noise_gain = {figures['noise_gain']:.4g}")
+        for role, density in sorted(figures["densities_1khz"].items()):
+            log(f"density_1khz_{role}_nv = {density * 1e9:.4g}")
         log(f"sampled_in_band_uv = {figures['sampled_in_band_v'] * 1e6:.4g}")
 
 

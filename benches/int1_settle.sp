@@ -8,6 +8,15 @@
 * The integrating window, from a select closing to phi2 opening, is 88.8 ns, what dsm_clkgen gives at
 * ss at 0 C and at 70 C (clkq bench), 2.8 ns above the specification's 86 ns floor. With an 86.6 ns
 * window the drawn block read 0.0194% at 0 C and 0.0512% at 70 C.
+* The amplifier's supply phase phi2a rises with phi2 and falls 20 ns after phi2d, what dsm_clkgen is
+* to give at ss; the selects open after phi2a and phase 1 begins after them, and chop toggles 3 ns
+* into each phase 1, so the chopper's switches are in the path in every cycle.
+* code_offset is added to the corner's trim code, so that a row can hold the settling at the code
+* below the picked one, which production trim can land on.
+* The bench also prints the smallest drain-source margin (Vds - Vdsat) of the amplifying devices (Mp,
+* Mpc, Mnc and Mn) over the output swing at -2 dBFS, and beside it the drop across the supply
+* switches, which are in triode by design. Both read copies of the amplifier's devices driven from
+* the block's own nets (benches/int1_sense.spice), which work on the extracted layout too.
 * Run at reltol 1e-5 and trtol 7, as the settle bench is: the figure resolves 0.05% of a 0.25 V step.
 .option num_threads=1 method=gear reltol=1e-5 trtol=7
 
@@ -23,24 +32,30 @@
 .param end_rise = {first_rise + all_cycles*period}
 .param final_at = {end_rise + 1.5u}
 .param decisions = {(all_cycles - 1 - quiet_cycles)/2}
+.param code_offset = 0
+.param chop_run = 1
 
 * Drive supply, references and reference current
 .include benches/pin_drivers.spice
 
 * Time the phases from each clk edge
-* phi2 opens 0.3 ns after clk rises and phi2d 1.3 ns after; phi1 closes 3.3 ns after clk rises,
-* 2 ns behind phi2d. phi1 opens 0.3 ns after clk falls and phi1d 1.3 ns after; phi2 closes 3.8 ns
-* after clk falls, phi2d 4.8 ns after, and each select 0.45 ns behind phi2d.
-.param phi1_on = 3.3n
+* phi2 opens 0.3 ns after clk rises, phi2d 1.3 ns after and phi2a 20 ns behind phi2d; each select
+* opens 0.3 ns behind phi2a, and phi1 closes 2 ns behind the selects. phi1 opens 0.3 ns after clk
+* falls and phi1d 1.3 ns after; phi2 and phi2a close 3.8 ns after clk falls, phi2d 4.8 ns after, and
+* each select 0.45 ns behind phi2d. chop toggles 3 ns after phi1 closes.
+.param phi2a_delay = 20n
+.param phi1_on = {1.3n + phi2a_delay + 0.3n + 2n}
 .param phi1_off = {high + 0.3n}
-.param phi1d_on = 4.3n
+.param phi1d_on = {phi1_on + 1n}
 .param phi1d_off = {high + 1.3n}
 .param phi2_on = {high + 3.8n}
 .param phi2_off = {period + 0.3n}
 .param phi2d_on = {high + 4.8n}
 .param phi2d_off = {period + 1.3n}
 .param select_on = {phi2d_on + 0.45n}
-.param select_off = {phi2d_off + 0.3n}
+.param phi2a_off = {phi2d_off + phi2a_delay}
+.param select_off = {phi2a_off + 0.3n}
+.param chop_on = {phi1_on + 3n}
 
 * Make phase 1 in every cycle
 vphi1 phi1 0 PULSE(0 {vdd} {first_rise + phi1_on} {edge} {edge} {phi1_off - phi1_on - edge} {period} {all_cycles})
@@ -52,6 +67,15 @@ vphi2_train phi2_train 0 PULSE(0 {vdd} {first_rise + phi2_on} {edge} {edge} {phi
 vphi2_hold phi2 phi2_train PWL(0 0 {last_rise + phi2_on} 0 {last_rise + phi2_on + edge} {vdd})
 vphi2d_train phi2d_train 0 PULSE(0 {vdd} {first_rise + phi2d_on} {edge} {edge} {phi2d_off - phi2d_on - edge} {period} {all_cycles - 1})
 vphi2d_hold phi2d phi2d_train PWL(0 0 {last_rise + phi2d_on} 0 {last_rise + phi2d_on + edge} {vdd})
+vphi2a_train phi2a_train 0 PULSE(0 {vdd} {first_rise + phi2_on} {edge} {edge} {phi2a_off - phi2_on - edge} {period} {all_cycles - 1})
+vphi2a_hold phi2a phi2a_train PWL(0 0 {last_rise + phi2_on} 0 {last_rise + phi2_on + edge} {vdd})
+
+* Toggle chop in every phase 1, or hold it low with chop_run = 0
+* chop must stop with the clock: a toggle in the held phase 2 swaps the amplifier inputs while the
+* amplifiers drive, which moved x1 by 0.3 mV in the first version of this bench. The train toggles
+* in every cycle but the last, and the last toggle comes from its own source.
+vchop_train chop_train 0 PULSE(0 {chop_run*vdd} {first_rise + chop_on} {edge} {edge} {period - edge} {2*period} {floor(all_cycles/2)})
+vchop_last chop chop_train PWL(0 0 {last_rise + chop_on} 0 {last_rise + chop_on + edge} {chop_run*vdd*(all_cycles - 2*floor(all_cycles/2))})
 
 * Select the references after the quiet cycles
 * selp in every other cycle from the first decision, seln in the cycles between, and the last selp
@@ -66,14 +90,15 @@ bphi1_b phi1_b 0 V = {vdd} - v(phi1)
 bphi1d_b phi1d_b 0 V = {vdd} - v(phi1d)
 bphi2_b phi2_b 0 V = {vdd} - v(phi2)
 bphi2d_b phi2d_b 0 V = {vdd} - v(phi2d)
+bphi2a_b phi2a_b 0 V = {vdd} - v(phi2a)
+bchop_b chop_b 0 V = {vdd} - v(chop)
 bselp_b selp_b 0 V = {vdd} - v(selp)
 bseln_b seln_b 0 V = {vdd} - v(seln)
 
 * Stand in for the bias replica
 * The same devices and resistors as the replica in cells/dsm_bias.spice (keep them equal), fed with
-* the replica current iref (8 + trim_code)/16, and the same 5.2 pF on vbn and vbp.
-.param replica_current = {iref*(8 + trim_code)/16}
-ireplica_n vdd vcasn {replica_current}
+* the replica current iref (8 + trim_code + code_offset)/16, and the same 5.2 pF on vbn and vbp.
+ireplica_n vdd vcasn {iref*(8 + trim_code + code_offset)/16}
 xrn1 vcasn resistor_n1 0 sky130_fd_pr__res_high_po w=0.35 l=76.1
 xrn2 resistor_n1 resistor_n2 0 sky130_fd_pr__res_high_po w=0.35 l=76.1
 xrn3 resistor_n2 resistor_n3 0 sky130_fd_pr__res_high_po w=0.35 l=76.1
@@ -87,7 +112,7 @@ xmpcr vbp vcasp mid_p vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 xrp1 vbp resistor_p1 0 sky130_fd_pr__res_high_po w=0.35 l=76.1
 xrp2 resistor_p1 resistor_p2 0 sky130_fd_pr__res_high_po w=0.35 l=76.1
 xrp3 resistor_p2 vcasp 0 sky130_fd_pr__res_high_po w=0.35 l=76.1
-ireplica_p vcasp 0 {replica_current}
+ireplica_p vcasp 0 {iref*(8 + trim_code + code_offset)/16}
 cbn vbn 0 5.2p
 cbp vbp vdd 5.2p
 ccasn vcasn 0 0.242p
@@ -122,14 +147,43 @@ rinn inn_bench inn 1k
 
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
++ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p x1n dsm_int1
+
+* Copy each amplifier's devices to read their margins
+* The extracted first integrator renumbers its devices, so the reads go to copies driven from each
+* amplifier's own nets.
+.include benches/int1_sense.spice
+xsense_p vdd 0 xint1.amp_out_p xint1.pgate_p xint1.pcascode_p xint1.header_p xint1.ncascode_p
++ xint1.ngate_p xint1.footer_p vcasp vcasn phi2a phi2a_b int1_sense
+xsense_n vdd 0 xint1.amp_out_n xint1.pgate_n xint1.pcascode_n xint1.header_n xint1.ncascode_n
++ xint1.ngate_n xint1.footer_n vcasp vcasn phi2a phi2a_b int1_sense
+
+* Set the output swing for the stack margin
+* loop/coefficients.py prints |x1| <= 0.456 FS differential at -2 dBFS, so each side swings 0.114 V
+* about vcm with FS = 1 V.
+.param swing = {0.456*(vrefp - vrefn)/4}
+vmark_top mark_top 0 {(vrefp + vrefn)/2 + swing}
+vmark_bottom mark_bottom 0 {(vrefp + vrefn)/2 - swing}
 
 * Mark the times of the last cycle
 vmark_step mark_step 0 {last_fall}
 vmark_end mark_end 0 {end_rise}
 vmark_final mark_final 0 {final_at}
 
-.save v(x1p) v(x1n) v(mark_step) v(mark_end) v(mark_final) v(vbn) v(vbp)
+.save v(x1p) v(x1n) v(mark_step) v(mark_end) v(mark_final) v(vbn) v(vbp) v(mark_top) v(mark_bottom)
++ v(xint1.amp_out_p) v(xint1.amp_out_n)
++ @m.xsense_p.xmhead.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmhead.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_p.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_p.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xsense_p.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_p.xmfoot.msky130_fd_pr__nfet_01v8[vds] @m.xsense_p.xmfoot.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_n.xmhead.msky130_fd_pr__pfet_01v8[vds] @m.xsense_n.xmhead.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_n.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xsense_n.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_n.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xsense_n.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_n.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.xsense_n.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xsense_n.xmfoot.msky130_fd_pr__nfet_01v8[vds] @m.xsense_n.xmfoot.msky130_fd_pr__nfet_01v8[vdsat]
 .tran 1n {final_at + 10n}
 
 .control
@@ -152,5 +206,68 @@ let step_v = x1_final - x1_begin
 let error_pct = 100*abs(x1_end - x1_final)/abs(step_v)
 echo "step_v = $&step_v"
 echo "error_pct = $&error_pct"
+
+* Read the stack margins at the held end
+* Each margin is |Vds| - |Vdsat| from the device's own model, in mV. Only the cascodes' drains follow
+* the output, so Mpc is read at the top of the swing and Mnc at the bottom, each shifted from its
+* amplifier's held output. The header and footer are switches, in triode by design: their drop is
+* printed as its own figure and not counted in the margin.
+let top = v(mark_top)[0]
+let bottom = v(mark_bottom)[0]
+let stack_margin_mv = 1e6
+let supply_drop_mv = 0
+foreach side p n
+  meas tran out_held find v(xint1.amp_out_{$side}) at=$&final_time
+  foreach device head p pc nc n foot
+    set type = nfet
+    strcmp match $device head
+    if $match = 0
+      set type = pfet
+    end
+    strcmp match $device p
+    if $match = 0
+      set type = pfet
+    end
+    strcmp match $device pc
+    if $match = 0
+      set type = pfet
+    end
+    meas tran vds_held find @m.xsense_{$side}.xm{$device}.msky130_fd_pr__{$type}_01v8[vds] at=$&final_time
+    meas tran vdsat_held find @m.xsense_{$side}.xm{$device}.msky130_fd_pr__{$type}_01v8[vdsat] at=$&final_time
+    let is_switch = 0
+    strcmp match $device head
+    if $match = 0
+      let is_switch = 1
+    end
+    strcmp match $device foot
+    if $match = 0
+      let is_switch = 1
+    end
+    if is_switch = 1
+      let drop_mv = 1000*abs(vds_held)
+      echo "drop_m{$device}_{$side}_mv = $&drop_mv"
+      if drop_mv > supply_drop_mv
+        let supply_drop_mv = drop_mv
+      end
+    else
+      let vds_swing = abs(vds_held)
+      strcmp match $device pc
+      if $match = 0
+        let vds_swing = abs(vds_held) - (top - out_held)
+      end
+      strcmp match $device nc
+      if $match = 0
+        let vds_swing = abs(vds_held) - (out_held - bottom)
+      end
+      let margin_mv = 1000*(vds_swing - abs(vdsat_held))
+      echo "margin_m{$device}_{$side}_mv = $&margin_mv"
+      if margin_mv < stack_margin_mv
+        let stack_margin_mv = margin_mv
+      end
+    end
+  end
+end
+echo "stack_margin_mv = $&stack_margin_mv"
+echo "supply_drop_mv = $&supply_drop_mv"
 .endc
 .end

@@ -1,11 +1,28 @@
 * First integrator
-.subckt dsm_int1 vdd vss inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd outp outn
+.subckt dsm_int1 vdd vss inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
++ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd outp outn
 * Samples inp/inn on Cs1 in phase 1 (bottom plate on phi1d, top plate at vx on phi1) and integrates
 * Cs1 (in - ref) into Ci1 in phase 2, so x1 = outp - outn moves by a1 (u - v), a1 = Cs1/Ci1 = 1/4.
 * The unit MIM is 7.07 x 7.07 um, about 100 fF: Cs1 = 12 units, Ci1 = 48 units, each common-mode
 * capacitor 2 units, so the drawn block is one array of equal units.
-* Each amplifier device is 20 fingers of the replica's width in dsm_bias, so a side draws 20 replica
-* currents (20 uA at 1 uA). Change the finger count, not the finger width: the kit bins by finger width.
+* Each amplifier device is 24 fingers of the replica's width in dsm_bias, so a side draws 24 replica
+* currents (24 uA at 1 uA). Change the finger count, not the finger width: the kit bins by finger width.
+* With the old drawn block's wire loads added, this schematic settled to 0.038% at ss 70 C one trim
+* code below the picked one with 20 fingers and to 0.011% with 24, and the old drawn block had read
+* 1.5 times its own schematic with those loads.
+* Chopper: the two amplifiers swap sides every cycle under chop, so each one's offset and flicker noise
+* reach the input with alternating sign, at fs/2. Amplifier p serves the p side while chop is low.
+* Its input (amp_in_p, the lower plate of its level-shift capacitors) joins a virtual ground through
+* an NMOS pair that chop switches in phase 1, while both virtual grounds are tied to vx. Its output
+* (amp_out_p) joins an integrator output through a transmission gate that is open for the whole of
+* phase 1 and closes for the new state only after phi1 opens, while both virtual grounds float: an
+* output exchange in phase 1 would change Ci1's charge, and an overlap would join outp to outn.
+* Draw each amplifier's gates and drains with their coupling to its own amp_in and amp_out only: a
+* capacitance from ngate_p or pgate_p to virtual_p, or from its drains to outp, feeds the wrong side
+* back while chop is high. The old drawn block's 57 fF and 117 fF from the gates to virtual_p, left
+* there, took the settling from 0.021% to 0.133%.
+* The supply switches follow phi2a, which stays high until the x1 switches outside have opened and
+* the amplifier has removed their charge; the selects open after it.
 * Ci1 has its bottom plate on the virtual ground: its parasitic costs less there in feedback factor
 * than it would cost on the output in load.
 * Common-mode feedback: two 200 fF capacitors on each virtual ground, gain 2 Ccm/Ci1 = 1/12 a cycle.
@@ -95,35 +112,35 @@ XCi_p_46 outp virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Ci1
 XCi_p_47 outp virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Ci1
 XCi_p_48 outp virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Ci1
 * Place level-shift capacitors, p side
-XClsn_p_1 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_2 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_3 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_4 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_5 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_6 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_7 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_8 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_9 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_p_10 ngate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsp_p_1 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_2 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_3 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_4 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_5 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_6 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_7 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_8 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_9 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_10 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_11 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_12 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_13 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_14 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_15 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_16 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_17 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_18 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_p_19 pgate_p virtual_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
+XClsn_p_1 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_2 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_3 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_4 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_5 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_6 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_7 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_8 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_9 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_p_10 ngate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsp_p_1 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_2 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_3 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_4 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_5 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_6 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_7 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_8 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_9 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_10 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_11 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_12 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_13 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_14 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_15 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_16 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_17 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_18 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_p_19 pgate_p amp_in_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
 * Charge level shift from bias, p side
 XMlsn_p ngate_p phi1 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small, charge injection on the gate
 XMlsn_dummy_p ngate_p phi1_b ngate_p vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as wide as XMlsn, takes back its charge
@@ -132,13 +149,13 @@ XMlsp_p_p pgate_p phi1_b vbp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1
 XMlsp_dummy_p_n pgate_p phi1_b pgate_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as XMlsp_p_n, takes back its charge
 XMlsp_dummy_p_p pgate_p phi1 pgate_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as wide as XMlsp_p_p, takes back its charge
 * Switch amplifier supply, p side
-XMhead_p header_p phi2_b vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.25 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.25, L 0.25 for power-down leakage
-XMfoot_p footer_p phi2 vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
+XMhead_p header_p phi2a_b vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.25 ad=6.96 as=7.54 pd=54.96 ps=59.54 nf=24 $ 24 replica fingers of 2/0.25, L 0.25 for power-down leakage
+XMfoot_p footer_p phi2a vss vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 ad=6.96 as=7.54 pd=54.96 ps=59.54 nf=24 $ 24 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
 * Amplify, cascoded inverter, p side
-XMp_p pcascode_p pgate_p header_p vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 ad=11.6 as=12.76 pd=85.8 ps=94.38 nf=20 $ 20 replica fingers of 4/0.5, weak inversion for gm/Id
-XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5
-XMnc_p outp vcasn ncascode_p vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=2.9 as=3.19 pd=25.8 ps=28.38 nf=20 $ 20 replica fingers of 1/0.5
-XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5, weak inversion for gm/Id
+XMp_p pcascode_p pgate_p header_p vdd sky130_fd_pr__pfet_01v8 W=96 L=0.5 ad=13.92 as=15.08 pd=102.96 ps=111.54 nf=24 $ 24 replica fingers of 4/0.5, weak inversion for gm/Id
+XMpc_p amp_out_p vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 ad=6.96 as=7.54 pd=54.96 ps=59.54 nf=24 $ 24 replica fingers of 2/0.5
+XMnc_p amp_out_p vcasn ncascode_p vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=3.48 as=3.77 pd=30.96 ps=33.54 nf=24 $ 24 replica fingers of 1/0.5
+XMn_p ncascode_p ngate_p footer_p vss sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=6.96 as=7.54 pd=54.96 ps=59.54 nf=24 $ 24 replica fingers of 2/0.5, weak inversion for gm/Id
 * Feed back common mode, p side
 XCcm_p_own_1 virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
 XCcm_p_own_2 virtual_p common_p_own sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
@@ -231,35 +248,35 @@ XCi_n_46 outn virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Ci1
 XCi_n_47 outn virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Ci1
 XCi_n_48 outn virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit of Ci1
 * Place level-shift capacitors, n side
-XClsn_n_1 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_2 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_3 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_4 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_5 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_6 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_7 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_8 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_9 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsn_n_10 ngate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against at most 0.19 pF of Mn gate
-XClsp_n_1 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_2 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_3 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_4 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_5 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_6 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_7 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_8 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_9 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_10 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_11 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_12 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_13 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_14 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_15 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_16 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_17 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_18 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
-XClsp_n_19 pgate_n virtual_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against at most 0.38 pF of Mp gate
+XClsn_n_1 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_2 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_3 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_4 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_5 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_6 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_7 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_8 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_9 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsn_n_10 ngate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.0 pF against 0.23 pF of Mn gate at full Cox WL, about half that near threshold
+XClsp_n_1 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_2 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_3 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_4 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_5 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_6 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_7 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_8 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_9 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_10 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_11 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_12 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_13 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_14 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_15 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_16 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_17 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_18 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
+XClsp_n_19 pgate_n amp_in_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, 1.9 pF against 0.46 pF of Mp gate at full Cox WL, about half that near threshold
 * Charge level shift from bias, n side
 XMlsn_n ngate_n phi1 vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small, charge injection on the gate
 XMlsn_dummy_n ngate_n phi1_b ngate_n vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as wide as XMlsn, takes back its charge
@@ -268,13 +285,13 @@ XMlsp_n_p pgate_n phi1_b vbp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1
 XMlsp_dummy_n_n pgate_n phi1_b pgate_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as XMlsp_n_n, takes back its charge
 XMlsp_dummy_n_p pgate_n phi1 pgate_n vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as wide as XMlsp_n_p, takes back its charge
 * Switch amplifier supply, n side
-XMhead_n header_n phi2_b vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.25 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.25, L 0.25 for power-down leakage
-XMfoot_n footer_n phi2 vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
+XMhead_n header_n phi2a_b vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.25 ad=6.96 as=7.54 pd=54.96 ps=59.54 nf=24 $ 24 replica fingers of 2/0.25, L 0.25 for power-down leakage
+XMfoot_n footer_n phi2a vss vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 ad=6.96 as=7.54 pd=54.96 ps=59.54 nf=24 $ 24 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
 * Amplify, cascoded inverter, n side
-XMp_n pcascode_n pgate_n header_n vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 ad=11.6 as=12.76 pd=85.8 ps=94.38 nf=20 $ 20 replica fingers of 4/0.5, weak inversion for gm/Id
-XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5
-XMnc_n outn vcasn ncascode_n vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=2.9 as=3.19 pd=25.8 ps=28.38 nf=20 $ 20 replica fingers of 1/0.5
-XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=5.8 as=6.38 pd=45.8 ps=50.38 nf=20 $ 20 replica fingers of 2/0.5, weak inversion for gm/Id
+XMp_n pcascode_n pgate_n header_n vdd sky130_fd_pr__pfet_01v8 W=96 L=0.5 ad=13.92 as=15.08 pd=102.96 ps=111.54 nf=24 $ 24 replica fingers of 4/0.5, weak inversion for gm/Id
+XMpc_n amp_out_n vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 ad=6.96 as=7.54 pd=54.96 ps=59.54 nf=24 $ 24 replica fingers of 2/0.5
+XMnc_n amp_out_n vcasn ncascode_n vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=3.48 as=3.77 pd=30.96 ps=33.54 nf=24 $ 24 replica fingers of 1/0.5
+XMn_n ncascode_n ngate_n footer_n vss sky130_fd_pr__nfet_01v8 W=48 L=0.5 ad=6.96 as=7.54 pd=54.96 ps=59.54 nf=24 $ 24 replica fingers of 2/0.5, weak inversion for gm/Id
 * Feed back common mode, n side
 XCcm_n_own_1 virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
 XCcm_n_own_2 virtual_n common_n_own sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ unit, two give 200 fF of common-mode feedback
@@ -292,4 +309,60 @@ XMcmo_n_cross_p common_n_cross phi2_b outp vdd sky130_fd_pr__pfet_01v8 W=16 L=0.
 XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_n outn pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_p outn pd_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
+* Chopper: gate the output swap with phase 1
+* straight closes amp_out_p to outp and amp_out_n to outn, cross closes them crossed. Each is
+* chop's state ANDed with phi1_b, so every output switch opens when phi1 closes and only the switches
+* of the present state close when phi1 opens; chop moves only while phi1 is high, so the two never
+* overlap. The PMOS are L 0.25 because each holds the full supply off in one state.
+XMstraight_nand_a straight_b phi1_b straight_series vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ series pull-down, twice the inverter's NMOS
+XMstraight_nand_b straight_series chop_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ series pull-down, twice the inverter's NMOS
+XMstraight_nand_c straight_b phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMstraight_nand_d straight_b chop_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMstraight_inv_n straight straight_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives about 20 fF of switch gates in 0.1 ns
+XMstraight_inv_p straight straight_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMcross_nand_a cross_b phi1_b cross_series vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ series pull-down, twice the inverter's NMOS
+XMcross_nand_b cross_series chop vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ series pull-down, twice the inverter's NMOS
+XMcross_nand_c cross_b phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMcross_nand_d cross_b chop vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMcross_inv_n cross cross_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives about 20 fF of switch gates in 0.1 ns
+XMcross_inv_p cross cross_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+
+* Chopper: swap the amplifier inputs
+* The nodes sit near vx, 0.4 V, so NMOS alone pass them with 1.2 V of gate drive at 1.62 V. Each
+* switch is in series with the level-shift capacitors and the gates behind them, about 0.5 pF: 700 ohm
+* at ss 0 C makes a pole near 0.35 ns, against a settling loop near 10 ns.
+XMswap_in_p_straight amp_in_p chop_b virtual_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 700 ohm at ss 0 C, a 0.35 ns pole with the gate side
+XMswap_in_p_cross amp_in_p chop virtual_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 700 ohm at ss 0 C, a 0.35 ns pole with the gate side
+XMswap_in_n_straight amp_in_n chop_b virtual_n vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 700 ohm at ss 0 C, a 0.35 ns pole with the gate side
+XMswap_in_n_cross amp_in_n chop virtual_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 700 ohm at ss 0 C, a 0.35 ns pole with the gate side
+
+* Chopper: swap the amplifier outputs
+* The cascoded amplifier is a current source and the switch passes only its net output current, not
+* the quiescent current, so the switch's resistance moves amp_out and leaves outp's settling nearly
+* untouched. At ss, 0 C and 1.62 V a 2 um gate is 2 kohm at 0.6 V but 38 kohm at 0.8 V and 120 kohm
+* at 0.9 V, since both devices sit near threshold at mid-rail; it conducts more as the step current
+* drops a voltage across it. 4 um gates settled worse (0.0137% against 0.0111% at ss 70 C one code
+* below the picked one, with the old drawn block's wire loads), since their junctions load the output.
+* The NMOS and PMOS are equally wide so that their channel charges cancel at mid-rail.
+XMswap_out_p_straight_n amp_out_p straight outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
+XMswap_out_p_straight_p amp_out_p straight_b outp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
+XMswap_out_p_cross_n amp_out_p cross outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
+XMswap_out_p_cross_p amp_out_p cross_b outn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
+XMswap_out_n_straight_n amp_out_n straight outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
+XMswap_out_n_straight_p amp_out_n straight_b outn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
+XMswap_out_n_cross_n amp_out_n cross outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
+XMswap_out_n_cross_p amp_out_n cross_b outp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
+* Take back the output switches' charge
+* An output switch opens at the start of phase 1, while the virtual grounds are tied and the output
+* floats on Ci1, so the charge that it leaves on the output stays in x1. Nearly all of it goes to the
+* output's 4.8 pF rather than to amp_out's 50 fF, so each dummy on the output side is as wide as its
+* switch and turns on as the switch turns off.
+XMswap_dummy_p_straight_n outp straight_b outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the switch, takes back its charge
+XMswap_dummy_p_straight_p outp straight outp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the switch, takes back its charge
+XMswap_dummy_p_cross_n outp cross_b outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the switch, takes back its charge
+XMswap_dummy_p_cross_p outp cross outp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the switch, takes back its charge
+XMswap_dummy_n_straight_n outn straight_b outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the switch, takes back its charge
+XMswap_dummy_n_straight_p outn straight outn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the switch, takes back its charge
+XMswap_dummy_n_cross_n outn cross_b outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the switch, takes back its charge
+XMswap_dummy_n_cross_p outn cross outn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the switch, takes back its charge
 .ends dsm_int1

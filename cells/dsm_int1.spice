@@ -310,20 +310,27 @@ XMpdg_n virtual_n pd vx vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XMpdo_n_n outn pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ slow reset is fine
 XMpdo_n_p outn pd_b vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 2x n width for mobility
 * Chopper: gate the output swap with phase 1
-* straight closes amp_out_p to outp and amp_out_n to outn, cross closes them crossed. Each is
-* chop's state ANDed with phi1_b, so every output switch opens when phi1 closes and only the switches
-* of the present state close when phi1 opens; chop moves only while phi1 is high, so the two never
-* overlap. The PMOS are L 0.25 because each holds the full supply off in one state.
-XMstraight_nand_a straight_b phi1_b straight_series vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ series pull-down, twice the inverter's NMOS
-XMstraight_nand_b straight_series chop_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ series pull-down, twice the inverter's NMOS
-XMstraight_nand_c straight_b phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
-XMstraight_nand_d straight_b chop_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+* straight closes amp_out_p to outp and amp_out_n to outn, cross closes them crossed. Each is chop's
+* state ANDed with phi1_b and phi1d_b, so every output switch opens when phi1 closes, and only the
+* switches of the present state close, when phi1d opens. phi1d opens 1 ns after phi1, so the
+* virtual grounds already float when the outputs exchange: gated by phi1_b alone, the switches
+* closed within 0.1 ns of phi1 opening, while the top-plate switches still conducted, and x1 lost
+* 0.85% a cycle at ff. chop moves only while phi1 is high, so the two states never overlap.
+* The PMOS are L 0.25 because each holds the full supply off in one state.
+XMstraight_nand_a straight_b phi1_b straight_upper vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ three in series, three times the inverter's NMOS
+XMstraight_nand_b straight_upper phi1d_b straight_lower vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ three in series, three times the inverter's NMOS
+XMstraight_nand_c straight_lower chop_b vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ three in series, three times the inverter's NMOS
+XMstraight_nand_d straight_b phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMstraight_nand_e straight_b phi1d_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMstraight_nand_f straight_b chop_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
 XMstraight_inv_n straight straight_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives about 20 fF of switch gates in 0.1 ns
 XMstraight_inv_p straight straight_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
-XMcross_nand_a cross_b phi1_b cross_series vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ series pull-down, twice the inverter's NMOS
-XMcross_nand_b cross_series chop vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ series pull-down, twice the inverter's NMOS
-XMcross_nand_c cross_b phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
-XMcross_nand_d cross_b chop vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMcross_nand_a cross_b phi1_b cross_upper vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ three in series, three times the inverter's NMOS
+XMcross_nand_b cross_upper phi1d_b cross_lower vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ three in series, three times the inverter's NMOS
+XMcross_nand_c cross_lower chop vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ three in series, three times the inverter's NMOS
+XMcross_nand_d cross_b phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMcross_nand_e cross_b phi1d_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
+XMcross_nand_f cross_b chop vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
 XMcross_inv_n cross cross_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ drives about 20 fF of switch gates in 0.1 ns
 XMcross_inv_p cross cross_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ L 0.25 for power-down leakage
 

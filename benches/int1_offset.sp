@@ -2,7 +2,12 @@
 * The first integrator alone (benches/int1_drive.spice), with zero input, integrates a DAC pattern
 * whose sum is zero over every four cycles: vrefp, vrefn, vrefn, vrefp, so that x1 steps through
 * -0.25 V, 0, +0.25 V and 0 and its mean stays at 0, where the integrator's leak moves it least.
-* Whatever x1 gains over whole patterns is the input offset, a1 = 1/4 of it a cycle. The bench reads
+* Whatever x1 gains over whole patterns is the input offset, a1 = 1/4 of it a cycle. x1 is read
+* 0.5 ns before phi2a opens, while the amplifiers still drive: once phi2a has opened, the virtual
+* grounds float and carry the last select's charge, and outp - outn read 19 mV off the state with
+* the sign of the last bit (tt, schematic). The drift is read from the end of the first pattern to
+* the end of the last, after 16 quiet cycles, as in the settle bench, so that the output common mode
+* has settled. The bench reads
 * the drift once with chop held low by the phase drive and once with chop toggling in every phase 1,
 * in the same sample (mismatch keeps its draw across the two runs), and prints both input offsets in
 * mV and the held one over the chopped one. Run it with mismatch samples: with no mismatch both are
@@ -11,8 +16,8 @@
 .option num_threads=1 method=gear reltol=1e-5 trtol=7
 
 * Set the run
-.param quiet_cycles = 4
-.param patterns = 4
+.param quiet_cycles = 16
+.param patterns = 5
 .param all_cycles = {quiet_cycles + 4*patterns + 2}
 .param code_offset = 0
 .param chop_run = 0
@@ -36,12 +41,12 @@ xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi
 + phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p x1n dsm_int1
 
 * Mark the reading times
-* x1 is read 0.5 ns before phi1 closes, before the first pattern and after the last one.
-vmark_start mark_start 0 {first_rise + quiet_cycles*period + phi1_on - 0.5n}
-vmark_stop mark_stop 0 {first_rise + (quiet_cycles + 4*patterns)*period + phi1_on - 0.5n}
-vmark_cycles mark_cycles 0 {4*patterns}
+* x1 is read 0.5 ns before phi2a opens, after the first pattern and after the last one.
+vmark_start mark_start 0 {first_rise + (quiet_cycles + 4)*period + phi2a_off - period - 0.5n}
+vmark_stop mark_stop 0 {first_rise + (quiet_cycles + 4*patterns)*period + phi2a_off - period - 0.5n}
+vmark_cycles mark_cycles 0 {4*(patterns - 1)}
 
-.save v(x1p) v(x1n) v(mark_start) v(mark_stop) v(mark_cycles)
+.save v(x1p) v(x1n) v(chop) v(mark_start) v(mark_stop) v(mark_cycles)
 .tran 1n {end_rise}
 
 .control
@@ -61,6 +66,8 @@ foreach run held chopped
   * Read the drift over whole patterns
   meas tran x1_start find x1 at=$&start_time
   meas tran x1_stop find x1 at=$&stop_time
+  meas tran chop_peak max v(chop) from=$&start_time to=$&stop_time
+  echo "chop_peak_{$run}_v = $&chop_peak"
   let offset_mv = 1000*(x1_stop - x1_start)/cycles/0.25
   echo "offset_{$run}_mv = $&offset_mv"
 end

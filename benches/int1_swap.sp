@@ -4,7 +4,7 @@
 * and nothing should move x1. chop toggles in every phase 1, so each amplifier and its output node
 * change sides in every cycle, and an output exchange that reached Ci1 would shrink x1 by about
 * 2 C_o/Ci1 a cycle (design review R37). The bench reads x1 at the end of each amplifier phase,
-* after phi2a and the selects have opened and before phi1 closes, and prints the largest change from
+* 0.5 ns before phi2a opens, while the amplifiers still drive, and prints the largest change from
 * one cycle to the next over the held cycles, once with chop toggling (swap_step_mv) and once with it
 * held low (held_step_mv), and the largest difference between the two runs' changes
 * (swap_excess_mv), the swap's own part. Run it at ff, where the output switches are fastest and an
@@ -33,8 +33,10 @@ xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi
 + phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p x1n dsm_int1
 
 * Mark the reading times
-* x1 is read 0.5 ns before phi1 closes in cycle k, after the amplifier phase of cycle k - 1.
-vmark_read mark_read 0 {first_rise + phi1_on - 0.5n}
+* x1 is read 0.5 ns before phi2a opens in cycle k, at the end of the amplifier phase of cycle k - 1.
+* Once phi2a has opened, the virtual grounds float and carry the selects' charge, so outp - outn no
+* longer reads the state.
+vmark_read mark_read 0 {first_rise + phi2a_off - period - 0.5n}
 vmark_period mark_period 0 {period}
 vmark_first mark_first 0 {first_read}
 vmark_last mark_last 0 {all_cycles - 1}

@@ -13,10 +13,11 @@
 * into each phase 1, so the chopper's switches are in the path in every cycle.
 * code_offset is added to the corner's trim code, so that a row can hold the settling at the code
 * below the picked one, which production trim can land on.
-* The bench also prints the smallest drain-source margin (Vds - Vdsat) of the amplifying devices (Mp,
-* Mpc, Mnc and Mn) over the output swing at -2 dBFS, and beside it the drop across the supply
-* switches, which are in triode by design. Both read copies of the amplifier's devices driven from
-* the block's own nets (benches/int1_sense.spice), which work on the extracted layout too.
+* The bench also prints each amplifier's quiescent current at the held end, the smallest drain-source
+* margin (Vds - Vdsat) of the amplifying devices (Mp, Mpc, Mnc and Mn) over the output swing at
+* -2 dBFS, and beside it the drop across the supply switches, which are in triode by design. These
+* read copies of the amplifier's devices driven from the block's own nets (benches/int1_sense.spice),
+* which work on the extracted layout too.
 * Run at reltol 1e-5 and trtol 7, as the settle bench is: the figure resolves 0.05% of a 0.25 V step.
 .option num_threads=1 method=gear reltol=1e-5 trtol=7
 
@@ -68,6 +69,7 @@ vmark_final mark_final 0 {final_at}
 
 .save v(x1p) v(x1n) v(mark_step) v(mark_end) v(mark_final) v(vbn) v(vbp) v(mark_top) v(mark_bottom)
 + v(xint1.amp_out_p) v(xint1.amp_out_n)
++ @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id]
 + @m.xsense_p.xmhead.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmhead.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xsense_p.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
@@ -102,6 +104,15 @@ let step_v = x1_final - x1_begin
 let error_pct = 100*abs(x1_end - x1_final)/abs(step_v)
 echo "step_v = $&step_v"
 echo "error_pct = $&error_pct"
+
+* Report the quiescent current of each amplifier at the held end
+let quiet_from = final_time - 200e-9
+meas tran current_p avg @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] from=$&quiet_from to=$&final_time
+meas tran current_n avg @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id] from=$&quiet_from to=$&final_time
+let iq_p_ua = current_p*1e6
+let iq_n_ua = current_n*1e6
+echo "iq_p_ua = $&iq_p_ua"
+echo "iq_n_ua = $&iq_n_ua"
 
 * Read the stack margins at the held end
 * Each margin is |Vds| - |Vdsat| from the device's own model, in mV. Only the cascodes' drains follow

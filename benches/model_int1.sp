@@ -20,7 +20,7 @@
 
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
++ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p x1n dsm_int1
 * Load with the second integrator and the sum
 xint2 vdd 0 x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b pd x2p x2n dsm_int2
@@ -34,7 +34,7 @@ vmark_end mark_end 0 {end_rise}
 vmark_final mark_final 0 {end_rise + 1.5u}
 vmark_input mark_input 0 {u}
 
-.save v(x1p) v(x1n) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input)
+.save v(vdd) v(x1p) v(x1n) v(chop) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input)
 .tran 1n {end_rise + 1.5u + 10n}
 
 .control
@@ -46,13 +46,28 @@ let start_time = v(mark_start)[0]
 let cycles = 9
 
 * Read x1 at the end of each phase 2, 1 ns before the clk rise
+* Read chop there too and count its changes, so that the fit knows whether the chopper runs.
 let cycle = 0
+let chop_toggles = 0
+let chop_before = 0
 while cycle le cycles
   let read_time = start_time + cycle*period - 1e-9
   meas tran level find x1 at=$&read_time
+  meas tran chop_level find v(chop) at=$&read_time
   echo "level_$&cycle = $&level"
+  let chop_now = 0
+  if chop_level > v(vdd)[0]/2
+    let chop_now = 1
+  end
+  if cycle > 0
+    if chop_now <> chop_before
+      let chop_toggles = chop_toggles + 1
+    end
+  end
+  let chop_before = chop_now
   let cycle = cycle + 1
 end
+echo "chop_toggles = $&chop_toggles"
 
 * Read the held step as the settle bench does
 let step_time = v(mark_step)[0]

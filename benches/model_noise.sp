@@ -9,7 +9,7 @@
 .include benches/pin_drivers.spice
 .include benches/trim_pins.spice
 
-* Hold the phases of phase 2, selp closed
+* Hold the phases of phase 2, selp closed, chop low
 .param phase = 2
 .param phase2_level = {phase == 2 ? vdd : 0}
 .param phase1_level = {phase == 1 ? vdd : 0}
@@ -21,6 +21,10 @@ vphi2 phi2 0 {phase2_level}
 vphi2_b phi2_b 0 {vdd - phase2_level}
 vphi2d phi2d 0 {phase2_level}
 vphi2d_b phi2d_b 0 {vdd - phase2_level}
+vphi2a phi2a 0 {phase2_level}
+vphi2a_b phi2a_b 0 {vdd - phase2_level}
+vchop chop 0 0
+vchop_b chop_b 0 {vdd}
 vselp selp 0 {phase2_level}
 vselp_b selp_b 0 {vdd - phase2_level}
 vseln seln 0 0
@@ -38,7 +42,7 @@ xbias vdd 0 iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm 
 
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
++ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p x1n dsm_int1
 
 * Load x1 with the second integrator's Cs2 and the sum's Cf1, which fit.py sets from the cells
 .param load_c = 0.5p
@@ -64,8 +68,8 @@ lgate_p_n xint1.pgate_n vbp 1e10
 * Form the noise outputs
 bstate state 0 v = v(x1p) - v(xint1.virtual_p) - v(x1n) + v(xint1.virtual_n)
 bsample sample 0 v = v(xint1.bottom_p) - v(xint1.virtual_p) - v(xint1.bottom_n) + v(xint1.virtual_n)
-bshift_n shift_n 0 v = v(xint1.ngate_p) - v(xint1.virtual_p) - v(xint1.ngate_n) + v(xint1.virtual_n)
-bshift_p shift_p 0 v = v(xint1.pgate_p) - v(xint1.virtual_p) - v(xint1.pgate_n) + v(xint1.virtual_n)
+bshift_n shift_n 0 v = v(xint1.ngate_p) - v(xint1.amp_in_p) - v(xint1.ngate_n) + v(xint1.amp_in_n)
+bshift_p shift_p 0 v = v(xint1.pgate_p) - v(xint1.amp_in_p) - v(xint1.pgate_n) + v(xint1.amp_in_n)
 
 * Probe one Cs1 unit of each size, lines that fit.py writes
 * PROBES

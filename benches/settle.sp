@@ -33,15 +33,15 @@ vmark_bottom mark_bottom 0 {(vrefp + vrefn)/2 - swing}
 
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
++ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p x1n dsm_int1
 * Copy each side's amplifier devices to read their currents and margins
 * The extracted first integrator renumbers its devices, so the reads below go to copies driven
 * from each side's own nets (benches/int1_sense.spice); they read the same currents and margins.
 .include benches/int1_sense.spice
-xsense_p vdd 0 x1p xint1.pgate_p xint1.pcascode_p xint1.header_p xint1.ncascode_p xint1.ngate_p
-+ xint1.footer_p vcasp vcasn phi2 phi2_b int1_sense
-xsense_n vdd 0 x1n xint1.pgate_n xint1.pcascode_n xint1.header_n xint1.ncascode_n xint1.ngate_n
-+ xint1.footer_n vcasp vcasn phi2 phi2_b int1_sense
+xsense_p vdd 0 xint1.amp_out_p xint1.pgate_p xint1.pcascode_p xint1.header_p xint1.ncascode_p
++ xint1.ngate_p xint1.footer_p vcasp vcasn phi2a phi2a_b int1_sense
+xsense_n vdd 0 xint1.amp_out_n xint1.pgate_n xint1.pcascode_n xint1.header_n xint1.ncascode_n
++ xint1.ngate_n xint1.footer_n vcasp vcasn phi2a phi2a_b int1_sense
 * Load with the second integrator and the sum
 xint2 vdd 0 x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b pd x2p x2n dsm_int2
@@ -57,7 +57,7 @@ vmark_end mark_end 0 {end_rise}
 vmark_final mark_final 0 {final_at}
 vmark_warm mark_warm 0 {start - 1n}
 
-.save v(x1p) v(x1n) v(mark_step) v(mark_end) v(mark_final) v(mark_warm) v(mark_top) v(mark_bottom)
+.save v(x1p) v(x1n) v(xint1.amp_out_p) v(xint1.amp_out_n) v(mark_step) v(mark_end) v(mark_final) v(mark_warm) v(mark_top) v(mark_bottom)
 + @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id]
 + @m.xsense_p.xmhead.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmhead.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xsense_p.xmp.msky130_fd_pr__pfet_01v8[vdsat]
@@ -140,8 +140,8 @@ echo "iq_n_ua = $&iq_n_ua"
 * Mpc is read at the top of the swing and Mnc at the bottom.
 let top = v(mark_top)[0]
 let bottom = v(mark_bottom)[0]
-meas tran outp_held find v(x1p) at=$&final_time
-meas tran outn_held find v(x1n) at=$&final_time
+meas tran outp_held find v(xint1.amp_out_p) at=$&final_time
+meas tran outn_held find v(xint1.amp_out_n) at=$&final_time
 let stack_margin_mv = 1e6
 let header_drop_mv = 0
 let footer_drop_mv = 0

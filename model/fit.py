@@ -167,6 +167,19 @@ def fit_integrator(outputs):
             "settling_error": max(errors), "full_scale_v": float(np.mean(scales))}
 
 
+def chopping(outputs):
+    """Return True when chop changed in every counted cycle of every step run, False when in none."""
+    changes = []
+    for index, output in enumerate(outputs):
+        figures = parse_figures(output, ["chop_toggles", "steps"], f"model_int1 run {index}")
+        changes.append((figures["chop_toggles"], figures["steps"]))
+    if all(toggles == steps for toggles, steps in changes):
+        return True
+    if all(toggles == 0 for toggles, _ in changes):
+        return False
+    raise FitError(f"chop changed in only some cycles: {changes}")
+
+
 # Integrate the noise spectra
 
 def read_spectrum(path):
@@ -501,6 +514,7 @@ def fit(directory, header, netlist, temperature_c, noise=True, log=print):
         outputs.append(run_deck(text, directory, f"model_int1_{'climbing' if index == 0 else 'falling'}", log))
     steps = fit_integrator(outputs)
     figures.update({f"int1_{key}": value for key, value in steps.items()})
+    figures["int1_chopping"] = float(chopping(outputs))
     parameters.full_scale_v = steps["full_scale_v"]
     parameters.int1_leak = steps["leak"]
     parameters.int1_settling_error = steps["settling_error"]
@@ -538,6 +552,7 @@ def report(parameters, figures, log=print):
     log(f"int1_step_gain = {figures['int1_gain']:.6g}")
     log(f"int1_gain_from_cells = {parameters.a1 * (1 - parameters.int1_settling_error):.6g}")
     log(f"int1_offset_mv = {parameters.int1_offset_v * 1e3:.4g}")
+    log(f"int1_chopping = {figures['int1_chopping']:.0f}")
     log(f"int1_drift_uv_per_cycle = {figures['int1_drift_fs'] * parameters.full_scale_v * 1e6:.4g}")
     log(f"comparator_offset_mv = {parameters.comparator_offset_v * 1e3:.4g}")
     log(f"comparator_hysteresis_mv = {figures['comparator_hysteresis_mv']:.4g}")

@@ -11,6 +11,7 @@
 .param vcm = 0.8
 .param vdiff = 1m
 .param sign_flip = 3.5u
+.param ready_rise = 2.6u
 
 * Supplies, one per block
 vsupply_clk vdd_clk 0 {vdd}
@@ -24,6 +25,11 @@ rclk clk_bench clk 50
 vpd_source pd_bench 0 PWL(0 {vdd} {pd_release} {vdd} {pd_release + 0.5n} 0)
 rpd pd_bench pd 50
 
+* bias_ready through 1 kohm, rising inside a clk high period after the release
+* The hold then sees bias_ready through the next whole clk high and releases at the clk fall after it.
+vready_source ready_bench 0 PWL(0 0 {ready_rise} 0 {ready_rise + 0.5n} {vdd})
+rready ready_bench bias_ready 1k
+
 * Sum nodes through 1 kohm and 0.7 pF, +1 mV then -1 mV
 vyp_source yp_bench 0 PWL(0 {vcm + vdiff/2} {sign_flip} {vcm + vdiff/2} {sign_flip + 1n} {vcm - vdiff/2})
 ryp yp_bench yp 1k
@@ -33,18 +39,25 @@ ryn yn_bench yn 1k
 cyn yn 0 0.7p
 
 * Blocks under test
-xclkgen vdd_clk 0 clk pd decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch
-+ selp selp_b seln seln_b dsm_clkgen
+xclkgen vdd_clk 0 clk pd bias_ready decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
++ phi2a phi2a_b chop chop_b latch selp selp_b seln seln_b int1_reset dsm_clkgen
 xquant vdd_quant 0 yp yn latch pd decp decn bs dsm_quant
 
 * Load phases with the integrators' and sum's gate loads plus 10 fF of wire
-* The quantizer in this bench loads latch, so latch carries wire only.
+* The quantizer in this bench loads latch, so latch carries wire only. The first integrator's supply
+* switches are on phi2a and phi2a_b and its swap switches on chop and chop_b, as the block plan gives;
+* phi2 and phi2_b keep the rest of their load. The lighter phi2 load shortens the gap and the window.
 cphi1 phi1 0 126f
 cphi1_b phi1_b 0 98f
 cphi1d phi1d 0 89f
 cphi1d_b phi1d_b 0 140f
-cphi2 phi2 0 229f
-cphi2_b phi2_b 0 216f
+cphi2 phi2 0 126f
+cphi2_b phi2_b 0 110f
+cphi2a phi2a 0 115f
+cphi2a_b phi2a_b 0 120f
+cchop chop 0 110f
+cchop_b chop_b 0 110f
+cint1_reset int1_reset 0 20f
 cphi2d phi2d 0 85f
 cphi2d_b phi2d_b 0 115f
 cselp selp 0 24f
@@ -57,7 +70,7 @@ cdecp decp 0 5f
 cdecn decn 0 5f
 
 .save v(vdd_clk) v(clk) v(pd) v(phi1) v(phi1_b) v(phi1d) v(phi1d_b) v(phi2) v(phi2_b) v(phi2d) v(phi2d_b)
-+ v(yp) v(yn) v(latch) v(decp) v(decn) v(selp) v(seln) v(bs) i(vsupply_clk) i(vsupply_quant)
++ v(phi2a) v(phi2a_b) v(chop) v(chop_b) v(int1_reset) v(bias_ready) v(yp) v(yn) v(latch) v(decp) v(decn) v(selp) v(seln) v(bs) i(vsupply_clk) i(vsupply_quant)
 + v(xquant.decided_p) v(xquant.decided_n)
 .tran 0.1n 4u 0 0.5n
 
@@ -91,20 +104,51 @@ meas tran pd_phi2_b find v(phi2_b) at=1.9u
 meas tran pd_phi1d_b find v(phi1d_b) at=1.9u
 meas tran pd_phi2d_b find v(phi2d_b) at=1.9u
 meas tran pd_bs find v(bs) at=1.9u
+meas tran pd_phi2a find v(phi2a) at=1.9u
+meas tran pd_phi2a_b find v(phi2a_b) at=1.9u
+meas tran pd_chop find v(chop) at=1.9u
+meas tran pd_chop_b find v(chop_b) at=1.9u
+meas tran pd_int1_reset find v(int1_reset) at=1.9u
 let low = 0.1
 let high = 2*half - 0.1
-let pd_low_ok = (pd_phi1 lt low)*(pd_phi2 lt low)*(pd_phi1d lt low)*(pd_phi2d lt low)*(pd_latch lt low)*(pd_selp lt low)*(pd_seln lt low)*(pd_bs lt low)
-let pd_high_ok = (pd_phi1_b gt high)*(pd_phi2_b gt high)*(pd_phi1d_b gt high)*(pd_phi2d_b gt high)
+let pd_low_ok = (pd_phi1 lt low)*(pd_phi2 lt low)*(pd_phi1d lt low)*(pd_phi2d lt low)*(pd_latch lt low)*(pd_selp lt low)*(pd_seln lt low)*(pd_bs lt low)*(pd_phi2a lt low)*(pd_chop lt low)
+let pd_high_ok = (pd_phi1_b gt high)*(pd_phi2_b gt high)*(pd_phi1d_b gt high)*(pd_phi2d_b gt high)*(pd_phi2a_b gt high)*(pd_chop_b gt high)*(pd_int1_reset gt high)
 let pd_state_ok = pd_low_ok*pd_high_ok
 echo "pd_state_ok = $&pd_state_ok"
 
-* Measure the first phase after release
-meas tran first_phi1_rise when v(phi1)=$&half rise=1 td=2.1u
-meas tran first_phi1_fall when v(phi1)=$&half fall=1 td=2.1u
-meas tran startup_latch_max max v(latch) from=2.1u to=first_phi1_fall
-let first_phi1_ns = (first_phi1_fall - first_phi1_rise)*1e9
-echo "first_phi1_ns = $&first_phi1_ns"
-echo "startup_latch_v = $&startup_latch_max"
+* Check the hold after release
+* From the release to bias_ready, and through the next whole clk high, phi1 and phi1d stay high and
+* phase 2, phi2a, the selects, latch and chop stay low; int1_reset then falls at the clk fall.
+let ready_time = 2.6e-6
+let hold_start = 2.1e-6 + 10e-9
+meas tran ready_clk_fall when v(clk)=$&half fall=1 td=$&ready_time
+meas tran release_clk_fall when v(clk)=$&half fall=1 td=ready_clk_fall
+meas tran int1_reset_fall when v(int1_reset)=$&half fall=1 td=2.1u
+let hold_end = release_clk_fall - 1e-9
+meas tran hold_phi1_min min v(phi1) from=$&hold_start to=$&hold_end
+meas tran hold_phi1d_min min v(phi1d) from=$&hold_start to=$&hold_end
+meas tran hold_phi2_max max v(phi2) from=$&hold_start to=$&hold_end
+meas tran hold_phi2a_max max v(phi2a) from=$&hold_start to=$&hold_end
+meas tran hold_selp_max max v(selp) from=$&hold_start to=$&hold_end
+meas tran hold_seln_max max v(seln) from=$&hold_start to=$&hold_end
+meas tran hold_latch_max max v(latch) from=$&hold_start to=$&hold_end
+meas tran hold_chop_max max v(chop) from=$&hold_start to=$&hold_end
+meas tran hold_reset_min min v(int1_reset) from=$&hold_start to=$&hold_end
+let hold_high_ok = (hold_phi1_min gt high)*(hold_phi1d_min gt high)*(hold_reset_min gt high)
+let hold_low_ok = (hold_phi2_max lt low)*(hold_phi2a_max lt low)*(hold_selp_max lt low)*(hold_seln_max lt low)*(hold_latch_max lt low)*(hold_chop_max lt low)
+let release_ns = (int1_reset_fall - release_clk_fall)*1e9
+let hold_ok = hold_high_ok*hold_low_ok*(release_ns gt 0)*(release_ns lt 5)
+echo "release_after_clk_fall_ns = $&release_ns"
+echo "hold_ok = $&hold_ok"
+
+* Measure the first phase 2 after the release
+meas tran first_phi2_rise when v(phi2)=$&half rise=1 td=release_clk_fall
+meas tran first_phi2_fall when v(phi2)=$&half fall=1 td=first_phi2_rise
+meas tran first_phi1_rise when v(phi1)=$&half rise=1 td=first_phi2_fall
+let first_phi2_ns = (first_phi2_fall - first_phi2_rise)*1e9
+let first_phi2_start_ns = (first_phi2_rise - release_clk_fall)*1e9
+echo "first_phi2_ns = $&first_phi2_ns"
+echo "first_phi2_start_ns = $&first_phi2_start_ns"
 
 * Time cycle 16 at +1 mV
 let t_start = 10e-9 + 16*period - 2e-9
@@ -132,6 +176,12 @@ meas tran phi2d_b_rise when v(phi2d_b)=$&half rise=1 td=clk_fall
 meas tran selp_fall when v(selp)=$&half fall=1 td=clk_fall
 meas tran latch_fall when v(latch)=$&half fall=1 td=latch_rise
 meas tran phi1_next when v(phi1)=$&half rise=1 td=clk_fall
+meas tran phi2a_rise when v(phi2a)=$&half rise=1 td=clk_fall
+meas tran phi2a_b_fall when v(phi2a_b)=$&half fall=1 td=clk_fall
+meas tran phi2a_fall when v(phi2a)=$&half fall=1 td=phi2d_fall
+meas tran phi2a_b_rise when v(phi2a_b)=$&half rise=1 td=phi2d_fall
+meas tran chop_toggle when v(chop)=$&half cross=1 td=phi1_next
+meas tran phi1_next_fall when v(phi1)=$&half fall=1 td=phi1_next
 let clk_next = clk_rise + period
 
 * Report phase edges against clk
@@ -181,6 +231,51 @@ let gapd21 = (phi1_next - phi2d_off)*1e9
 let delayed_gap_ns = (gapd12 + gapd21 - abs(gapd12 - gapd21))/2
 echo "gap_ns = $&gap_ns"
 echo "delayed_gap_ns = $&delayed_gap_ns"
+
+* Report the first amplifier's supply phase and the selects' opening against it
+* phi2a rises with phi2 and no later than phi2d; it falls well after phi2d, and the selects
+* open after it, before phase 1 starts.
+let phi2a_rise_ns = (phi2a_rise - phi2_rise)*1e9
+let phi2a_lead_ns = (phi2d_rise - phi2a_rise)*1e9
+let phi2a_delay_ns = (phi2a_fall - phi2d_fall)*1e9
+let phi2a_b_delay_ns = (phi2a_b_rise - phi2d_fall)*1e9
+let select_open_ns = (selp_fall - phi2a_fall)*1e9
+let phi1_after_phi2a_ns = (phi1_next - phi2a_fall)*1e9
+let phi1_after_select_ns = (phi1_next - selp_fall)*1e9
+let phase1_ns = (phi1_next_fall - phi1_next)*1e9
+echo "phi2a_rise_ns = $&phi2a_rise_ns"
+echo "phi2a_lead_ns = $&phi2a_lead_ns"
+echo "phi2a_delay_ns = $&phi2a_delay_ns"
+echo "phi2a_b_delay_ns = $&phi2a_b_delay_ns"
+echo "select_open_ns = $&select_open_ns"
+echo "phi1_after_phi2a_ns = $&phi1_after_phi2a_ns"
+echo "phi1_after_select_ns = $&phi1_after_select_ns"
+echo "phase1_ns = $&phase1_ns"
+
+* Report the chopper's toggle inside phase 1
+let chop_delay_ns = (chop_toggle - phi1_next)*1e9
+let chop_before_fall_ns = (phi1_next_fall - chop_toggle)*1e9
+echo "chop_delay_ns = $&chop_delay_ns"
+echo "chop_before_fall_ns = $&chop_before_fall_ns"
+
+* Check chop alternates once a cycle, sampled in each phase 2 of cycles 15 to 19
+let chop_ok = 1
+let k = 15
+let previous_chop = -1
+while k le 19
+  let t_sample = 10e-9 + k*period + clk_high + 40e-9
+  meas tran chop_sample find v(chop) at=$&t_sample
+  let chop_bit = chop_sample gt half
+  if (chop_sample gt low)*(chop_sample lt high)
+    let chop_ok = 0
+  end
+  if chop_bit eq previous_chop
+    let chop_ok = 0
+  end
+  let previous_chop = chop_bit
+  let k = k + 1
+end
+echo "chop_ok = $&chop_ok"
 
 * Report integrating window, select to phi2 opening
 let window_ns = (phi2_fall - selp_rise)*1e9

@@ -13,6 +13,7 @@
 .param clk_delay = 10n
 .param pd_release = 0.5u
 .param vcm = 0.8
+.param ready_rise = 0.6u
 
 * Supplies, one per block
 vsupply_clk vdd_clk 0 {vdd}
@@ -25,6 +26,10 @@ rclk clk_bench clk 50
 * Power-down through 50 ohm, released while clk runs
 vpd_source pd_bench 0 PWL(0 {vdd} {pd_release} {vdd} {pd_release + 0.5n} 0)
 rpd pd_bench pd 50
+
+* bias_ready through 1 kohm, so that the hold ends before the first checked cycle
+vready_source ready_bench 0 PWL(0 0 {ready_rise} 0 {ready_rise + 0.5n} {vdd})
+rready ready_bench bias_ready 1k
 
 * Sum nodes through 1 kohm and 0.7 pF, stepped at each clk rise from cycle 6 on
 * Cycles 6 to 25: +100m -100m +100m -100m 0 0 +1u -1u +1u 0 -100m +1u +100m -1u -100m +100m,
@@ -78,17 +83,24 @@ ryn yn_bench yn 1k
 cyn yn 0 0.7p
 
 * Blocks under test
-xclkgen vdd_clk 0 clk pd decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch
-+ selp selp_b seln seln_b dsm_clkgen
+xclkgen vdd_clk 0 clk pd bias_ready decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
++ phi2a phi2a_b chop chop_b latch selp selp_b seln seln_b int1_reset dsm_clkgen
 xquant vdd_quant 0 yp yn latch pd decp decn bs dsm_quant
 
 * Load phases with the integrators' and sum's gate loads plus 10 fF of wire
+* The first integrator's supply switches are on phi2a and phi2a_b and its swap switches on chop and
+* chop_b, as the block plan gives; phi2 and phi2_b keep the rest of their load.
 cphi1 phi1 0 126f
 cphi1_b phi1_b 0 98f
 cphi1d phi1d 0 89f
 cphi1d_b phi1d_b 0 140f
-cphi2 phi2 0 229f
-cphi2_b phi2_b 0 216f
+cphi2 phi2 0 126f
+cphi2_b phi2_b 0 110f
+cphi2a phi2a 0 115f
+cphi2a_b phi2a_b 0 120f
+cchop chop 0 110f
+cchop_b chop_b 0 110f
+cint1_reset int1_reset 0 20f
 cphi2d phi2d 0 85f
 cphi2d_b phi2d_b 0 115f
 cselp selp 0 24f
@@ -100,7 +112,7 @@ cbs bs 0 50f
 cdecp decp 0 5f
 cdecn decn 0 5f
 
-.save v(vdd_clk) v(clk) v(phi2) v(phi2d) v(latch) v(selp) v(seln) v(bs) v(yp) v(yn)
+.save v(vdd_clk) v(clk) v(phi1) v(phi2) v(phi2d) v(phi2a) v(latch) v(selp) v(seln) v(bs) v(yp) v(yn)
 + v(xquant.decided_p) v(xquant.decided_n)
 .tran 0.1n 5.3u 0 0.2n
 
@@ -137,16 +149,18 @@ while k le last
   let t_fall = t_rise + clk_high
   let t_next = t_rise + period
   let t_next_fall = t_fall + period
-  meas tran prior_phi2d_fall when v(phi2d)=$&half fall=1 td=$&t_rise
+  meas tran prior_phi2a_fall when v(phi2a)=$&half fall=1 td=$&t_rise
   meas tran freeze when v(latch)=$&half fall=1 td=$&t_fall
   meas tran phi2d_rise when v(phi2d)=$&half rise=1 td=$&t_fall
   meas tran phi2_fall when v(phi2)=$&half fall=1 td=$&t_next
-  meas tran phi2d_fall when v(phi2d)=$&half fall=1 td=$&t_next
+  meas tran phi2a_fall when v(phi2a)=$&half fall=1 td=$&t_next
+  meas tran phi1_next when v(phi1)=$&half rise=1 td=$&t_next
   * Check selects before, across and after the window
-  * The other select must stay low until 2 ns after phi2d falls, past the comparator's reset.
-  let a_start = prior_phi2d_fall + 2e-9
+  * A select opens just after phi2a falls, so the other select must stay low from 2 ns after the
+  * previous phi2a falls until 2 ns after this one falls, past the comparator's reset.
+  let a_start = prior_phi2a_fall + 2e-9
   let b_start = phi2d_rise + 2e-9
-  let c_end = phi2d_fall + 2e-9
+  let c_end = phi2a_fall + 2e-9
   meas tran selp_before max v(selp) from=$&a_start to=$&phi2d_rise
   meas tran seln_before max v(seln) from=$&a_start to=$&phi2d_rise
   meas tran selp_max max v(selp) from=$&a_start to=$&c_end
@@ -157,13 +171,16 @@ while k le last
   let p_on = quiet_before*(selp_min gt high)*(seln_max lt low)
   let n_on = quiet_before*(seln_min gt high)*(selp_max lt low)
   let one_select = p_on + n_on
-  * Check the chosen select stays high until phi2 opens
+  * Check the chosen select stays high until phi2a falls and opens before phase 1
   if p_on
     meas tran chosen_fall when v(selp)=$&half fall=1 td=$&phi2d_rise
   else
     meas tran chosen_fall when v(seln)=$&half fall=1 td=$&phi2d_rise
   end
-  if chosen_fall lt phi2_fall
+  if chosen_fall lt phi2a_fall
+    let one_select = 0
+  end
+  if chosen_fall gt phi1_next
     let one_select = 0
   end
   if one_select ne 1

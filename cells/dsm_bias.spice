@@ -1,5 +1,5 @@
 * Bias generator
-.subckt dsm_bias vdd vss iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx
+.subckt dsm_bias vdd vss iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx bias_ready
 * Replica sizes are one finger of each first-integrator amplifier device, which has 20, so the
 * replica is a twentieth of a side, with the same L:
 * Mp 4/0.5, Mpc 2/0.5, Mnc 1/0.5, Mn 2/0.5, header 2/0.25, footer 2/0.15.
@@ -112,6 +112,17 @@ XMnap2 boost_n_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=
 * Source boost current into vbn
 XMbn vbn boost_n_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ long channel sets 6 to 19 uA, moves the 6 pC on vbn in 1 us at ss
 
+* Signal bias ready, bias_ready = NOR(pd, boost_p, boost_n)
+* bias_ready is high while both boosts have ended, so both detectors see vbn and vbp at their levels.
+XMready_inverter_p boost_n boost_n_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for power-down leakage
+XMready_inverter_n boost_n boost_n_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMready_p1 ready_stack1 pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ L 0.5 for power-down leakage
+XMready_p2 ready_stack2 boost_p ready_stack1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ series pull-up
+XMready_p3 bias_ready boost_n ready_stack2 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ series pull-up
+XMready_n1 bias_ready pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMready_n2 bias_ready boost_p vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMready_n3 bias_ready boost_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+
 * Force bias rails in power-down
 XMoffbn vbn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum pull-down
 XMoffcn vcasn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum pull-down
@@ -132,8 +143,12 @@ XCcp vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF against cascode s
 * Ten 3 kohm units, 5 : 4 : 1 from vrefp to vrefn, so vcm = 0.8 V and vx = 0.4 V.
 * The taps are 7.5 kohm (vcm) and 2.7 kohm (vx) so that the integrators' common-mode charge moves
 * them by a few mV, also while the common mode wakes; the divider draws 33 uA from the references,
-* not from vdd.
-XRd1 vrefp div_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+* not from vdd. A switch at each end opens it in power-down, so no current flows from vrefp or
+* vrefn there; the taps recharge through it in well under 1 us after the release.
+* The two switches have about equal resistance, which keeps vcm at the midpoint; the one at vrefn
+* raises vx by about 27 uV an ohm, so it is wide.
+XSdivider_top div_0 pd vrefp vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 $ about 40 ohm at ss with vrefp at 1.3 V; its gate is 0.3 V or more above vrefp in power-down
+XRd1 div_0 div_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd2 div_1 div_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd3 div_2 div_3 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd4 div_3 div_4 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
@@ -142,7 +157,8 @@ XRd6 vcm div_6 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd7 div_6 div_7 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd8 div_7 div_8 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd9 div_8 vx vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd10 vx vrefn vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XRd10 vx div_10 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
+XSdivider_bottom div_10 pd_b vrefn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ about 40 ohm at ss with vrefn at 0.3 V, moves vx by about 1 mV
 * Decouple taps, 10.4 pF each
 XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
@@ -164,4 +180,5 @@ Cwire_vx vx vss 100f $ wire estimate, route to both integrators
 Cwire_iref iref vss 20f $ wire estimate, mirror gate across the trim arrays
 Cwire_detect_p detect_p vss 2f $ wire estimate, local
 Cwire_detect_n detect_n vss 2f $ wire estimate, local
+Cwire_bias_ready bias_ready vss 20f $ wire estimate, route to the clock generator
 .ends dsm_bias

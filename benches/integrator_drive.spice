@@ -50,11 +50,14 @@ vpd_source pd_bench 0 PWL(0 {vdd} {release} {vdd} {release + edge} 0)
 rpd pd_bench pd 50
 
 * Make the phases
-xclkgen vdd 0 clk pd decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch
-+ selp selp_b seln seln_b dsm_clkgen
+* The clock generator holds phase 1 after the release until bias_ready has held through a whole clk
+* high period; int1_reset marks the hold, and a first integrator that takes it as its reset is
+* released at its end, as in the macro.
+xclkgen vdd 0 clk pd bias_ready decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
++ phi2a phi2a_b chop chop_b latch selp selp_b seln seln_b int1_reset dsm_clkgen
 
 * Make the biases and references
-xbias vdd 0 iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx dsm_bias
+xbias vdd 0 iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx bias_ready dsm_bias
 
 * Input through 1 kohm
 vinp_source inp_bench 0 {(vrefp + vrefn)/2 + u/2}

@@ -2,15 +2,17 @@
 .subckt dsm_top vdd vss clk pd inp inn vrefp vrefn iref trim3 trim2 trim1 trim0 bs
 
 * Bias and references
-xbias vdd vss iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx dsm_bias
+xbias vdd vss iref trim3 trim2 trim1 trim0 pd vrefp vrefn vbn vbp vcasn vcasp vcm vx bias_ready dsm_bias
 
 * Clock phases
-xclkgen vdd vss clk pd decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b latch
-+ selp selp_b seln seln_b dsm_clkgen
+xclkgen vdd vss clk pd bias_ready decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
++ phi2a phi2a_b chop chop_b latch selp selp_b seln seln_b int1_reset dsm_clkgen
 
 * First integrator
+* Its reset is int1_reset, which holds it until the bias is ready. This first integrator has no
+* phi2a or chop ports yet, so phi2a, phi2a_b, chop and chop_b end here.
 xint1 vdd vss inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd x1p x1n dsm_int1
++ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b int1_reset x1p x1n dsm_int1
 
 * Second integrator
 xint2 vdd vss x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b

@@ -145,9 +145,9 @@ XCcp vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF against cascode s
 * them by a few mV, also while the common mode wakes; the divider draws 33 uA from the references,
 * not from vdd. A switch at each end opens it in power-down, so no current flows from vrefp or
 * vrefn there; the taps recharge through it in well under 1 us after the release.
-* The two switches have about equal resistance, which keeps vcm at the midpoint; the one at vrefn
-* raises vx by about 27 uV an ohm, so it is wide.
-XSdivider_top div_0 pd vrefp vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 $ about 40 ohm at ss with vrefp at 1.3 V; its gate is 0.3 V or more above vrefp in power-down
+* The switch at vrefn raises vx by about 27 uV an ohm, and the difference of the two switches moves
+* vcm by about 17 uV an ohm; alone, the divider reads vcm 0.4 mV low and vx 1.1 mV high at ss.
+XSdivider_top div_0 pd vrefp vdd sky130_fd_pr__pfet_01v8 W=100 L=0.15 ad=29 as=29 pd=200.58 ps=200.58 nf=1 $ 80 ohm at ss, 54 ohm at ff; its gate is 0.3 V or more above vrefp in power-down
 XRd1 div_0 div_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd2 div_1 div_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd3 div_2 div_3 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
@@ -158,7 +158,7 @@ XRd7 div_6 div_7 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd8 div_7 div_8 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd9 div_8 vx vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
 XRd10 vx div_10 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XSdivider_bottom div_10 pd_b vrefn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ about 40 ohm at ss with vrefn at 0.3 V, moves vx by about 1 mV
+XSdivider_bottom div_10 pd_b vrefn vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 51 ohm at ss, 38 ohm at ff
 * Decouple taps, 10.4 pF each
 XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit

@@ -33,7 +33,7 @@ vmark_bottom mark_bottom 0 {(vrefp + vrefn)/2 - swing}
 
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p x1n dsm_int1
++ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b int1_reset x1p x1n dsm_int1
 * Copy each side's amplifier devices to read their currents and margins
 * The extracted first integrator renumbers its devices, so the reads below go to copies driven
 * from each side's own nets (benches/int1_sense.spice); they read the same currents and margins.

@@ -34,7 +34,7 @@ rinn_step inn_step_bench inn_step 1k
 
 * First integrator without the step, with its loads
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p x1n dsm_int1
++ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b int1_reset x1p x1n dsm_int1
 xint2 vdd 0 x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b pd x2p x2n dsm_int2
 xffsum vdd 0 inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
@@ -43,11 +43,11 @@ xffsum vdd 0 inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b p
 * First integrator with the step, with its loads and its own bias generator
 * Its own bias keeps the load on each bias generator that of one macro.
 xbias_step vdd 0 iref_step trim3 trim2 trim1 trim0 pd vrefp vrefn vbn_step vbp_step vcasn_step vcasp_step
-+ vcm_step vx_step dsm_bias
++ vcm_step vx_step bias_ready_step dsm_bias
 iref_step_source bench iref_step {iref}
 riref_step bench iref_step 10meg
 xint1_step vdd 0 inp_step inn_step vrefp vrefn vcm_step vx_step vbn_step vbp_step vcasn_step vcasp_step
-+ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b pd x1p_step x1n_step dsm_int1
++ phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b int1_reset x1p_step x1n_step dsm_int1
 xint2_step vdd 0 x1p_step x1n_step vcm_step vx_step vbn_step vbp_step vcasn_step vcasp_step
 + phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b pd x2p_step x2n_step dsm_int2
 xffsum_step vdd 0 inp_step inn_step x1p_step x1n_step x2p_step x2n_step vcm_step

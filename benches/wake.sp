@@ -14,12 +14,12 @@
 * The extracted first integrator renumbers its devices, so the amplifier current comes from copies
 * driven from each side's own nets (benches/int1_sense.spice); they carry the same current.
 .include benches/int1_sense.spice
-xsense_p vdd 0 xdut.x1p xdut.xint1.pgate_p xdut.xint1.pcascode_p xdut.xint1.header_p
-+ xdut.xint1.ncascode_p xdut.xint1.ngate_p xdut.xint1.footer_p xdut.vcasp xdut.vcasn xdut.phi2
-+ xdut.phi2_b int1_sense
-xsense_n vdd 0 xdut.x1n xdut.xint1.pgate_n xdut.xint1.pcascode_n xdut.xint1.header_n
-+ xdut.xint1.ncascode_n xdut.xint1.ngate_n xdut.xint1.footer_n xdut.vcasp xdut.vcasn xdut.phi2
-+ xdut.phi2_b int1_sense
+xsense_p vdd 0 xdut.xint1.amp_out_p xdut.xint1.pgate_p xdut.xint1.pcascode_p xdut.xint1.header_p
++ xdut.xint1.ncascode_p xdut.xint1.ngate_p xdut.xint1.footer_p xdut.vcasp xdut.vcasn xdut.phi2a
++ xdut.phi2a_b int1_sense
+xsense_n vdd 0 xdut.xint1.amp_out_n xdut.xint1.pgate_n xdut.xint1.pcascode_n xdut.xint1.header_n
++ xdut.xint1.ncascode_n xdut.xint1.ngate_n xdut.xint1.footer_n xdut.vcasp xdut.vcasn xdut.phi2a
++ xdut.phi2a_b int1_sense
 
 .save v(xdut.x1p) v(xdut.x1n) v(vdd) @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
 + @m.xsense_p.xmn.msky130_fd_pr__nfet_01v8[id] @m.xsense_n.xmn.msky130_fd_pr__nfet_01v8[id]

@@ -9,10 +9,9 @@ xclkgen vdd vss clk pd bias_ready decp decn phi1 phi1_b phi1d phi1d_b phi2 phi2_
 + phi2a phi2a_b chop chop_b latch selp selp_b seln seln_b int1_reset dsm_clkgen
 
 * First integrator
-* Its reset is int1_reset, which holds it until the bias is ready. This first integrator has no
-* phi2a or chop ports yet, so phi2a, phi2a_b, chop and chop_b end here.
+* Its reset is int1_reset, which holds it until the bias is ready.
 xint1 vdd vss inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b int1_reset x1p x1n dsm_int1
++ phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b int1_reset x1p x1n dsm_int1
 
 * Second integrator
 xint2 vdd vss x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b

@@ -9,7 +9,7 @@
 .param clk_stop = {clk_delay + clk_cycles*clk_period}
 .param read_start = {clk_stop + 2u}
 .param read_stop = {read_start + 1u}
-.param target_ua = 42
+.param target_ua = 47
 
 * Bring the window and the target into the control section
 vread_start read_start_probe 0 {read_start}

@@ -20,8 +20,11 @@ layout fault. ``signoff extract signoff/dsm_int1.toml dsm_int1`` writes the extr
 ``build/extracted/dsm_int1.spice`` in seconds, and ``python3 layout/ratio.py`` reads the
 capacitor ratios from it.
 
-The script reads the device sizes and nets from ``cells/dsm_int1.spice``, so a changed transistor
-is redrawn by ``make layout``; a changed capacitor group needs the array table in the script.
+The script places every capacitor unit and transistor from its tables (the array's unit map and
+each transistor row's order) and reads only the nets and sizes of the transistors from
+``cells/dsm_int1.spice``, so a resized transistor is redrawn by ``make layout``. A new, renamed or
+removed transistor, or a changed capacitor group, needs its table entry: the script stops with an
+error when a table and the schematic disagree.
 
 Floorplan
 ---------

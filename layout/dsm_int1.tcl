@@ -8,9 +8,9 @@
 #   capacitor array  16 x 16 unit MIMs: 186 units in two mirrored halves, a ring of dummies
 #   array trunks     one metal3 trunk a net at each side: p-side nets left, n-side nets right
 #   upper bus        one metal2 track a net, where the trunks end; the ports are labelled here
-#   NMOS row         switches and amplifier NMOS, metal3 stubs up to the upper bus
+#   NMOS row         switches, chopper and amplifier NMOS, metal3 stubs up to the upper bus
 #   lower bus        the PMOS row's tracks; metal3 jumpers beyond the rows join the two buses
-#   PMOS row         switches and amplifier PMOS, metal3 stubs up to the lower bus
+#   PMOS row         switches, chopper and amplifier PMOS, metal3 stubs up to the lower bus
 #
 # The tables place every unit and transistor; the schematic gives each transistor's nets and size.
 # Every unit has its top plate on metal4 and its bottom plate on metal3. The array rows face each
@@ -29,8 +29,8 @@ file mkdir $out_dir
 set groups {
     S {virtual_p bottom_p virtual_n bottom_n 12}
     I {outp virtual_p outn virtual_n 48}
-    N {ngate_p virtual_p ngate_n virtual_n 10}
-    P {pgate_p virtual_p pgate_n virtual_n 19}
+    N {ngate_p amp_in_p ngate_n amp_in_n 10}
+    P {pgate_p amp_in_p pgate_n amp_in_n 19}
     O {virtual_p common_p_own virtual_n common_n_own 2}
     X {virtual_p common_p_cross virtual_n common_n_cross 2}
 }
@@ -62,13 +62,13 @@ set half {
 # Gates and outputs keep apart, and the bottom plates keep apart from the virtual grounds and the
 # gates: the top-plate group starts with the output.
 set channel_order {vss bottom_p bottom_n common_p_own common_n_own common_p_cross common_n_cross
-    outp outn virtual_p virtual_n pgate_p pgate_n ngate_p ngate_n}
+    outp outn virtual_p virtual_n amp_in_p amp_in_n pgate_p pgate_n ngate_p ngate_n}
 
 # Trunks at each side of the array, from the array outwards
 # No gate or output runs beside a bottom plate, and the trunks stand 2.5 um apart: at 1 um pitch the
 # 250 um trunks coupled 26 fF from each output to its bottom plate.
-set trunks(L) {vss bottom_p common_p_own common_p_cross ngate_p pgate_p virtual_p outp}
-set trunks(R) {vss bottom_n common_n_own common_n_cross ngate_n pgate_n virtual_n outn}
+set trunks(L) {vss bottom_p common_p_own common_p_cross ngate_p amp_in_p pgate_p virtual_p outp}
+set trunks(R) {vss bottom_n common_n_own common_n_cross ngate_n amp_in_n pgate_n virtual_n outn}
 
 # Transistor rows: twin pairs from the row's ends inwards, then the middle from left to right
 # A twin pair is the p-side device, drawn on the left, and its n-side twin, drawn at the mirrored
@@ -89,9 +89,18 @@ set rows(nfet) {
         XMcmr_p_own_n XMcmr_n_own_n
         XMcmo_p_own_n XMcmo_n_own_n
         XMcmr_p_cross_n XMcmr_n_cross_n
+        XMstraight_inv_n XMcross_inv_n
+        XMstraight_nand_a XMcross_nand_a
+        XMstraight_nand_b XMcross_nand_b
         XMpdg_p XMpdg_n
         XMpdo_p_n XMpdo_n_n
         XMcmo_p_cross_n XMcmo_n_cross_n
+        XMswap_in_p_straight XMswap_in_n_straight
+        XMswap_in_p_cross XMswap_in_n_cross
+        XMswap_dummy_p_straight_n XMswap_dummy_n_straight_n
+        XMswap_dummy_p_cross_n XMswap_dummy_n_cross_n
+        XMswap_out_p_straight_n XMswap_out_n_straight_n
+        XMswap_out_p_cross_n XMswap_out_n_cross_n
     }
     middle {
         XMpdinv_n
@@ -102,6 +111,9 @@ set rows(nfet) {
 }
 set rows(pfet) {
     twins {
+        XMstraight_inv_p XMcross_inv_p
+        XMstraight_nand_c XMcross_nand_c
+        XMstraight_nand_d XMcross_nand_d
         XMin_p_p XMin_n_p
         XMrefp_p_p XMrefp_n_p
         XMrefn_p_p XMrefn_n_p
@@ -112,6 +124,10 @@ set rows(pfet) {
         XMcmr_p_cross_p XMcmr_n_cross_p
         XMpdo_p_p XMpdo_n_p
         XMcmo_p_cross_p XMcmo_n_cross_p
+        XMswap_dummy_p_straight_p XMswap_dummy_n_straight_p
+        XMswap_dummy_p_cross_p XMswap_dummy_n_cross_p
+        XMswap_out_p_straight_p XMswap_out_n_straight_p
+        XMswap_out_p_cross_p XMswap_out_n_cross_p
     }
     middle {
         XMpdinv_p
@@ -124,10 +140,10 @@ set rows(pfet) {
 # Order of the bus tracks from the array down; nets not listed follow in alphabetical order
 # The inner nets run p side out and n side back, so that each p-side track has the mirror image of
 # its n-side twin's neighbours; then vss, references and biases, vdd, clocks and selects.
-set bus_order {outp virtual_p pgate_p ngate_p bottom_p common_p_own common_p_cross common_n_cross
-    common_n_own bottom_n ngate_n pgate_n virtual_n outn vss vrefp vrefn vcm vx vbn vbp vcasn
-    vcasp inp inn vdd phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b selp selp_b seln seln_b pd
-    pd_b}
+set bus_order {amp_out_p outp virtual_p pgate_p amp_in_p ngate_p bottom_p common_p_own common_p_cross
+    common_n_cross common_n_own bottom_n ngate_n amp_in_n pgate_n virtual_n outn amp_out_n vss vrefp
+    vrefn vcm vx vbn vbp vcasn vcasp inp inn vdd phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
+    phi2a phi2a_b chop chop_b straight straight_b cross cross_b selp selp_b seln seln_b pd pd_b}
 
 # Pitches (um)
 set pitch_x 10.2
@@ -431,10 +447,39 @@ proc entry_size {entry} {
 # ------------------------------------------------------------------------------------------------
 # Row places and buses
 
+# Choose the nets of each bus
+# The upper bus (n) carries the ports, the trunks and the NMOS row's nets; the lower bus (p) carries
+# vdd and the PMOS row's nets.
+set wanted(n) [concat $ports $trunks(L) $trunks(R)]
+set wanted(p) {vdd}
+foreach name [array names mos] {
+    lassign $mos($name) type drain gate source
+    lappend wanted([string index $type 0]) $drain $gate $source
+}
+foreach side {n p} {
+    set bus_nets($side) {}
+    foreach net [concat $bus_order [lsort $wanted($side)]] {
+        if {[lsearch -exact $wanted($side) $net] >= 0 && [lsearch -exact $bus_nets($side) $net] < 0} {
+            lappend bus_nets($side) $net
+        }
+    }
+}
+
 # Place the rows about the array's centre
 # The middle entries sit at the centre; the p-side twins go out to the left from the middle, and
-# each n-side twin takes the mirrored place. A twin that would cross a keep-out zone moves beyond it.
+# each n-side twin takes the mirrored place. A twin that would cross a keep-out zone moves beyond it,
+# unless all its nets lie at or below vss on the upper bus: their stubs then end under every trunk.
 set center [expr {($array_left + $array_right) / 2.0}]
+proc under_trunks {entry} {
+    global mos bus_nets
+    set lowest [lsearch -exact $bus_nets(n) vss]
+    foreach name [lrange $entry [expr {[llength $entry] > 1}] end] {
+        foreach net [lrange $mos($name) 1 3] {
+            if {[lsearch -exact $bus_nets(n) $net] < $lowest} { return 0 }
+        }
+    }
+    return 1
+}
 proc row_places {type keepouts} {
     global rows gap center
     set middle [dict get $rows($type) middle]
@@ -453,7 +498,9 @@ proc row_places {type keepouts} {
         set x [expr {$edge - $w}]
         foreach zone $keepouts {
             lassign $zone z1 z2
-            if {$x < $z2 && $x + $w > $z1} { set x [expr {$z1 - $gap - $w}] }
+            if {$x < $z2 && $x + $w > $z1 && !([under_trunks $a] && [under_trunks $b])} {
+                set x [expr {$z1 - $gap - $w}]
+            }
         }
         lappend places [list $b $x 0] [list $a [expr {2 * $center - $x - $w}] 1]
         set edge [expr {$x - $gap}]
@@ -486,24 +533,6 @@ foreach type {nfet pfet} {
 }
 set bus_left [expr {min($outer, $rows_left) - 1.5}]
 set bus_right [expr {max($trunk_x(R,[lindex $trunks(R) end]), $rows_right) + 1.5}]
-
-# Choose the nets of each bus
-# The upper bus (n) carries the ports, the trunks and the NMOS row's nets; the lower bus (p) carries
-# vdd and the PMOS row's nets.
-set wanted(n) [concat $ports $trunks(L) $trunks(R)]
-set wanted(p) {vdd}
-foreach name [array names mos] {
-    lassign $mos($name) type drain gate source
-    lappend wanted([string index $type 0]) $drain $gate $source
-}
-foreach side {n p} {
-    set bus_nets($side) {}
-    foreach net [concat $bus_order [lsort $wanted($side)]] {
-        if {[lsearch -exact $wanted($side) $net] >= 0 && [lsearch -exact $bus_nets($side) $net] < 0} {
-            lappend bus_nets($side) $net
-        }
-    }
-}
 
 # Stack the buses and rows under the array
 set y [expr {$array_bottom - 2.0}]
@@ -672,12 +701,13 @@ proc abba {a b x y side} {
 }
 
 # Join the nets of both buses with metal3 jumpers beyond the rows
-# p-side trunk nets jump on the left, the others on the right.
+# The p side's nets (its trunks and the nets named _p) jump on the left, the others on the right,
+# so that the two amplifiers' nets see mirrored wiring.
 set jumper_x(L) $bus_left
 set jumper_x(R) $bus_right
 foreach net $bus_nets(p) {
     if {[lsearch -exact $bus_nets(n) $net] < 0} { continue }
-    set side [expr {[lsearch -exact $trunks(L) $net] >= 0 ? "L" : "R"}]
+    set side [expr {[lsearch -exact $trunks(L) $net] >= 0 || [string match *_p $net] ? "L" : "R"}]
     to_bus p $net $jumper_x($side) $bus_y(n,$net)
     lappend bus_x(n,$net) $jumper_x($side)
     set jumper_x($side) [expr {$jumper_x($side) + ($side eq "L" ? -0.8 : 0.8)}]

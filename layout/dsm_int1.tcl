@@ -58,17 +58,19 @@ set half {
     {D N P O P N P}
 }
 
-# Order of the nets within a channel
+# Order of the nets within a channel; "|" leaves one track empty where nets stand on both sides of it
 # Gates and outputs keep apart, and the bottom plates keep apart from the virtual grounds and the
-# gates: the top-plate group starts with the output.
+# gates: the top-plate group starts with the output. The amplifiers' input nets stand apart from
+# the sides' nets, since each amplifier serves the other side while chop is high.
 set channel_order {vss bottom_p bottom_n common_p_own common_n_own common_p_cross common_n_cross
-    outp outn virtual_p virtual_n amp_in_p amp_in_n pgate_p pgate_n ngate_p ngate_n}
+    outp outn virtual_p virtual_n | amp_in_p amp_in_n pgate_p pgate_n ngate_p ngate_n}
 
 # Trunks at each side of the array, from the array outwards
-# No gate or output runs beside a bottom plate, and the trunks stand 2.5 um apart: at 1 um pitch the
-# 250 um trunks coupled 26 fF from each output to its bottom plate.
-set trunks(L) {vss bottom_p common_p_own common_p_cross ngate_p amp_in_p pgate_p virtual_p outp}
-set trunks(R) {vss bottom_n common_n_own common_n_cross ngate_n amp_in_n pgate_n virtual_n outn}
+# No output runs beside a bottom plate, and the trunks stand 2.5 um apart: at 1 um pitch the 250 um
+# trunks coupled 26 fF from each output to its bottom plate. The amplifier's input nets run between
+# vss and the bottom plate, away from the side's virtual ground, output and common-mode nets.
+set trunks(L) {vss ngate_p amp_in_p pgate_p bottom_p common_p_cross common_p_own virtual_p outp}
+set trunks(R) {vss ngate_n amp_in_n pgate_n bottom_n common_n_cross common_n_own virtual_n outn}
 
 # Transistor rows: twin pairs from the row's ends inwards, then the middle from left to right
 # A twin pair is the p-side device, drawn on the left, and its n-side twin, drawn at the mirrored
@@ -139,9 +141,11 @@ set rows(pfet) {
 
 # Order of the bus tracks from the array down; nets not listed follow in alphabetical order
 # The inner nets run p side out and n side back, so that each p-side track has the mirror image of
-# its n-side twin's neighbours; then vss, references and biases, vdd, clocks and selects.
-set bus_order {amp_out_p outp virtual_p pgate_p amp_in_p ngate_p bottom_p common_p_own common_p_cross
-    common_n_cross common_n_own bottom_n ngate_n amp_in_n pgate_n virtual_n outn amp_out_n vss vrefp
+# its n-side twin's neighbours; then vss, references and biases, vdd, clocks and selects. On both
+# buses each amplifier's nets (amp_in, gates, amp_out) stand together between the side's bottom
+# plate and the other amplifier's, away from the side's virtual ground, output and common-mode nets.
+set bus_order {outp virtual_p common_p_own common_p_cross bottom_p ngate_p amp_in_p pgate_p amp_out_p
+    amp_out_n pgate_n amp_in_n ngate_n bottom_n common_n_cross common_n_own virtual_n outn vss vrefp
     vrefn vcm vx vbn vbp vcasn vcasp inp inn vdd phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
     phi2a phi2a_b chop chop_b straight straight_b cross cross_b selp selp_b seln seln_b pd pd_b}
 
@@ -313,8 +317,11 @@ for {set p 0} {$p < 8} {incr p} {
     }
     set y [expr {$cy($upper) - 3.735 - 1.25 - 0.2}]
     set channel($p) {}
+    set spacer 0
     foreach n $channel_order {
+        if {$n eq "|"} { set spacer [expr {[dict size $channel($p)] > 0}] }
         if {[lsearch -exact $nets $n] < 0} { continue }
+        if {$spacer} { set y [expr {$y - $track_pitch}]; set spacer 0 }
         dict set channel($p) $n $y
         set y [expr {$y - $track_pitch}]
     }

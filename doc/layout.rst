@@ -3,8 +3,8 @@ First-integrator layout
 
 The first integrator, ``dsm_int1``, is drawn by one Magic script from the kit's device generators.
 Its 186 capacitor units and a ring of dummies form one 16 x 16 array of 7.07 x 7.07 µm MIM units
-(about 104 fF each at the nominal corner); the switches and amplifier devices stand in two rows
-under it. Only capacitance is extracted.
+(about 104 fF each at the nominal corner); the switches, the chopper and the two amplifiers stand
+in two rows under it. Only capacitance is extracted.
 
 .. image:: dsm_int1_layout.png
    :width: 60%
@@ -15,10 +15,14 @@ Build and check
 You build the layout with ``make layout``, which writes ``build/layout/dsm_int1.gds``, and the
 picture above with ``make layout-picture``. GDS and extraction are build outputs and are never
 committed. You check the block with ``signoff run signoff/dsm_int1.toml -j 2``: DRC, LVS, the
-extraction and the settling row at ss, 0 °C and 70 °C, on the extracted netlist, and the planted
-layout fault. ``signoff extract signoff/dsm_int1.toml dsm_int1`` writes the extracted netlist to
-``build/extracted/dsm_int1.spice`` in seconds, and ``python3 layout/ratio.py`` reads the
-capacitor ratios from it.
+extraction, the two settling rows at ss, 0 °C and 70 °C (at the picked trim code and one code
+below), on the extracted netlist, and the planted layout fault, a missing via that LVS must catch.
+It takes about 5 minutes on 2 cores. While you draw, ``signoff run signoff/dsm_int1.toml --only
+drc,lvs`` checks the drawing alone in about 20 seconds. ``signoff extract signoff/dsm_int1.toml
+dsm_int1`` writes the extracted netlist to ``build/extracted/dsm_int1.spice`` in seconds, and
+``python3 layout/ratio.py`` reads the capacitor ratios from it. ``make extracted`` also writes
+``build/extracted/dsm_int1_merged.spice``, the same netlist with each device's fingers merged, for
+the whole-modulator runs.
 
 The script places every capacitor unit and transistor from its tables (the array's unit map and
 each transistor row's order) and reads only the nets and sizes of the transistors from
@@ -34,11 +38,12 @@ Floorplan
 
    * - Part
      - Contents
-   * - Capacitor array, 162 x 192 µm
+   * - Capacitor array, 162 x 197 µm
      - Rows 1 to 9 of each half hold Cs1 (12 units a side) and Ci1 (48), point-symmetric about
        their centre; rows 10 to 14 hold Clsp (19), Clsn (10) and the common-mode capacitors (2 each,
        own and cross), point-symmetric about theirs. The n half mirrors the p half, units flipped,
-       so that each half carries only its own side's nets. A ring of dummies, tied to vss on
+       so that each half carries only its own side's nets: virtual_p, bottom_p, outp and the p
+       amplifier's amp_in_p, ngate_p and pgate_p on the left. A ring of dummies, tied to vss on
        metal4, surrounds the array.
    * - Channels
      - Rows face each other in pairs and share one channel of metal2 tracks. Bottom plates reach
@@ -46,22 +51,28 @@ Floorplan
        other bottom plate.
    * - Trunks
      - One metal3 trunk a net at each side of the array, 2.5 µm apart: p-side nets left, n-side
-       nets right.
+       nets right, nine a side.
    * - Upper bus
      - One metal2 track a net under the array, where the trunks end and the NMOS row's stubs
        arrive; the ports are labelled here.
    * - NMOS row
-     - Switches and amplifier NMOS, mirrored about the array's centre, clear of the trunks.
+     - Switches and amplifier NMOS, mirrored about the array's centre. The chopper's input and
+       output switches stand next to the amplifiers in the middle; the output-swap gates stand
+       under the trunks, where only nets at or below vss on the bus reach.
    * - Lower bus and PMOS row
-     - The PMOS row's own bus and devices; metal3 jumpers beyond the rows join the two buses.
+     - The PMOS row's own bus and devices, the output-swap gates at its ends; metal3 jumpers beyond
+       the rows join the two buses, p-side nets on the left.
 
-The amplifier twins that share a source (today the supply switches) are one device with drain
-stripes A B B A, so both sides have one centroid; the others are four blocks A B B A of ten fingers.
+The amplifier twins that share a source (the supply switches) are one device with drain stripes
+A B B A, so both amplifiers have one centroid; the others are four blocks A B B A of ten fingers.
+Each twin of the rows is the mirror image of its partner about the array's centre: the p side's
+switch on the left, the n side's on the right, and for the output-swap gates, the straight gate on
+the left and the cross gate on the right.
 
 Ports
 -----
 
-All 27 ports are labelled on metal2 at the left end of their upper-bus track, in the schematic's
+All 31 ports are labelled on metal2 at the left end of their upper-bus track, in the schematic's
 order.
 
 .. list-table::
@@ -77,14 +88,19 @@ order.
      - References and biases
    * - phi1, phi1_b, phi1d, phi1d_b, phi2, phi2_b, phi2d, phi2d_b
      - Clock phases (phi2d and phi2d_b reach no device in this block)
+   * - phi2a, phi2a_b
+     - The amplifiers' supply phase
+   * - chop, chop_b
+     - The chopper's phase: swaps the amplifiers' inputs, and through the block's own gates with
+       phi1_b, its outputs
    * - selp, selp_b, seln, seln_b, pd
      - DAC selects and power-down
 
 Results
 -------
 
-Figures from the extracted layout (Magic, capacitance only), ``signoff run signoff/dsm_int1.toml
--j 2`` and ``python3 layout/ratio.py`` on ``build/extracted/dsm_int1.spice``:
+Figures from the extracted layout (Magic, capacitance only) of the committed script, ``signoff run
+signoff/dsm_int1.toml -j 2`` (SIGNOFF PASS) and ``python3 layout/ratio.py`` on its netlist:
 
 .. list-table::
    :header-rows: 1
@@ -96,27 +112,40 @@ Figures from the extracted layout (Magic, capacitance only), ``signoff run signo
      - no violation
      -
    * - LVS
-     - 250 devices and 27 ports match
+     - circuits match uniquely: 139 devices and 62 nets once netgen has merged parallel units and
+       fingers; 31 ports
      -
    * - Area
-     - 71 835 µm²
-     -
+     - 101 441 µm² (343 x 296 µm)
+     - bounding box
    * - Wiring capacitance
-     - 3 708 fF
+     - 4 821 fF
      - all nets
    * - a1 = Cs1/Ci1, p side
-     - 0.25148 (+0.59%)
+     - 0.25110 (+0.44%)
      - nominal MIM, wiring between the same nets included
    * - a1 = Cs1/Ci1, n side
-     - 0.25138 (+0.55%)
+     - 0.25098 (+0.39%)
      - nominal MIM
    * - a1 p side / a1 n side
-     - 1.00038
-     - nominal MIM; 1.00034 at the high capacitance corner
+     - 1.00047
+     - nominal MIM; 1.00041 at the high capacitance corner
+   * - Coupling from an amplifier's amp_in and gates to the sides' virtual ground, output and
+       common-mode nets
+     - 36.7 fF (p amplifier), 34.3 fF (n amplifier)
+     - of which amp_in to its own side's virtual ground 9.8 and 9.3 fF
    * - Settling error
-     - 0.0378% and 0.0433%
-     - ss, 1.62 V, 0 °C and 70 °C; the other blocks of the bench schematic
+     - 0.0033% and 0.0054%
+     - ss, 1.62 V, 0 °C and 70 °C, at the picked trim code
+   * - Settling error one trim code below
+     - 0.0100% and 0.0118%
+     - ss, 1.62 V, 0 °C and 70 °C
 
 Each capacitor is its MIM units plus the wiring that Magic extracted between its two nets, which is
-in parallel with it: 79 fF beside Cs1 and 285 fF beside Ci1 on each side, so a1 lies 0.6% above
-1/4. The two sides differ by 0.04%.
+in parallel with it: 80 fF beside Cs1 and 297 fF beside Ci1 on each side, so a1 lies 0.4% above
+1/4. The two sides differ by 0.05%.
+
+While chop is high each amplifier serves the other side, so a capacitance from its amp_in or gates
+to the side's own virtual ground, output or common-mode nets feeds the wrong side back. The tables
+therefore keep each amplifier's nets together on both buses and on the trunks, between vss and the
+bottom plate, and leave one empty track between them and the sides' nets in the array's channels.

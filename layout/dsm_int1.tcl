@@ -67,16 +67,21 @@ set channel_order {vss bottom_p bottom_n common_p_own common_n_own common_p_cros
 
 # Trunks at each side of the array, from the array outwards
 # No output runs beside a bottom plate, and the trunks stand 2.5 um apart: at 1 um pitch the 250 um
-# trunks coupled 26 fF from each output to its bottom plate. The amplifier's input nets run between
-# vss and the bottom plate, away from the side's virtual ground, output and common-mode nets.
-set trunks(L) {vss ngate_p amp_in_p pgate_p bottom_p common_p_cross common_p_own virtual_p outp}
-set trunks(R) {vss ngate_n amp_in_n pgate_n bottom_n common_n_cross common_n_own virtual_n outn}
+# trunks coupled 26 fF from each output to its bottom plate. The amplifier's nets run between the
+# dummy ring and vss, which shields them from the side's bottom plate, outputs and virtual ground.
+set trunks(L) {ngate_p pgate_p amp_in_p vss bottom_p common_p_cross common_p_own virtual_p outp}
+set trunks(R) {ngate_n pgate_n amp_in_n vss bottom_n common_n_cross common_n_own virtual_n outn}
 
 # Transistor rows: twin pairs from the row's ends inwards, then the middle from left to right
 # A twin pair is the p-side device, drawn on the left, and its n-side twin, drawn at the mirrored
-# place with mirrored wiring. The devices that reach the other side's nets stand next to the middle.
+# place with mirrored wiring. The level-shift switches stand next to the amplifiers, apart from every
+# switch of a bottom plate, output or common-mode net, since their gate nets' stubs run up beside
+# their neighbours' (see the bus order); the output-swap gates and the input swap switches separate
+# them. The devices that reach the other side's nets stand nearer the middle than their own side's.
 # In the middle, "interleave" draws two devices that share their source as one device with drain
-# stripes A B B A, and "abba" draws two as four blocks A B B A of half the fingers each.
+# stripes A B B A, and "abba" draws two as four blocks A B B A of half the fingers each. The supply
+# switches stand between the cascodes and the input devices, so that no amp_out stub runs beside a
+# gate stub.
 set rows(nfet) {
     twins {
         XMin_p_n XMin_n_n
@@ -84,43 +89,38 @@ set rows(nfet) {
         XMtop_dummy_p XMtop_dummy_n
         XMrefp_p_n XMrefp_n_n
         XMrefn_p_n XMrefn_n_n
-        XMlsn_p XMlsn_n
-        XMlsn_dummy_p XMlsn_dummy_n
-        XMlsp_p_n XMlsp_n_n
-        XMlsp_dummy_p_n XMlsp_dummy_n_n
         XMcmr_p_own_n XMcmr_n_own_n
         XMcmo_p_own_n XMcmo_n_own_n
         XMcmr_p_cross_n XMcmr_n_cross_n
-        XMstraight_inv_n XMcross_inv_n
-        XMstraight_nand_a XMcross_nand_a
-        XMstraight_nand_b XMcross_nand_b
         XMpdg_p XMpdg_n
         XMpdo_p_n XMpdo_n_n
         XMcmo_p_cross_n XMcmo_n_cross_n
-        XMswap_in_p_straight XMswap_in_n_straight
-        XMswap_in_p_cross XMswap_in_n_cross
+        XMstraight_inv_n XMcross_inv_n
+        XMstraight_nand_a XMcross_nand_a
+        XMstraight_nand_b XMcross_nand_b
         XMswap_dummy_p_straight_n XMswap_dummy_n_straight_n
         XMswap_dummy_p_cross_n XMswap_dummy_n_cross_n
         XMswap_out_p_straight_n XMswap_out_n_straight_n
         XMswap_out_p_cross_n XMswap_out_n_cross_n
+        XMswap_in_p_straight XMswap_in_n_straight
+        XMswap_in_p_cross XMswap_in_n_cross
+        XMlsn_p XMlsn_n
+        XMlsn_dummy_p XMlsn_dummy_n
+        XMlsp_p_n XMlsp_n_n
+        XMlsp_dummy_p_n XMlsp_dummy_n_n
     }
     middle {
         XMpdinv_n
-        {interleave XMfoot_p XMfoot_n}
         {abba XMnc_p XMnc_n}
+        {interleave XMfoot_p XMfoot_n}
         {abba XMn_p XMn_n}
     }
 }
 set rows(pfet) {
     twins {
-        XMstraight_inv_p XMcross_inv_p
-        XMstraight_nand_c XMcross_nand_c
-        XMstraight_nand_d XMcross_nand_d
         XMin_p_p XMin_n_p
         XMrefp_p_p XMrefp_n_p
         XMrefn_p_p XMrefn_n_p
-        XMlsp_p_p XMlsp_n_p
-        XMlsp_dummy_p_p XMlsp_dummy_n_p
         XMcmr_p_own_p XMcmr_n_own_p
         XMcmo_p_own_p XMcmo_n_own_p
         XMcmr_p_cross_p XMcmr_n_cross_p
@@ -130,24 +130,36 @@ set rows(pfet) {
         XMswap_dummy_p_cross_p XMswap_dummy_n_cross_p
         XMswap_out_p_straight_p XMswap_out_n_straight_p
         XMswap_out_p_cross_p XMswap_out_n_cross_p
+        XMstraight_inv_p XMcross_inv_p
+        XMstraight_nand_c XMcross_nand_c
+        XMstraight_nand_d XMcross_nand_d
+        XMlsp_p_p XMlsp_n_p
+        XMlsp_dummy_p_p XMlsp_dummy_n_p
     }
     middle {
         XMpdinv_p
+        {abba XMpc_p XMpc_n}
         {interleave XMhead_p XMhead_n}
         {abba XMp_p XMp_n}
-        {abba XMpc_p XMpc_n}
     }
 }
 
-# Order of the bus tracks from the array down; nets not listed follow in alphabetical order
+# Order of each bus's tracks from the top down; nets not listed follow in alphabetical order
 # The inner nets run p side out and n side back, so that each p-side track has the mirror image of
-# its n-side twin's neighbours; then vss, references and biases, vdd, clocks and selects. On both
-# buses each amplifier's nets (amp_in, gates, amp_out) stand together between the side's bottom
-# plate and the other amplifier's, away from the side's virtual ground, output and common-mode nets.
-set bus_order {outp virtual_p common_p_own common_p_cross bottom_p ngate_p amp_in_p pgate_p amp_out_p
-    amp_out_n pgate_n amp_in_n ngate_n bottom_n common_n_cross common_n_own virtual_n outn vss vrefp
+# its n-side twin's neighbours; then vss, references and biases, vdd, clocks and selects. A gate net
+# stands only beside static nets, the dummy ring, its own amplifier's amp_in or the other gate: a
+# gate beside a bottom plate, an output, a common-mode net or its own amp_out takes a charge that
+# follows the signal or the swap, and the summing node's capacitance over the level shift's
+# multiplies it by 4 to 9 on the integrator. amp_in meets the sides' nets only at the virtual ground.
+set side_nets {virtual_p outp amp_out_p common_p_own common_p_cross bottom_p bottom_n common_n_cross
+    common_n_own amp_out_n outn virtual_n}
+set bus_order(n) [concat {ngate_p pgate_p amp_in_p} $side_nets {amp_in_n pgate_n ngate_n vss vrefp
     vrefn vcm vx vbn vbp vcasn vcasp inp inn vdd phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
-    phi2a phi2a_b chop chop_b straight straight_b cross cross_b selp selp_b seln seln_b pd pd_b}
+    phi2a phi2a_b chop chop_b straight straight_b cross cross_b selp selp_b seln seln_b pd pd_b}]
+set bus_order(p) [concat {pgate_p pgate_n vdd} [lrange $side_nets 1 end-1] \
+    [lrange $bus_order(n) [lsearch $bus_order(n) vss] end]]
+# The supplies' tracks run the whole width of their bus, as shields
+set shields {n vss p vdd}
 
 # Pitches (um)
 set pitch_x 10.2
@@ -465,7 +477,7 @@ foreach name [array names mos] {
 }
 foreach side {n p} {
     set bus_nets($side) {}
-    foreach net [concat $bus_order [lsort $wanted($side)]] {
+    foreach net [concat $bus_order($side) [lsort $wanted($side)]] {
         if {[lsearch -exact $wanted($side) $net] >= 0 && [lsearch -exact $bus_nets($side) $net] < 0} {
             lappend bus_nets($side) $net
         }
@@ -523,7 +535,8 @@ foreach side {L R} edge [list [expr {$array_left - 2.0}] [expr {$array_right + 2
 
 # The NMOS row keeps clear of the trunks, whose ends land on the bus that it reaches from below
 set outer [expr {$trunk_x(L,[lindex $trunks(L) end])}]
-set places(nfet) [row_places nfet [list [list [expr {$outer - 0.8}] [expr {$trunk_x(L,vss) + 0.8}]]]]
+set inner [expr {$trunk_x(L,[lindex $trunks(L) 0])}]
+set places(nfet) [row_places nfet [list [list [expr {$outer - 0.8}] [expr {$inner + 0.8}]]]]
 set places(pfet) [row_places pfet {}]
 set rows_left 1e9
 set rows_right -1e9
@@ -717,7 +730,9 @@ foreach net $bus_nets(p) {
     set side [expr {[lsearch -exact $trunks(L) $net] >= 0 || [string match *_p $net] ? "L" : "R"}]
     to_bus p $net $jumper_x($side) $bus_y(n,$net)
     lappend bus_x(n,$net) $jumper_x($side)
-    set jumper_x($side) [expr {$jumper_x($side) + ($side eq "L" ? -0.8 : 0.8)}]
+    # Leave two empty places beside a gate net's jumper
+    set step [expr {[string match ?gate_? $net] ? 2.4 : 0.8}]
+    set jumper_x($side) [expr {$jumper_x($side) + ($side eq "L" ? -$step : $step)}]
 }
 
 # Run the channel tracks to the trunks
@@ -784,6 +799,7 @@ foreach type {nfet pfet} side {n p} top [list $nrow_top $prow_top] {
 foreach side {n p} {
     foreach net $bus_nets($side) {
         set xs $bus_x($side,$net)
+        if {[dict get $shields $side] eq $net} { lappend xs $bus_left $bus_right }
         if {[llength $xs] == 0} { set xs [list [expr {$rows_left + 0.5}]] }
         set bus_from($side,$net) [expr {[tcl::mathfunc::min {*}$xs] - 0.45}]
         hstrap metal2 $bus_y($side,$net) $bus_from($side,$net) [expr {[tcl::mathfunc::max {*}$xs] + 0.45}] 0.3

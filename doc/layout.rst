@@ -116,36 +116,76 @@ signoff/dsm_int1.toml -j 2`` (SIGNOFF PASS) and ``python3 layout/ratio.py`` on i
        fingers; 31 ports
      -
    * - Area
-     - 101 441 µm² (343 x 296 µm)
+     - 104 683 µm² (354 x 296 µm)
      - bounding box
    * - Wiring capacitance
-     - 4 821 fF
+     - 4 848 fF
      - all nets
    * - a1 = Cs1/Ci1, p side
-     - 0.25110 (+0.44%)
+     - 0.25108 (+0.43%)
      - nominal MIM, wiring between the same nets included
    * - a1 = Cs1/Ci1, n side
-     - 0.25098 (+0.39%)
+     - 0.25099 (+0.40%)
      - nominal MIM
    * - a1 p side / a1 n side
-     - 1.00047
-     - nominal MIM; 1.00041 at the high capacitance corner
-   * - Coupling from an amplifier's amp_in and gates to the sides' virtual ground, output and
-       common-mode nets
-     - 36.7 fF (p amplifier), 34.3 fF (n amplifier)
-     - of which amp_in to its own side's virtual ground 9.8 and 9.3 fF
+     - 1.00035
+     - nominal MIM; 1.00030 at the high capacitance corner
+   * - Coupling from each gate net to the bottom plates, outputs, common-mode nets and amp_out
+     - ngate 1.6 fF, pgate 5.2 to 5.5 fF
+     - each amplifier
    * - Settling error
-     - 0.0033% and 0.0054%
+     - 0.0056% and 0.0051%
      - ss, 1.62 V, 0 °C and 70 °C, at the picked trim code
    * - Settling error one trim code below
-     - 0.0100% and 0.0118%
+     - 0.0094% and 0.0112%
      - ss, 1.62 V, 0 °C and 70 °C
 
 Each capacitor is its MIM units plus the wiring that Magic extracted between its two nets, which is
 in parallel with it: 80 fF beside Cs1 and 297 fF beside Ci1 on each side, so a1 lies 0.4% above
-1/4. The two sides differ by 0.05%.
+1/4. The two sides differ by 0.035%.
 
-While chop is high each amplifier serves the other side, so a capacitance from its amp_in or gates
-to the side's own virtual ground, output or common-mode nets feeds the wrong side back. The tables
-therefore keep each amplifier's nets together on both buses and on the trunks, between vss and the
-bottom plate, and leave one empty track between them and the sides' nets in the array's channels.
+Keep the gates apart
+--------------------
+
+While chop is high each amplifier serves the other side. A charge that reaches an amplifier's gate
+net while its level-shift switch is open reaches the integrator multiplied by the summing node's
+capacitance over the level shift's, 4 to 9 times, and on whichever side the amplifier serves. So a
+gate net must not run beside a net that moves with the signal or with the swap: a bottom plate, an
+output, a common-mode net, or its own amp_out, which jumps between the outputs at every swap. The
+tables therefore put the gate nets under the dummy ring, beside each other, their own amp_in and the
+supplies (whose bus tracks run the whole width as shields), place the level-shift switches next to
+the amplifiers and away from the bottom-plate switches, and stand the supply switches between the
+cascodes and the input devices. amp_in behaves as a virtual ground and meets the sides' nets only
+at the virtual ground. Check a change with the coupling of each gate net in the extracted netlist:
+the first drawing with the chopper had 3.4 and 11.4 fF from the gates to the bottom plate, and a
+later one 22 fF from pgate to amp_out.
+
+Open issue: the extracted block leaks, and a little differently in each chop state. A scratch
+copy of the settle bench at ss 0 °C, with chop toggling every cycle and a random select pattern of
+64 cycles so that the two are not locked, fitted x1 after each phase 2 as pole times x1 before it
+plus gain times the step and an offset, for each chop state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Pole, chop low / high
+     - Gain, chop low / high
+   * - Schematic
+     - 0.9958 / 0.9967
+     - 0.24999 / 0.24987
+   * - Extracted devices, wiring capacitors removed
+     - 0.9983 / 0.9898
+     - 0.24994 / 0.24980
+   * - Extracted, the first layout with the gates beside bottom plates and amp_out
+     - 0.9767 / 0.9590
+     - 0.2565 / 0.2410
+   * - Extracted, the committed layout
+     - 0.9856 / 0.9812
+     - 0.25122 / 0.25058
+
+The pole stands 1% to 1.5% further from 1 than the schematic's, against the plan's 0.002, so the
+gate nets' remaining 1.6 to 5.5 fF to the outputs and common-mode nets (mostly from the array, where
+the common-mode units' bottom-plate strips face the level-shift units' top plates, and from the
+trunks and buses) are still too much. The settle bench's figure is measured against the
+amplifier's own final value and does not see either effect.

@@ -730,8 +730,8 @@ foreach net $bus_nets(p) {
     set side [expr {[lsearch -exact $trunks(L) $net] >= 0 || [string match *_p $net] ? "L" : "R"}]
     to_bus p $net $jumper_x($side) $bus_y(n,$net)
     lappend bus_x(n,$net) $jumper_x($side)
-    # Leave two empty places beside a gate net's jumper
-    set step [expr {[string match ?gate_? $net] ? 2.4 : 0.8}]
+    # Leave 4.8 um beside a gate net's jumper, which runs beside the outputs' jumpers
+    set step [expr {[string match ?gate_? $net] ? 4.8 : 0.8}]
     set jumper_x($side) [expr {$jumper_x($side) + ($side eq "L" ? -$step : $step)}]
 }
 

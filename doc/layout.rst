@@ -185,7 +185,7 @@ plus gain times the step and an offset, for each chop state:
      - 0.25122 / 0.25058
 
 The pole stands 1% to 1.5% further from 1 than the schematic's, against the plan's 0.002, so the
-gate nets' remaining 1.6 to 5.5 fF to the outputs and common-mode nets (which the geometry suggests come mostly from the array, where
-the common-mode units' bottom-plate strips face the level-shift units' top plates, and from the
-trunks and buses) are still too much. The settle bench's figure is measured against the
-amplifier's own final value and does not see either effect.
+gate nets' remaining 1.6 to 5.5 fF to the outputs and common-mode nets (which the geometry suggests
+come mostly from the array, where the common-mode units' bottom-plate strips face the level-shift
+units' top plates, and from the trunks and buses) are still too much. The settle bench's figure is
+measured against the amplifier's own final value and does not see either effect.

@@ -8,15 +8,15 @@ PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: all main test coefficients trim signoff bench crossings record spectrum model datasheet layout extracted layout-picture clean
 
-# The configuration takes the first integrator from its drawing, so every target that simulates the
-# modulator depends on the drawn block.
+# The configuration takes the first integrator from its merged extraction, so every target that
+# simulates the modulator depends on the drawn and extracted block.
 LAYOUT_GDS = build/layout/dsm_int1.gds
 EXTRACTED = build/extracted/dsm_int1.spice build/extracted/dsm_int1_merged.spice
 
 all: test main
 
 # Run the whole modulator at typical and print its bitstream mean
-main: $(LAYOUT_GDS)
+main: $(EXTRACTED)
 	signoff sim $(CONFIG) dc --corner $(CORNER) --at vin=$(VIN)
 
 # Run the project's own tests
@@ -29,39 +29,39 @@ coefficients:
 	$(PYTHON) loop/coefficients.py
 
 # Search the trim code at each process corner and rewrite trim/codes.spice
-trim: $(LAYOUT_GDS)
+trim: $(EXTRACTED)
 	$(PYTHON) trim/pick.py corners --config $(CONFIG)
 
 # Run one bench at one corner, e.g. make bench BENCH=settle CORNER=ss
-bench: $(LAYOUT_GDS)
+bench: $(EXTRACTED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run each block's shortest bench at the crossing corners, outside CI
-crossings: $(LAYOUT_GDS)
+crossings: $(EXTRACTED)
 	$(PYTHON) crossings/run.py
 
 # Record the whole modulator at tt with a -6 dBFS, 1875 Hz tone and print its spectrum figures
 # It takes about 35 minutes; RECORD_CYCLES=256 runs a short check of the bench in about 3 minutes.
-record: $(LAYOUT_GDS)
+record: $(EXTRACTED)
 	signoff sim $(CONFIG) record --corner tt --samples 0 $(if $(RECORD_CYCLES),--at record_cycles=$(RECORD_CYCLES))
 
 # Run the fitted model without noise on the record's tone at tt and print it beside the transistor record
 # It fits the model at tt (about 2 minutes) and reads the record that make record leaves, if there is one.
-spectrum: $(LAYOUT_GDS)
+spectrum: $(EXTRACTED)
 	$(if $(RECORD),RECORD=$(RECORD)) signoff sim $(CONFIG) spectrum --corner tt --samples 0
 
 # Fit the model at one corner and print its dynamic range and peak SNDR
-model: $(LAYOUT_GDS)
+model: $(EXTRACTED)
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 # Draw the datasheet's curves into doc/ from fresh model, iq and settling runs
 # The marked sign-off figures come from the sign-off run's values.csv (VALUES=path names another one, or
 # several with commas); TRIM_CODES=0,1,...,15 reads every code. It takes about 15 CPU-minutes on 2 cores.
-datasheet: $(LAYOUT_GDS)
+datasheet: $(EXTRACTED)
 	$(PYTHON) doc/plots.py $(if $(VALUES),--values $(VALUES)) $(if $(TRIM_CODES),--codes $(TRIM_CODES))
 
 # Run the whole sign-off
-signoff: $(LAYOUT_GDS)
+signoff: $(EXTRACTED)
 	signoff run $(CONFIG)
 
 clean:

@@ -1038,3 +1038,78 @@ signoff/dsm_int1.toml dsm_int1`` wrote from the final layout of this section) ar
 Magic finds 79 fF of wiring beside each Cs1 and 285 fF beside each Ci1; the two sides differ by
 0.04% (1.00038, and 1.00034 at the high capacitance corner). Before the halves were mirrored unit
 for unit, the sides differed by 0.3%.
+
+Chopped first amplifier
+-----------------------
+
+The two first-integrator amplifiers swap sides every cycle under ``chop`` (R24). Each failure met
+on the way, with its cause and fix, from runs of ``benches/int1_settle.sp``, ``benches/int1_swap.sp``
+and ``benches/int1_offset.sp`` on the schematic unless a line says extracted:
+
+- Settling at ss and 70 C read 0.059% against 0.0029% with chop held, because the bench's chop kept
+  toggling after its clock had stopped, so the inputs swapped while the amplifiers drove. chop now
+  stops with the clock, and the clock generator moves it only a few ns into phase 1.
+- Output switches gated by phi1_b alone closed within 0.1 ns of phi1 opening, while the top-plate
+  switches still conducted: x1 lost 2.04 mV a cycle at ff (-0.253 V to -0.222 V). The output swap is
+  now gated by phi1_b and phi1d_b as well, a 3-input NAND, and its own part is 0.024 mV.
+- The old wire estimates from a gate to a virtual ground (57 fF and 117 fF) gave 0.133% at ss and
+  70 C: a chopped amplifier's gate coupled to a fixed side feeds the wrong side back while chop is
+  high. Each amplifier's gates now couple only to its own input and output nodes, in the schematic
+  and in the layout.
+- With 20 fingers a device, the drawn block was estimated at about 0.055% one trim code below the
+  picked one at ss and 70 C. Each device now has 24 fingers (13% more current at tt, the trim target
+  moved from 42 µA to 47 µA).
+- Without dummies beside the output switches, the swap's own step was 0.047 mV; with them 0.024 mV.
+- The offset bench read x1 after phi2a had fallen, when the floating virtual grounds carry the last
+  select's charge, so it read ±19 mV with the sign of the last bit. It reads 0.5 ns before phi2a falls.
+- The offset falls 9.4-fold in sigma over four mismatch seeds (1.20 mV held, 0.127 mV chopped, tt),
+  not tenfold, and one seed whose held offset is only 0.14 mV reads a ratio of 1.0. About 0.15 mV of
+  mismatch offset that the chopper cannot remove stays in every seed; 1 µm and 4 µm output switches
+  left the same residual. The chopper_offset row is on the pending list.
+
+Chopped first integrator drawn
+------------------------------
+
+The chopper made the drawn block leak where the schematic did not. A scratch copy of the settle
+bench at ss and 0 C with a random select pattern fitted x1 after each phase 2 as a pole and a gain
+for each chop state:
+
+- The first drawing of the chopper coupled the amplifiers' input nets 64 fF to the sides' nets
+  (pgate_p to outp 16.6 fF, amp_out_p to outp 32.6 fF), and settled to 0.0216% at ss and 0 C.
+  Reordering the tracks brought it to 0.0033%.
+- The gain then differed by 6% between the chop states (0.2565 and 0.2410), from 3.4 fF (ngate) and
+  11.4 fF (pgate) of gate coupling to the bottom plates and 22 fF from pgate to amp_out. A charge on
+  a gate net reaches the integrator multiplied by the virtual ground's capacitance over the level
+  shift's (about 4 to 9), and lands on the other side while chop is high. With those couplings under
+  1 fF, the gains differ by 0.25%.
+- Still open: the extracted block's pole is 0.9856 and 0.9812 in the two chop states, against
+  0.9958 and 0.9967 on the schematic. 1.6 fF to 5.5 fF from each gate net to the outputs and the
+  common-mode nets remain, most likely where the common-mode units' bottom-plate strips face the
+  level-shift units' top plates, which needs a new unit map. The settling rows, read against the
+  amplifier's own final value, do not see a leak, so the int1_pole row holds it.
+
+Wake-up and power-down with the reset hold
+------------------------------------------
+
+The clock generator now holds phase 1 and the first integrator's reset until bias_ready has held
+through a whole clk-high period, and the reference divider has a switch at each end. Each failure,
+with its cause and fix (``signoff sim`` of the named bench):
+
+- The first divider switches were 200 Ω and 102 Ω at ss, which moved vx by about 2.2 mV. They are
+  now 100 µm and 24 µm wide, 80 Ω and 51 Ω at ss.
+- The clkq chop check found nothing, because its sample times ran past the end of the transient.
+- phi2a fell 11.8 ns after phi2d at ff with a 0.24 pF delay capacitor; 0.26 pF gives 12.8 ns at ff
+  and 22.9 ns at ss.
+- The clock-stop bench lost its time resolution near 1 ms, and its bit latch flipped at ss where
+  ngspice took 20 ns to 50 ns steps across the running cycles. It finds its edges by trig and targ
+  differences, and breakpoint sources hold the step while clk runs.
+- With the old first integrator, the longer phi2a moved its final output common mode at ss from
+  0.837 V to 0.870 V, and bias_taps (13.3 mV at ss) and output_rail_margin (0.122 V at tt) missed
+  while the second integrator ran through the hold. With the chopped first integrator (phi2a supply,
+  24 fingers) the dc run at tt reads 13.6 mV, 6.3 mV and 0.389 V (schematic).
+- Wake-up with the chopped first integrator reads 3.0 µs at tt and 6.7 µs at ss, but 19.8 µs at ff
+  (schematic): bias_ready and the reset release come within 1.3 µs, but at ff the first
+  integrator's output common mode settles about 40 mV above vcm and moves by up to 7 mV with the
+  state of x1 and of chop, so it leaves the 5 mV window against its final value until late. This is
+  the fourth recorded attempt at the row (after common-mode feedback capacitors of 600 fF, 300 fF and
+  225 fF); the row stays on the pending list.

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("Makefile", "layout/dsm_int1.tcl", "cells/dsm_int1.spice", "layout/merge_fingers.py")
-SIMULATING = ("main", "bench", "trim", "model", "record", "spectrum")
+SIMULATING = ("main", "bench", "trim", "model", "record", "spectrum", "signoff")
 
 
 def clean_tree(folder):
@@ -31,7 +31,7 @@ def dry_run(folder, target):
 def test_target_draws_the_first_integrator_before_it_simulates(tmp_path, target):
     lines = dry_run(clean_tree(tmp_path), target)
     drawing = [k for k, line in enumerate(lines) if line.startswith("magic ") and "layout/dsm_int1.tcl" in line]
-    simulating = [k for k, line in enumerate(lines) if line.startswith(("signoff ", "python3 trim/pick.py"))]
+    simulating = [k for k, line in enumerate(lines) if line.startswith(("signoff sim", "signoff run", "python3 trim/pick.py"))]
     assert drawing, f"make -n {target} has no layout step"
     assert simulating, f"make -n {target} runs no simulation"
     assert drawing[0] < simulating[0]
@@ -39,11 +39,13 @@ def test_target_draws_the_first_integrator_before_it_simulates(tmp_path, target)
 
 def test_drawn_tree_is_not_drawn_again(tmp_path):
     folder = clean_tree(tmp_path)
-    gds = folder / "build" / "layout" / "dsm_int1.gds"
-    gds.parent.mkdir(parents=True)
-    gds.write_text("drawn\n")
+    for name in ("layout/dsm_int1.gds", "extracted/dsm_int1.spice", "extracted/dsm_int1_merged.spice"):
+        built = folder / "build" / name
+        built.parent.mkdir(parents=True, exist_ok=True)
+        built.write_text("built\n")
     lines = dry_run(folder, "main")
-    assert not [line for line in lines if line.startswith("magic ")]
+    assert not [line for line in lines if line.startswith(("magic ", "signoff extract"))]
+    assert [line for line in lines if line.startswith("signoff sim")]
 
 
 def test_extraction_follows_the_drawing(tmp_path):

@@ -4,7 +4,8 @@ Sugarloop is a hard macro for a hearing-aid front end on SKY130: a second-order,
 switched-capacitor delta-sigma modulator that samples at 5.12 MHz with an oversampling ratio of 256,
 so its signal band is 10 kHz. Both integrators use the switched-bias class-C inverter amplifier: a
 cascoded inverter per side whose gates are moved below threshold by level-shift capacitors charged from
-a replica inverter, and whose supply is cut while it samples. The loop is a cascade of integrators with
+a replica inverter, and whose supply is cut while it samples. The first integrator's two amplifiers
+swap sides every cycle (a chopper at fs/2), so their offset and flicker noise leave the band. The loop is a cascade of integrators with
 feedforward (CIFF), summed by a passive capacitor network at a dynamic comparator.
 
 ```
@@ -107,12 +108,12 @@ way are in `doc/design_notes.rst`.
 
 | Cell | Block |
 |---|---|
-| dsm_int1 | First integrator: pseudo-differential cascoded class-C inverters with switched bias, Cs1 1.2 pF, Ci1 4.8 pF |
+| dsm_int1 | First integrator: pseudo-differential cascoded class-C inverters with switched bias, chopped every cycle, supply on phi2a, Cs1 1.2 pF, Ci1 4.8 pF; drawn in Magic |
 | dsm_int2 | Second integrator: the same circuit scaled down, Cs2 0.3 pF, Ci2 0.6 pF |
 | dsm_ffsum | Passive feedforward sum at the quantizer input, Cu : Cf1 : Cf2 = 1 : 4 : 8 |
 | dsm_quant | Dynamic latched comparator, latch that freezes the bit at the start of phase 2, bs buffer |
-| dsm_clkgen | Non-overlapping phases, delayed phases, comparator clock, DAC select gating, release synchronizer |
-| dsm_bias | Trimmed iref mirror, replica inverter, cascode biases, vcm and vx divider, start-up boost |
+| dsm_clkgen | Non-overlapping phases, delayed phases, the first amplifier's supply phase phi2a, the chopper's divide-by-two, comparator clock, DAC select gating, static release logic that holds the first integrator in reset until the bias is ready |
+| dsm_bias | Trimmed iref mirror, replica inverter, cascode biases, vcm and vx divider switched off in power-down, start-up boost, bias_ready |
 
 `cells/dsm_top.spice` wires the six blocks into the macro.
 

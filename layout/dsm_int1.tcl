@@ -98,6 +98,7 @@ set rows(nfet) {
         XMstraight_inv_n XMcross_inv_n
         XMstraight_nand_a XMcross_nand_a
         XMstraight_nand_b XMcross_nand_b
+        XMstraight_nand_c XMcross_nand_c
         XMswap_dummy_p_straight_n XMswap_dummy_n_straight_n
         XMswap_dummy_p_cross_n XMswap_dummy_n_cross_n
         XMswap_out_p_straight_n XMswap_out_n_straight_n
@@ -131,8 +132,9 @@ set rows(pfet) {
         XMswap_out_p_straight_p XMswap_out_n_straight_p
         XMswap_out_p_cross_p XMswap_out_n_cross_p
         XMstraight_inv_p XMcross_inv_p
-        XMstraight_nand_c XMcross_nand_c
         XMstraight_nand_d XMcross_nand_d
+        XMstraight_nand_e XMcross_nand_e
+        XMstraight_nand_f XMcross_nand_f
         XMlsp_p_p XMlsp_n_p
         XMlsp_dummy_p_p XMlsp_dummy_n_p
     }

@@ -38,7 +38,7 @@ Floorplan
 
    * - Part
      - Contents
-   * - Capacitor array, 162 x 197 µm
+   * - Capacitor array, 162 x 200 µm
      - Rows 1 to 9 of each half hold Cs1 (12 units a side) and Ci1 (48), point-symmetric about
        their centre; rows 10 to 14 hold Clsp (19), Clsn (10) and the common-mode capacitors (2 each,
        own and cross), point-symmetric about theirs. The n half mirrors the p half, units flipped,
@@ -56,12 +56,14 @@ Floorplan
      - One metal2 track a net under the array, where the trunks end and the NMOS row's stubs
        arrive; the ports are labelled here.
    * - NMOS row
-     - Switches and amplifier NMOS, mirrored about the array's centre. The chopper's input and
-       output switches stand next to the amplifiers in the middle; the output-swap gates stand
-       under the trunks, where only nets at or below vss on the bus reach.
+     - Switches and amplifier NMOS, mirrored about the array's centre. No device stands under the
+       trunks. The chopper's input switches stand next to the level-shift switches; its output
+       switches stand on either side of the trunks, and the output-swap gates beyond
+       the outer ones' dummies.
    * - Lower bus and PMOS row
-     - The PMOS row's own bus and devices, the output-swap gates at its ends; metal3 jumpers beyond
-       the rows join the two buses, p-side nets on the left.
+     - The PMOS row's own bus and devices, the output-swap gates between the output switches and
+       the level-shift switches; metal3 jumpers beyond the rows join the two buses, p-side nets on
+       the left.
 
 The amplifier twins that share a source (the supply switches) are one device with drain stripes
 A B B A, so both amplifiers have one centroid; the others are four blocks A B B A of ten fingers.
@@ -92,7 +94,7 @@ order.
      - The amplifiers' supply phase
    * - chop, chop_b
      - The chopper's phase: swaps the amplifiers' inputs, and through the block's own gates with
-       phi1_b, its outputs
+       phi1_b and phi1d_b, its outputs
    * - selp, selp_b, seln, seln_b, pd
      - DAC selects and power-down
 
@@ -112,32 +114,32 @@ signoff/dsm_int1.toml -j 2`` (SIGNOFF PASS) and ``python3 layout/ratio.py`` on i
      - no violation
      -
    * - LVS
-     - circuits match uniquely: 139 devices and 62 nets once netgen has merged parallel units and
+     - circuits match uniquely: 143 devices and 64 nets once netgen has merged parallel units and
        fingers; 31 ports
      -
    * - Area
-     - 104 683 µm² (354 x 296 µm)
+     - 106 914 µm² (360 x 297 µm)
      - bounding box
    * - Wiring capacitance
-     - 4 848 fF
+     - 4 958 fF
      - all nets
    * - a1 = Cs1/Ci1, p side
-     - 0.25108 (+0.43%)
+     - 0.25107 (+0.43%)
      - nominal MIM, wiring between the same nets included
    * - a1 = Cs1/Ci1, n side
-     - 0.25099 (+0.40%)
+     - 0.25098 (+0.39%)
      - nominal MIM
    * - a1 p side / a1 n side
      - 1.00035
      - nominal MIM; 1.00030 at the high capacitance corner
    * - Coupling from each gate net to the bottom plates, outputs, common-mode nets and amp_out
-     - ngate 1.6 fF, pgate 5.2 to 5.5 fF
+     - ngate 1.5 to 1.6 fF, pgate 5.1 to 5.4 fF
      - each amplifier
    * - Settling error
-     - 0.0056% and 0.0051%
+     - 0.0078% and 0.0044%
      - ss, 1.62 V, 0 °C and 70 °C, at the picked trim code
    * - Settling error one trim code below
-     - 0.0094% and 0.0112%
+     - 0.0123% and 0.0103%
      - ss, 1.62 V, 0 °C and 70 °C
 
 Each capacitor is its MIM units plus the wiring that Magic extracted between its two nets, which is
@@ -163,7 +165,8 @@ later one 22 fF from pgate to amp_out.
 Open issue: the extracted block leaks, and a little differently in each chop state. A scratch
 copy of the settle bench at ss 0 °C, with chop toggling every cycle and a random select pattern of
 64 cycles so that the two are not locked, fitted x1 after each phase 2 as pole times x1 before it
-plus gain times the step and an offset, for each chop state:
+plus gain times the step and an offset, for each chop state. Every row of the table predates the
+output swap's gating by phi1d; the fit has not been repeated on the present schematic and layout.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +183,7 @@ plus gain times the step and an offset, for each chop state:
    * - Extracted, the layout before the gates were kept apart
      - 0.9767 / 0.9590
      - 0.2565 / 0.2410
-   * - Extracted, the committed layout
+   * - Extracted, the layout with two-input output-swap gates
      - 0.9856 / 0.9812
      - 0.25122 / 0.25058
 

@@ -6,7 +6,10 @@ specification and the plan in hand. Each finding below is a concrete case that b
 its severity, the fix that the design carries and the test or run that covers it. Findings R1 to R10
 come from the first reading, R11 to R16 from a second reading and from a simulation of the first bias
 generator, and R17 to R23 from a reading of the first whole circuit's netlists and waveforms and of a
-long tone record. No limit of the specification was eased by any fix.
+long tone record. R24 to R30 and R36 come from a reading of the working noise shaper, the drawn first
+integrator and the model with three held-out runs, R31 to R35 from a reading of the plan that fixed
+them, and R37 to R40 from a reading of the chopper and supply phase against the netlists. No limit of
+the specification was eased by any fix.
 
 A row marked pending in the last column is on ``signoff/pending`` with its reason; you can see its
 latest figure in the sign-off report.
@@ -184,3 +187,104 @@ latest figure in the sign-off report.
      - Nothing listens to the comparator after the freeze; the comparator is reset only after it.
      - Project rows ``bitstream_frozen``, ``bitstream_setup`` and ``bitstream_hold_time``
        (``decide`` bench, ±100 mV steps against the previous bit); ``make record``
+
+   * - R24
+     - The first amplifier's Mn flicker noise (65 nV/√Hz at 1 kHz each on Ci1, 30.5 µV in band at
+       ff) held the dynamic range at 88.1 to 89.3 dB against 90 dB.
+     - serious
+     - The two amplifiers swap sides every cycle under ``chop`` (a divide-by-two in the clock
+       generator, low in power-down), so their offset and flicker noise reach the input at fs/2;
+       Mn keeps its size.
+     - ``dynamic_range`` row at every corner; the model bench prints the chopped and unchopped
+       in-band noise and each amplifier device's density at 1 kHz
+   * - R25
+     - The x1 switches outside the first integrator opened on phi2d after its supply had opened on
+       phi2, so their charge landed on floating outputs: a pole of about 1.012 at every corner.
+     - serious
+     - The first amplifier's supply opens on its own phase, ``phi2a``, after phi2d.
+     - Project row ``int1_pole`` (``model`` bench) at every corner
+   * - R26
+     - The first integrator integrated while its level shifts were still charging, so wake-up read
+       11.2 µs at ss.
+     - serious
+     - The clock generator holds phase 1 and the first integrator's reset (``int1_reset``) until the
+       bias has held its levels through a whole clk-high period.
+     - ``wakeup`` row at every corner
+   * - R27
+     - The release synchronizer's dynamic nodes drifted while clk was stopped (armed_b 0.41 V in
+       100 µs at ff and 70 C).
+     - moderate
+     - The release logic is static.
+     - Project row ``clock_stop`` (``clock_stop`` bench at ff)
+   * - R28
+     - Settling read 0.041% at code 8 and 0.071% at code 7 at ss and 70 C, and a part can trim to
+       either code.
+     - serious
+     - Each amplifier device has 24 fingers of the replica instead of 20, and the settling bench
+       of the drawn block takes a code offset.
+     - ``settling`` row and project row ``settling_code_below`` on the drawn block
+   * - R29
+     - Model agreement sat at its limit at tt, since the model started from reset.
+     - serious
+     - Left to the next change of the model.
+     - ``model_agreement`` row
+   * - R30
+     - The output common mode follows the input's (128 to 135 mV at ±25 mV), and the stack row
+       counted the header and footer switches.
+     - moderate
+     - The stack row holds Mp, Mpc, Mnc and Mn, and the settle bench prints the switches' drop; the
+       input common-mode miss stays listed.
+     - ``stack_margin`` row at ss, 0 C and 70 C; crossing rows on the pending list
+   * - R31
+     - A larger Mn would slow settling.
+     - serious
+     - Mn keeps its width and length; the chopper replaces the area.
+     - ``settling`` rows
+   * - R32
+     - Gate area alone leaves about 90.5 dB at ff.
+     - serious
+     - Chopping; the model bench prints the noise gain (Cs1 + Cp)/Cs1.
+     - ``dynamic_range`` row
+   * - R33
+     - A larger gate draws more common-mode charge.
+     - serious
+     - Mn keeps its gate.
+     - ``output_common_mode``, ``bias_taps`` and ``wakeup`` rows
+   * - R34
+     - Supply switches on phi2d left the amplifier on only 0.3 to 0.4 ns after the x1 switches open.
+     - serious
+     - ``phi2a`` falls well after phi2d, and phase 1 waits for it.
+     - Project row ``int1_pole``; ``clkq`` bench prints the phi2a delay
+   * - R35
+     - Releasing the reset when the boost ends starts the integrator with its gates low.
+     - serious
+     - The reset holds with the refresh switches closed and the supply open, and releases on a clk
+       edge after the bias has held through a whole clk-high period.
+     - ``wakeup`` row at every corner
+   * - R36
+     - The reference divider drew 33 µA in power-down, and the power figures read vdd only.
+     - serious
+     - A switch at each end of the divider opens in power-down; the ``pd`` and ``dc`` benches count
+       every pin's current.
+     - ``pd_current`` and ``power`` rows
+   * - R37
+     - An output swap in phase 1 would shrink x1 by 2 C_o/Ci1 a cycle.
+     - serious
+     - The inputs swap in phase 1 and the outputs only while both virtual grounds float.
+     - Project row ``int1_pole``; the ``int1_swap`` bench at ff
+   * - R38
+     - chop and chop_b cannot drive the output switches break-before-make.
+     - serious
+     - The output switches of both states are open through phase 1, and those of the new state
+       close after it, so no overlap can occur.
+     - The ``int1_swap`` bench at ff
+   * - R39
+     - phi2a set at ss only is three time constants at ff.
+     - serious
+     - phi2a falls at least 12 ns after phi2d at ff.
+     - Project row ``int1_pole``; ``clkq`` bench
+   * - R40
+     - DAC select charge reached Ci1 while the amplifier was on.
+     - moderate
+     - The selects open after phi2a, and phase 1 waits for them.
+     - ``dc`` and ``agree`` rows; ``decide`` bench

@@ -37,8 +37,10 @@ Block diagram
    * - Block
      - Function
    * - First integrator
-     - Pseudo-differential cascoded class-C inverters with switched bias, Cs1 1.2 pF, Ci1 4.8 pF,
-       bottom-plate sampling, switched-capacitor common-mode feedback, power-down reset
+     - Pseudo-differential cascoded class-C inverters with switched bias that swap sides every
+       cycle (chopper at fs/2), supply on its own phase phi2a, Cs1 1.2 pF, Ci1 4.8 pF, bottom-plate
+       sampling, switched-capacitor common-mode feedback, reset; drawn in Magic and signed off
+       extracted
    * - Second integrator
      - The same circuit scaled down, Cs2 0.3 pF, Ci2 0.6 pF
    * - Feedforward sum
@@ -46,11 +48,12 @@ Block diagram
    * - Quantizer
      - Dynamic latched comparator, a latch that freezes the bit before the DAC selects open, bs buffer
    * - Clock generator
-     - Non-overlapping phases with delayed phases, comparator clock, DAC select gating, power-down
-       gating and release synchronizer
+     - Non-overlapping phases with delayed phases, the first amplifier's supply phase phi2a, the
+       chopper's divide-by-two, comparator clock, DAC select gating, power-down gating and static
+       release logic that holds phase 1 and the first integrator's reset until the bias is ready
    * - Bias generator
-     - iref mirror with 4-bit binary trim, replica inverter, cascode biases, vcm and vx divider,
-       start-up boost
+     - iref mirror with 4-bit binary trim, replica inverter, cascode biases, vcm and vx divider
+       switched off in power-down, start-up boost and its ready signal
 
 Pins
 ----
@@ -76,7 +79,7 @@ Pins
    * - vrefp, vrefn
      - input
      - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider (30 kΩ) draws about 33 µA
-       from it and nothing from vdd, also in power-down
+       from it and nothing from vdd, and is switched off in power-down
    * - iref
      - input
      - 1 µA sunk into the bias generator
@@ -124,7 +127,11 @@ Operation
 
 Hold pd high while the supply comes up, then release it while clk runs: the release is synchronized
 to clk, so the first phase after release is whole. After release the bias generator boosts vbn and
-vbp until its own detectors see them at their levels, and the modulator converts. Count the bits at
+vbp until its own detectors see them at their levels. Meanwhile the clock generator holds phase 1, so
+that the first integrator's level-shift capacitors stay on the bias, and holds the first integrator
+in reset; once the bias has held its levels through a whole clk-high period, the first phase 2 starts
+on a clk fall and the modulator converts. The release logic is static, so you can stop clk for as
+long as you like and resume it on a whole period (clock_stop row, 1 ms at ff). Count the bits at
 the clk rise, a 1 as +1 and a 0 as -1: the mean of the bits is the input in FS. The first 64 cycles
 after release are not part of any figure on this page, and the wake-up time below says how long the
 first integrator's common mode takes to settle.
@@ -133,8 +140,10 @@ Electrical characteristics
 --------------------------
 
 The table lists the rows of the specification and the project's own rows. The transistor rows come
-from the sign-off run named in the README, ``signoff run signoff/dsm.toml`` inside ``.ci/run`` on a
-clean clone of commit fff63e7 (schematic). The model rows come from
+from ``signoff run signoff/dsm.toml`` inside ``.ci/run`` on a clean clone of commit fff63e7
+(schematic), which predates the chopped and redrawn first integrator, the supply phase phi2a, the
+reset hold and the switched divider. The README's Results table gives the figures of the present
+circuit from its own clean-clone run; this table is not yet regenerated from it. The model rows come from
 ``signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`` on commit 7b364ba
 (model fitted on the schematic). A row that is not met is on the pending list (``signoff/pending``)
 with its reason. In-band noise is an estimate from ``.noise``: ngspice has no periodic noise analysis,
@@ -416,7 +425,7 @@ These rows are printed as missed and stand on the pending list, so no release ca
 Trim
 ----
 
-Trim the part once in production at 27 C and 1.8 V against a quiescent supply current of 42 µA. Read
+Trim the part once in production at 27 C and 1.8 V against a quiescent supply current of 47 µA. Read
 each code in this sequence, which every bench and ``trim/pick.py`` follow:
 
 1. Hold pd low with clk running, and set the code.
@@ -430,8 +439,10 @@ code whose reading is nearest the target. It stops on a reading that breaks the 
 read after another code in the same run reads within 0.032% of a fresh reading (trim_history row), so
 you can step through the codes in one power-up as long as clk runs between readings.
 
-The target moved once in design, from 24 µA to 42 µA, when the first-integrator amplifier grew from
-10 µA to about 18 µA a side to meet settling (see the design notes). It is one constant for every
+The target moved twice in design, from 24 µA to 42 µA, when the first-integrator amplifier grew from
+10 µA to about 18 µA a side to meet settling, and to 47 µA when its devices grew from 20 to 24 fingers
+so that it also settles one code below the picked one (see the design notes). The figure below and
+the spread and drift figures that follow were read at the 42 µA target, before that change. It is one constant for every
 corner, kept as ``target_ua`` in ``benches/iq.sp``. Each step of the code moves the replica current
 by 6.25% of iref, and the supply current by about 2.5 µA, 6% of the target (``make datasheet``, tt).
 
@@ -458,15 +469,20 @@ Power-down and wake-up
 
 With pd high every phase and latch is low, the amplifier supply switches are open, the mirrors are
 off, vbn is at vss and vbp at vdd, the virtual grounds are tied to vx and the outputs to vcm, and bs
-is 0. The supply current is then 0.003 µA at ff, 1.98 V and 70 C (pd_current row, schematic). The
-vcm and vx divider stays on and draws about 33 µA from vrefp, not from vdd. The level-shift
-capacitors float in power-down and leak towards the rails.
+is 0. A switch at each end opens the vcm and vx divider, so no current flows from vrefp or vrefn.
+The pd_current row counts the current that flows in at every pin, the reference pins and iref
+included; at ff, 1.98 V and 70 C the bench's 1 µA iref source and its 10 MΩ make about 1.15 µA of it
+and vdd 0.004 µA (``pd`` bench, schematic of the other cells). The level-shift capacitors float in
+power-down and leak towards the rails.
 
 Release pd while clk runs. The bias generator boosts vbn and vbp until both reach their levels and
 then hands over to the replica, and the replica current is within 5% of its final value 1.0 µs to
 2.0 µs after release. The wake-up row ends when the first integrator's output common mode stays
-within 5 mV and the bias currents within 5% of their final values, and it reads 14.9 µs to 24.9 µs
-against the specification's 10 µs (schematic, tt, ss and ff). Allow 25 µs after release before you
+within 5 mV and the bias currents within 5% of their final values. With the reset hold and the
+chopped first integrator it reads 17.8 µs at tt, 7.1 µs at ss and 5.1 µs at ff against the
+specification's 10 µs (``signoff sim signoff/dsm.toml wake``, extracted first integrator): the
+first integrator's output common mode moves by up to 7 mV with the state of x1 and of the chopper, so
+it leaves the 5 mV window late. The row is on the pending list. Allow 25 µs after release before you
 count bits for a measurement at the full dynamic range. The mean error of a DC input over 160 cycles
 after 64 cycles is already within 0.0125 FS.
 

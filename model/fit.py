@@ -283,14 +283,9 @@ AMPLIFIER_ROLES = (
 
 def amplifier_devices(netlist, cell="dsm_int1"):
     """Return {instance: role_side} for the amplifier devices of a cell, found by their nets."""
-    devices, inside = {}, False
-    for line in Path(netlist).read_text().splitlines():
-        text = line.strip()
-        if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
-            inside = True
-        elif re.match(r"^\.ends", text, re.I):
-            inside = False
-        elif inside and re.search(r"\ssky130_fd_pr__[np]fet_01v8\b", text, re.I):
+    devices = {}
+    for text in cell_lines(netlist, cell):
+        if re.search(r"\ssky130_fd_pr__[np]fet_01v8\b", text, re.I):
             words = text.split()
             channel = {words[1].lower(), words[3].lower()}
             found = [f"{role}_{side}" for role, one, other in AMPLIFIER_ROLES for side in ("p", "n")
@@ -331,10 +326,9 @@ WIRE_NETS = {("dsm_int1", "cwire_virtual_p"): {"virtual_p", "vss"}}
 PLAIN_LINE = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fp]?)$", re.I)
 
 
-def netlist_capacitors(netlist, cell, prefix):
-    """Return [(w, l)] of the MIM units of a cell whose instance names start with prefix."""
-    units, by_nets, inside = [], [], False
-    nets = UNIT_NETS.get((cell, prefix.lower()), set())
+def cell_lines(netlist, cell):
+    """Yield the stripped lines of a netlist inside a cell's .subckt."""
+    inside = False
     for line in Path(netlist).read_text().splitlines():
         text = line.strip()
         if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
@@ -342,12 +336,20 @@ def netlist_capacitors(netlist, cell, prefix):
         elif re.match(r"^\.ends", text, re.I):
             inside = False
         elif inside:
-            found = MIM_LINE.match(text)
-            if found and found.group(1).lower().startswith(prefix.lower()):
-                units.append((float(found.group(2)), float(found.group(3))))
-            elif "cap_mim_m3_1" in text and tuple(text.split()[1:3]) in nets:
-                size = dict(re.findall(r"\b([wl])=([0-9.]+)", text, re.I))
-                by_nets.append((float(size["w"]), float(size["l"])))
+            yield text
+
+
+def netlist_capacitors(netlist, cell, prefix):
+    """Return [(w, l)] of the MIM units of a cell whose instance names start with prefix."""
+    units, by_nets = [], []
+    nets = UNIT_NETS.get((cell, prefix.lower()), set())
+    for text in cell_lines(netlist, cell):
+        found = MIM_LINE.match(text)
+        if found and found.group(1).lower().startswith(prefix.lower()):
+            units.append((float(found.group(2)), float(found.group(3))))
+        elif "cap_mim_m3_1" in text and tuple(text.split()[1:3]) in nets:
+            size = dict(re.findall(r"\b([wl])=([0-9.]+)", text, re.I))
+            by_nets.append((float(size["w"]), float(size["l"])))
     units = units or by_nets
     if not units:
         raise FitError(f"{netlist}: no MIM unit {prefix}* in {cell}")
@@ -356,21 +358,15 @@ def netlist_capacitors(netlist, cell, prefix):
 
 def netlist_wire(netlist, cell, name):
     """Return the value in farads of a plain capacitor of a cell."""
-    inside, wiring = False, None
-    for line in Path(netlist).read_text().splitlines():
-        text = line.strip()
-        if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
-            inside = True
-        elif re.match(r"^\.ends", text, re.I):
-            inside = False
-        elif inside:
-            found = CAPACITOR_LINE.match(text)
-            if found and found.group(1).lower() == name.lower():
-                return float(found.group(4)) * (1e-15 if found.group(5).lower() == "f" else 1e-12)
-            found = PLAIN_LINE.match(text)
-            if found and {found.group(2), found.group(3)} == WIRE_NETS.get((cell, name.lower())):
-                scale = {"f": 1e-15, "p": 1e-12, "": 1.0}[found.group(5).lower()]
-                wiring = (wiring or 0.0) + float(found.group(4)) * scale
+    wiring = None
+    for text in cell_lines(netlist, cell):
+        found = CAPACITOR_LINE.match(text)
+        if found and found.group(1).lower() == name.lower():
+            return float(found.group(4)) * (1e-15 if found.group(5).lower() == "f" else 1e-12)
+        found = PLAIN_LINE.match(text)
+        if found and {found.group(2), found.group(3)} == WIRE_NETS.get((cell, name.lower())):
+            scale = {"f": 1e-15, "p": 1e-12, "": 1.0}[found.group(5).lower()]
+            wiring = (wiring or 0.0) + float(found.group(4)) * scale
     if wiring is not None:
         return wiring
     if (cell, name.lower()) in WIRE_NETS:
@@ -453,14 +449,9 @@ def fit_noise(directory, output, temperature_c, netlist, a1, chopping):
 
 def netlist_resistors(netlist, cell="dsm_bias"):
     """Return the instance names of a cell's res_high_po resistors."""
-    names, inside = [], False
-    for line in Path(netlist).read_text().splitlines():
-        text = line.strip()
-        if re.match(rf"^\.subckt\s+{cell}\b", text, re.I):
-            inside = True
-        elif re.match(r"^\.ends", text, re.I):
-            inside = False
-        elif inside and re.search(r"\ssky130_fd_pr__res_high_po\b", text, re.I):
+    names = []
+    for text in cell_lines(netlist, cell):
+        if re.search(r"\ssky130_fd_pr__res_high_po\b", text, re.I):
             names.append(text.split()[0].lower())
     return names
 

@@ -1113,3 +1113,25 @@ with its cause and fix (``signoff sim`` of the named bench):
   state of x1 and of chop, so it leaves the 5 mV window against its final value until late. This is
   the fourth recorded attempt at the row (after common-mode feedback capacitors of 600 fF, 300 fF and
   225 fF); the row stays on the pending list.
+
+Chopped and drawn first integrator in the whole modulator
+---------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 5d97b79 ran every row on the merged extraction of the drawn
+chopped first integrator. The chopper did what it was for: the model reads a chopped amplifier noise
+of 8.1 µV in the band at tt (24.7 µV unchopped), a fitted pole of 0.99803 to 0.99881 and a dynamic
+range of 95.7 dB (ff) to 97.0 dB. Four rows that had been met, and the two chopper rows, miss:
+
+- power reads 150.1 µW to 152.9 µW at tt against 150 µW. The row now counts every pin, and the
+  reference divider's 33 µA adds 36 µW; vdd alone gives 114 µW, against 90 µW on the schematic of
+  the same cells and 78 µW before the chopper. The 24-finger amplifiers add 13% of current, and the
+  drawn block's wiring on the clock, chop and swap nets adds about 24 µW of switching.
+- output_common_mode reads 60.4 mV at ff (8 to 25 mV at tt and ss), output_rail_margin 0.18 V at ss,
+  both against rows that the unchopped block met; the second integrator swings towards a rail in the
+  first cycles after the reset hold, before its level-shift capacitors have been refreshed.
+- output_swap reads 1.68 mV at ff on the extraction against 0.024 mV on the schematic, and
+  chopper_offset 0.16 to 7.4 over four seeds, since the drawn gate nets still couple 1.6 fF to
+  5.5 fF to the outputs and common-mode nets.
+- wakeup reads 10.4 µs at tt (6.7 µs at ss, 5.9 µs at ff).
+
+Each is on the pending list with its figure. None has had a repair attempt yet.

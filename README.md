@@ -23,50 +23,58 @@ feedforward (CIFF), summed by a passive capacitor network at a dynamic comparato
 ## Results
 
 Every figure below comes from one run, `signoff run signoff/dsm.toml` inside `.ci/run` on a clean
-clone of commit fff63e7, on transistor-level schematics (no extracted layout, no model yet). It ended
-SIGNOFF OPEN: every row that failed is on the pending list.
+clone of commit 5d97b79. The first integrator is its drawn layout, extracted by Magic with its
+fingers merged back (`make extracted`); the other blocks are transistor-level schematics with wire
+estimates; the model rows come from the model fitted at each corner on those netlists. The run ended
+SIGNOFF FAIL only because its pending list did not yet match (it held two rows that now pass and
+lacked two that now miss); the list in `signoff/pending` is the one that matches these figures.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
 | dc_typical: bitstream mean error, 5 DC inputs | ≤ 0.03 FS | 0 to 0.0125 FS | tt | met |
 | dc_corners: mean error at ±0.5 FS, from power-down | ≤ 0.03 FS | 0 to 0.0125 FS | tt, ss, ff | met |
 | dc_mismatch: mean error at ±0.5 FS, 4 seeds | ≤ 0.03 FS | 0 to 0.0125 FS | tt | met |
-| settling: first-integrator settling error | ≤ 0.05% | 0.0165% (0 C), 0.0173% (70 C) | ss | met on the schematic; the extracted layout is not drawn yet |
-| stability1: first-integrator overshoot | ≤ 10% | 0% | tt, ss, ff | met |
-| stability2: second-integrator overshoot | ≤ 10% | 0% | tt, ss, ff | met |
-| power: active power | ≤ 150 µW | 67.2 to 68.3 µW | tt | met |
-| pd_current: power-down supply current | ≤ 2 µA | 0.003 µA | ff | met |
-| iq_trimmed: quiescent current after trim | ±10% | -2.3% to +3.4% | tt, ss, ff | met |
-| iq_trimmed_mismatch: the same, 8 seeds | ±10% | -2.2% to +3.2% | tt | met |
+| settling: first-integrator settling error (whole-modulator bench) | ≤ 0.05% | 0.012% (70 C) | ss, 0 C and 70 C | met |
+| stability1, stability2: overshoot | ≤ 10% | 0 to 0.47% | tt, ss, ff | met |
+| wakeup: wake-up time | ≤ 10 µs | 5.9 to 10.4 µs (tt) | tt, ss, ff | pending |
+| power: every pin, vdd and references | ≤ 150 µW | 150.1 to 152.9 µW (114 µW from vdd) | tt | pending |
+| pd_current: every pin in power-down, iref included | ≤ 2 µA | 1.15 µA | ff | met |
+| iq_trimmed: quiescent current after trim | ±10% | -1.1% to +1.6% | tt, ss, ff | met |
+| iq_trimmed_mismatch: the same, 8 seeds | ±10% | -2.2% to +2.3% | tt | met |
 | trim_table: picked code less the table's | 0 LSB | 0 | tt, ss, ff | met |
-| wakeup: wake-up time | ≤ 10 µs | 14.9 to 24.9 µs | tt, ss, ff | pending |
-| iq_untrimmed (reported) | none | -2.3% to +3.4% | tt, ss, ff | reported |
-| iq_drift (reported) | none | -9.7% to +11.0% | tt, ss, ff at 1.62/1.98 V, 0/70 C | reported |
-| dynamic_range, model_agreement, sndr_peak, dynamic_range_95 | | no model yet | | pending |
+| dynamic_range (model) | ≥ 90 dB | 95.7 dB (ff) to 97.0 dB | tt, ss, ff | met |
+| model_agreement | ≤ 0.025 FS | 0 to 0.0125 FS | tt, ss, ff | met |
+| sndr_peak, -6 dBFS (model, stretch) | ≥ 80 dB | 89.3 to 91.7 dB | tt, ss, ff | met |
+| dynamic_range_95 (model, stretch) | ≥ 95 dB | 95.7 to 97.0 dB | tt, ss, ff | met |
+| iq_untrimmed, iq_drift (reported) | none | +1.6% to +6.3%; -8.0% to +11.1% | tt, ss, ff | reported |
 
 Rows of the project's own configuration, from the same run:
 
-| Row | Limit | Result |
-|---|---|---|
-| output_common_mode: integrator output common mode from vcm, ±0.5 FS | ≤ 50 mV | 4.2 to 33.8 mV at tt, ss, ff |
-| bias_taps: vcm and vx from 0.8 V and 0.4 V | ≤ 10 mV | 1.6 to 4.2 mV |
-| output_rail_margin: integrator outputs from either rail | ≥ 0.25 V | 0.45 to 0.51 V |
-| stack_margin: first-integrator stack Vds - Vdsat at ss, 0 C | ≥ 50 mV | -590 mV (header and footer switches in triode; amplifying devices 131 mV), pending |
-| trim_history: codes 0 and 15 read after code 8 against fresh readings | ≤ 6.25% | 0.006% to 0.032% |
-| phase_gap: non-overlap gap | ≥ 1.5 ns | 1.92 ns at ff, 3.66 ns at ss |
-| integrating_window: selp/seln closing to phi2 opening, clk low 48% | ≥ 86 ns | 88.8 ns at ss |
-| decision_margin: 1 mV decided before the freeze | ≥ 0 ns | 0.54 ns at ff |
-| single_select, bitstream_frozen, bitstream_hold, powerdown_state | pass | pass at tt, ss, ff |
-| bitstream_setup, bitstream_hold_time: bs steady around the clk rise | ≥ 83.75 ns, ≥ 102.5 ns | 89.7 ns at ss, 103.1 ns at ff |
-| comparator_offset: 3 sigma, 8 seeds | ±20 mV | -14.5 to +16.8 mV |
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| output_common_mode | ≤ 50 mV | 8.0 to 60.4 mV (ff) | pending |
+| bias_taps | ≤ 10 mV | 4.8 to 9.8 mV | met |
+| output_rail_margin | ≥ 0.25 V | 0.18 V (ss) to 0.42 V | pending |
+| stack_margin: Mp, Mpc, Mnc, Mn at ss, 0 C and 70 C | ≥ 50 mV | 114 to 119 mV (header and footer drop 2.5 to 2.7 mV) | met |
+| int1_pole (model fit) | 1 ± 0.002 | 0.99803 (tt) to 0.99881 | met |
+| output_swap: x1 across the chopper's output swap | ≤ 0.1 mV | 1.68 mV at ff | pending |
+| chopper_offset: held over chopped offset, 4 seeds | ≥ 10 | 0.16 to 7.4 | pending |
+| clock_stop: phases whole after clk held low 1 ms | pass | pass at ff | met |
+| trim_history | ≤ 6.25% | 0.46% to 1.56% | met |
+| phase_gap, integrating_window, decision_margin | ≥ 1.5 ns, ≥ 86 ns, ≥ 0 ns | 1.76 ns (ff), 88.9 ns (ss), 0.54 ns (ff) | met |
+| single_select, bitstream_frozen, bitstream_hold, powerdown_state | pass | pass at tt, ss, ff | met |
+| bitstream_setup, bitstream_hold_time | ≥ 83.75 ns, ≥ 102.5 ns | 90.2 ns (ss), 102.9 ns (ff) | met |
+| comparator_offset: 3 sigma, 8 seeds | ±20 mV | -14.5 to +16.8 mV | met |
 
-The crossing runs (`make crossings`) are in the datasheet's notes. Two cases miss the
-output_common_mode row and are on the pending list: an input common mode of 0.775 V or 0.825 V
-(128 to 135 mV) and ff at 1.62 V and 70 C (73 mV).
+In the same run the model bench read a chopped in-band amplifier noise of 8.1 µV at tt (24.7 µV
+unchopped, an estimate from `.noise`), 7.2 µV at ss and 9.3 µV at ff, and a noiseless dynamic range
+of 102.0 dB (ss) to 109.6 dB. `signoff run signoff/dsm_int1.toml`, the drawn first integrator alone,
+is described in `doc/layout.rst`. The crossing runs (`make crossings`) predate the chopper; two of
+their cases are on the pending list.
 
 ### Transistor record
 
-`make record` on commit e19b65e (tt, schematic, trap at reltol 1e-3 and trtol 7, common-mode
+The records below predate the chopper and the redrawn first integrator. `make record` on commit e19b65e (tt, schematic, trap at reltol 1e-3 and trtol 7, common-mode
 capacitors of 150 fF) took 65.7 minutes of one core and read:
 
 | Figure | Transistors | Ideal loop, same record |
@@ -152,13 +160,17 @@ Pass the project's own tests:
 One whole-modulator DC run (45 µs of transient, 323 transistors) takes about 2 minutes of ngspice
 time at tt with the trapezoidal method at reltol 1e-3 and trtol 7. Do not loosen trtol: at trtol 20 the
 simulator stepped 0.6 ns across the quantizer's bit latch and flipped it (see the design notes).
-A whole `.ci/run` on a clean clone of commit 94ebbda, with the drawn first integrator in the
-whole-modulator runs, took 36.8 minutes on 8 cores and 246 CPU-minutes (`time` around `.ci/run`,
-with one other ngspice run on the machine), above the 30 minutes and 200 CPU-minutes aimed at; on
-2 cores expect about two hours. It ended SIGNOFF OPEN for signoff/dsm.toml (wakeup 7.5 to 11.2 µs,
-dynamic_range 88.1 to 89.3 dB from the model, stack_margin -590 mV, all pending) and SIGNOFF PASS
-for signoff/dsm_int1.toml. The design notes ("Run time with the drawn first integrator") say why
-and how the finger merge of `make extracted` would cut it.
+A whole `.ci/run` on a clean clone of commit 5d97b79 took 46.2 minutes on 8 cores and 315
+CPU-minutes (`time` around `.ci/run`), above the 30 minutes and 200 CPU-minutes aimed at; on 2 cores
+expect about two and a half hours. `signoff run signoff/dsm.toml` took 43 minutes of it, and
+`signoff run signoff/dsm_int1.toml` ended SIGNOFF PASS in under 3 minutes. The whole-modulator
+configuration already runs on the merged-finger netlist of `make extracted`; the chopped first
+integrator, its 24-finger amplifiers and the model's fits on it (about 9.5 minutes a corner for the
+`model` bench at tt) are where the time grew.
+
+On a fresh clone `make main` draws and extracts the first integrator before it simulates, since the
+configuration reads the drawn block; a test runs `make -n` on each simulating target in a clean tree
+and finds the layout step first.
 
 `make layout` draws the first integrator in Magic (`layout/dsm_int1.tcl`) and `make extracted`
 also extracts it; `doc/layout.rst` describes the drawn block and its sign-off,
@@ -193,7 +205,15 @@ through signoff's header and netlist (`model/fit.py`):
 | `benches/model_noise.sp`, `.noise` in each phase held by DC phase levels | sampled kT/C of Cs1 and of the level-shift capacitors, and the in-band noise of the amplifier and the phase-2 switches |
 
 The noise is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices do
-not remember being switched off, so the switched bias gets no credit for flicker noise. The model
+not remember being switched off, so the switched bias gets no credit for flicker noise. The noise
+deck keeps each device's spectrum, and the fit finds the first integrator's amplifier devices by
+their nets. Their share of the noise left on Ci1 is chopped: the chopper shifts the sampled spectrum
+by half the clock, so the part in the band leaves it and the part around fs/2 enters it. The fit
+prints the in-band noise unchopped and chopped (`unchopped_in_band_uv`, `chopped_in_band_uv`), each
+amplifier device's density at 1 kHz on the voltage across Ci1 (`density_1khz_mn_p_nv` and the
+others) and the noise gain (Cs1 + Cp)/Cs1, with Cp the common-mode capacitors and the wire estimate
+of the virtual ground. The model takes the chopped figure only where the step decks saw chop change
+in every counted cycle (`int1_chopping = 1`), and the unchopped one where they saw it held. It
 draws the amplifier noise as a white noise a cycle with the same in-band power. The noise deck
 also checks that every poly resistor of the bias generator makes noise, and fails if one does not.
 
@@ -220,7 +240,7 @@ transistors' x1 and x2 just before it, and prints `ones_model_aligned_*` and
 
 ### Model results
 
-These figures come from `signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`
+The figures in this part predate the chopper; the Results table above gives the present ones. These figures come from `signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`
 on commit 7b364ba, with the model fitted on the transistor-level schematics. The run took 20 minutes
 on 2 cores and 37 CPU-minutes (about 4 minutes a corner for `model` and 8 for `agree`).
 

@@ -1082,11 +1082,14 @@ for each chop state:
   a gate net reaches the integrator multiplied by the virtual ground's capacitance over the level
   shift's (about 4 to 9), and lands on the other side while chop is high. With those couplings under
   1 fF, the gains differ by 0.25%.
-- Still open: the extracted block's pole is 0.9856 and 0.9812 in the two chop states, against
-  0.9958 and 0.9967 on the schematic. 1.6 fF to 5.5 fF from each gate net to the outputs and the
+- Still open: on the layout with two-input swap gates, the scratch fit read the extracted block's
+  pole as 0.9856 and 0.9812 in the two chop states, against 0.9958 and 0.9967 on the schematic. It
+  was not repeated on the final layout, whose pole the model bench fits at 0.99803 to 0.99881 in the
+  whole modulator (``.ci/run`` on a clean clone of 5d97b79), so the scratch fit and the model's fit
+  disagree, and the output_swap and chopper_offset rows still miss on the extraction. 1.6 fF to 5.5 fF from each gate net to the outputs and the
   common-mode nets remain, most likely where the common-mode units' bottom-plate strips face the
   level-shift units' top plates, which needs a new unit map. The settling rows, read against the
-  amplifier's own final value, do not see a leak, so the int1_pole row holds it.
+  amplifier's own final value, do not see a leak; the int1_pole row holds it.
 
 Wake-up and power-down with the reset hold
 ------------------------------------------

@@ -68,8 +68,10 @@ Rows of the project's own configuration, from the same run:
 
 In the same run the model bench read a chopped in-band amplifier noise of 8.1 µV at tt (24.7 µV
 unchopped, an estimate from `.noise`), 7.2 µV at ss and 9.3 µV at ff, and a noiseless dynamic range
-of 102.0 dB (ss) to 109.6 dB. `signoff run signoff/dsm_int1.toml`, the drawn first integrator alone,
-is described in `doc/layout.rst`. The crossing runs (`make crossings`) predate the chopper; two of
+of 102.0 dB (ss) to 109.6 dB. `signoff run signoff/dsm_int1.toml`, the drawn first integrator alone
+(`doc/layout.rst`), ended SIGNOFF PASS in the same `.ci/run`: DRC and LVS clean, the planted missing
+via caught, settling 0.0103% to 0.0123% at the picked code and 0.0097% to 0.0240% one code below
+(settling_code_below), at ss, 0 C and 70 C on Magic's extraction. The crossing runs (`make crossings`) predate the chopper; two of
 their cases are on the pending list.
 
 ### Transistor record

@@ -102,7 +102,8 @@ Results
 -------
 
 Figures from the extracted layout (Magic, capacitance only) of the committed script, ``signoff run
-signoff/dsm_int1.toml -j 2`` (SIGNOFF PASS) and ``python3 layout/ratio.py`` on its netlist:
+signoff/dsm_int1.toml`` (SIGNOFF PASS inside ``.ci/run`` on a clean clone of commit 5d97b79, with the
+trim table that picks code 7 at ss) and ``python3 layout/ratio.py`` on its netlist:
 
 .. list-table::
    :header-rows: 1
@@ -136,10 +137,10 @@ signoff/dsm_int1.toml -j 2`` (SIGNOFF PASS) and ``python3 layout/ratio.py`` on i
      - ngate 1.5 to 1.6 fF, pgate 5.1 to 5.4 fF
      - each amplifier
    * - Settling error
-     - 0.0078% and 0.0044%
+     - 0.0123% and 0.0103%
      - ss, 1.62 V, 0 °C and 70 °C, at the picked trim code
    * - Settling error one trim code below
-     - 0.0123% and 0.0103%
+     - 0.0097% and 0.0240%
      - ss, 1.62 V, 0 °C and 70 °C
 
 Each capacitor is its MIM units plus the wiring that Magic extracted between its two nets, which is

@@ -150,10 +150,14 @@ failed is on the pending list in `signoff/pending`.
 ## Use
 
 Run the whole modulator at typical, with a DC input of +0.5 FS, and print its bitstream mean
-(`signoff sim` also runs the four mismatch seeds of that input, five runs in parallel, about
-3 minutes on 5 cores):
+(`signoff sim` also runs the four mismatch seeds of that input, five runs in parallel). On a fresh
+clone of commit 5d97b79's tree it drew and extracted the first integrator first and took 6.5 minutes
+and 26 CPU-minutes:
 
     make main
+
+It prints every row that the dc bench feeds and exits with `signoff sim`'s status, which is 1 while
+one of them misses: today the power row at tt (150.7 µW against 150 µW, on the pending list).
 
 Pass the project's own tests:
 

@@ -151,7 +151,7 @@ failed is on the pending list in `signoff/pending`.
 
 Run the whole modulator at typical, with a DC input of +0.5 FS, and print its bitstream mean
 (`signoff sim` also runs the four mismatch seeds of that input, five runs in parallel). On a fresh
-clone of commit 5d97b79's tree it drew and extracted the first integrator first and took 6.5 minutes
+clone with the circuits of commit 5d97b79 it drew and extracted the first integrator first and took 6.5 minutes
 and 26 CPU-minutes:
 
     make main

@@ -413,6 +413,7 @@ def fit_noise(directory, output, temperature_c, netlist, a1, chopping):
     switches = np.maximum(state[1] - amplifier, 0.0)
     chopped_in_band = (in_band_of_sampled(frequency, switches)
                        + chopped_in_band_power(frequency, amplifier)) / a1**2
+    modelled_in_band = chopped_in_band if chopping else amplifier_in_band
     densities = {role: math.sqrt(np.exp(np.interp(math.log(1e3), np.log(frequency), np.log(np.maximum(density, 1e-300)))))
                  for role, density in spectra.items()}
 
@@ -438,8 +439,8 @@ def fit_noise(directory, output, temperature_c, netlist, a1, chopping):
         "ktc_noise_v": math.sqrt(sample_total + shift_total),
         "unchopped_in_band_v": math.sqrt(amplifier_in_band),
         "chopped_in_band_v": math.sqrt(chopped_in_band),
-        "amplifier_in_band_v": math.sqrt(chopped_in_band if chopping else amplifier_in_band),
-        "amplifier_noise_v": per_cycle_rms(chopped_in_band if chopping else amplifier_in_band),
+        "amplifier_in_band_v": math.sqrt(modelled_in_band),
+        "amplifier_noise_v": per_cycle_rms(modelled_in_band),
         "own_in_band_v": math.sqrt(in_band_of_sampled(frequency, amplifier) / a1**2),
         "noise_gain": referral,
         "densities_1khz": densities,

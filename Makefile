@@ -40,8 +40,9 @@ bench: $(EXTRACTED)
 crossings: $(EXTRACTED)
 	$(PYTHON) crossings/run.py
 
-# Record the whole modulator at tt with a -6 dBFS, 1875 Hz tone and print its spectrum figures
-# It takes about 35 minutes; RECORD_CYCLES=256 runs a short check of the bench in about 3 minutes.
+# Record the whole modulator at tt with a -6 dBFS, 3750 Hz tone and print its spectrum figures
+# It runs at reltol 1e-4 for 300 plus 4096 cycles, about two hours of one core on the drawn first
+# integrator; RECORD_CYCLES=256 runs a short check of the bench.
 record: $(EXTRACTED)
 	signoff sim $(CONFIG) record --corner tt --samples 0 $(if $(RECORD_CYCLES),--at record_cycles=$(RECORD_CYCLES))
 

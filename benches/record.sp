@@ -1,13 +1,18 @@
 * Whole-modulator tone record
-* The whole transistor-level modulator at a -6 dBFS tone of 1875 Hz, bin 3 of 8192 cycles at
+* The whole transistor-level modulator at a -6 dBFS tone of 3750 Hz, bin 3 of 4096 cycles at
 * 5.12 MHz, after 300 settling cycles. The deck writes bs and x1 on a grid of an eighth of the
 * period; benches/record_post.py turns them into a record file and prints its figures.
 .include cells/dsm_top.spice
 
+* Tighten the tolerance to the record's own
+* Run at reltol 1e-4, not the configuration's 1e-3: at 1e-3 the simulator adds a third harmonic near
+* -71 dBFS and a noise floor that the circuit does not have.
+.option num_threads=1 method=trap reltol=1e-4 trtol=7
+
 * Record length and tone
 .param settle_cycles = 300
-.param record_cycles = 8192
-.param tone_hz = 1875
+.param record_cycles = 4096
+.param tone_hz = 3750
 .param amplitude_fs = 0.501187
 .param clk_period = 195.3125n
 .param clk_low = {clk_period/2}

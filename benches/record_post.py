@@ -76,7 +76,7 @@ def main():
         print(f"record_stuck_phases = {spectrum.stuck_phases(header, steps)}")
         raise spectrum.SpectrumError(
             f"{cycles} cycles hold {header['tone_bin']:g} tone periods, not a whole number: "
-            "the in-band SNDR needs the full record (8192 cycles)"
+            "the in-band SNDR needs a whole number of tone periods (4096 cycles at 3750 Hz)"
         )
     spectrum.report(record)
     return 0

@@ -10,10 +10,12 @@ are recharged in every sampling phase, and whose supply is cut while it samples.
 sum forms u/8 + x1/2 + x2 at a dynamic comparator, so the noise transfer function is (1 - z^-1)^2.
 The macro is trimmed once in production through four trim pins.
 
-Every figure on this page says where it comes from: transistor-level schematic simulation in ngspice
-with the kit's models, estimated wire loads and junction areas ("schematic"), or the real-number model
-fitted at each corner from block simulations of the schematic ("model"). No figure on this page comes
-from an extracted layout yet. You decimate the bitstream yourself; the macro has no on-chip decimator.
+Of the six blocks, the first integrator is drawn in Magic; the other five are schematics with
+estimated wire loads and junction areas. Every figure on this page says where it comes from:
+transistor-level simulation in ngspice with the kit's models of the whole modulator with the
+extracted first integrator ("extracted"), of the schematics alone ("schematic"), or the real-number
+model fitted at each corner from block simulations ("model"). You decimate the bitstream yourself;
+the macro has no on-chip decimator.
 
 Block diagram
 -------------
@@ -75,7 +77,11 @@ Pins
      - High is power-down: every phase low, bias off, integrators reset to vx and vcm, bs = 0
    * - inp, inn
      - input
-     - Differential input, common mode (vrefp + vrefn)/2 ± 25 mV, full scale ±(vrefp - vrefn)
+     - Differential input, full scale ±(vrefp - vrefn), common mode (vrefp + vrefn)/2 ± 25 mV.
+       Only the centre of that range is signed off: at ±25 mV the first integrator's output common
+       mode moves 128 mV to 135 mV from vcm against the 50 mV row (listed miss
+       crossing_input_common_mode, ``make crossings`` at tt before the chopper), because Cs1 carries
+       the input's common-mode offset to the virtual grounds every cycle
    * - vrefp, vrefn
      - input
      - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider (30 kΩ) draws about 33 µA

@@ -53,3 +53,22 @@ def test_row_without_values_fails(tmp_path):
                                 if not line.startswith("dynamic_range")) + "\n")
     with pytest.raises(electrical.TableError):
         electrical.table(run, CASE / "config.toml", "x", "y", set())
+
+
+def test_markdown_between_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Title\n<!-- results begin -->\nold\n<!-- results end -->\nafter\n")
+    lines = electrical.markdown(CASE / "run", CASE / "config.toml", "the test run",
+                                "extracted first integrator", set())
+    electrical.replace_between(readme, "results", lines)
+    text = readme.read_text()
+    print("progress: README table written")
+    assert "old" not in text and "after" in text
+    assert "| power: Active power | ≤ 150 uW | 150.1 to 152.9 uW | tt |" in text
+
+
+def test_markers_missing_fail(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Title\n")
+    with pytest.raises(electrical.TableError):
+        electrical.replace_between(readme, "results", ["x"])

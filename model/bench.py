@@ -146,7 +146,12 @@ def input_name(value):
 
 
 def agree_bench():
-    """Run the transistors and the fitted model at -0.5 and +0.5 FS and print mean_delta."""
+    """Run the transistors and the fitted model at -0.5 and +0.5 FS and print mean_delta.
+
+    The model has no wake-up, so it starts where the transistors start the window: from their x1
+    and x2 at the clk rise before the first counted bit. A model run from reset is printed beside
+    it as a diagnostic.
+    """
     directory, header, netlist, temperature = fit.environment()
     print(f"agree bench at corner {os.environ.get('SIGNOFF_CORNER')}, {temperature:g} C", flush=True)
     parameters, figures = fit.fit(directory, header, netlist, temperature, noise=False)
@@ -167,29 +172,31 @@ def agree_bench():
         bits, x1, times, start = read_agree_samples(folder / "agree_samples.txt", setup["supply_v"])
         decisions = window_decisions(times, setup["first_latch_s"])
 
-        # Run the model over the same decisions
-        model_bits, states = simulate.run(parameters, folder, int(decisions[-1]) + 1, dc_fs=setup["vin_fs"],
-                                          name="model", states=True)
-        model_window = model_bits[decisions].astype(int)
-        model_x1 = states[decisions, 0] * parameters.full_scale_v
+        # Run the model over the window from the transistors' state
+        # Both then enter the window in the same phase of the bit pattern, so their counts differ
+        # only by the end state of x1 and by the model's own errors.
+        initial = (start[0] / parameters.full_scale_v, start[1] / parameters.full_scale_v)
+        model_bits, states = simulate.run(parameters, folder, loop.CYCLES_WINDOW, dc_fs=setup["vin_fs"],
+                                          name="aligned", states=True, initial=initial)
+        model_bits = model_bits.astype(int)
+        model_x1 = states[:, 0] * parameters.full_scale_v
 
-        # Run the model over the window alone from the transistors' state, to see its own errors
-        # The model has no wake-up, so from reset it can enter the window in another phase of the
-        # bit pattern; from the transistors' state the bits can be compared one by one.
-        aligned = simulate.run(parameters, folder, loop.CYCLES_WINDOW, dc_fs=setup["vin_fs"], name="aligned",
-                               initial=(start[0] / parameters.full_scale_v, start[1] / parameters.full_scale_v))
-        aligned = aligned.astype(int)
+        # Run the model from reset over the same decisions, as a diagnostic
+        reset_bits = simulate.run(parameters, folder, int(decisions[-1]) + 1, dc_fs=setup["vin_fs"], name="model")
+        reset_window = reset_bits[decisions].astype(int)
 
         # Compare counts and an analog figure beside them
-        ones_transistors, ones_model = count_ones(bits), count_ones(model_window)
+        ones_transistors, ones_model = count_ones(bits), count_ones(model_bits)
         delta = mean_delta(ones_transistors, ones_model)
         deltas.append(delta)
+        ones_reset = count_ones(reset_window)
         print(f"first_decision_{name} = {int(decisions[0])}")
         print(f"ones_transistors_{name} = {ones_transistors}")
         print(f"ones_model_{name} = {ones_model}")
-        print(f"bits_differing_{name} = {int(np.sum(bits != model_window))}")
-        print(f"ones_model_aligned_{name} = {count_ones(aligned)}")
-        print(f"bits_differing_aligned_{name} = {int(np.sum(bits != aligned))}")
+        print(f"bits_differing_{name} = {int(np.sum(bits != model_bits))}")
+        print(f"ones_model_from_reset_{name} = {ones_reset}")
+        print(f"bits_differing_from_reset_{name} = {int(np.sum(bits != reset_window))}")
+        print(f"mean_delta_from_reset_{name} = {mean_delta(ones_transistors, ones_reset):.6g}")
         print(f"mean_delta_{name} = {delta:.6g}")
         print(f"x1_mean_transistors_{name}_mv = {1e3 * float(np.mean(x1)):.4g}")
         print(f"x1_mean_model_{name}_mv = {1e3 * float(np.mean(model_x1)):.4g}")

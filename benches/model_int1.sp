@@ -4,8 +4,9 @@
 * model/fit.py runs it at u = +0.15 and -0.05 FS, fits the leak, the step gain and the input offset
 * to the steps of both, and takes the settling error of the last step against the amplifier's own
 * final value, as the settle bench does.
-* Run at reltol 1e-5, as the settle bench: a leak of 1e-3 moves a step by only 0.3 mV over the levels.
-.option num_threads=1 method=gear reltol=1e-5 trtol=7
+* Run the counted cycles at reltol 1e-5, as the settle bench: a leak of 1e-3 moves a step by only 0.3 mV
+* over the levels. The bias wake-up before them runs at the configuration's 1e-3 (see the control block).
+.option num_threads=1 method=gear reltol=1e-3 trtol=7
 
 * Set the run
 .param period = 195.3125n
@@ -33,13 +34,25 @@ vmark_step mark_step 0 {last_fall}
 vmark_end mark_end 0 {end_rise}
 vmark_final mark_final 0 {end_rise + 1.5u}
 vmark_input mark_input 0 {u}
+* Mark the end of the bias wake-up, four cycles before the counted ones
+.param tighten_at = {start - 4*period}
+vmark_tighten mark_tighten 0 PWL(0 0 {tighten_at} 0 {tighten_at + 1n} 1)
 
-.save v(vdd) v(x1p) v(x1n) v(chop) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input)
+.save v(vdd) v(x1p) v(x1n) v(chop) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input) v(mark_tighten)
 .tran 1n {end_rise + 1.5u + 10n}
 
 .control
 echo "model_int1: running the transient"
+
+* Wake the bias at reltol 1e-3, then run the counted cycles at 1e-5
+* The wake-up only has to bring the bias to its level, and at 1e-5 it took 60% of the run. The four
+* cycles at 1e-5 before the first counted level let the bias settle to the tighter tolerance.
+stop when v(mark_tighten) > 0.5
 run
+delete all
+option reltol=1e-5
+echo "model_int1: reltol 1e-5 from the tightening mark"
+resume
 let x1 = v(x1p) - v(x1n)
 let period = 195.3125e-9
 let start_time = v(mark_start)[0]

@@ -12,6 +12,8 @@
 * Run at reltol 1e-5 and trtol 7 in place of the configuration's 1e-3 and 20: the figure resolves 0.05%
 * of a 0.25 V step, 125 uV. The design notes compare it at reltol 1e-4 and 1e-6.
 .option num_threads=1 method=gear reltol=1e-5 trtol=7
+* Solve with KLU, as the model's step decks do
+.option klu
 
 * Set the run
 .param period = 195.3125n

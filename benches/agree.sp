@@ -4,6 +4,9 @@
 .include cells/dsm_top.spice
 .include benches/macro_pins.spice
 
+* Solve with KLU, as the dc bench does
+.option klu
+
 * Set the input
 .param vin = 0.5
 vvin_probe vin_probe 0 {vin}

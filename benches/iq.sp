@@ -2,9 +2,6 @@
 .include cells/dsm_top.spice
 .include benches/macro_pins.spice
 
-* Solve with KLU, as the dc bench does
-.option klu
-
 * Run 64 clk cycles after release, then stop clk low
 * The reading follows the trim sequence: pd falls while clk runs, 64 cycles load the level-shift
 * capacitors with the code's bias, clk stops low, and the current is averaged over 1 us from 2 us later.

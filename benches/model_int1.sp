@@ -36,8 +36,8 @@ vmark_step mark_step 0 {last_fall}
 vmark_end mark_end 0 {end_rise}
 vmark_final mark_final 0 {end_rise + 1.5u}
 vmark_input mark_input 0 {u}
-* Mark the end of the bias wake-up, four cycles before the counted ones
-.param tighten_at = {start - 4*period}
+* Mark the end of the bias wake-up, twelve cycles before the counted ones
+.param tighten_at = {start - 12*period}
 vmark_tighten mark_tighten 0 PWL(0 0 {tighten_at} 0 {tighten_at + 1n} 1)
 
 .save v(vdd) v(x1p) v(x1n) v(chop) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input) v(mark_tighten)
@@ -47,8 +47,9 @@ vmark_tighten mark_tighten 0 PWL(0 0 {tighten_at} 0 {tighten_at + 1n} 1)
 echo "model_int1: running the transient"
 
 * Wake the bias at reltol 1e-3, then run the counted cycles at 1e-5
-* The wake-up only has to bring the bias to its level, and at 1e-5 it took 60% of the run. The four
-* cycles at 1e-5 before the first counted level let the bias settle to the tighter tolerance.
+* The wake-up only has to bring the bias to its level, and at 1e-5 it took 60% of the run. The twelve
+* cycles at 1e-5 before the first counted level let the bias settle to the tighter tolerance: with four,
+* the fitted leak moved by 7% at ss, where the bias still drifts by 0.5 mV a cycle.
 stop when v(mark_tighten) > 0.5
 run
 delete all

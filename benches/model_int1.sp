@@ -7,7 +7,7 @@
 * Run the counted cycles at reltol 1e-5, as the settle bench: a leak of 1e-3 moves a step by only 0.3 mV
 * over the levels. The bias wake-up before them runs at the configuration's 1e-3 (see the control block).
 .option num_threads=1 method=gear reltol=1e-3 trtol=7
-* Solve with KLU, which takes two thirds of the default sparse solver's time on these blocks
+* Solve with KLU, which takes about three quarters of the default sparse solver's time on these blocks
 .option klu
 
 * Set the run

@@ -8,6 +8,8 @@
 * drive holds the last phase 2; the overshoot is the largest excursion past the held final difference,
 * in % of the step.
 .option num_threads=1 method=gear reltol=1e-4
+* Solve with KLU, as the model's step decks do
+.option klu
 
 * Set the run
 .param period = 195.3125n

@@ -353,12 +353,12 @@ XMswap_in_n_cross amp_in_n chop virtual_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.15
 * The NMOS and PMOS are equally wide so that their channel charges cancel at mid-rail.
 XMswap_out_p_straight_n amp_out_p straight outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
 XMswap_out_p_straight_p amp_out_p straight_b outp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
-XMswap_out_p_cross_n amp_out_p cross outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
-XMswap_out_p_cross_p amp_out_p cross_b outn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
+XMswap_out_p_cross_n outn cross amp_out_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
+XMswap_out_p_cross_p outn cross_b amp_out_p vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
 XMswap_out_n_straight_n amp_out_n straight outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
 XMswap_out_n_straight_p amp_out_n straight_b outn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
-XMswap_out_n_cross_n amp_out_n cross outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
-XMswap_out_n_cross_p amp_out_n cross_b outp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
+XMswap_out_n_cross_n outp cross amp_out_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
+XMswap_out_n_cross_p outp cross_b amp_out_n vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
 * Take back the output switches' charge
 * An output switch opens at the start of phase 1, while the virtual grounds are tied and the output
 * floats on Ci1, so the charge that it leaves on the output stays in x1. Nearly all of it goes to the

@@ -36,34 +36,39 @@ set groups {
 }
 
 # The p side's 14 x 7 half-array, top row first; D is a dummy
-# Rows 0 to 8 hold Cs1 (S) and Ci1 (I), point-symmetric about their centre, so that the two keep
-# their ratio under a linear gradient. Rows 9 to 13, next to the transistors, hold the level-shift
-# (N, P) and common-mode (O own, X cross) capacitors, point-symmetric about their own centre, so
-# that the gate nets stay short. The n side mirrors the p side about the array's vertical axis,
-# so that each half carries only its own side's nets.
+# Rows 0 to 8 hold Cs1 (S), 44 units of Ci1 (I) and the common-mode capacitors (O own, X cross),
+# point-symmetric about their centre, so that Cs1 and Ci1 keep their ratio under a linear gradient.
+# Rows 9 to 13, next to the transistors, hold the level-shift capacitors (N, P) and the other four
+# units of Ci1, point-symmetric about their own centre, so that the gate nets stay short. The
+# common-mode units stand among Ci1's units, whose bottom plates are the virtual ground: beside the
+# level-shift units their bottom plates coupled 7 fF into the amplifiers' inputs, which moved x1
+# across every swap. The n side mirrors the p side about the array's vertical axis, so that each
+# half carries only its own side's nets.
 set half {
     {I I S I I D I}
     {I S I I I S I}
     {I I I S I I I}
-    {S I I I I I S}
+    {S I O I X I S}
     {I I I D I I I}
-    {S I I I I I S}
+    {S I X I O I S}
     {I I I S I I I}
     {I S I I I S I}
     {I D I I S I I}
-    {P N P O P N D}
-    {N P X P N P P}
+    {P N P I P N D}
+    {N P I P N P P}
     {P N P P P N P}
-    {P P N P X P N}
-    {D N P O P N P}
+    {P P N P I P N}
+    {D N P I P N P}
 }
 
-# Order of the nets within a channel; "|" leaves one track empty where nets stand on both sides of it
+# Order of the tracks within a channel; "|" leaves one track empty where nets stand on both sides of it
 # Gates and outputs keep apart, and the bottom plates keep apart from the virtual grounds and the
 # gates: the top-plate group starts with the output. The amplifiers' input nets stand apart from
-# the sides' nets, since each amplifier serves the other side while chop is high.
-set channel_order {vss bottom_p bottom_n common_p_own common_n_own common_p_cross common_n_cross
-    outp outn virtual_p virtual_n | amp_in_p amp_in_n pgate_p pgate_n ngate_p ngate_n}
+# the sides' nets, since each amplifier serves the other side while chop is high. A p-side net and
+# its n-side twin share one track, the p net in the left half and the n net in the right, so that
+# the two halves are mirror images.
+set channel_order {vss {bottom_p bottom_n} | {common_p_own common_n_own} {common_p_cross common_n_cross}
+    {outp outn} {virtual_p virtual_n} | {amp_in_p amp_in_n} {pgate_p pgate_n} {ngate_p ngate_n}}
 
 # Trunks at each side of the array, from the array outwards
 # No output runs beside a bottom plate, and the trunks stand 2.5 um apart: at 1 um pitch the 250 um
@@ -84,6 +89,10 @@ set trunks(R) {ngate_n pgate_n amp_in_n vss bottom_n common_n_cross common_n_own
 # gate stub.
 set rows(nfet) {
     twins {
+        XMstraight_inv_n XMcross_inv_n
+        XMstraight_nand_a XMcross_nand_a
+        XMstraight_nand_b XMcross_nand_b
+        XMstraight_nand_c XMcross_nand_c
         XMin_p_n XMin_n_n
         XMtop_p XMtop_n
         XMtop_dummy_p XMtop_dummy_n
@@ -95,30 +104,30 @@ set rows(nfet) {
         XMpdg_p XMpdg_n
         XMpdo_p_n XMpdo_n_n
         XMcmo_p_cross_n XMcmo_n_cross_n
-        XMstraight_inv_n XMcross_inv_n
-        XMstraight_nand_a XMcross_nand_a
-        XMstraight_nand_b XMcross_nand_b
-        XMstraight_nand_c XMcross_nand_c
         XMswap_dummy_p_straight_n XMswap_dummy_n_straight_n
         XMswap_dummy_p_cross_n XMswap_dummy_n_cross_n
-        XMswap_out_p_straight_n XMswap_out_n_straight_n
-        XMswap_out_p_cross_n XMswap_out_n_cross_n
         XMswap_in_p_straight XMswap_in_n_straight
         XMswap_in_p_cross XMswap_in_n_cross
         XMlsn_p XMlsn_n
         XMlsn_dummy_p XMlsn_dummy_n
         XMlsp_p_n XMlsp_n_n
         XMlsp_dummy_p_n XMlsp_dummy_n_n
+        XMn_p XMn_n
+        XMfoot_p XMfoot_n
+        XMswap_out_p_straight_n XMswap_out_n_straight_n
+        XMswap_out_p_cross_n XMswap_out_n_cross_n
+        XMnc_p XMnc_n
     }
     middle {
         XMpdinv_n
-        {abba XMnc_p XMnc_n}
-        {interleave XMfoot_p XMfoot_n}
-        {abba XMn_p XMn_n}
     }
 }
 set rows(pfet) {
     twins {
+        XMstraight_inv_p XMcross_inv_p
+        XMstraight_nand_d XMcross_nand_d
+        XMstraight_nand_e XMcross_nand_e
+        XMstraight_nand_f XMcross_nand_f
         XMin_p_p XMin_n_p
         XMrefp_p_p XMrefp_n_p
         XMrefn_p_p XMrefn_n_p
@@ -129,45 +138,49 @@ set rows(pfet) {
         XMcmo_p_cross_p XMcmo_n_cross_p
         XMswap_dummy_p_straight_p XMswap_dummy_n_straight_p
         XMswap_dummy_p_cross_p XMswap_dummy_n_cross_p
-        XMswap_out_p_straight_p XMswap_out_n_straight_p
-        XMswap_out_p_cross_p XMswap_out_n_cross_p
-        XMstraight_inv_p XMcross_inv_p
-        XMstraight_nand_d XMcross_nand_d
-        XMstraight_nand_e XMcross_nand_e
-        XMstraight_nand_f XMcross_nand_f
         XMlsp_p_p XMlsp_n_p
         XMlsp_dummy_p_p XMlsp_dummy_n_p
+        XMp_p XMp_n
+        XMhead_p XMhead_n
+        XMswap_out_p_straight_p XMswap_out_n_straight_p
+        XMswap_out_p_cross_p XMswap_out_n_cross_p
+        XMpc_p XMpc_n
     }
     middle {
         XMpdinv_p
-        {abba XMpc_p XMpc_n}
-        {interleave XMhead_p XMhead_n}
-        {abba XMp_p XMp_n}
     }
 }
 
 # Order of each bus's tracks from the top down; nets not listed follow in alphabetical order
-# The inner nets run p side out and n side back, so that each p-side track has the mirror image of
-# its n-side twin's neighbours; then vss, references and biases, vdd, clocks and selects. A gate net
-# stands only beside static nets, the dummy ring, its own amplifier's amp_in or the other gate: a
-# gate beside a bottom plate, an output, a common-mode net or its own amp_out takes a charge that
-# follows the signal or the swap, and the summing node's capacitance over the level shift's
-# multiplies it by 4 to 9 on the integrator. amp_in meets the sides' nets only at the virtual ground.
-set side_nets {virtual_p outp amp_out_p common_p_own common_p_cross bottom_p bottom_n common_n_cross
-    common_n_own amp_out_n outn virtual_n}
-set bus_order(n) [concat {ngate_p pgate_p amp_in_p} $side_nets {amp_in_n pgate_n ngate_n vss vrefp
-    vrefn vcm vx vbn vbp vcasn vcasp inp inn vdd phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
-    phi2a phi2a_b chop chop_b straight straight_b cross cross_b selp selp_b seln seln_b pd pd_b}]
-set bus_order(p) [concat {pgate_p pgate_n vdd} [lrange $side_nets 1 end-1] \
-    [lrange $bus_order(n) [lsearch $bus_order(n) vss] end]]
-# The supplies' tracks run the whole width of their bus, as shields
-set shields {n vss p vdd}
+# A p-side net and its n-side twin share one track, the p net in the left half and the n net in the
+# right, so that the two amplifiers see mirror images of every wire: a clock edge that reaches one
+# amplifier's gate more than the other's becomes an offset that alternates with chop. The gate
+# tracks lie at the top, beside the dummy ring and each other, and vss shields them from every net
+# that moves. amp_out jumps between the outputs at every swap, so it runs between static tracks, and
+# static tracks stand beside every net that spans both halves (outputs, virtual grounds), so that
+# each side meets the other's nets alike. Only the supplies, the references and the taps serve as
+# static tracks: the cascode and level-shift biases are weak nodes. The inputs keep away from the
+# clocks: with inn beside phi1, phi1's edge kicked inn through its 1 kohm source just before phi1d
+# sampled it, an input offset of about 8 mV.
+set bus_order(n) {{ngate_p ngate_n} {pgate_p pgate_n} {amp_in_p amp_in_n} vss {amp_out_p amp_out_n}
+    vrefn {common_p_own common_n_own} {common_p_cross common_n_cross} vrefp virtual_p outp vcm outn
+    virtual_n vx {bottom_p bottom_n} {inp inn} vbn vbp vcasn vcasp vdd phi1 phi1_b phi1d phi1d_b phi2
+    phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b straight straight_b cross cross_b selp selp_b seln
+    seln_b pd pd_b {footer_p footer_n} {ncascode_p ncascode_n}}
+set bus_order(p) {{pgate_p pgate_n} vdd vss {amp_out_p amp_out_n} vrefn {common_p_own common_n_own}
+    {common_p_cross common_n_cross} vrefp outp outn vcm {bottom_p bottom_n} {inp inn} vbp vcasp pd pd_b
+    phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2a phi2a_b chop chop_b straight straight_b cross cross_b
+    selp selp_b seln seln_b {header_p header_n} {pcascode_p pcascode_n}}
+# The supplies' tracks run the whole width of their bus, as shields; the lower bus carries vss as a
+# shield only, between the gates and amp_out
+set shields {n vss p {vdd vss}}
 
 # Pitches (um)
 set pitch_x 10.2
 set track_pitch 0.8
 set trunk_pitch 2.5
 set gap 0.8
+set middle_gap 3.0
 
 # ------------------------------------------------------------------------------------------------
 # Read the schematic's ports, transistors and capacitor units
@@ -332,11 +345,13 @@ for {set p 0} {$p < 8} {incr p} {
     set y [expr {$cy($upper) - 3.735 - 1.25 - 0.2}]
     set channel($p) {}
     set spacer 0
-    foreach n $channel_order {
-        if {$n eq "|"} { set spacer [expr {[dict size $channel($p)] > 0}] }
-        if {[lsearch -exact $nets $n] < 0} { continue }
+    foreach track $channel_order {
+        if {$track eq "|"} { set spacer [expr {[dict size $channel($p)] > 0}] }
+        set present {}
+        foreach n $track { if {[lsearch -exact $nets $n] >= 0} { lappend present $n } }
+        if {[llength $present] == 0} { continue }
         if {$spacer} { set y [expr {$y - $track_pitch}]; set spacer 0 }
-        dict set channel($p) $n $y
+        foreach n $present { dict set channel($p) $n $y }
         set y [expr {$y - $track_pitch}]
     }
     if {[dict size $channel($p)] == 0} { set y [expr {$y - $track_pitch}] }
@@ -472,37 +487,47 @@ proc entry_size {entry} {
 # The upper bus (n) carries the ports, the trunks and the NMOS row's nets; the lower bus (p) carries
 # vdd and the PMOS row's nets.
 set wanted(n) [concat $ports $trunks(L) $trunks(R)]
-set wanted(p) {vdd}
+set wanted(p) {vdd vss}
 foreach name [array names mos] {
     lassign $mos($name) type drain gate source
     lappend wanted([string index $type 0]) $drain $gate $source
 }
 foreach side {n p} {
     set bus_nets($side) {}
-    foreach net [concat $bus_order($side) [lsort $wanted($side)]] {
-        if {[lsearch -exact $wanted($side) $net] >= 0 && [lsearch -exact $bus_nets($side) $net] < 0} {
-            lappend bus_nets($side) $net
+    set bus_tracks($side) {}
+    foreach track [concat $bus_order($side) [lsort $wanted($side)]] {
+        set present {}
+        foreach net $track {
+            if {[lsearch -exact $wanted($side) $net] >= 0 && [lsearch -exact $bus_nets($side) $net] < 0} {
+                lappend present $net
+                lappend bus_nets($side) $net
+            }
         }
+        if {[llength $present] > 0} { lappend bus_tracks($side) $present }
     }
 }
 
 # Place the rows about the array's centre
 # The middle entries sit at the centre; the p-side twins go out to the left from the middle, and
 # each n-side twin takes the mirrored place. A twin that would cross a keep-out zone moves beyond it,
-# unless all its nets lie at or below vss on the upper bus: their stubs then end under every trunk.
+# unless all its nets lie below every trunk's track on the upper bus: their stubs then end under
+# every trunk.
 set center [expr {($array_left + $array_right) / 2.0}]
 proc under_trunks {entry} {
-    global mos bus_nets
-    set lowest [lsearch -exact $bus_nets(n) vss]
+    global mos bus_nets trunks
+    set lowest 0
+    foreach net [concat $trunks(L) $trunks(R)] {
+        set lowest [expr {max($lowest, [lsearch -exact $bus_nets(n) $net])}]
+    }
     foreach name [lrange $entry [expr {[llength $entry] > 1}] end] {
         foreach net [lrange $mos($name) 1 3] {
-            if {[lsearch -exact $bus_nets(n) $net] < $lowest} { return 0 }
+            if {[lsearch -exact $bus_nets(n) $net] <= $lowest} { return 0 }
         }
     }
     return 1
 }
 proc row_places {type keepouts} {
-    global rows gap center
+    global rows gap center middle_gap
     set middle [dict get $rows($type) middle]
     set width [expr {-$gap}]
     foreach entry $middle { set width [expr {$width + [lindex [entry_size $entry] 0] + $gap}] }
@@ -512,7 +537,7 @@ proc row_places {type keepouts} {
         lappend places [list $entry $x 0]
         set x [expr {$x + [lindex [entry_size $entry] 0] + $gap}]
     }
-    set edge [expr {$center - $width / 2.0 - $gap}]
+    set edge [expr {$center - $width / 2.0 - $middle_gap}]
     foreach {a b} [lreverse [dict get $rows($type) twins]] {
         # lreverse turns each pair round: b is the p-side device
         set w [lindex [entry_size $b] 0]
@@ -559,9 +584,11 @@ set bus_right [expr {max($trunk_x(R,[lindex $trunks(R) end]), $rows_right) + 1.5
 # Stack the buses and rows under the array
 set y [expr {$array_bottom - 2.0}]
 foreach side {n p} {
-    foreach net $bus_nets($side) {
-        set bus_y($side,$net) $y
-        set bus_x($side,$net) {}
+    foreach track $bus_tracks($side) {
+        foreach net $track {
+            set bus_y($side,$net) $y
+            set bus_x($side,$net) {}
+        }
         set y [expr {$y - $track_pitch}]
     }
     if {$side eq "n"} {
@@ -587,7 +614,7 @@ proc to_bus {side net x y} {
 # stripes: the net of each source or drain stripe, left to right (nf + 1 of them); gates: the net
 # of each finger; stub_x: each net's stub, as an offset from the device's centre. The cell's top
 # is at y, and its stubs run up to the bus of side n (NMOS) or p (PMOS). Returns the right edge.
-proc device {type fw l nf x y side stripes gates stub_x} {
+proc device {type fw l nf x y side stripes gates stub_x {flip 0}} {
     lassign [shape $type $fw $l $nf] pitch hw hh
     set cx [expr {$x + $hw}]
     set cyy [expr {$y - $hh}]
@@ -595,6 +622,11 @@ proc device {type fw l nf x y side stripes gates stub_x} {
     set margin [expr {$type eq "pfet" ? 0.265 : 0.21}]
     set placed [place sky130_fd_pr__${type}_01v8 [expr {$x + $margin}] [expr {$cyy - $hh + $margin}] \
         w $fw l $l nf $nf topc 1 botc 1 viagt 100]
+    # Flip a mirrored twin's cell too, since the generator alternates short gates' contacts
+    if {$flip} {
+        sideways
+        set placed [box values]
+    }
     lassign $placed x1 y1 x2 y2
     if {abs(($x1 + $x2) / 400.0 - $cx) > 0.003 || abs(($y1 + $y2) / 400.0 - $cyy) > 0.003} {
         error "layout: device placed at [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}], not $cx $cyy"
@@ -612,7 +644,8 @@ proc device {type fw l nf x y side stripes gates stub_x} {
     for {set k 0} {$k < $nf} {incr k} {
         set xp [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
         set pad_rows [list $y_top $y_bottom]
-        if {$alternate} { set pad_rows [expr {$k % 2 == 0 ? $y_bottom : $y_top}] }
+        set drawn [expr {$flip ? $nf - 1 - $k : $k}]
+        if {$alternate} { set pad_rows [expr {$drawn % 2 == 0 ? $y_bottom : $y_top}] }
         # Grow every gate pad to the minimum metal1 area, used or not
         foreach yg $pad_rows { rect metal1 [expr {$xp - 0.145}] [expr {$yg - 0.16}] [expr {$xp + 0.145}] [expr {$yg + 0.16}] }
         set g [lindex $gates $k]
@@ -685,7 +718,7 @@ proc transistor {name x y side mirror {nf 0}} {
         set stripes [lreverse $stripes]
         dict for {net offset} $stub_x { dict set stub_x $net [expr {-$offset}] }
     }
-    return [device $type $fw $l $nf $x $y $side $stripes [lrepeat $nf $gate] $stub_x]
+    return [device $type $fw $l $nf $x $y $side $stripes [lrepeat $nf $gate] $stub_x $mirror]
 }
 
 # Draw two transistors that share their source as one interdigitated device
@@ -723,18 +756,44 @@ proc abba {a b x y side} {
 }
 
 # Join the nets of both buses with metal3 jumpers beyond the rows
-# The p side's nets (its trunks and the nets named _p) jump on the left, the others on the right,
-# so that the two amplifiers' nets see mirrored wiring.
+# A shared track's p net jumps on the left and its n net at the mirrored place on the right; every
+# other net but the outputs jumps on both sides, so that the jumpers too are mirror images. amp_out jumps in the gap
+# beside the middle of the NMOS row instead, so that its tracks end short of the gate devices: each
+# gate stub that crossed an amp_out track took a charge from the swap, which shrank x1 in every cycle
+# that chop toggled.
 set jumper_x(L) $bus_left
 set jumper_x(R) $bus_right
-foreach net $bus_nets(p) {
-    if {[lsearch -exact $bus_nets(n) $net] < 0} { continue }
-    set side [expr {[lsearch -exact $trunks(L) $net] >= 0 || [string match *_p $net] ? "L" : "R"}]
-    to_bus p $net $jumper_x($side) $bus_y(n,$net)
-    lappend bus_x(n,$net) $jumper_x($side)
+set middle_width [expr {-$gap}]
+foreach entry [dict get $rows(nfet) middle] { set middle_width [expr {$middle_width + [lindex [entry_size $entry] 0] + $gap}] }
+set offset [expr {$middle_width / 2.0 + $middle_gap / 2.0}]
+foreach net {amp_out_p amp_out_n} x [list [expr {$center - $offset}] [expr {$center + $offset}]] {
+    to_bus p $net $x $bus_y(n,$net)
+    lappend bus_x(n,$net) $x
+}
+foreach track $bus_tracks(p) {
+    if {[lsearch -exact $track amp_out_p] >= 0} { continue }
+    set jumps {}
+    foreach net $track {
+        if {[lsearch -exact $bus_nets(n) $net] < 0} { continue }
+        if {[llength $track] == 2} {
+            lappend jumps [expr {$net eq [lindex $track 0] ? "L" : "R"}] $net
+        } elseif {$net eq "outp" || $net eq "outn"} {
+            lappend jumps [expr {$net eq "outp" ? "L" : "R"}] $net
+        } else {
+            lappend jumps L $net R $net
+        }
+    }
+    if {[llength $jumps] == 0} { continue }
+    foreach {side net} $jumps {
+        to_bus p $net $jumper_x($side) $bus_y(n,$net)
+        lappend bus_x(n,$net) $jumper_x($side)
+    }
+    # Jump outp on the left and outn at the mirrored place on the right, to keep the outputs short
+    if {$track eq "outp"} { continue }
     # Leave 4.8 um beside a gate net's jumper, which runs beside the outputs' jumpers
-    set step [expr {[string match ?gate_? $net] ? 4.8 : 0.8}]
-    set jumper_x($side) [expr {$jumper_x($side) + ($side eq "L" ? -$step : $step)}]
+    set step [expr {[string match ?gate_? [lindex $track 0]] ? 4.8 : 0.8}]
+    set jumper_x(L) [expr {$jumper_x(L) - $step}]
+    set jumper_x(R) [expr {$jumper_x(R) + $step}]
 }
 
 # Run the channel tracks to the trunks
@@ -801,10 +860,20 @@ foreach type {nfet pfet} side {n p} top [list $nrow_top $prow_top] {
 foreach side {n p} {
     foreach net $bus_nets($side) {
         set xs $bus_x($side,$net)
-        if {[dict get $shields $side] eq $net} { lappend xs $bus_left $bus_right }
+        if {[lsearch -exact [dict get $shields $side] $net] >= 0} { lappend xs $bus_left $bus_right }
         if {[llength $xs] == 0} { set xs [list [expr {$rows_left + 0.5}]] }
         set bus_from($side,$net) [expr {[tcl::mathfunc::min {*}$xs] - 0.45}]
-        hstrap metal2 $bus_y($side,$net) $bus_from($side,$net) [expr {[tcl::mathfunc::max {*}$xs] + 0.45}] 0.3
+        set bus_to($side,$net) [expr {[tcl::mathfunc::max {*}$xs] + 0.45}]
+        hstrap metal2 $bus_y($side,$net) $bus_from($side,$net) $bus_to($side,$net) 0.3
+    }
+    # Check that the twins of a shared track keep to their halves
+    foreach track $bus_tracks($side) {
+        if {[llength $track] == 2} {
+            lassign $track left right
+            if {$bus_to($side,$left) + 0.3 > $bus_from($side,$right)} {
+                error "layout: $left and $right overlap on their shared track of bus $side"
+            }
+        }
     }
 }
 set k 0

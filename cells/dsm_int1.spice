@@ -17,10 +17,12 @@
 * (amp_out_p) joins an integrator output through a transmission gate that is open for the whole of
 * phase 1 and closes for the new state only after phi1 opens, while both virtual grounds float: an
 * output exchange in phase 1 would change Ci1's charge, and an overlap would join outp to outn.
-* Draw each amplifier's gates and drains with their coupling to its own amp_in and amp_out only: a
-* capacitance from ngate_p or pgate_p to virtual_p, or from its drains to outp, feeds the wrong side
-* back while chop is high. The old drawn block's 57 fF and 117 fF from the gates to virtual_p, left
-* there, took the settling from 0.021% to 0.133%.
+* Draw each amplifier's gates with their coupling to its own amp_in only, and the two amplifiers as
+* mirror images: a capacitance from ngate_p or pgate_p to virtual_p feeds the wrong side back while
+* chop is high (the old drawn block's 57 fF and 117 fF took the settling from 0.021% to 0.133%), one
+* from a gate to its own amp_out, which jumps by x1 at every swap, shrinks x1 in every chopped
+* cycle, and a clock edge that reaches one amplifier's gates more than the other's makes an offset
+* that alternates with chop.
 * The supply switches follow phi2a, which stays high until the x1 switches outside have opened and
 * the amplifier has removed their charge; the selects open after it.
 * Ci1 has its bottom plate on the virtual ground: its parasitic costs less there in feedback factor
@@ -350,7 +352,9 @@ XMswap_in_n_cross amp_in_n chop virtual_p vss sky130_fd_pr__nfet_01v8 W=4 L=0.15
 * at 0.9 V, since both devices sit near threshold at mid-rail; it conducts more as the step current
 * drops a voltage across it. 4 um gates settled worse (0.0137% against 0.0111% at ss 70 C one code
 * below the picked one, with the old drawn block's wire loads), since their junctions load the output.
-* The NMOS and PMOS are equally wide so that their channel charges cancel at mid-rail.
+* The NMOS and PMOS are equally wide so that their channel charges cancel at mid-rail. The cross
+* switches name the output first, so that in the drawing each amplifier's two switches stand with
+* their amp_out terminals side by side: amp_out_p beside outn's stub moved x1 at every swap.
 XMswap_out_p_straight_n amp_out_p straight outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse
 XMswap_out_p_straight_p amp_out_p straight_b outp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ as wide as the NMOS so that their channel charges cancel
 XMswap_out_p_cross_n outn cross amp_out_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ passes the net output current only; wider settled worse

@@ -38,38 +38,43 @@ Floorplan
 
    * - Part
      - Contents
-   * - Capacitor array, 162 x 200 µm
-     - Rows 1 to 9 of each half hold Cs1 (12 units a side) and Ci1 (48), point-symmetric about
-       their centre; rows 10 to 14 hold Clsp (19), Clsn (10) and the common-mode capacitors (2 each,
-       own and cross), point-symmetric about theirs. The n half mirrors the p half, units flipped,
-       so that each half carries only its own side's nets: virtual_p, bottom_p, outp and the p
-       amplifier's amp_in_p, ngate_p and pgate_p on the left. A ring of dummies, tied to vss on
-       metal4, surrounds the array.
+   * - Capacitor array, 162 x 182 µm
+     - Rows 1 to 9 of each half hold Cs1 (12 units a side), 44 units of Ci1 and the common-mode
+       capacitors (2 each, own and cross), point-symmetric about their centre; rows 10 to 14 hold
+       Clsp (19), Clsn (10) and the other 4 units of Ci1, point-symmetric about theirs. The
+       common-mode units stand among Ci1's units, away from the level-shift units. The n half
+       mirrors the p half, units flipped, so that each half carries only its own side's nets:
+       virtual_p, bottom_p, outp and the p amplifier's amp_in_p, ngate_p and pgate_p on the left.
+       A ring of dummies, tied to vss on metal4, surrounds the array.
    * - Channels
-     - Rows face each other in pairs and share one channel of metal2 tracks. Bottom plates reach
-       their tracks on metal3, top plates on metal4 and a metal3 pad that keeps 1.2 µm from every
-       other bottom plate.
+     - Rows face each other in pairs and share one channel of metal2 tracks. A p-side net and its
+       n-side twin share one track, the p net in the left half and the n net in the right. Bottom
+       plates reach their tracks on metal3, top plates on metal4 and a metal3 pad that keeps 1.2 µm
+       from every other bottom plate.
    * - Trunks
      - One metal3 trunk a net at each side of the array, 2.5 µm apart: p-side nets left, n-side
        nets right, nine a side.
    * - Upper bus
      - One metal2 track a net under the array, where the trunks end and the NMOS row's stubs
-       arrive; the ports are labelled here.
+       arrive; a p-side net and its n-side twin share a track. The gate nets run at the top, then
+       vss. Every net that spans both halves (outputs, virtual grounds) and amp_out runs between
+       static tracks (supplies, references, taps). The ports are labelled here.
    * - NMOS row
-     - Switches and amplifier NMOS, mirrored about the array's centre. No device stands under the
-       trunks. The chopper's input switches stand next to the level-shift switches; its output
-       switches stand on either side of the trunks, and the output-swap gates beyond
-       the outer ones' dummies.
+     - Every switch and amplifier device is a twin: the p side's on the left and the n side's at
+       the mirrored place, wired and flipped as its mirror image. The output-swap gates stand at the
+       row ends, the amplifiers next to the middle, and the power-down inverter in the middle. No
+       device stands under the trunks.
    * - Lower bus and PMOS row
-     - The PMOS row's own bus and devices, the output-swap gates between the output switches and
-       the level-shift switches; metal3 jumpers beyond the rows join the two buses, p-side nets on
-       the left.
+     - The PMOS row's own bus and devices, in the same order. Metal3 jumpers beyond the rows join
+       the two buses: a shared track's p net on the left and its n net on the right, outp on the
+       left and outn on the right, every other net on both sides. amp_out jumps in the gap beside
+       the middle of the NMOS row.
 
-The amplifier twins that share a source (the supply switches) are one device with drain stripes
-A B B A, so both amplifiers have one centroid; the others are four blocks A B B A of ten fingers.
-Each twin of the rows is the mirror image of its partner about the array's centre: the p side's
-switch on the left, the n side's on the right, and for the output-swap gates, the straight gate on
-the left and the cross gate on the right.
+Both amplifiers are exact mirror images of each other, down to every wire, so each clock edge
+reaches their gates alike. The amplifier devices are no longer interleaved (the common centroid of
+the earlier ABBA blocks), since the chopper removes the offset that a gradient gives, while the
+earlier drawing's asymmetric neighbours made an offset that alternated with chop. The straight
+output-swap gate stands at the left end of the rows and the cross gate at the right end.
 
 Ports
 -----
@@ -102,8 +107,8 @@ Results
 -------
 
 Figures from the extracted layout (Magic, capacitance only) of the committed script, ``signoff run
-signoff/dsm_int1.toml`` (SIGNOFF PASS inside ``.ci/run`` on a clean clone of commit 5d97b79, with the
-trim table that picks code 7 at ss) and ``python3 layout/ratio.py`` on its netlist:
+signoff/dsm_int1.toml -j 2`` (SIGNOFF PASS in a working tree, with the committed trim table) and
+``python3 layout/ratio.py`` on its netlist:
 
 .. list-table::
    :header-rows: 1
@@ -115,81 +120,117 @@ trim table that picks code 7 at ss) and ``python3 layout/ratio.py`` on its netli
      - no violation
      -
    * - LVS
-     - circuits match uniquely: 143 devices and 64 nets once netgen has merged parallel units and
-       fingers; 31 ports
+     - circuits match uniquely; 31 ports
      -
    * - Area
-     - 106 914 µm² (360 x 297 µm)
+     - 98 679 µm² (371 x 266 µm)
      - bounding box
    * - Wiring capacitance
-     - 4 958 fF
+     - 5 262 fF
      - all nets
-   * - a1 = Cs1/Ci1, p side
-     - 0.25107 (+0.43%)
+   * - a1 = Cs1/Ci1, p side and n side
+     - 0.24957 (-0.17%) on both sides
      - nominal MIM, wiring between the same nets included
-   * - a1 = Cs1/Ci1, n side
-     - 0.25098 (+0.39%)
-     - nominal MIM
    * - a1 p side / a1 n side
-     - 1.00035
-     - nominal MIM; 1.00030 at the high capacitance corner
-   * - Coupling from each gate net to the bottom plates, outputs, common-mode nets and amp_out
-     - ngate 1.5 to 1.6 fF, pgate 5.1 to 5.4 fF
-     - each amplifier
+     - 0.99999
+     - nominal MIM; 1.00000 at the high capacitance corner
+   * - Coupling from each gate net to the common-mode nets and amp_out
+     - under 0.3 fF
+     - each amplifier, both alike
+   * - Coupling from each gate net to the outputs
+     - ngate 1.2 fF, pgate 2.3 fF, amp_in 3.1 fF
+     - each amplifier, both alike
    * - Settling error
-     - 0.0123% and 0.0103%
+     - 0.0027% and 0.0221%
      - ss, 1.62 V, 0 °C and 70 °C, at the picked trim code
    * - Settling error one trim code below
-     - 0.0097% and 0.0240%
+     - 0.0065% and 0.0450%
      - ss, 1.62 V, 0 °C and 70 °C
 
 Each capacitor is its MIM units plus the wiring that Magic extracted between its two nets, which is
-in parallel with it: 80 fF beside Cs1 and 297 fF beside Ci1 on each side, so a1 lies 0.4% above
-1/4. The two sides differ by 0.035%.
+in parallel with it: 79 fF beside Cs1 and 323 fF beside Ci1 on each side, so a1 lies 0.17% below
+1/4. The two sides are mirror images and differ by less than 0.001%.
 
-Keep the gates apart
---------------------
+The mirror-image drawing costs settling margin at 70 °C: the earlier drawing settled to 0.0103%
+and 0.0240% there (picked code and the code below). Its outputs carry about 40 fF more wiring,
+since every net that both halves use runs the whole width of both buses, which is the likeliest
+cause; it was not isolated.
+
+Keep the amplifiers alike
+-------------------------
 
 While chop is high each amplifier serves the other side. A charge that reaches an amplifier's gate
-net while its level-shift switch is open reaches the integrator multiplied by the summing node's
-capacitance over the level shift's, 4 to 9 times, and on whichever side the amplifier serves. So a
-gate net must not run beside a net that moves with the signal or with the swap: a bottom plate, an
-output, a common-mode net, or its own amp_out, which jumps between the outputs at every swap. The
-tables therefore put the gate nets under the dummy ring, beside each other, their own amp_in and the
-supplies (whose bus tracks run the whole width as shields), place the level-shift switches next to
-the amplifiers and away from the bottom-plate switches, and stand the supply switches between the
-cascodes and the input devices. amp_in behaves as a virtual ground and meets the sides' nets only
-at the virtual ground. Check a change with the coupling of each gate net in the extracted netlist:
-the first drawing with the chopper had 3.4 and 11.4 fF from the gates to the bottom plate, and a
-later one 22 fF from pgate to amp_out.
-
-Open issue: the extracted block leaks, and a little differently in each chop state. A scratch
-copy of the settle bench at ss 0 °C, with chop toggling every cycle and a random select pattern of
-64 cycles so that the two are not locked, fitted x1 after each phase 2 as pole times x1 before it
-plus gain times the step and an offset, for each chop state. Every row of the table predates the
-output swap's gating by phi1d; the fit has not been repeated on the present schematic and layout.
+net or amp_in while its level-shift switch is open becomes that amplifier's offset, and the chopper
+turns an offset that differs between the two amplifiers into a step of x1 that alternates from
+cycle to cycle. The ``int1_swap`` bench reads each cycle's x1 step in the amplifier phase, so it
+sees that alternation as well as the swap itself. Three kinds of coupling matter, and the drawing
+keeps each of them small or equal on both amplifiers:
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
-     - Pole, chop low / high
-     - Gain, chop low / high
-   * - Schematic
-     - 0.9958 / 0.9967
-     - 0.24999 / 0.24987
-   * - Extracted devices, wiring capacitors removed
-     - 0.9983 / 0.9898
-     - 0.24994 / 0.24980
-   * - Extracted, the layout before the gates were kept apart
-     - 0.9767 / 0.9590
-     - 0.2565 / 0.2410
-   * - Extracted, the layout with two-input output-swap gates
-     - 0.9856 / 0.9812
-     - 0.25122 / 0.25058
+   * - Coupling
+     - Why it matters
+     - How the drawing keeps it away
+   * - A clock net to one amplifier's gate more than to the other's
+     - Each clock edge in phase 2 leaves a different charge on the two amplifiers' gates: an
+       offset difference that alternates with chop
+     - Both amplifiers and all their wiring are mirror images; twins share tracks
+   * - A gate or amp_in net to the common-mode nets
+     - The common-mode nets move from vcm to the outputs in phase 2, by ±x1/2, so the charge
+       follows x1
+     - The common-mode units stand among Ci1's units, not beside the level-shift units
+   * - A gate or amp_in net to its own amp_out
+     - amp_out jumps by x1 at every swap, so the amplifier's offset follows x1 in every cycle that
+       chop toggles, a leak that only the toggling run has
+     - amp_out jumps beside the middle of the NMOS row and its tracks end short of the gate
+       devices, so no gate stub crosses them
+   * - An input or bottom plate to phi1
+     - phi1 opens at the sampling instant, so the input takes an edge just as Cs1 samples it
+     - The inputs and bottom plates share pair tracks between static tracks, away from the clocks
 
-The pole stands 1% to 1.5% further from 1 than the schematic's, against the plan's 0.002, so the
-gate nets' remaining 1.6 to 5.5 fF to the outputs and common-mode nets (which the geometry suggests
-come mostly from the array, where the common-mode units' bottom-plate strips face the level-shift
-units' top plates, and from the trunks and buses) are still too much. The settle bench's figure is
-measured against the amplifier's own final value and does not see either effect.
+Check a change in three steps. First compare the p and n side of every net pair in the extracted
+netlist (couplings that differ between ngate_p and ngate_n, or between outp and outn towards a
+moving net, are what alternates). Then read the gate nets' couplings to the common-mode nets and to
+amp_out. Then run ``int1_swap`` at ff. Scratch copies of that bench with groups of wiring
+capacitors removed from the merged netlist, and with x1 held at 0 (no DAC step), separate an
+alternating offset (present at x1 = 0) from a swap leak (proportional to x1).
+
+These were the design failures met on the way, each read with ``int1_swap`` at ff on the merged
+extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - swap_excess_mv
+     - Cause
+   * - ABBA and interleaved amplifiers, separate tracks for each twin
+     - 1.68
+     - Mostly clock edges reaching the two amplifiers' gates differently (phi2a to pgate_p 0.24 fF,
+       to pgate_n under 0.05 fF): 1.42 mV with x1 at 0
+   * - Mirror-image amplifiers, inn beside phi1 on the upper bus
+     - 0.47
+     - phi1 (21.9 fF to inn) kicked the input as Cs1 sampled it: x1 moved 2 mV a cycle
+   * - Inputs away from the clocks
+     - 0.41 to 0.54
+     - The common-mode units' bottom plates beside the level-shift units (amp_in_p 2.9 and 3.9 fF
+       to the two common-mode nets); amp_out_p and outn stubs side by side in the swap switches
+   * - Common-mode units among Ci1's units
+     - 0.21
+     - Gate stubs crossing the amp_out tracks (0.8 fF from each amplifier's gate nets to its
+       amp_out)
+   * - amp_out jumping beside the middle, output-swap switches next to the cascodes
+     - 0.056
+     - Met, but outn ran beside vbp on the lower bus (30 fF) and the settling one code below read
+       0.0505% at ss and 70 °C
+   * - outn beside vcm and the references instead (the committed drawing)
+     - 0.114
+     - Settling 0.0450%; the swap row misses by 14%. With x1 at 0 the toggling run's steps still
+       alternate by ±0.05 mV about a mean 0.04 mV above the held run's, so most of what is left is
+       an offset difference between the two amplifiers' sides, not the swap itself
+
+The gate nets still couple 1 to 3 fF to the outputs (pgate_p to outp 2.0 fF), from the four Ci1
+units among the level-shift units. The outputs hold still between the gate's refresh and the end
+of the amplifier phase in the swap bench, so this coupling changes the gain of each chop state a
+little and does not move x1 across a swap.

@@ -39,7 +39,8 @@ set groups {
 # Rows 0 to 8 hold Cs1 (S), 44 units of Ci1 (I) and the common-mode capacitors (O own, X cross),
 # point-symmetric about their centre, so that Cs1 and Ci1 keep their ratio under a linear gradient.
 # Rows 9 to 13, next to the transistors, hold the level-shift capacitors (N, P) and the other four
-# units of Ci1, point-symmetric about their own centre, so that the gate nets stay short. The
+# units of Ci1, point-symmetric about their own centre, so that the gate nets stay short. Those four
+# stand in upper rows of their pairs, whose stubs run down and cross no gate track. The
 # common-mode units stand among Ci1's units, whose bottom plates are the virtual ground: beside the
 # level-shift units their bottom plates coupled 7 fF into the amplifiers' inputs, which moved x1
 # across every swap. The n side mirrors the p side about the array's vertical axis, so that each
@@ -55,9 +56,9 @@ set half {
     {I S I I I S I}
     {I D I I S I I}
     {P N P I P N D}
-    {N P I P N P P}
-    {P N P P P N P}
-    {P P N P I P N}
+    {N P P P N P P}
+    {P N I P I N P}
+    {P P N P P P N}
     {D N P I P N P}
 }
 
@@ -160,8 +161,8 @@ set rows(pfet) {
 # static tracks stand beside every net that spans both halves (outputs, virtual grounds), so that
 # each side meets the other's nets alike. Only the supplies, the references and the taps serve as
 # static tracks: the cascode and level-shift biases are weak nodes. The inputs keep away from the
-# clocks: with inn beside phi1, phi1's edge kicked inn through its 1 kohm source just before phi1d
-# sampled it, an input offset of about 8 mV.
+# clocks: with inn beside phi1, phi1's edge kicked inn through its 1 kohm source as Cs1 sampled it,
+# an input offset of about 8 mV.
 set bus_order(n) {{ngate_p ngate_n} {pgate_p pgate_n} {amp_in_p amp_in_n} vss {amp_out_p amp_out_n}
     vrefn {common_p_own common_n_own} {common_p_cross common_n_cross} vrefp virtual_p outp vcm outn
     virtual_n vx {bottom_p bottom_n} {inp inn} vbn vbp vcasn vcasp vdd phi1 phi1_b phi1d phi1d_b phi2

@@ -6,6 +6,11 @@
 * The unit MIM is 5 x 5 um, about 50 fF: Cs2 = 6 units, Ci2 = 12 units, level shift 5 units each.
 * Each amplifier device is 2 fingers of the replica's width in dsm_bias, so a side draws 2 replica
 * currents (2 uA at 1 uA).
+* pd is the first integrator's reset at the top level, high in power-down and until the release:
+* while it holds, the virtual grounds sit at vx, the outputs at vcm and the level-shift capacitors
+* on vbn and vbp, so the first phase 2 after the release starts from the operating point. A reset that
+* ended with power-down left the virtual grounds floating at the power-down level of vx, and the
+* outputs fell 0.3 V at the first phase 2.
 * Common-mode feedback: two 60 fF capacitors on each virtual ground, gain 2 Ccm/Ci2 = 1/5 a cycle.
 * The fixed common-mode charge per cycle is cancelled where it is made: half-size dummies beside the
 * top-plate and level-shift switches, common-mode switches and supply switches with equal NMOS and
@@ -64,6 +69,10 @@ XMlsp_p_n pgate_p phi2 vbp vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 a
 XMlsp_p_p pgate_p phi2_b vbp vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.84 ps=3.84 nf=1 $ 2x n width for mobility
 XMlsp_dummy_p_n pgate_p phi2_b pgate_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half of XMlsp_p_n, takes back its channel charge
 XMlsp_dummy_p_p pgate_p phi2 pgate_p vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of XMlsp_p_p, takes back its channel charge
+* Hold level shift on bias in reset, p side
+XMlsn_reset_p ngate_p pd vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the reset lasts a microsecond or more
+XMlsp_reset_p_n pgate_p pd vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the reset lasts a microsecond or more
+XMlsp_reset_p_p pgate_p pd_b vbp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, vbp near mid-rail needs both halves
 * Switch amplifier supply, p side
 XMhead_p header_p phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.25, L 0.25 for power-down leakage
 XMfoot_p footer_p phi1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
@@ -140,6 +149,10 @@ XMlsp_n_n pgate_n phi2 vbp vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 a
 XMlsp_n_p pgate_n phi2_b vbp vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.84 ps=3.84 nf=1 $ 2x n width for mobility
 XMlsp_dummy_n_n pgate_n phi2_b pgate_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ half of XMlsp_n_n, takes back its channel charge
 XMlsp_dummy_n_p pgate_n phi2 pgate_n vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ half of XMlsp_n_p, takes back its channel charge
+* Hold level shift on bias in reset, n side
+XMlsn_reset_n ngate_n pd vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the reset lasts a microsecond or more
+XMlsp_reset_n_n pgate_n pd vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the reset lasts a microsecond or more
+XMlsp_reset_n_p pgate_n pd_b vbp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, vbp near mid-rail needs both halves
 * Switch amplifier supply, n side
 XMhead_n header_n phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.25, L 0.25 for power-down leakage
 XMfoot_n footer_n phi1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel

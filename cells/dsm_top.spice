@@ -14,8 +14,9 @@ xint1 vdd vss inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d p
 + phi2 phi2_b phi2d phi2d_b phi2a phi2a_b chop chop_b selp selp_b seln seln_b int1_reset x1p x1n dsm_int1
 
 * Second integrator
+* It takes int1_reset as its reset too, so both integrators start at the same release.
 xint2 vdd vss x1p x1n vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
-+ phi2 phi2_b phi2d phi2d_b pd x2p x2n dsm_int2
++ phi2 phi2_b phi2d phi2d_b int1_reset x2p x2n dsm_int2
 
 * Feedforward sum
 xffsum vdd vss inp inn x1p x1n x2p x2n vcm phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b

@@ -7,8 +7,9 @@
 * Each amplifier device is 2 fingers of the replica's width in dsm_bias, so a side draws 2 replica
 * currents (2 uA at 1 uA).
 * pd is the first integrator's reset at the top level, high in power-down and until the release:
-* while it holds, the virtual grounds sit at vx, the outputs at vcm and the level-shift capacitors
-* on vbn and vbp, so the first phase 2 after the release starts from the operating point. A reset that
+* while it holds, the amplifiers are off, the virtual grounds sit at vx, the outputs at vcm and the
+* level-shift capacitors on vbn and vbp, so the first phase 2 after the release starts from the
+* operating point. A reset that
 * ended with power-down left the virtual grounds floating at the power-down level of vx, and the
 * outputs fell 0.3 V at the first phase 2.
 * Common-mode feedback: two 60 fF capacitors on each virtual ground, gain 2 Ccm/Ci2 = 1/5 a cycle.
@@ -19,6 +20,18 @@
 * Invert power-down
 XMpdinv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for power-down leakage
 XMpdinv_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+
+* Switch amplifier supply on phi1 outside the reset
+* supply_b = NAND(phi1, pd_b): the amplifiers stay off while the reset holds phase 1, so they draw
+* no current through the output reset switches from vcm. On in the hold, they pulled 4 uA from vcm.
+XMsupply_gate_p1 supply_b phi1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 30 fF, two 4 um header gates
+XMsupply_gate_p2 supply_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ on in power-down
+XMsupply_gate_n1 supply_b phi1 supply_stack vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ two in series, load 30 fF
+XMsupply_gate_n2 supply_stack pd_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ two in series, load 30 fF
+XMsupply_driver_p supply supply_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ load 20 fF, two 4 um footer gates; holds the supply off in power-down
+XMsupply_driver_n supply supply_b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ load 20 fF, two 4 um footer gates
+Cwire_supply_b supply_b vss 5f $ wire estimate, local
+Cwire_supply supply vss 5f $ wire estimate, local
 
 * Sample bottom plate, p side
 XMin_p_n bottom_p phi2d inp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ x1 near 0.8 V at ss 0 C, a 4 um gate left Cs2 1.6 mV behind x1
@@ -74,8 +87,8 @@ XMlsn_reset_p ngate_p pd vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218
 XMlsp_reset_p_n pgate_p pd vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the reset lasts a microsecond or more
 XMlsp_reset_p_p pgate_p pd_b vbp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, vbp near mid-rail needs both halves
 * Switch amplifier supply, p side
-XMhead_p header_p phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.25, L 0.25 for power-down leakage
-XMfoot_p footer_p phi1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
+XMhead_p header_p supply_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.25, L 0.25 for power-down leakage
+XMfoot_p footer_p supply vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
 * Amplify, cascoded inverter, p side
 XMp_p pcascode_p pgate_p header_p vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2 $ 2 replica fingers of 4/0.5
 XMpc_p outp vcasp pcascode_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.5
@@ -154,8 +167,8 @@ XMlsn_reset_n ngate_n pd vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218
 XMlsp_reset_n_n pgate_n pd vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, the reset lasts a microsecond or more
 XMlsp_reset_n_p pgate_n pd_b vbp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, vbp near mid-rail needs both halves
 * Switch amplifier supply, n side
-XMhead_n header_n phi1_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.25, L 0.25 for power-down leakage
-XMfoot_n footer_n phi1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
+XMhead_n header_n supply_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.25, L 0.25 for power-down leakage
+XMfoot_n footer_n supply vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.15, as wide as the header so their gate overlaps cancel
 * Amplify, cascoded inverter, n side
 XMp_n pcascode_n pgate_n header_n vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2 $ 2 replica fingers of 4/0.5
 XMpc_n outn vcasp pcascode_n vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ 2 replica fingers of 2/0.5

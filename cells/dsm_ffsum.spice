@@ -3,7 +3,8 @@
 * y = yp - yn = (Cu u + Cf1 x1 + Cf2 x2)/Ctotal, with Cu : Cf1 : Cf2 = 1 : 4 : 8 in 50 fF units,
 * so y = (u/8 + x1/2 + x2) 8/13 less the share of the comparator input and the wiring.
 * The sum nodes reset on phi2 and open before the bottom-plate switches (phi2d), so the bottom
-* switches inject their charge into the driving nets and not into the sum.
+* switches inject their charge into the driving nets and not into the sum; the Cf2 join puts equal
+* charge on both plates, which reaches the sum as common mode only.
 * phi1 and phi1_b are unused: no top-plate switch acts in phase 1.
 * Switches are transmission gates; their charge injection is noise-shaped.
 
@@ -66,17 +67,16 @@ XMf12pn bottom_f1_p phi2d x1n vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as
 XMf12pp bottom_f1_p phi2d_b x1n vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
 XMf12nn bottom_f1_n phi2d x1p vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ eight times the first cut: near threshold at mid-rail at ss 0 C, 200 fF load
 XMf12np bottom_f1_n phi2d_b x1p vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
-* Return Cf1 to vcm on phi1d
-XMf11pn bottom_f1_p phi1d vcm vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ same as the x1 switch, so Cf1 reaches vcm before the latch
-XMf11pp bottom_f1_p phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
-XMf11nn bottom_f1_n phi1d vcm vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ same as the x1 switch, so Cf1 reaches vcm before the latch
-XMf11np bottom_f1_n phi1d_b vcm vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
+* Join Cf1 bottom plates on phi1d
+* Joining the two plates, not returning each to vcm, passes only x1's differential charge to the sum,
+* so x1's common-mode error draws no current from the vcm tap (115 nA at ff with the plates on vcm).
+XMf1jn bottom_f1_p phi1d bottom_f1_n vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ same as the x1 switch, so Cf1 settles before the latch
+XMf1jp bottom_f1_p phi1d_b bottom_f1_n vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 2x n width for mobility
 
-* Reset Cf2 to vcm on phi2d
-XMf22pn bottom_f2_p phi2d vcm vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 400 fF load
-XMf22pp bottom_f2_p phi2d_b vcm vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 2x n width for mobility
-XMf22nn bottom_f2_n phi2d vcm vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 400 fF load
-XMf22np bottom_f2_n phi2d_b vcm vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 2x n width for mobility
+* Join Cf2 bottom plates on phi2d
+* Joined for the same reason as Cf1, so x2's common-mode error stays out of the vcm tap.
+XMf2jn bottom_f2_p phi2d bottom_f2_n vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 400 fF load on each plate
+XMf2jp bottom_f2_p phi2d_b bottom_f2_n vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 2x n width for mobility
 * Sum x2 on phi1d
 XMf21pn bottom_f2_p phi1d x2p vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 400 fF load
 XMf21pp bottom_f2_p phi1d_b x2p vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 2x n width for mobility

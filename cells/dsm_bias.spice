@@ -140,34 +140,86 @@ XCcn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF against cascode s
 XCcp vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF against cascode source kicks, small for wake-up
 
 * Divide references for vcm and vx
-* Ten 3 kohm units, 5 : 4 : 1 from vrefp to vrefn, so vcm = 0.8 V and vx = 0.4 V.
-* The taps are 7.5 kohm (vcm) and 2.7 kohm (vx) so that the integrators' common-mode charge moves
-* them by a few mV, also while the common mode wakes; the divider draws 33 uA from the references,
-* not from vdd. A switch at each end opens it in power-down, so no current flows from vrefp or
-* vrefn there; the taps recharge through it in well under 1 us after the release.
-* The switch at vrefn raises vx by about 27 uV an ohm, and the difference of the two switches moves
-* vcm by about 17 uV an ohm; alone, the divider reads vcm 0.4 mV low and vx 1.1 mV high at ss.
-XSdivider_top div_0 pd vrefp vdd sky130_fd_pr__pfet_01v8 W=100 L=0.15 ad=29 as=29 pd=200.58 ps=200.58 nf=1 $ 80 ohm at ss, 54 ohm at ff; its gate is 0.3 V or more above vrefp in power-down
-XRd1 div_0 div_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd2 div_1 div_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd3 div_2 div_3 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd4 div_3 div_4 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd5 div_4 vcm vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd6 vcm div_6 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd7 div_6 div_7 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd8 div_7 div_8 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd9 div_8 vx vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XRd10 vx div_10 vss sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm unit
-XSdivider_bottom div_10 pd_b vrefn vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ 51 ohm at ss, 38 ohm at ff
-* Decouple taps, 10.4 pF each
+* Ten 9 kohm units, 5 : 4 : 1 from vrefp to vrefn, so vcm = 0.8 V and vx = 0.4 V; the divider draws
+* 11 uA from the references, not from vdd. The taps are 22.5 kohm (vcm) and 8.1 kohm (vx): the
+* integrators draw at most 0.3 uA of common-mode current from vcm (ff), and the 20.8 pF on each tap
+* holds the charge of each phase to a few mV. A 30 kohm divider held the taps as well but drew 33 uA.
+* A switch at each end opens it in power-down, so no current flows from vrefp or vrefn there.
+XSdivider_top div_0 pd vrefp vdd sky130_fd_pr__pfet_01v8 W=34 L=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 nf=1 $ 240 ohm at ss, a third of the 30 kohm divider's switch for the same error; its gate is 0.3 V or more above vrefp in power-down
+XRd1 div_0 div_1 vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd2 div_1 div_2 vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd3 div_2 div_3 vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd4 div_3 div_4 vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd5 div_4 vcm vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd6 vcm div_6 vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd7 div_6 div_7 vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd8 div_7 div_8 vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd9 div_8 vx vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XRd10 vx div_10 vss sky130_fd_pr__res_high_po w=0.69 l=18 $ 9 kohm unit
+XSdivider_bottom div_10 pd_b vrefn vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 150 ohm at ss, a third of the 30 kohm divider's switch
+
+* Time the start-up divider from the release
+* An eighth of iref discharges 0.24 pF from vdd, so start_timer crosses mid-rail about 2 us after the
+* release; the switch opens the mirror in power-down, where the PMOS holds the node at vdd.
+XMstart_precharge start_timer pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for power-down leakage
+XSstart_timer start_timer pd_b start_sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ opens the mirror in power-down
+XMstart_sink start_sink iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 nf=2 $ 2 units of the iref diode, 125 nA
+XCstart_timer start_timer vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.242 pF, about 2 us to mid-rail
+XMstart_done_p start_done start_timer vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ L 0.5 for power-down leakage
+XMstart_done_n start_done start_timer vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+
+* Enable start-up divider until the bias is ready and the timer has run
+* start = NOR(pd, bias_ready AND start_done). The first integrator's reset holds its outputs at vcm
+* and its virtual grounds at vx after the bias is ready, and at ss its outputs still draw charge from
+* vcm there; the timer keeps the taps stiff until that charge has moved.
+XMstart_p1 start_series pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ L 0.5 for power-down leakage
+XMstart_p2 start bias_ready start_series vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ pull-up while the bias is not ready
+XMstart_p3 start start_done start_series vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ pull-up while the timer runs
+XMstart_n1 start pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMstart_n2 start bias_ready start_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, two in series
+XMstart_n3 start_stack start_done vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, two in series
+XMstart_inverter_p start_b start vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives the 150 um switch gate; on in power-down
+XMstart_inverter_n start_b start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+
+* Recharge taps through start-up divider
+* Ten 1.5 kohm units in the same ratio, switched at both ends and at vx, so that the taps and
+* the first integrator's capacitors held between them by its reset recharge from their power-down
+* levels; the 90 kohm divider alone would take about 2 us, and a 30 kohm one that ended with the
+* boost left vcm 9 mV low at the release. It draws 67 uA from the references only in the first
+* microseconds after the release; open, it draws nothing and leaves the taps alone. It joins vcm
+* without a switch, since a gate at mid-rail barely conducts at ss and 0 C: open at both ends and at
+* vx, its units hang from vcm and carry no current.
+XSstart_top start_0 start_b vrefp vdd sky130_fd_pr__pfet_01v8 W=150 L=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58 nf=1 $ 53 ohm at ss; its gate is 0.3 V or more above vrefp when open
+XRs1 start_0 start_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs2 start_1 start_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs3 start_2 start_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs4 start_3 start_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs5 start_4 vcm vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs6 vcm start_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs7 start_6 start_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs8 start_7 start_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs9 start_8 start_vx vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XRs10 start_vx start_10 vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.5 kohm unit
+XSstart_bottom start_10 start vrefn vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 $ 25 ohm at ss, so vx starts within about 1 mV
+XSstart_vx vx start start_vx vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ about 250 ohm beside the 1.35 kohm tap
+
+* Decouple taps, 20.8 pF each
 XCvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvcm5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvcm6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvcm7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvcm8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvx1 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvx2 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvx3 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 XCvx4 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvx5 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvx6 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvx7 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
+XCvx8 vx vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF unit
 
 * Estimate wire loads
 * Decoupling capacitors with their bottom plate on a supply add no bottom-plate load to the node.
@@ -181,4 +233,7 @@ Cwire_iref iref vss 20f $ wire estimate, mirror gate across the trim arrays
 Cwire_detect_p detect_p vss 2f $ wire estimate, local
 Cwire_detect_n detect_n vss 2f $ wire estimate, local
 Cwire_bias_ready bias_ready vss 20f $ wire estimate, route to the clock generator
+Cwire_start_b start_b vss 5f $ wire estimate, local
+Cwire_start_timer start_timer vss 2f $ wire estimate, local
+Cwire_start_vx start_vx vss 5f $ wire estimate, local
 .ends dsm_bias

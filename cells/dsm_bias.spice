@@ -169,17 +169,29 @@ XMstart_done_p start_done start_timer vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0
 XMstart_done_n start_done start_timer vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
 
 * Enable start-up divider until the bias is ready and the timer has run
-* start = NOR(pd, bias_ready AND start_done). The first integrator's reset holds its outputs at vcm
-* and its virtual grounds at vx after the bias is ready, and at ss its outputs still draw charge from
-* vcm there; the timer keeps the taps stiff until that charge has moved.
+* start_request = NOR(pd, bias_ready AND start_done). The first integrator's reset holds its
+* outputs at vcm and its virtual grounds at vx after the bias is ready, and at ss its outputs still
+* draw charge from vcm there; the timer keeps the taps stiff until that charge has moved.
 XMstart_p1 start_series pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ L 0.5 for power-down leakage
-XMstart_p2 start bias_ready start_series vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ pull-up while the bias is not ready
-XMstart_p3 start start_done start_series vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ pull-up while the timer runs
-XMstart_n1 start pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
-XMstart_n2 start bias_ready start_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, two in series
+XMstart_p2 start_request bias_ready start_series vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ pull-up while the bias is not ready
+XMstart_p3 start_request start_done start_series vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ pull-up while the timer runs
+XMstart_n1 start_request pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMstart_n2 start_request bias_ready start_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, two in series
 XMstart_n3 start_stack start_done vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, two in series
-XMstart_inverter_p start_b start vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives the 150 um switch gate; on in power-down
-XMstart_inverter_n start_b start vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+
+* Drive the start-up divider's switches together
+* start_b opens the vrefp end one fast stage before start opens the vrefn end and vx. With one end
+* open and the other closed, vcm runs towards that end's reference through 7.5 kohm; start_b from a
+* slow inverter of start left the vrefp end closed for nanoseconds after the vrefn end had opened,
+* and vcm rose 7 to 14 mV at ss when the divider opened.
+XMstart_sharpen1_p start_request_b start_request vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ two small stages sharpen the timer's slow edge
+XMstart_sharpen1_n start_request_b start_request vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum
+XMstart_sharpen2_p start_sharp start_request_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 ad=0.4872 as=0.4872 pd=3.84 ps=3.84 nf=1 $ drives the start_b driver; holds the supply off in power-down
+XMstart_sharpen2_n start_sharp start_request_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ drives the start_b driver
+XMstart_b_driver_p start_b start_sharp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ load 300 fF, the 150 um switch gate; on in power-down
+XMstart_b_driver_n start_b start_sharp vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 300 fF, the 150 um switch gate
+XMstart_driver_p start start_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ load 100 fF, the 48 um and 4 um switch gates; holds the supply off in power-down
+XMstart_driver_n start start_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ load 100 fF, the 48 um and 4 um switch gates
 
 * Recharge taps through start-up divider
 * Ten 1.5 kohm units in the same ratio, switched at both ends and at vx, so that the taps and
@@ -234,6 +246,7 @@ Cwire_detect_p detect_p vss 2f $ wire estimate, local
 Cwire_detect_n detect_n vss 2f $ wire estimate, local
 Cwire_bias_ready bias_ready vss 20f $ wire estimate, route to the clock generator
 Cwire_start_b start_b vss 5f $ wire estimate, local
+Cwire_start start vss 5f $ wire estimate, local
 Cwire_start_timer start_timer vss 2f $ wire estimate, local
 Cwire_start_vx start_vx vss 5f $ wire estimate, local
 .ends dsm_bias

@@ -279,4 +279,14 @@ XMchop_b_predriver_n chop_b_pre chop_slave vss vss sky130_fd_pr__nfet_01v8 W=0.4
 XMchop_b_driver_p chop_b chop_b_pre vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ load 100 fF plus wire, first-integrator swap gates; on in power-down
 XMchop_b_driver_n chop_b chop_b_pre vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ load 100 fF plus wire, first-integrator swap gates
 
+* Estimate wire loads, release latches
+* Give these static latch nodes their wire load: without it the simulator flipped armed, seen and run
+* together in one long time step at ff, with every input steady, and released a reset pulse.
+Cwire_armed armed vss 5f $ wire estimate, local
+Cwire_armed_b armed_b vss 5f $ wire estimate, local
+Cwire_seen seen vss 5f $ wire estimate, local
+Cwire_seen_b seen_b vss 5f $ wire estimate, local
+Cwire_run run vss 5f $ wire estimate, local
+Cwire_run_b run_b vss 5f $ wire estimate, local
+
 .ends dsm_clkgen

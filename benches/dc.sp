@@ -84,6 +84,8 @@ let awake_cycle = 31
 let last_cycle = 228
 echo "checking common mode and taps over cycles $&first_cycle to $&last_cycle"
 let cm_error = 0
+let cm_first_error = 0
+let cm_second_error = 0
 let cm_wake_error = 0
 let tap_error = 0
 let cycle = first_cycle
@@ -110,6 +112,12 @@ while cycle le last_cycle
   if cycle ge awake_cycle
     if error_cm gt cm_error
       let cm_error = error_cm
+    end
+    if error_first gt cm_first_error
+      let cm_first_error = error_first
+    end
+    if error_second gt cm_second_error
+      let cm_second_error = error_second
     end
   end
   let tap_errors = vector(4)
@@ -187,9 +195,13 @@ while cycle le last_cycle
 end
 
 let cm_error_mv = cm_error*1e3
+let cm_first_error_mv = cm_first_error*1e3
+let cm_second_error_mv = cm_second_error*1e3
 let cm_wake_error_mv = cm_wake_error*1e3
 let tap_error_mv = tap_error*1e3
 echo "cm_error_mv = $&cm_error_mv"
+echo "cm_first_error_mv = $&cm_first_error_mv"
+echo "cm_second_error_mv = $&cm_second_error_mv"
 echo "cm_wake_error_mv = $&cm_wake_error_mv"
 echo "tap_error_mv = $&tap_error_mv"
 echo "rail_margin_v = $&rail_margin"

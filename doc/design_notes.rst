@@ -444,3 +444,60 @@ Wake-up and power-down with the reset hold
 - Wake-up read 3.0 µs at tt and 6.7 µs at ss but 19.8 µs at ff (schematic): the chopped integrator's
   common mode moves by up to 7 mV with x1 and chop. With the three feedback attempts above this is the
   fourth recorded attempt at the row.
+
+Reference power and the second integrator after the reset hold
+--------------------------------------------------------------
+
+Runs of ``dc`` and ``wake`` on the merged extraction of the drawn first integrator, other blocks
+schematic:
+
+- With every pin counted, power read 150.1 µW to 152.9 µW at tt: the 30 kΩ divider drew 33 µA from
+  the references. It is now ten 9 kΩ units (11 µA) with 20.8 pF on each tap, and a 15 kΩ start-up
+  divider recharges the taps after the release until bias_ready and a 2 µs timer have both ended.
+  Its vcm end has no switch, because a mid-rail gate barely conducts at ss and 0 C. Power reads
+  139.8 µW to 140.0 µW at tt (merged main, ``dc`` at ±0.5 FS).
+- The second integrator's reset ended with pd, so its virtual grounds floated at 0.69 V through the
+  hold and x2 fell 0.3 V at the first phase 2 (rail margin 0.161 V, ``dc`` at tt). It now takes
+  int1_reset, its level-shift capacitors sit on vbn and vbp while it holds, and its supply follows
+  NAND(phi1, pd_b), since its amplifiers on during the hold pulled 4.6 µA from vcm (taps 12.5 mV).
+- The 90 kΩ divider with a 30 kΩ start-up divider ending at bias_ready left vcm 8.6 mV low at cycle 10
+  (``dc`` at tt); the feedforward sum now joins its Cf1 and Cf2 plates instead of returning each to
+  vcm, which removes about 90 nA from the vcm tap.
+- The start-up divider's two ends opened nanoseconds apart when start_b came from a minimum inverter,
+  and vcm rose 7 mV to 14 mV at ss; sized drivers open both within one stage (1.5 mV). Half-size
+  dummies made it worse (9.4 mV) and were removed.
+- At ff the simulator flipped the release latch's armed, seen and run nodes together in one long
+  time step with every input steady, twice in one ``dc`` run, and each pulse reset both integrators
+  (taps 12.4 mV). The same pulse appears on the old bias cell. 5 fF wire estimates on those nodes
+  removed it from that run; a maximum time step in the benches would be the surer cure and is not
+  built.
+
+Chopped first integrator redrawn as mirror images
+-------------------------------------------------
+
+``int1_swap`` at ff and ``int1_offset`` at tt on the merged extraction, unless a line says otherwise:
+
+- Clock edges reached the two amplifiers' gates unequally (phi2a to pgate_p 0.24 fF, to pgate_n under
+  0.05 fF): 1.42 mV with x1 at 0. The amplifiers and their wiring are now mirror images about the
+  array's axis, with a p net and its n twin in one channel.
+- inn ran beside phi1 (21.9 fF), so x1 drifted 2 mV a cycle. Inputs and bottom plates keep away from
+  clocks.
+- Common-mode units beside the level-shift units coupled 2.9 fF and 3.9 fF to amp_in_p: 0.41 mV to
+  0.54 mV. They now sit among the Ci1 units.
+- Gate stubs crossing the amp_out tracks (0.84 fF an amplifier) leaked only while chop toggled:
+  0.21 mV. amp_out jumps at the middle of the NMOS row: 0.056 mV. That drawing ran outn beside vbp
+  (30 fF) and settled to 0.0505% one code below at ss and 70 C (``signoff/dsm_int1.toml``); outn
+  moved between the references and vcm gives 0.0450% and 0.114 mV. output_swap stays open at
+  0.114 mV, the third recorded attempt (1.68 mV, 0.056 mV with settling lost, 0.114 mV).
+- chopper_offset reads 0.74, 7.3, 17.4 and 7.5 (1.07, 23.0, 10.0 and 19.1 on the schematic). Shifting
+  one device's gate at a time on the schematic puts about 23 µV (1 sigma) on each NMOS output-swap
+  switch, 8 µV on the common-mode output switches and 6 µV on the PMOS swap switches: charge onto a
+  floating output of one side, which the chopper does not move. Seed 1 holds only 0.15 mV without
+  chopping, so it would need under 15 µV chopped. With the output-switch widths of 1 µm and 4 µm
+  tried before and the two drawings above, the row stays open.
+- With the mirror-image block and the new bias, the first integrator's output common mode reads
+  50.5 mV to 53.3 mV at ff (``dc`` at ±0.5 FS, merged main), against 44.8 mV to 46.1 mV with the new
+  bias on the old drawing and 46.6 mV to 49.8 mV with the mirror drawing on the old bias. At vin = 0 it
+  sits 56 mV to 66 mV above vcm at ss and ff (``wake``), and it moves 6 mV to 9 mV with the bit
+  pattern, so wake-up, which waits for it to stay within 5 mV of its final value, reads 2.8 µs at tt
+  but 10.6 µs at ss and 11.2 µs at ff. Both rows stay open.

@@ -6,7 +6,7 @@ VIN ?= 0.5
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all main test coefficients trim signoff bench crossings record spectrum model datasheet layout extracted layout-picture clean
+.PHONY: all main test coefficients trim signoff bench crossings record spectrum model datasheet tables layout extracted layout-picture clean
 
 # The configuration takes the first integrator from its merged extraction, so every target that
 # simulates the modulator depends on the drawn and extracted block.
@@ -60,6 +60,12 @@ model: $(EXTRACTED)
 # several with commas); TRIM_CODES=0,1,...,15 reads every code. It takes about 15 CPU-minutes on 2 cores.
 datasheet: $(EXTRACTED)
 	$(PYTHON) doc/plots.py $(if $(VALUES),--values $(VALUES)) $(if $(TRIM_CODES),--codes $(TRIM_CODES))
+
+# Write the README's and the datasheet's tables of rows from the sign-off runs in build/signoff
+# LABEL names the run in the tables, e.g. LABEL="the clean-clone .ci/run of commit abc1234".
+tables:
+	$(PYTHON) doc/electrical.py --run build/signoff/dsm --config signoff/dsm.toml --label "$(LABEL)" --out doc/electrical_dsm.rst --markdown-into README.md
+	$(PYTHON) doc/electrical.py --run build/signoff/dsm_int1 --config signoff/dsm_int1.toml --label "$(LABEL)" --drawn extracted --out doc/electrical_dsm_int1.rst --markdown-into README.md --key results_int1
 
 # Run the whole sign-off
 signoff: $(EXTRACTED)

@@ -235,45 +235,17 @@ of a tone in bin 26 (1015.6 Hz, the coherent bin next to 1 kHz), after 1024 sett
 Hann window (`loop/spectrum.py`). `noiseless_dr_db` is the same record with the noise sources off.
 
 The `agree` bench fits the model without its noise, runs the whole transistor-level modulator at
--0.5 and +0.5 FS as the `dc` bench does, and runs the model over the same decisions: the first
-decision after release is found on the transistors, and the 160 counted bits are the model's
-decisions 62 to 221 at every corner so far. It prints the counts of ones, `mean_delta` for each input
-and the larger of the two as `mean_delta`, and beside them the mean and rms of x1 on both and the
-supply power. The model has no wake-up, so it can enter the window in another phase of the bit
-pattern than the transistors. The bench therefore also runs the model over the window alone from the
-transistors' x1 and x2 just before it, and prints `ones_model_aligned_*` and
-`bits_differing_aligned_*` as a diagnostic. One corner takes about 8 minutes of one core.
+-0.5 and +0.5 FS as the `dc` bench does, and starts the model where the transistors start the window:
+from their x1 and x2 at the clk rise before the first counted bit, so both enter the window in the
+same phase of the bit pattern. The model does not model the wake-up. The bench prints the counts of
+ones, `mean_delta` for each input and the larger of the two as `mean_delta`, and beside them a model
+run from reset as a diagnostic (`ones_model_from_reset_*`, `mean_delta_from_reset_*`). One corner
+takes about 9 minutes of one core.
 
-### Model results
-
-The figures in this part predate the chopper; the Results table above gives the present ones. These figures come from `signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`
-on commit 7b364ba, with the model fitted on the transistor-level schematics. The run took 20 minutes
-on 2 cores and 37 CPU-minutes (about 4 minutes a corner for `model` and 8 for `agree`).
-
-| Figure | tt | ss | ff | Row |
-|---|---|---|---|---|
-| dr_db, dynamic range (model) | 87.6 dB | 88.8 dB | 86.7 dB | ≥ 90 dB: missed, pending |
-| sndr_db, -6 dBFS (model) | 82.3 dB | 82.9 dB | 80.9 dB | ≥ 80 dB (stretch): met |
-| mean_delta, model against transistors | 0.025 FS | 0.0125 FS | 0.0125 FS | ≤ 0.025 FS: met, at the limit at tt |
-| ones at -0.5 / +0.5 FS, transistors | 39 / 120 | 40 / 120 | 39 / 121 | |
-| ones at -0.5 / +0.5 FS, model from reset | 41 / 120 | 41 / 120 | 40 / 120 | |
-| ones at -0.5 / +0.5 FS, model from the transistors' state | 39 / 120 | 40 / 120 | 39 / 121 | |
-| noiseless_dr_db (model, noise off) | 98.2 dB | 104.6 dB | 95.4 dB | |
-| int1_pole | 1.0119 | 1.0116 | 1.0177 | |
-| int1_settling_error_pct | 0.0034% | 0.0113% | 0.0034% | |
-| int1_offset_mv | -0.81 | 4.22 | -1.02 | |
-| comparator_offset_mv | 0.0001 | 0.0003 | 0.0001 | |
-| cs1_pf | 1.251 | 1.432 | 1.084 | |
-| amplifier_in_band_uv (estimate from .noise) | 27.6 µV | 25.6 µV | 30.5 µV | |
-| sampled_in_band_uv, kT/C of Cs1 and level shift | 7.5 µV | 6.5 µV | 8.6 µV | |
-
-After main's 200 fF common-mode capacitors were merged (commit adc6f5b), the same benches at tt read
-dr_db 87.6 dB, sndr_db 81.8 dB, mean_delta 0.0125 FS (40 and 120 ones on the transistors, 41 and 120
-in the model), a pole of 1.0116 and 28.6 µV of amplifier noise in the band, in 8.7 minutes on 2 cores.
-
-The amplifier's flicker noise sets the dynamic range, and the first integrator's pole above 1 raises
-the noiseless floor. Both are described in the design notes. The model reads a pole of 1.0119 at tt,
-and the transistor record of `make record` reads 1.0122 from its own x1.
+The model's figures at each corner are in the Results table above. The first integrator's pole,
+which the chopper's supply phase phi2a brought from about 1.012 to within 0.002 of 1, is described in
+the design notes, and so is the third harmonic of a record at the configuration's reltol 1e-3,
+which is the simulator's.
 
 `make spectrum` fits the model at tt, runs it with its noise off on the record of `make record`
 (300 plus 8192 cycles, -6 dBFS at 1875 Hz), and prints its in-band SNDR and noise floor beside the

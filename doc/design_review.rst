@@ -226,8 +226,9 @@ latest figure in the sign-off report.
    * - R29
      - Model agreement sat at its limit at tt, since the model started from reset.
      - serious
-     - Left to the next change of the model.
-     - ``model_agreement`` row
+     - The agree bench starts the model from the transistors' x1 and x2 at the clk rise before the
+       first counted bit; a run from reset is printed beside it.
+     - ``model_agreement`` row at every corner
    * - R30
      - The output common mode follows the input's (128 to 135 mV at ±25 mV), and the stack row
        counted the header and footer switches.
@@ -259,13 +260,15 @@ latest figure in the sign-off report.
      - Releasing the reset when the boost ends starts the integrator with its gates low.
      - serious
      - The reset holds with the refresh switches closed and the supply open, and releases on a clk
-       edge after the bias has held through a whole clk-high period.
-     - ``wakeup`` row at every corner
+       edge after the bias has held through a whole clk-high period. The second integrator holds
+       its reset with the first, with its level shifts on vbn and vbp and its supply open.
+     - ``wakeup`` row at every corner; ``output_rail_margin`` row
    * - R36
      - The reference divider drew 33 µA in power-down, and the power figures read vdd only.
      - serious
-     - A switch at each end of the divider opens in power-down; the ``pd`` and ``dc`` benches count
-       every pin's current.
+     - A switch at each end of the divider opens in power-down; the divider is 90 kΩ (11 µA) with
+       20.8 pF on each tap, and a 15 kΩ start-up divider recharges the taps for about 2 µs after the
+       release. The ``pd`` and ``dc`` benches count every pin's current.
      - ``pd_current`` and ``power`` rows
    * - R37
      - An output swap in phase 1 would shrink x1 by 2 C_o/Ci1 a cycle.

@@ -598,6 +598,29 @@ Layout
 Notes
 -----
 
+First-integrator capacitor ratios
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 layout/ratio.py`` read Magic's extraction of the mirror-image drawing (``make extracted`` on
+commit af755e5). Each capacitor is its MIM units plus the wiring that Magic extracted between the same
+two nets, which is in parallel with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio (extracted)
+     - Nominal MIM
+     - High capacitance (ss)
+   * - a1 = Cs1/Ci1, p side (12 and 48 units, 78.5 fF and 323 fF of wiring)
+     - 0.24957 (-0.17% from 1/4)
+     - 0.24962
+   * - a1 = Cs1/Ci1, n side
+     - 0.24957 (-0.17%)
+     - 0.24962
+   * - a1 p side over a1 n side
+     - 0.99999
+     - 1.00000
+
 Crossings
 ~~~~~~~~~
 

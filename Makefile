@@ -62,10 +62,12 @@ datasheet: $(EXTRACTED)
 	$(PYTHON) doc/plots.py $(if $(VALUES),--values $(VALUES)) $(if $(TRIM_CODES),--codes $(TRIM_CODES))
 
 # Write the README's and the datasheet's tables of rows from the sign-off runs in build/signoff
-# LABEL names the run in the tables, e.g. LABEL="the clean-clone .ci/run of commit abc1234".
+# LABEL names the run in the tables, e.g. LABEL="the clean-clone .ci/run of commit abc1234", and
+# SIGNOFF_RUNS=path reads the runs of another checkout.
+SIGNOFF_RUNS ?= build/signoff
 tables:
-	$(PYTHON) doc/electrical.py --run build/signoff/dsm --config signoff/dsm.toml --label "$(LABEL)" --out doc/electrical_dsm.rst --markdown-into README.md
-	$(PYTHON) doc/electrical.py --run build/signoff/dsm_int1 --config signoff/dsm_int1.toml --label "$(LABEL)" --drawn extracted --out doc/electrical_dsm_int1.rst --markdown-into README.md --key results_int1
+	$(PYTHON) doc/electrical.py --run $(SIGNOFF_RUNS)/dsm --config signoff/dsm.toml --label "$(LABEL)" --out doc/electrical_dsm.rst --markdown-into README.md
+	$(PYTHON) doc/electrical.py --run $(SIGNOFF_RUNS)/dsm_int1 --config signoff/dsm_int1.toml --label "$(LABEL)" --drawn extracted --out doc/electrical_dsm_int1.rst --markdown-into README.md --key results_int1
 
 # Run the whole sign-off
 signoff: $(EXTRACTED)

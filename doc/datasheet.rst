@@ -145,288 +145,55 @@ first integrator's common mode takes to settle.
 Electrical characteristics
 --------------------------
 
-The table lists the rows of the specification and the project's own rows. The transistor rows come
-from ``signoff run signoff/dsm.toml`` inside ``.ci/run`` on a clean clone of commit fff63e7
-(schematic), which predates the chopped and redrawn first integrator, the supply phase phi2a, the
-reset hold and the switched divider. The README's Results table gives the figures of the present
-circuit from its own clean-clone run; this table is not yet regenerated from it. The model rows come from
-``signoff sim -j 2 signoff/dsm.toml model agree --corner tt,ss,ff --samples 0`` on commit 7b364ba
-(model fitted on the schematic). A row that is not met is on the pending list (``signoff/pending``)
-with its reason. In-band noise is an estimate from ``.noise``: ngspice has no periodic noise analysis,
-and its devices are silent in transient and do not remember being switched off.
+The tables below are written by ``make tables`` (``doc/electrical.py``) from the sign-off runs of
+``.ci/run`` on a clean clone of commit af755e5, so every figure in them comes from that one run. The
+first table is ``signoff run signoff/dsm.toml``: the whole modulator with the drawn first
+integrator's merged extraction and the other blocks' schematics ("extracted first integrator"), and
+the model fitted on those netlists at each corner ("model"). The second is ``signoff run
+signoff/dsm_int1.toml``: the drawn first integrator alone, extracted by Magic. A missed row is on
+the pending list (``signoff/pending``) with its reason; the next table gives its cause. In-band noise
+is an estimate from ``.noise``: ngspice has no periodic noise analysis, and its devices are silent in
+transient and do not remember being switched off. The run printed the stretch rows as notes:
+sndr_peak 89.7 dB (ff) to 91.5 dB and dynamic_range_95 95.4 dB (ff) to 97.8 dB (model, both met),
+iq_untrimmed -0.4% to +6.9% and iq_drift -9.5% to +8.3% (extracted first integrator, reported).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 20 14 10 14
+.. include:: electrical_dsm.rst
 
-   * - Row
-     - Limit
-     - Figure
-     - Corners
-     - From
-     - Status
-   * - dc_typical: bitstream mean error, 5 DC inputs, 160 cycles after 64
-     - ≤ 0.03 FS
-     - 0 to 0.0125 FS
-     - tt
-     - schematic
-     - met
-   * - dc_corners: mean error at ±0.5 FS, from power-down
-     - ≤ 0.03 FS
-     - 0 to 0.0125 FS
-     - tt, ss, ff
-     - schematic
-     - met
-   * - dc_mismatch: mean error at ±0.5 FS, 4 seeds
-     - ≤ 0.03 FS
-     - 0 to 0.0125 FS
-     - tt
-     - schematic
-     - met
-   * - settling: first-integrator settling error
-     - ≤ 0.05%
-     - 0.0165% (0 C), 0.0173% (70 C)
-     - ss, 1.62 V
-     - schematic
-     - met on the schematic; the row names the extracted layout, which is not simulated yet
-   * - stability1: first-integrator small-step overshoot
-     - ≤ 10%
-     - 0%
-     - tt, ss, ff
-     - schematic
-     - met
-   * - stability2: second-integrator small-step overshoot
-     - ≤ 10%
-     - 0%
-     - tt, ss, ff
-     - schematic
-     - met
-   * - power: active power
-     - ≤ 150 µW
-     - 67.2 to 68.3 µW
-     - tt
-     - schematic
-     - met
-   * - pd_current: power-down supply current
-     - ≤ 2 µA
-     - 0.003 µA
-     - ff, 1.98 V, 70 C
-     - schematic
-     - met
-   * - wakeup: wake-up time
-     - ≤ 10 µs
-     - 14.9 to 24.9 µs
-     - tt, ss, ff
-     - schematic
-     - missed, pending
-   * - iq_trimmed: quiescent current after trim
-     - ±10%
-     - -2.3% to +3.4%
-     - tt, ss, ff
-     - schematic
-     - met
-   * - iq_trimmed_mismatch: the same, 8 seeds
-     - ±10%
-     - -2.2% to +3.2%
-     - tt
-     - schematic
-     - met
-   * - trim_table: picked code less the table's
-     - 0 LSB
-     - 0
-     - tt, ss, ff
-     - schematic
-     - met
-   * - iq_untrimmed: error at code 8
-     - none
-     - -2.3% to +3.4%
-     - tt, ss, ff
-     - schematic
-     - reported
-   * - iq_drift: trimmed error over supply and temperature
-     - none
-     - -9.7% to +11.0%
-     - tt, ss, ff at 1.62/1.98 V, 0/70 C
-     - schematic
-     - reported
-   * - dynamic_range: in 10 kHz, worst corner
-     - ≥ 90 dB
-     - 86.7 dB (ff) to 88.8 dB (ss)
-     - tt, ss, ff
-     - model
-     - missed, pending
-   * - model_agreement: bitstream mean, model against transistors
-     - ≤ 0.025 FS
-     - 0.0125 to 0.025 FS
-     - tt, ss, ff
-     - model and schematic
-     - met, at the limit at tt
-   * - sndr_peak (stretch): -6 dBFS, 1 kHz
-     - ≥ 80 dB
-     - 80.9 dB (ff) to 82.9 dB (ss)
-     - tt, ss, ff
-     - model
-     - met
-   * - dynamic_range_95 (stretch)
-     - ≥ 95 dB
-     - 86.7 dB to 88.8 dB
-     - tt, ss, ff
-     - model
-     - missed (stretch, gates nothing)
-   * - In-band noise, amplifier and phase-2 switches (estimate from ``.noise``)
-     - none
-     - 25.6 µV (ss) to 30.5 µV (ff)
-     - tt, ss, ff
-     - schematic
-     - reported
-   * - In-band sampled kT/C of Cs1 and the level-shift capacitors (estimate from ``.noise``)
-     - none
-     - 6.5 µV (ss) to 8.6 µV (ff)
-     - tt, ss, ff
-     - schematic
-     - reported
-   * - output_common_mode: integrator output common mode from vcm
-     - ≤ 50 mV
-     - 4.2 to 33.8 mV
-     - tt, ss, ff
-     - schematic
-     - met at the corners; two crossings miss it (see Crossings)
-   * - bias_taps: vcm and vx from 0.8 V and 0.4 V
-     - ≤ 10 mV
-     - 1.6 to 4.2 mV
-     - tt, ss, ff
-     - schematic
-     - met
-   * - output_rail_margin: integrator outputs from either rail
-     - ≥ 0.25 V
-     - 0.45 to 0.51 V
-     - tt, ss, ff
-     - schematic
-     - met
-   * - stack_margin: first-integrator Vds - Vdsat
-     - ≥ 50 mV
-     - -590 mV (header and footer switches; amplifying devices 131 mV)
-     - ss, 0 C
-     - schematic
-     - missed, pending
-   * - trim_history: codes 0 and 15 read after code 8
-     - ≤ 6.25%
-     - 0.006% to 0.032%
-     - tt, ss, ff
-     - schematic
-     - met
-   * - phase_gap: non-overlap gap
-     - ≥ 1.5 ns
-     - 1.92 ns (ff), 3.66 ns (ss)
-     - tt, ss, ff
-     - schematic
-     - met
-   * - integrating_window: selp or seln closing to phi2 opening, clk low 48%
-     - ≥ 86 ns
-     - 88.8 ns
-     - ss
-     - schematic
-     - met
-   * - decision_margin: 1 mV decided before the freeze
-     - ≥ 0 ns
-     - 0.54 ns
-     - ff
-     - schematic
-     - met
-   * - single_select, bitstream_frozen, bitstream_hold, powerdown_state
-     - pass
-     - pass
-     - tt, ss, ff
-     - schematic
-     - met
-   * - bitstream_setup and bitstream_hold_time: bs steady around the clk rise
-     - ≥ 83.75 ns, ≥ 102.5 ns
-     - 89.7 ns (ss), 103.1 ns (ff)
-     - tt, ss, ff
-     - schematic
-     - met
-   * - comparator_offset: 3 sigma, 8 seeds
-     - ±20 mV
-     - -14.5 to +16.8 mV
-     - tt
-     - schematic
-     - met
-
-Runs made after the sign-off run moved some figures on the current cells. Each first-integrator
-common-mode capacitor is now two array units (200 fF), and
-``signoff sim signoff/dsm.toml trim settle --samples 0`` on commit 4d525f4 (schematic, 12 CPU-minutes)
-read a settling error of 0.0286% at 0 C and 0.0300% at 70 C (ss, 1.62 V), a trimmed quiescent
-current error of +0.59% at tt, +3.40% at ss and -2.28% at ff at code 8, and a stack margin of
--590 mV. ``signoff sim signoff/dsm.toml model --samples 0`` on the same commit (11 CPU-minutes) read
-these model figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (model, commit 4d525f4)
-     - tt
-     - ss
-     - ff
-   * - dr_db
-     - 87.6 dB
-     - 88.6 dB
-     - 86.8 dB
-   * - sndr_db, -6 dBFS
-     - 81.8 dB
-     - 82.5 dB
-     - 80.7 dB
-   * - noiseless_dr_db
-     - 98.1 dB
-     - 104.3 dB
-     - 94.6 dB
-   * - int1_pole
-     - 1.0116
-     - 1.0116
-     - 1.0175
-   * - amplifier_in_band_uv (estimate from ``.noise``)
-     - 28.6 µV
-     - 26.7 µV
-     - 31.5 µV
-
-After main's 200 fF common-mode capacitors were merged, the agree bench at tt (commit adc6f5b)
-read mean_delta 0.0125 FS. The sign-off run that the README names next replaces the whole table above.
+.. include:: electrical_dsm_int1.rst
 
 Unmet and pending rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
-These rows are printed as missed and stand on the pending list, so no release can be cut while they do.
+These rows are printed as missed and stand on the pending list, so no release can be cut while they
+do. The figures are from the run named above.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Best figure
      - Cause and next step
    * - wakeup
-     - 14.9 µs (ss) to 24.9 µs (tt, ff), schematic
-     - The replica current is within 5% after 1.0 µs to 2.0 µs, but the first integrator's output
-       common mode falls by about 0.25 V in the first cycles after release and the feedback removes
-       1/16 of it a cycle. Three stronger feedbacks cost settling or left a corner above 10 µs.
-       Holding the first integrator in reset until the bias detectors end the boost is the next step.
-   * - dynamic_range
-     - 86.7 dB (ff) to 88.8 dB (ss), model
-     - The first amplifier's flicker noise (25.6 µV to 30.5 µV in the band, estimate from ``.noise``,
-       against 6.6 µV in the noise budget) sets the floor. The input devices need several times their
-       gate area, or correlated double sampling or chopping. The first integrator's pole above 1 also
-       raises the noiseless floor.
-   * - stack_margin
-     - -590 mV at ss, 0 C, schematic
-     - The header and footer supply switches are in deep triode. Four attempts to cut the current at
-       the cascode gates instead are recorded in the design notes; each broke settling, the output
-       common mode or the power.
+     - bias_ready comes within 1.5 µs and the reset releases on the next clk edge, but the chopped first
+       integrator's output common mode sits 56 mV to 66 mV above vcm at ss and ff at a zero input and
+       moves 6 mV to 9 mV with the bit pattern, so it leaves the 5 mV window around its final value
+       late. A common mode that does not depend on the bit pattern is the next step.
+   * - output_common_mode
+     - The first integrator's output common mode at ff; the chopper's output switches add
+       common-mode charge that the 200 fF feedback corrects by 1/12 a cycle.
+   * - output_swap
+     - After the mirror-image drawing the two sides still differ in offset by about 0.05 mV in the
+       chopped steps; a drawing that met the row lost settling one trim code below.
+   * - chopper_offset
+     - The output-swap and common-mode output switches put one side's charge on a floating output,
+       6 µV to 23 µV (1 sigma) each, which the chopper does not move.
+   * - int1_pole
+     - At ss the model fit's leak, offset and drift terms trade against each other while the first
+       integrator's common mode still wakes; the step decks need a drift term that follows it.
    * - output_common_mode at two crossings
-     - 128 mV to 135 mV at an input common mode of 0.775 V and 0.825 V; 73 mV at ff, 1.62 V, 70 C
-     - Cs1 carries the input's common-mode offset to the virtual grounds, 30 fC a cycle at ±25 mV.
-       The loop still converts, and the mean error and the taps pass there.
-   * - settling on the extracted layout, the layout rows and the layout fault
-     - schematic only
-     - The first integrator's layout and its configuration of kind analog (DRC, LVS, extracted
-       settling) are not in this tree yet.
+     - At an input common mode of 0.775 V and 0.825 V, Cs1 carries the input's common-mode offset to
+       the virtual grounds, 30 fC a cycle at ±25 mV (128 mV to 135 mV, before the chopper); at ff,
+       1.62 V and 70 C the fixed charge is left partly uncancelled (73 mV). The loop still converts.
+
 
 Trim
 ----
@@ -504,57 +271,46 @@ and the model is linear. ``make model CORNER=tt`` fits it and prints its figures
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (model fitted on the extracted first integrator)
      - tt
      - ss
      - ff
-   * - dr_db, dynamic range (model)
-     - 87.6 dB
-     - 88.8 dB
-     - 86.7 dB
-   * - sndr_db, -6 dBFS (model)
-     - 82.3 dB
-     - 82.9 dB
-     - 80.9 dB
-   * - mean_delta, model against transistors
-     - 0.025 FS
-     - 0.0125 FS
-     - 0.0125 FS
-   * - noiseless_dr_db (model, noise off)
-     - 98.2 dB
-     - 104.6 dB
+   * - dr_db, dynamic range
+     - 96.0 dB
+     - 97.8 dB
      - 95.4 dB
+   * - sndr_db, -6 dBFS
+     - 91.3 dB
+     - 91.5 dB
+     - 89.7 dB
+   * - noiseless_dr_db (noise off)
+     - 102.5 dB
+     - 108.4 dB
+     - 103.5 dB
+   * - mean_delta, model against transistors
+     - 0.0125 FS
+     - 0.0125 FS
+     - 0 FS
    * - int1_pole
-     - 1.0119
-     - 1.0116
-     - 1.0177
+     - 1.00003
+     - 1.00383
+     - 1.00058
    * - int1_settling_error_pct
-     - 0.0034%
-     - 0.0113%
-     - 0.0034%
-   * - int1_offset_mv
-     - -0.81
-     - 4.22
-     - -1.02
-   * - comparator_offset_mv
-     - 0.0001
-     - 0.0003
-     - 0.0001
-   * - cs1_pf
-     - 1.251
-     - 1.432
-     - 1.084
-   * - amplifier_in_band_uv (estimate from ``.noise``)
-     - 27.6 µV
-     - 25.6 µV
-     - 30.5 µV
+     - 0.0023%
+     - 0.0077%
+     - 0.0015%
+   * - Amplifier noise in the band, chopped (unchopped), estimate from ``.noise``
+     - 7.9 µV (23.9 µV)
+     - 7.2 µV (22.5 µV)
+     - 9.0 µV (25.9 µV)
    * - sampled_in_band_uv, kT/C of Cs1 and level shift (estimate from ``.noise``)
-     - 7.5 µV
-     - 6.5 µV
-     - 8.6 µV
+     - 6.2 µV
+     - 5.4 µV
+     - 7.1 µV
 
-The figures come from the model run named under Electrical characteristics (commit 7b364ba, 20
-minutes on 2 cores).
+The figures come from the ``model`` and ``agree`` benches of the sign-off run named under Electrical
+characteristics (commit af755e5). The pictures below are older: they show the model of commit
+4d525f4, fitted on the unchopped schematic, and their figures are those of that model.
 
 .. figure:: model_spectrum.png
 
@@ -669,49 +425,33 @@ row is open, as is the ff low-supply case.
 Transistor record
 ~~~~~~~~~~~~~~~~~
 
-``make record`` runs the whole transistor-level modulator at tt for 300 plus 8192 cycles with a
--6 dBFS tone at 1875 Hz, outside CI. On commit e19b65e (schematic, trap at reltol 1e-3 and trtol 7)
-it read an in-band SNDR of 64.6 dB and a floor of -81.4 dBFS a bin, against 101.9 dB for the ideal
-loop on the same record. ``make spectrum`` on commit 7b364ba (schematic, tt, 3.7 minutes of one core)
-ran the fitted model with its noise off on the same tone and read 94.5 dB and -111.3 dBFS a bin. The
-30 dB between the two is a third harmonic that the simulator's tolerance makes: two 4096-cycle
-records with the tone at 3750 Hz on the same cells read 73.3 dB at reltol 1e-3 and 91.0 dB at reltol
-1e-4 (ideal loop 97.5 dB), with the third harmonic at -71.1 dBFS and -97.3 dBFS (README, "Transistor
-record"). An earlier record on commit 06aafd2 at trtol 20 read 50.3 dB, because the simulator flipped
-the quantizer's bit latch numerically in a few percent of the cycles; the benches now run at trtol 7.
-ngspice's devices are silent in transient, so a transistor record shows shaping and distortion, not
-noise.
-
-First integrator's pole above 1
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The model's fit reads a first-integrator pole of 1.0119 at tt, 1.0116 at ss and 1.0177 at ff: about
-1% of x1 reaches Ci1 again each cycle with its own sign. The transistor record confirms it at tt, where
-x1 follows x1(k+1) = 1.0122 x1(k) + 0.2491 (u - v), and the whole excess appears between the end of
-the integrating phase and the next clk fall, when the amplifier is cut and the outputs float. In the
-model at tt the pole costs 5.6 dB of the noiseless dynamic range and 5.7 dB of the noiseless SNDR at
--6 dBFS. Keeping the amplifier on until phi2d falls took a third of it away in a scratch run; that
-change is not landed.
+``make record`` runs the whole transistor-level modulator at tt for 300 plus 4096 cycles with a
+-6 dBFS tone in bin 3 (3750 Hz) at reltol 1e-4, the record's own tolerance, outside CI. On commit
+5b3a648, whose circuits are those before the mirror-image drawing, the new divider and the second
+integrator's reset hold (chopped first integrator, old drawing, merged extraction), it took 218
+minutes of one core and read an in-band SNDR of 70.6 dB against 97.5 dB for the ideal loop on the
+same record, a floor of -82.6 dBFS a bin, and no integrating phase without a transfer (smallest x1
+step 123 mV). That misses the target of 6 dB from the ideal loop by 21 dB. The unchopped schematic
+read 91.0 dB on the same record settings (commit e19b65e), so the chopped drawn block adds the
+floor; that drawing's output swap moved x1 by 1.68 mV at ff, and the record was not repeated on the
+present circuits. ngspice's devices are silent in transient, so a transistor record shows shaping,
+distortion and switch errors, not noise.
 
 Third-order distortion
 ~~~~~~~~~~~~~~~~~~~~~~
 
-In the transistor record at reltol 1e-3 the third harmonic is at -71.0 dBFS and carries most of the
-in-band noise and distortion (-70.6 dBFS), and the first integrator's own error each cycle, referred
-to the input, holds the same harmonic. It is the simulator's: the same cells at reltol 1e-4 put the
-third harmonic at -97.3 dBFS and read 91.0 dB in-band SNDR on a 4096-cycle record (README,
-"Transistor record"). The model's linear SNDR at -6 dBFS is therefore the expectation; a full
-8192-cycle record at reltol 1e-4 (about three hours of one core) has not been run.
+A transistor record at the configuration's reltol 1e-3 shows a third harmonic near -71 dBFS that the
+first integrator's own error also holds. It is the simulator's: the unchopped schematic at reltol
+1e-4 put it at -97.3 dBFS (commit e19b65e). The record above therefore runs at reltol 1e-4.
 
 Flicker noise
 ~~~~~~~~~~~~~
 
-The noise deck estimates 27.6 µV in the band at tt from the first amplifier and the phase-2
-switches, against 6.6 µV of flicker and 5 µV of thermal noise in the noise budget. At 1 kHz each NMOS
-input device gives 65 nV/√Hz on the voltage across Ci1 and each PMOS 13 nV/√Hz, so the NMOS flicker
-noise sets the floor. The estimate gives the switched bias no credit for flicker noise, because the
-device models do not remember being switched off, so the real floor may be lower, but nothing on this
-page shows it.
+Unchopped, the first amplifier's NMOS input devices give about 65 nV/√Hz each at 1 kHz on the
+voltage across Ci1 and set the floor (23.9 µV in the band at tt, estimate from ``.noise``). The
+chopper moves the amplifier's noise to fs/2, and the model takes the chopped estimate (7.9 µV at tt),
+which shifts the sampled spectrum by half the clock. The estimate gives the switched bias no credit
+for flicker noise, because the device models do not remember being switched off.
 
 Curves
 ------

@@ -434,8 +434,9 @@ same record, a floor of -82.6 dBFS a bin, and no integrating phase without a tra
 step 123 mV). That misses the target of 6 dB from the ideal loop by 21 dB. The unchopped schematic
 read 91.0 dB on the same record settings (commit e19b65e), so the chopped drawn block adds the
 floor; that drawing's output swap moved x1 by 1.68 mV at ff, and the record was not repeated on the
-present circuits. ngspice's devices are silent in transient, so a transistor record shows shaping,
-distortion and switch errors, not noise.
+present circuits. ``make spectrum`` on the circuits of commit af755e5 ran the fitted model with its
+noise off on the record's tone and read 99.8 dB. ngspice's devices are silent in transient, so a
+transistor record shows shaping, distortion and switch errors, not noise.
 
 Third-order distortion
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -258,10 +258,10 @@ which is the simulator's.
 transistor record's, which it reads from `build/signoff/dsm.sim.record/spec/record/tt/record.txt`
 (or from `RECORD=path`). Without a record it says so and prints the model's figures alone.
 
-`make spectrum` on commit 7b364ba (schematic, tt) took 3.7 minutes of one core. The model with its
-noise off read an in-band SNDR of 94.5 dB and a floor of -111.3 dBFS a bin, against 101.9 dB for the
-ideal loop on the same record. No transistor record was in the checkout for that run. The transistor
-record of `make record` on commit e19b65e (the same cells, tt, reltol 1e-3 and trtol 7) read 64.6 dB
-and -81.4 dBFS a bin in its own output. The 30 dB between the two is the first integrator's third
-harmonic (-71.0 dBFS in the record), which the linear model does not have (see the design notes).
+`make spectrum` on the circuits of commit af755e5 (the model fitted on the present circuits at tt, 4.8
+minutes of one core) read the noiseless model at 99.8 dB in-band SNDR and -116.6 dBFS a bin, against
+70.6 dB and -82.6 dBFS a bin for the transistor record of commit 5b3a648 (29.2 dB apart) and 101.9 dB
+for the ideal loop as this bench computes it (the record's own post script reads 97.5 dB for the
+ideal loop on the record's decisions). The model and the record come from different circuits, the
+record from the old drawing of the first integrator.
 

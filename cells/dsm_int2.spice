@@ -9,9 +9,8 @@
 * pd is the first integrator's reset at the top level, high in power-down and until the release:
 * while it holds, the amplifiers are off, the virtual grounds sit at vx, the outputs at vcm and the
 * level-shift capacitors on vbn and vbp, so the first phase 2 after the release starts from the
-* operating point. A reset that
-* ended with power-down left the virtual grounds floating at the power-down level of vx, and the
-* outputs fell 0.3 V at the first phase 2.
+* operating point. A reset that ended with power-down left the virtual grounds floating at the
+* power-down level of vx, and the outputs fell 0.3 V at the first phase 2.
 * Common-mode feedback: two 60 fF capacitors on each virtual ground, gain 2 Ccm/Ci2 = 1/5 a cycle.
 * The fixed common-mode charge per cycle is cancelled where it is made: half-size dummies beside the
 * top-plate and level-shift switches, common-mode switches and supply switches with equal NMOS and

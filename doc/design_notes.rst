@@ -501,3 +501,39 @@ Chopped first integrator redrawn as mirror images
   sits 56 mV to 66 mV above vcm at ss and ff (``wake``), and it moves 6 mV to 9 mV with the bit
   pattern, so wake-up, which waits for it to stay within 5 mV of its final value, reads 2.8 µs at tt
   but 10.6 µs at ss and 11.2 µs at ff. Both rows stay open.
+
+Run time of the benches
+-----------------------
+
+Runs of single benches at one corner, merged extraction, while the KLU solver and a looser wake-up
+tolerance went into the benches:
+
+- Every measure of the model's step deck failed after the tolerance change, because ``stop when``
+  stays true after ``resume``; the deck deletes the stop before it resumes.
+- Tightening the step decks to reltol 1e-5 only four cycles before the counted ones moved the fitted
+  leak at ss by 7% (1189 to 1106 ppm), because the bias still drifts 0.5 mV a cycle there; twelve
+  cycles keep it at 1171 ppm.
+- The same loose wake-up in ``step1`` moved its overshoot by 7% (0.4709% to 0.4372%); ``step1`` keeps
+  its tolerance and takes KLU alone.
+- KLU moved the ``wake`` figure at tt from 10.42 µs to 24.09 µs and stopped the trim history deck
+  with "Timestep too small" at the release, so ``wake``, ``iq`` and ``iq_history`` keep the default
+  solver.
+
+Pole fit at ss on the present circuits
+--------------------------------------
+
+The model fits the first integrator's pole at 1.0038 at ss (1.0000 at tt, 1.0006 at ff; clean-clone
+``.ci/run`` of af755e5), with an input offset of +8.9 mV and a drift of -613 µV a cycle. With 48
+warm-up cycles instead of 24 (``signoff sim`` of ``model`` at ss, not kept) the same fit reads 0.99694
+with -7.1 mV and -95 µV a cycle, so at ss the leak, offset and drift terms trade against each other
+while the chopped first integrator's common mode still wakes. The row stays open until the step
+decks' drift term follows that common mode.
+
+Tone record of the chopped first integrator
+-------------------------------------------
+
+``make record`` (300 plus 4096 cycles, bin 3, reltol 1e-4, tt) on commit 5b3a648, the old drawing of
+the chopped first integrator, read 70.6 dB against 97.5 dB for the ideal loop, with a floor of
+-82.6 dBFS a bin and no phase without a transfer; the unchopped schematic had read 91.0 dB on the same
+settings. That drawing's output swap moved x1 by 1.68 mV at ff, the likeliest source of the floor.
+The record was not repeated on the mirror-image drawing.

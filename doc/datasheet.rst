@@ -84,8 +84,9 @@ Pins
        the input's common-mode offset to the virtual grounds every cycle
    * - vrefp, vrefn
      - input
-     - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider (30 kΩ) draws about 33 µA
-       from it and nothing from vdd, and is switched off in power-down
+     - DAC reference, 1.3 V and 0.3 V; the internal vcm and vx divider (90 kΩ) draws about 11 µA
+       from it and nothing from vdd, a start-up divider draws about 67 µA for about 2 µs after the
+       release, and both are switched off in power-down
    * - iref
      - input
      - 1 µA sunk into the bias generator
@@ -242,22 +243,24 @@ Power-down and wake-up
 
 With pd high every phase and latch is low, the amplifier supply switches are open, the mirrors are
 off, vbn is at vss and vbp at vdd, the virtual grounds are tied to vx and the outputs to vcm, and bs
-is 0. A switch at each end opens the vcm and vx divider, so no current flows from vrefp or vrefn.
+is 0. Switches open the vcm and vx divider and the start-up divider, so no current flows from vrefp
+or vrefn.
 The pd_current row counts the current that flows in at every pin, the reference pins and iref
 included; at ff, 1.98 V and 70 C the bench's 1 µA iref source and its 10 MΩ make about 1.15 µA of it
-and vdd 0.004 µA (``pd`` bench, schematic of the other cells). The level-shift capacitors float in
+and vdd 0.005 µA (``pd`` bench, clean-clone ``.ci/run`` of af755e5, extracted first integrator). The level-shift capacitors float in
 power-down and leak towards the rails.
 
 Release pd while clk runs. The bias generator boosts vbn and vbp until both reach their levels and
-then hands over to the replica, and the replica current is within 5% of its final value 1.0 µs to
-2.0 µs after release. The wake-up row ends when the first integrator's output common mode stays
-within 5 mV and the bias currents within 5% of their final values. With the reset hold and the
-chopped first integrator it reads 17.8 µs at tt, 7.1 µs at ss and 5.1 µs at ff against the
-specification's 10 µs (``signoff sim signoff/dsm.toml wake``, extracted first integrator): the
-first integrator's output common mode moves by up to 7 mV with the state of x1 and of the chopper, so
-it leaves the 5 mV window late. The row is on the pending list. Allow 25 µs after release before you
-count bits for a measurement at the full dynamic range. The mean error of a DC input over 160 cycles
-after 64 cycles is already within 0.0125 FS.
+then hands over to the replica; a 15 kΩ start-up divider recharges vcm and vx for about 2 µs after
+the release. Both integrators stay in reset, phase 1 held, until the bias is ready, and then start on
+a clk edge. The wake-up row ends when the first integrator's output common mode stays within 5 mV and
+the bias currents within 5% of their final values. It reads 2.8 µs at tt, 10.6 µs at ss and 11.2 µs
+at ff against the specification's 10 µs (clean-clone ``.ci/run`` of af755e5, extracted first
+integrator): the replica is within 5% after 1.4 µs, but the first integrator's output common mode
+sits 56 mV to 66 mV above vcm at ss and ff and moves 6 mV to 9 mV with the bit pattern, so it leaves
+the 5 mV window late. The row is on the pending list. Allow 25 µs after release before you count
+bits for a measurement at the full dynamic range. The mean error of a DC input over 160 cycles after
+64 cycles is already within 0.0125 FS.
 
 Model
 -----

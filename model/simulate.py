@@ -34,8 +34,12 @@ class Parameters:
     full_scale_v: float = 1.0
     sum_gain: float = 0.615
     int1_leak: float = 0.0
+    int1_chop_leak_difference: float = 0.0
+    int1_chop_gain_difference: float = 0.0
     int1_settling_error: float = 0.0
     int1_offset_v: float = 0.0
+    int1_chop_offset_v: float = 0.0
+    int1_previous_decision_v: float = 0.0
     ktc_noise_v: float = 0.0
     amplifier_noise_v: float = 0.0
     int2_leak: float = 0.0
@@ -53,12 +57,12 @@ def cell_parameters(capacitors=None):
 
 
 def run(parameters, directory, cycles, settle_cycles=0, inputs=None, amplitude_fs=0.0,
-        tone_cycles=0.0, dc_fs=0.0, seed=1, name="model", states=False, initial=(0.0, 0.0)):
+        tone_cycles=0.0, dc_fs=0.0, seed=1, name="model", states=False, initial=(0.0, 0.0), chop_initial=0):
     """Run the model once and return its bits as +-1, settle cycles included.
 
     inputs, when given, is the input of every cycle in FS units and replaces the tone. With
     states, it returns the bits and an array of x1 and x2 after each cycle. initial is x1 and x2 in
-    FS before the first cycle.
+    FS before the first cycle, and chop_initial is chop (0 low, 1 high) in the first cycle's phase 2.
     """
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
@@ -66,10 +70,10 @@ def run(parameters, directory, cycles, settle_cycles=0, inputs=None, amplitude_f
     overrides = dataclasses.asdict(parameters)
     overrides.update(settle_cycles=settle_cycles, cycles=cycles, amplitude_fs=amplitude_fs,
                      tone_cycles=tone_cycles, dc_fs=dc_fs, seed=seed, x1_initial=initial[0],
-                     x2_initial=initial[1])
+                     x2_initial=initial[1], chop_initial=int(chop_initial))
     command = ["iverilog", "-g2012", "-o", str(directory / f"{name}.vvp")]
     for key, value in overrides.items():
-        text = f"{value:d}" if isinstance(value, int) and key in ("settle_cycles", "cycles", "seed") else f"{float(value):.12e}"
+        text = f"{value:d}" if isinstance(value, int) and key in ("settle_cycles", "cycles", "seed", "chop_initial") else f"{float(value):.12e}"
         command.append(f"-Pdsm_model.{key}={text}")
     command.append(str(MODEL_SOURCE))
     compiled = subprocess.run(command, capture_output=True, text=True)

@@ -3,7 +3,8 @@
 * dsm_clkgen makes every phase from clk, and dsm_bias makes vbn, vbp, vcasn, vcasp, vcm and vx.
 * The including deck sets: period, high (clk high time), warm_cycles (even: clock cycles from before the
 * power-down release to the first counted cycle, for the bias to wake), cycles (odd), hold (1 or 2), u,
-* select_every (2: decp in even cycles and decn in odd ones, ending on decp; 1: decp in every cycle) and
+* select_every (2: decp in even cycles and decn in odd ones, ending on decp; 1: decp in every cycle; 0: the
+* including deck drives decp and decn itself, from the times decision_start and decision_width) and
 * quiet_cycles (even: cycles from the start with no decision, so no DAC charge reaches the first integrator
 * while its bias wakes).
 * After the counted cycles the clock stops: hold = 2 stops it low and keeps the phase 2 of the last
@@ -36,14 +37,18 @@ rclk clk_bench clk 50
 * A decision rises 1 ns after clk falls and falls when clk rises again; the last decp holds.
 * Start the decisions after the quiet cycles: a DAC step that the first integrator takes while its
 * amplifier is still waking leaves x1 at a level that depends on the simulator's tolerance.
+* With select_every 0 the trains' 50 ohm resistors open, so that the including deck's own sources drive
+* decp and decn alone; ngspice's .if would leave them out, but it breaks the kit's model parameters.
 .param decision_start = {first_rise + quiet_cycles*period + high + 1n}
-.param decision_count = {(warm_cycles + cycles - 1 - quiet_cycles)/select_every}
+.param decision_width = {period - high - 1n - edge}
+.param decision_count = {(warm_cycles + cycles - 1 - quiet_cycles)/max(select_every, 1)}
 .param decn_level = {select_every == 2 ? vdd : 0}
-vdecp_train decp_mid 0 PULSE(0 {vdd} {decision_start} {edge} {edge} {period - high - 1n - edge} {select_every*period} {floor(decision_count)})
+.param train_ohms = {select_every > 0 ? 50 : 1e12}
+vdecp_train decp_mid 0 PULSE(0 {vdd} {decision_start} {edge} {edge} {decision_width} {max(select_every, 1)*period} {floor(decision_count)})
 vdecp_hold decp_bench decp_mid PWL(0 0 {last_fall + 1n} 0 {last_fall + 1n + edge} {hold == 2 ? vdd : 0})
-rdecp decp_bench decp 50
-vdecn decn_bench 0 PULSE(0 {decn_level} {decision_start + period} {edge} {edge} {period - high - 1n - edge} {2*period} {floor(decision_count)})
-rdecn decn_bench decn 50
+rdecp decp_bench decp {train_ohms}
+vdecn decn_bench 0 PULSE(0 {decn_level} {decision_start + period} {edge} {edge} {decision_width} {2*period} {floor(decision_count)})
+rdecn decn_bench decn {train_ohms}
 
 * Release power-down with the clock running
 vpd_source pd_bench 0 PWL(0 {vdd} {release} {vdd} {release + edge} 0)

@@ -1,9 +1,9 @@
 * First-integrator steps for the model fit
-* The first integrator takes nine DAC steps at a DC input u with its real loads, the selects
-* alternating from decp, so x1 moves u/2 FS a pair and each step starts from another level.
-* model/fit.py runs it at u = +0.15 and -0.05 FS, fits the leak, the step gain and the input offset
-* to the steps of both, and takes the settling error of the last step against the amplifier's own
-* final value, as the settle bench does.
+* The first integrator takes a run of DAC steps at a DC input u with its real loads, the selects driven
+* through the real clock generator by a fixed-seed pseudo-random decision in every cycle, which
+* model/fit.py writes in place of the DECISIONS line below and chooses so that x1 stays within about
+* +-0.5 V. The fit takes each step's gain and leak in both chop states from the steps, and the
+* settling error of the last step against the amplifier's own final value, as the settle bench does.
 * Run the counted cycles at reltol 1e-5, as the settle bench: a leak of 1e-3 moves a step by only 0.3 mV
 * over the levels. The bias wake-up before them runs at the configuration's 1e-3 (see the control block).
 .option num_threads=1 method=gear reltol=1e-3 trtol=7
@@ -14,12 +14,20 @@
 .param period = 195.3125n
 .param high = {0.52*period}
 .param warm_cycles = 24
-.param cycles = 9
+.param cycles = 48
 .param hold = 2
-.param u = 0.15
+.param u = 0.1
 .param quiet_cycles = 24
-.param select_every = 2
+.param select_every = 0
 .include benches/integrator_drive.spice
+
+* Drive the decisions through 50 ohm
+* model/fit.py replaces the DECISIONS line with vdecp_pattern and vdecn_pattern, PWL sources that give
+* one decision a cycle from decision_start, each decision_width wide, and hold the last one. Without
+* them decp and decn stay low, and the fit refuses the decisions it reads.
+* DECISIONS
+rdecp_pattern decp_pattern decp 50
+rdecn_pattern decn_pattern decn 50
 
 * First integrator
 xint1 vdd 0 inp inn vrefp vrefn vcm vx vbn vbp vcasn vcasp phi1 phi1_b phi1d phi1d_b
@@ -36,11 +44,13 @@ vmark_step mark_step 0 {last_fall}
 vmark_end mark_end 0 {end_rise}
 vmark_final mark_final 0 {end_rise + 1.5u}
 vmark_input mark_input 0 {u}
+vmark_cycles mark_cycles 0 {cycles}
+vmark_high mark_high 0 {high}
 * Mark the end of the bias wake-up, twelve cycles before the counted ones
 .param tighten_at = {start - 12*period}
 vmark_tighten mark_tighten 0 PWL(0 0 {tighten_at} 0 {tighten_at + 1n} 1)
 
-.save v(vdd) v(x1p) v(x1n) v(chop) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input) v(mark_tighten)
+.save v(vdd) v(x1p) v(x1n) v(chop) v(decp) v(decn) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input) v(mark_cycles) v(mark_high) v(mark_tighten)
 .tran 1n {end_rise + 1.5u + 10n}
 
 .control
@@ -59,10 +69,12 @@ resume
 let x1 = v(x1p) - v(x1n)
 let period = 195.3125e-9
 let start_time = v(mark_start)[0]
-let cycles = 9
+let cycles = v(mark_cycles)[0]
+let high = v(mark_high)[0]
+let half = v(vdd)[0]/2
 
-* Read x1 at the end of each phase 2, 1 ns before the clk rise
-* Read chop there too and count its changes, so that the fit knows whether the chopper runs.
+* Read x1 and chop at the end of each phase 2, 1 ns before the clk rise
+* Count chop's changes too, so that the fit knows whether the chopper runs.
 let cycle = 0
 let chop_toggles = 0
 let chop_before = 0
@@ -72,9 +84,10 @@ while cycle le cycles
   meas tran chop_level find v(chop) at=$&read_time
   echo "level_$&cycle = $&level"
   let chop_now = 0
-  if chop_level > v(vdd)[0]/2
+  if chop_level > half
     let chop_now = 1
   end
+  echo "chop_$&cycle = $&chop_now"
   if cycle > 0
     if chop_now <> chop_before
       let chop_toggles = chop_toggles + 1
@@ -84,6 +97,24 @@ while cycle le cycles
   let cycle = cycle + 1
 end
 echo "chop_toggles = $&chop_toggles"
+
+* Read each step's decision in the middle of its phase 2
+* A cycle with both selects or neither reads 0, which the fit refuses.
+let cycle = 0
+while cycle < cycles
+  let read_time = start_time + cycle*period + high + (period - high)/2
+  meas tran decp_level find v(decp) at=$&read_time
+  meas tran decn_level find v(decn) at=$&read_time
+  let decision = 0
+  if decp_level > half
+    let decision = decision + 1
+  end
+  if decn_level > half
+    let decision = decision - 1
+  end
+  echo "decision_$&cycle = $&decision"
+  let cycle = cycle + 1
+end
 
 * Read the held step as the settle bench does
 let step_time = v(mark_step)[0]

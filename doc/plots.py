@@ -150,7 +150,7 @@ MODEL_FIGURES = ("int1_leak_ppm", "int1_settling_error_pct", "int1_offset_mv", "
                  "sum_gain_v_per_fs", "full_scale_v", "ktc_noise_uv", "amplifier_noise_uv", "dr_db", "sndr_db",
                  "noiseless_dr_db", "int1_pole", "amplifier_in_band_uv", "sampled_in_band_uv",
                  "int1_chop_leak_difference_ppm", "int1_chop_gain_difference_pct", "int1_chop_offset_uv",
-                 "int1_previous_decision_uv")
+                 "int1_previous_decision_uv", "int1_chop_previous_decision_uv", "int1_decision_before_previous_uv")
 
 
 def model_parameters(figures):
@@ -164,6 +164,8 @@ def model_parameters(figures):
     parameters.int1_chop_gain_difference = figures["int1_chop_gain_difference_pct"] * 1e-2
     parameters.int1_chop_offset_v = figures["int1_chop_offset_uv"] * 1e-6
     parameters.int1_previous_decision_v = figures["int1_previous_decision_uv"] * 1e-6
+    parameters.int1_chop_previous_decision_v = figures["int1_chop_previous_decision_uv"] * 1e-6
+    parameters.int1_decision_before_previous_v = figures["int1_decision_before_previous_uv"] * 1e-6
     parameters.comparator_offset_v = figures["comparator_offset_mv"] * 1e-3
     parameters.sum_gain = figures["sum_gain_v_per_fs"]
     parameters.ktc_noise_v = figures["ktc_noise_uv"] * 1e-6

@@ -22,8 +22,10 @@ module dsm_model;
   parameter real int1_chop_gain_difference = 0.0;   // step gain difference over the mean step gain
   parameter real int1_settling_error = 0.0;         // part of each step left at the phase end
   parameter real int1_offset_v = 0.0;               // V, input-referred, differential
-  parameter real int1_chop_offset_v = 0.0;          // V, input-referred, differential, sign of chop
+  parameter real int1_chop_offset_v = 0.0;          // V, the offset's part of the sign of chop
   parameter real int1_previous_decision_v = 0.0;    // V, input-referred, per unit of the previous decision
+  parameter real int1_chop_previous_decision_v = 0.0;   // V, its part of the sign of chop
+  parameter real int1_decision_before_previous_v = 0.0; // V, input-referred, per unit of the decision before
   parameter integer chop_initial = 0;               // chop in the phase 2 of the first cycle (1 high)
   parameter real ktc_noise_v = 0.0;                 // V rms per cycle, input-referred kT/C
   parameter real amplifier_noise_v = 0.0;           // V rms per cycle, input-referred amplifiers and switches
@@ -42,7 +44,7 @@ module dsm_model;
   parameter real x1_initial = 0.0;                  // FS, x1 before the first cycle (0 after power-down)
   parameter real x2_initial = 0.0;                  // FS, x2 before the first cycle
 
-  real x1, x2, y, u, v, v_previous, sampled, chop_sign, int1_gain, int1_pole;
+  real x1, x2, y, u, v, v_previous, v_before_previous, sampled, chop_sign, int1_gain, int1_pole;
   integer n, total, random_state, output_file, input_file, state_file, found;
   reg [1023:0] input_name, output_name, state_name;
   reg read_input, write_states;
@@ -81,6 +83,7 @@ module dsm_model;
     x1 = x1_initial;
     x2 = x2_initial;
     v_previous = 0.0;
+    v_before_previous = 0.0;
     total = settle_cycles + cycles;
 
     for (n = 0; n < total; n = n + 1) begin
@@ -106,14 +109,17 @@ module dsm_model;
 
       // Phase 2: integrate the sampled input less the DAC level into x1
       // chop alternates every cycle from chop_initial, and the amplifier on each side sets its own
-      // gain, leak and offset. Offsets and noise ride on the sampled input, since they act at the
-      // first virtual ground.
+      // gain, leak and offset and remembers the earlier decisions. Offsets, memory and noise ride on
+      // the sampled input, since they act at the first virtual ground.
       chop_sign = ((chop_initial + n) % 2 == 1) ? 1.0 : -1.0;
       int1_gain = a1 * (1.0 - int1_settling_error) * (1.0 + chop_sign * int1_chop_gain_difference / 2.0);
       int1_pole = 1.0 - (int1_leak + chop_sign * int1_chop_leak_difference / 2.0);
-      sampled = u + (int1_offset_v + chop_sign * int1_chop_offset_v + int1_previous_decision_v * v_previous
+      sampled = u + (int1_offset_v + chop_sign * int1_chop_offset_v
+                     + (int1_previous_decision_v + chop_sign * int1_chop_previous_decision_v) * v_previous
+                     + int1_decision_before_previous_v * v_before_previous
                      + ktc_noise_v * gaussian(0) + amplifier_noise_v * gaussian(0)) / full_scale_v;
       x1 = int1_pole * x1 + int1_gain * (sampled - v);
+      v_before_previous = v_previous;
       v_previous = v;
       if (write_states) $fdisplay(state_file, "%.9e %.9e", x1, x2);
     end

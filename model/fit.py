@@ -26,9 +26,12 @@ RECORD_CYCLES = 1 << 17
 BAND_LOW_HZ = 2 * CLOCK_HZ / RECORD_CYCLES
 
 STEP_DECK = ROOT / "benches" / "model_int1.sp"
-# The step deck runs once with x1 climbing and once with it falling. Both runs start with decp, so
-# the falling run takes a smaller input to keep x1 inside the swing at -2 dBFS (-0.36 to +0.30 FS).
-STEP_INPUTS_FS = (0.15, -0.05)
+# The step deck runs once, 48 pseudo-random decisions at 0.1 FS with x1 kept within +-0.5 FS, about
+# the simulated time of the two nine-step runs it replaced.
+STEP_CYCLES = 48
+STEP_SEED = 21
+STEP_INPUT_FS = 0.1
+STEP_BAND_FS = 0.5
 NOISE_DECK = ROOT / "benches" / "model_noise.sp"
 COMPARATOR_DECK = ROOT / "benches" / "quant_offset.sp"
 CELLS = ("dsm_bias", "dsm_clkgen", "dsm_int1", "dsm_int2", "dsm_ffsum", "dsm_quant")
@@ -102,37 +105,153 @@ def parse_figures(text, names, source="log"):
 
 # Fit the first integrator's steps
 
-def step_pattern(steps):
-    """Return the DAC level of each step: decp (+1) first, then alternating."""
-    return np.array([1.0 if k % 2 == 0 else -1.0 for k in range(steps)])
+# The terms of each step's least-squares fit, in the order of the design matrix's columns
+# The two earlier decisions' terms are the amplifiers' memory, since an amplifier takes the same side
+# again two cycles on: without them the tt run's residual was 96 uV a step, with them 36 uV.
+STEP_TERMS = ("decision", "offset", "drift", "chop", "chop_decision", "x1", "chop_x1", "previous_decision",
+              "chop_previous_decision", "decision_before_previous")
+# A pattern whose columns, each scaled to unit length, have a larger condition number than this
+# cannot tell the terms apart to a few uV; the tt pattern's is about 5.
+STEP_CONDITION_LIMIT = 1e3
+# The unit of each printed step term that is not in uV of x1
+STEP_UNITS = {"drift": "uv_per_cycle"}
 
 
-def fit_steps(runs):
-    """Fit x1(k+1) - x1(k) = -leak x1(k) + gain (input + offset - v(k)) + drift k to step runs.
+def decision_pattern(cycles, seed=STEP_SEED, input_fs=STEP_INPUT_FS, gain=0.25, band_fs=STEP_BAND_FS):
+    """Return one +-1 decision a cycle: a seeded random bit, turned round where x1 would leave the band.
 
-    Each run is (levels, dac, input_fs): x1 in FS at the end of each phase 2, one more level than
-    DAC levels, and the run's input. The drift is shared by the runs: it is the bias still waking,
-    which moves every step alike in time, while the leak follows x1. With runs whose x1 climbs and
-    falls, the two are told apart. Returns the leak per cycle, the step gain, the input-referred
-    offset in FS and the drift in FS a cycle.
+    x1 is followed from 0 with the nominal step gain, which is near enough to keep the transistors'
+    x1 within the band give or take a step's error.
     """
-    rows, steps = [], []
-    for levels, dac, input_fs in runs:
-        levels = np.asarray(levels, dtype=float)
-        dac = np.asarray(dac, dtype=float)
-        if len(levels) != len(dac) + 1 or len(dac) < 4:
-            raise FitError(f"{len(levels)} levels for {len(dac)} steps: need one more level than steps, and 4 steps")
-        for k, v in enumerate(dac):
-            rows.append([-levels[k], input_fs - v, 1.0, k])
-        steps.extend(np.diff(levels))
-    design = np.array(rows)
-    solution, _, rank, _ = np.linalg.lstsq(design, np.array(steps), rcond=None)
-    if rank < 4 or np.linalg.cond(design) > 1e8:
-        raise FitError("the step levels do not separate leak, gain, offset and drift")
-    leak, gain, drive, drift = solution
+    generator = np.random.default_rng(seed)
+    x1, decisions = 0.0, []
+    for bit in generator.integers(0, 2, cycles):
+        decision = 1.0 if bit else -1.0
+        if abs(x1 + gain * (input_fs - decision)) > band_fs:
+            decision = -decision
+        x1 += gain * (input_fs - decision)
+        decisions.append(decision)
+    return np.array(decisions)
+
+
+def pattern_sources(decisions):
+    """Return the deck lines of vdecp_pattern and vdecn_pattern for a decision pattern.
+
+    Each decision rises at decision_start plus its cycle's periods and falls decision_width later,
+    as the drive's pulse trains do; the last one holds, as hold = 2 holds the last decp.
+    """
+    lines = []
+    for name, sign in (("decp", 1.0), ("decn", -1.0)):
+        points = ["0 0"]
+        for k, decision in enumerate(decisions):
+            if decision != sign:
+                continue
+            rise = f"decision_start + {k}*period"
+            points.append(f"{{{rise}}} 0 {{{rise} + edge}} {{vdd}}")
+            if k < len(decisions) - 1:
+                points.append(f"{{{rise} + edge + decision_width}} {{vdd}} {{{rise} + 2*edge + decision_width}} 0")
+        body = "\n".join(f"+ {point}" for point in points)
+        lines.append(f"v{name}_pattern {name}_pattern 0 PWL(\n{body})")
+    return "\n".join(lines)
+
+
+def step_design(levels, decisions, chops):
+    """Return the design matrix and the x1 steps of one run, a row for each step after the second.
+
+    chops holds chop at each level's reading; a step's chop is the one read at its end, since chop
+    changes in phase 1 and holds through the phase 2 that makes the step. The first two steps lack
+    the earlier decisions and are left out.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    chops = np.asarray(chops, dtype=float)
+    if len(levels) != len(decisions) + 1 or len(chops) != len(levels):
+        raise FitError(f"{len(levels)} levels and {len(chops)} chop readings for {len(decisions)} steps: "
+                       "need one more of each than steps")
+    if not np.all(np.isin(decisions, (-1.0, 1.0))):
+        raise FitError("a step has no decision or both: each cycle needs exactly one of decp and decn")
+    if not np.all(np.isin(chops, (0.0, 1.0))):
+        raise FitError("a chop reading is not 0 or 1")
+    sign = 2.0 * chops[1:] - 1.0
+    rows = []
+    for k in range(2, len(decisions)):
+        v, s, x1, previous = decisions[k], sign[k], levels[k], decisions[k - 1]
+        rows.append([v, 1.0, k, s, s * v, x1, s * x1, previous, s * previous, decisions[k - 2]])
+    return np.array(rows), np.diff(levels)[2:]
+
+
+def fit_steps(levels, decisions, chops, input_fs, chopped=True):
+    """Fit each step of x1 by least squares and return the first integrator in each chop state.
+
+    The step law is x1(k+1) - x1(k) = -(leak + s dleak/2) x1(k) + (gain + s dgain/2) (input + offset
+    + s chop_offset + (p + s p_chop) v(k-1) + p2 v(k-2) - v(k)) + drift k, with s = +1 while chop is
+    high and -1 while it is low, v the decision and everything in FS. The gain difference acts on the
+    input and the DAC alike, since both reach Ci1 as charge of Cs1. The fit solves for the
+    coefficients of the columns of STEP_TERMS and turns them into these parameters; p2's product with
+    dgain is left out. A pattern that repeats every two or four cycles ties the decision's chop term
+    to the offset or to an earlier decision, and the rank and condition checks refuse it. Without
+    chopped, chop is held and its chop terms are left out and read as zero.
+    """
+    design, steps = step_design(levels, decisions, chops)
+    used = [index for index, term in enumerate(STEP_TERMS) if chopped or not term.startswith("chop")]
+    design = design[:, used]
+    rows, terms = design.shape
+    if rows < 2 * terms:
+        raise FitError(f"{rows} steps for {terms} terms: need at least {2 * terms}")
+    solution, _, rank, _ = np.linalg.lstsq(design, steps, rcond=None)
+    scaled = design / np.linalg.norm(design, axis=0)
+    condition = np.linalg.cond(scaled)
+    if rank < terms or not condition < STEP_CONDITION_LIMIT:
+        names = [STEP_TERMS[index] for index in used]
+        raise FitError(f"the decision pattern does not separate {', '.join(names)} "
+                       f"(rank {rank} of {terms}, condition {condition:.3g})")
+
+    # Take the standard errors from the residual
+    residual = steps - design @ solution
+    variance = float(residual @ residual) / (rows - terms)
+    errors = np.sqrt(np.diag(variance * np.linalg.inv(design.T @ design)))
+    coefficient, error = dict.fromkeys(STEP_TERMS, 0.0), dict.fromkeys(STEP_TERMS, 0.0)
+    for index, value, spread in zip(used, solution, errors):
+        coefficient[STEP_TERMS[index]], error[STEP_TERMS[index]] = float(value), float(spread)
+
+    # Turn the coefficients into gains, leaks and offsets
+    gain, gain_half_difference = -coefficient["decision"], -coefficient["chop_decision"]
     if gain <= 0.0:
         raise FitError(f"step gain {gain:.4g} is not positive: the steps do not follow the DAC")
-    return float(leak), float(gain), float(drive / gain), float(drift)
+    # Split each pair of columns, mean and chop, into its two terms
+    # The offset and chop columns hold gain (input + offset) + dgain/2 chop_offset and
+    # dgain/2 (input + offset) + gain chop_offset, and the previous decision's pair likewise.
+    determinant = gain**2 - gain_half_difference**2
+
+    def split(mean, chopped_part):
+        return ((gain * mean - gain_half_difference * chopped_part) / determinant,
+                (gain * chopped_part - gain_half_difference * mean) / determinant)
+
+    drive, chop_offset = split(coefficient["offset"], coefficient["chop"])
+    previous, chop_previous = split(coefficient["previous_decision"], coefficient["chop_previous_decision"])
+    leak, leak_half_difference = -coefficient["x1"], -coefficient["chop_x1"]
+    return {
+        "gain": gain,
+        "gain_chop_high": gain + gain_half_difference,
+        "gain_chop_low": gain - gain_half_difference,
+        "gain_difference": 2 * gain_half_difference / gain,
+        "gain_difference_error": 2 * error["chop_decision"] / gain,
+        "leak": leak,
+        "leak_chop_high": leak + leak_half_difference,
+        "leak_chop_low": leak - leak_half_difference,
+        "leak_difference": 2 * leak_half_difference,
+        "offset_fs": drive - input_fs,
+        "chop_offset_fs": chop_offset,
+        "previous_decision_fs": previous,
+        "chop_previous_decision_fs": chop_previous,
+        "decision_before_previous_fs": coefficient["decision_before_previous"] / gain,
+        "drift_fs": coefficient["drift"],
+        "coefficients_fs": coefficient,
+        "errors_fs": error,
+        "residual_fs": math.sqrt(float(residual @ residual) / rows),
+        "condition": float(condition),
+        "steps": rows,
+    }
 
 
 def settling_error(begin, end, final):
@@ -144,40 +263,51 @@ def settling_error(begin, end, final):
 
 
 def read_steps(output, source="model_int1"):
-    """Return (levels, dac, input_fs), the settling error and the full scale of one step run."""
+    """Return the levels, decisions and chop readings of a step run in FS, its input in FS, its
+    settling error and its full scale."""
     count = int(parse_figures(output, ["steps"], source)["steps"])
-    names = [f"level_{k}" for k in range(count + 1)]
-    figures = parse_figures(output, names + ["x1_begin", "x1_end", "x1_final", "input_v", "reference_v"], source)
+    levels = [f"level_{k}" for k in range(count + 1)]
+    chops = [f"chop_{k}" for k in range(count + 1)]
+    decisions = [f"decision_{k}" for k in range(count)]
+    figures = parse_figures(output, levels + chops + decisions + ["x1_begin", "x1_end", "x1_final", "input_v",
+                                                                  "reference_v"], source)
     full_scale = figures["reference_v"]
-    levels = np.array([figures[name] for name in names]) / full_scale
-    error = settling_error(figures["x1_begin"], figures["x1_end"], figures["x1_final"])
-    return (levels, step_pattern(count), figures["input_v"] / full_scale), error, full_scale
+    if not full_scale > 0.0:
+        raise FitError(f"{source}: full scale of {full_scale} V")
+    return {
+        "levels": np.array([figures[name] for name in levels]) / full_scale,
+        "decisions": np.array([figures[name] for name in decisions]),
+        "chops": np.array([figures[name] for name in chops]),
+        "input_fs": figures["input_v"] / full_scale,
+        "settling_error": settling_error(figures["x1_begin"], figures["x1_end"], figures["x1_final"]),
+        "full_scale_v": full_scale,
+    }
 
 
-def fit_integrator(outputs):
-    """Return leak, gain, offset (FS), drift and the larger settling error from step runs' outputs."""
-    runs, errors, scales = [], [], []
-    for index, output in enumerate(outputs):
-        run, error, full_scale = read_steps(output, f"model_int1 run {index}")
-        runs.append(run)
-        errors.append(error)
-        scales.append(full_scale)
-    leak, gain, offset, drift = fit_steps(runs)
-    return {"leak": leak, "gain": gain, "offset_fs": offset, "drift_fs": drift,
-            "settling_error": max(errors), "full_scale_v": float(np.mean(scales))}
+def fit_integrator(output, pattern=None):
+    """Return the fitted first integrator of a step run's output.
+
+    With pattern, the decisions that the deck read must be those that the fit gave it.
+    """
+    run = read_steps(output)
+    if pattern is not None and not np.array_equal(run["decisions"], np.asarray(pattern, dtype=float)):
+        differ = int(np.sum(run["decisions"] != np.asarray(pattern, dtype=float)))
+        raise FitError(f"model_int1: {differ} of {len(pattern)} decisions differ from the pattern given")
+    chopped = chopping(output)
+    figures = fit_steps(run["levels"], run["decisions"], run["chops"], run["input_fs"], chopped)
+    figures.update(settling_error=run["settling_error"], full_scale_v=run["full_scale_v"], chopping=chopped)
+    return figures
 
 
-def chopping(outputs):
-    """Return True when chop changed in every counted cycle of every step run, False when in none."""
-    changes = []
-    for index, output in enumerate(outputs):
-        figures = parse_figures(output, ["chop_toggles", "steps"], f"model_int1 run {index}")
-        changes.append((figures["chop_toggles"], figures["steps"]))
-    if all(toggles == steps for toggles, steps in changes):
+def chopping(output, source="model_int1"):
+    """Return True when chop changed in every counted cycle of a step run, False when in none."""
+    figures = parse_figures(output, ["chop_toggles", "steps"], source)
+    toggles, steps = figures["chop_toggles"], figures["steps"]
+    if toggles == steps:
         return True
-    if all(toggles == 0 for toggles, _ in changes):
+    if toggles == 0:
         return False
-    raise FitError(f"chop changed in only some cycles: {changes}")
+    raise FitError(f"{source}: chop changed in only {toggles:g} of {steps:g} cycles")
 
 
 # Integrate the noise spectra
@@ -500,17 +630,24 @@ def fit(directory, header, netlist, temperature_c, noise=True, log=print):
     figures = {}
 
     # Fit the first integrator's steps
-    outputs = []
-    for index, value in enumerate(STEP_INPUTS_FS):
-        text = prepare_deck(STEP_DECK, header, netlist, {".param u =": f".param u = {value}"})
-        outputs.append(run_deck(text, directory, f"model_int1_{'climbing' if index == 0 else 'falling'}", log))
-    steps = fit_integrator(outputs)
+    pattern = decision_pattern(STEP_CYCLES)
+    text = prepare_deck(STEP_DECK, header, netlist, {
+        ".param u =": f".param u = {STEP_INPUT_FS}", ".param cycles =": f".param cycles = {STEP_CYCLES}",
+        "* DECISIONS": pattern_sources(pattern)})
+    steps = fit_integrator(run_deck(text, directory, "model_int1", log), pattern)
     figures.update({f"int1_{key}": value for key, value in steps.items()})
-    figures["int1_chopping"] = float(chopping(outputs))
-    parameters.full_scale_v = steps["full_scale_v"]
+    figures["int1_chopping"] = float(steps["chopping"])
+    full_scale = steps["full_scale_v"]
+    parameters.full_scale_v = full_scale
     parameters.int1_leak = steps["leak"]
+    parameters.int1_chop_leak_difference = steps["leak_difference"]
+    parameters.int1_chop_gain_difference = steps["gain_difference"]
     parameters.int1_settling_error = steps["settling_error"]
-    parameters.int1_offset_v = steps["offset_fs"] * steps["full_scale_v"]
+    parameters.int1_offset_v = steps["offset_fs"] * full_scale
+    parameters.int1_chop_offset_v = steps["chop_offset_fs"] * full_scale
+    parameters.int1_previous_decision_v = steps["previous_decision_fs"] * full_scale
+    parameters.int1_chop_previous_decision_v = steps["chop_previous_decision_fs"] * full_scale
+    parameters.int1_decision_before_previous_v = steps["decision_before_previous_fs"] * full_scale
 
     # Fit the comparator offset
     output = run_deck(prepare_deck(COMPARATOR_DECK, header, netlist), directory, "model_comparator", log)
@@ -538,14 +675,37 @@ def fit(directory, header, netlist, temperature_c, noise=True, log=print):
 
 def report(parameters, figures, log=print):
     """Print every fitted parameter as 'name = value' with its unit in the name."""
+    full_scale = parameters.full_scale_v
     log(f"int1_leak_ppm = {parameters.int1_leak * 1e6:.4g}")
     log(f"int1_pole = {1 - parameters.int1_leak:.6g}")
+    log(f"int1_pole_chop_high = {1 - figures['int1_leak_chop_high']:.6g}")
+    log(f"int1_pole_chop_low = {1 - figures['int1_leak_chop_low']:.6g}")
+    log(f"int1_leak_chop_high_ppm = {figures['int1_leak_chop_high'] * 1e6:.4g}")
+    log(f"int1_leak_chop_low_ppm = {figures['int1_leak_chop_low'] * 1e6:.4g}")
+    log(f"int1_chop_leak_difference_ppm = {parameters.int1_chop_leak_difference * 1e6:.4g}")
     log(f"int1_settling_error_pct = {parameters.int1_settling_error * 100:.4g}")
     log(f"int1_step_gain = {figures['int1_gain']:.6g}")
+    log(f"int1_gain_chop_high = {figures['int1_gain_chop_high']:.6g}")
+    log(f"int1_gain_chop_low = {figures['int1_gain_chop_low']:.6g}")
+    log(f"int1_chop_gain_difference_pct = {parameters.int1_chop_gain_difference * 100:.4g}")
+    log(f"int1_chop_gain_difference_error_pct = {figures['int1_gain_difference_error'] * 100:.3g}")
     log(f"int1_gain_from_cells = {parameters.a1 * (1 - parameters.int1_settling_error):.6g}")
     log(f"int1_offset_mv = {parameters.int1_offset_v * 1e3:.4g}")
+    log(f"int1_chop_offset_uv = {parameters.int1_chop_offset_v * 1e6:.4g}")
+    log(f"int1_previous_decision_uv = {parameters.int1_previous_decision_v * 1e6:.4g}")
+    log(f"int1_chop_previous_decision_uv = {parameters.int1_chop_previous_decision_v * 1e6:.4g}")
+    log(f"int1_decision_before_previous_uv = {parameters.int1_decision_before_previous_v * 1e6:.4g}")
     log(f"int1_chopping = {figures['int1_chopping']:.0f}")
-    log(f"int1_drift_uv_per_cycle = {figures['int1_drift_fs'] * parameters.full_scale_v * 1e6:.4g}")
+    log(f"int1_drift_uv_per_cycle = {figures['int1_drift_fs'] * full_scale * 1e6:.4g}")
+
+    # Print each step term's coefficient and standard error, as x1 steps in volts
+    for term in STEP_TERMS:
+        scale, unit = (1e6, "uv_per_v") if term.endswith("x1") else (full_scale * 1e6, STEP_UNITS.get(term, "uv"))
+        log(f"int1_step_{term}_{unit} = {figures['int1_coefficients_fs'][term] * scale:.5g}")
+        log(f"int1_step_{term}_error_{unit} = {figures['int1_errors_fs'][term] * scale:.3g}")
+    log(f"int1_step_residual_uv = {figures['int1_residual_fs'] * full_scale * 1e6:.4g}")
+    log(f"int1_step_condition = {figures['int1_condition']:.4g}")
+    log(f"int1_steps_fitted = {figures['int1_steps']}")
     log(f"comparator_offset_mv = {parameters.comparator_offset_v * 1e3:.4g}")
     log(f"comparator_hysteresis_mv = {figures['comparator_hysteresis_mv']:.4g}")
     log(f"sum_gain_v_per_fs = {parameters.sum_gain:.4g}")

@@ -40,6 +40,8 @@ class Parameters:
     int1_offset_v: float = 0.0
     int1_chop_offset_v: float = 0.0
     int1_previous_decision_v: float = 0.0
+    int1_chop_previous_decision_v: float = 0.0
+    int1_decision_before_previous_v: float = 0.0
     ktc_noise_v: float = 0.0
     amplifier_noise_v: float = 0.0
     int2_leak: float = 0.0

@@ -89,23 +89,23 @@ def test_finger_spectra_add_up():
         fit.amplifier_spectra(vectors, {"x6": "footer_p"})
 
 
-def step_log(toggles, steps=9):
+def step_log(toggles, steps=48):
     return f"level_0 = 0.1\nchop_toggles = {toggles}\nsteps = {steps}\n"
 
 
 def test_chopper_seen_in_every_cycle():
-    assert fit.chopping([step_log(9), step_log(9)]) is True
+    assert fit.chopping(step_log(48)) is True
 
 
 def test_chopper_held_in_every_cycle():
-    assert fit.chopping([step_log(0), step_log(0)]) is False
+    assert fit.chopping(step_log(0)) is False
 
 
 def test_chopper_that_stops_fails():
-    with pytest.raises(fit.FitError):
-        fit.chopping([step_log(9), step_log(4)])
+    with pytest.raises(fit.FitError, match="only 17 of 48"):
+        fit.chopping(step_log(17))
 
 
 def test_chopper_count_missing_fails():
-    with pytest.raises(fit.FitError):
-        fit.chopping(["level_0 = 0.1\nsteps = 9\n"])
+    with pytest.raises(fit.FitError, match="chop_toggles"):
+        fit.chopping("level_0 = 0.1\nsteps = 48\n")

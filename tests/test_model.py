@@ -12,48 +12,143 @@ import fit
 import simulate
 
 CASES = Path(__file__).resolve().parent / "cases"
+# The full scale and settling error of the tt step log
+FULL_SCALE_CASE = 0.998895
+SETTLING_CASE = abs(0.203657 - 0.203669) / abs(0.203669 - -0.0709667)
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
-def synthetic_run(leak, gain, offset, input_fs, drift=0.0, steps=9, start=0.0):
-    """Return one step run of the fitted step law, from a known leak, gain, offset and drift."""
-    dac = fit.step_pattern(steps)
-    levels = [start]
-    for k, v in enumerate(dac):
-        levels.append((1 - leak) * levels[-1] + gain * (input_fs + offset - v) + drift * k)
-    return np.array(levels), dac, input_fs
+def synthetic_run(terms, steps=48, seed=21, input_fs=0.1, start=0.0, chop_first=1, pattern=None):
+    """Return levels, decisions and chop readings of the fitted step law from known terms (FS).
+
+    terms holds gain, gain_difference (relative), leak, leak_difference, offset, chop_offset,
+    previous, chop_previous, before_previous (input-referred, per unit of that decision) and drift;
+    chop is read at each level, and a step takes the chop read at its end.
+    """
+    decisions = fit.decision_pattern(steps, seed, input_fs) if pattern is None else np.asarray(pattern, float)
+    chops = np.array([(chop_first + k + 1) % 2 for k in range(len(decisions) + 1)], dtype=float)
+    levels, previous, before = [start], 0.0, 0.0
+    for k, v in enumerate(decisions):
+        s = 2 * chops[k + 1] - 1
+        half_difference = terms["gain"] * terms["gain_difference"] / 2
+        gain = terms["gain"] + s * half_difference
+        leak = terms["leak"] + s * terms["leak_difference"] / 2
+        drive = (input_fs + terms["offset"] + s * terms["chop_offset"] - v
+                 + (terms["previous"] + s * terms["chop_previous"]) * previous + terms["before_previous"] * before)
+        # Leave out the product of the gain difference with the decision before the previous, as the fit does
+        step = gain * drive - s * half_difference * terms["before_previous"] * before
+        levels.append((1 - leak) * levels[-1] + step + terms["drift"] * k)
+        previous, before = v, previous
+    return np.array(levels), decisions, chops, input_fs
+
+
+TT_TERMS = {"gain": 0.24904, "gain_difference": 2.85e-3, "leak": 1.5e-3, "leak_difference": -8e-4,
+            "offset": -8e-4, "chop_offset": -1.2e-5, "previous": 3e-5, "chop_previous": -3.6e-4,
+            "before_previous": -2.7e-4, "drift": 2e-7}
 
 
 # Fit the first integrator's steps
 
-@pytest.mark.parametrize("leak", [2e-3, -1.2e-2])
-@pytest.mark.parametrize("offset", [1e-3, -4e-3])
-@pytest.mark.parametrize("drift", [0.0, 3e-4, -5e-4])
-def test_step_fit_recovers_leak_gain_offset_and_drift(leak, offset, drift):
-    runs = [synthetic_run(leak, 0.2475, offset, u, drift) for u in (0.15, -0.15)]
-    found_leak, found_gain, found_offset, found_drift = fit.fit_steps(runs)
-    assert found_leak == pytest.approx(leak, abs=1e-9)
-    assert found_gain == pytest.approx(0.2475, rel=1e-9)
-    assert found_offset == pytest.approx(offset, abs=1e-9)
-    assert found_drift == pytest.approx(drift, abs=1e-12)
+@pytest.mark.parametrize("gain_difference", [2.85e-3, -1.5e-4, 0.0])
+@pytest.mark.parametrize("leak, leak_difference", [(1.5e-3, -8e-4), (-1.2e-2, 3e-4)])
+@pytest.mark.parametrize("drift", [0.0, -5e-6])
+def test_step_fit_recovers_both_chop_states(gain_difference, leak, leak_difference, drift):
+    terms = dict(TT_TERMS, gain_difference=gain_difference, leak=leak, leak_difference=leak_difference, drift=drift)
+    found = fit.fit_steps(*synthetic_run(terms))
+    gain = terms["gain"]
+    assert found["gain"] == pytest.approx(gain, rel=1e-9)
+    assert found["gain_difference"] == pytest.approx(gain_difference, abs=1e-9)
+    assert found["gain_chop_high"] - found["gain_chop_low"] == pytest.approx(gain * gain_difference, abs=1e-9)
+    assert found["leak"] == pytest.approx(leak, abs=1e-9)
+    assert found["leak_difference"] == pytest.approx(leak_difference, abs=1e-9)
+    assert found["leak_chop_high"] == pytest.approx(leak + leak_difference / 2, abs=1e-9)
+    assert found["offset_fs"] == pytest.approx(terms["offset"], abs=1e-9)
+    assert found["chop_offset_fs"] == pytest.approx(terms["chop_offset"], abs=1e-9)
+    assert found["previous_decision_fs"] == pytest.approx(terms["previous"], abs=1e-9)
+    assert found["chop_previous_decision_fs"] == pytest.approx(terms["chop_previous"], abs=1e-9)
+    assert found["decision_before_previous_fs"] == pytest.approx(terms["before_previous"], abs=1e-9)
+    assert found["drift_fs"] == pytest.approx(drift, abs=1e-11)
+    assert found["residual_fs"] < 1e-9
 
 
-def test_step_fit_needs_x1_climbing_and_falling():
-    # In one run x1 climbs with time, so a drift in time and a leak on x1 look alike.
-    with pytest.raises(fit.FitError, match="separate"):
-        fit.fit_steps([synthetic_run(0.0, 0.25, 0.0, 0.15)])
+def test_step_fit_gives_standard_errors_of_a_noisy_run():
+    # 20 uV of step noise over 46 steps leaves about 3 uV on the chop x decision term.
+    levels, decisions, chops, input_fs = synthetic_run(TT_TERMS)
+    noise = np.random.default_rng(3).normal(0.0, 20e-6, len(levels) - 1)
+    levels = levels + np.concatenate([[0.0], np.cumsum(noise)])
+    found = fit.fit_steps(levels, decisions, chops, input_fs)
+    error = found["errors_fs"]["chop_decision"]
+    assert 1e-6 < error < 6e-6
+    assert abs(found["coefficients_fs"]["chop_decision"] + TT_TERMS["gain"] * TT_TERMS["gain_difference"] / 2) < 4 * error
+    assert found["gain_difference_error"] == pytest.approx(2 * error / found["gain"])
+
+
+@pytest.mark.parametrize("pattern", [[1, -1] * 24, [1, 1, -1, -1] * 12, [1, -1, -1, 1] * 12])
+def test_step_fit_refuses_a_short_period(pattern):
+    # Alternating decisions make chop x decision a constant, and a period of four makes it the
+    # previous decision (or its negative) and the decision before the previous its negative.
+    with pytest.raises(fit.FitError, match="does not separate"):
+        fit.fit_steps(*synthetic_run(TT_TERMS, pattern=pattern))
+
+
+def test_step_fit_needs_enough_steps():
+    with pytest.raises(fit.FitError, match="need at least 20"):
+        fit.fit_steps(*synthetic_run(TT_TERMS, steps=12))
 
 
 def test_step_fit_rejects_reversed_dac():
-    runs = [synthetic_run(0.0, 0.25, 0.0, u) for u in (0.15, -0.15)]
+    levels, decisions, chops, input_fs = synthetic_run(TT_TERMS)
     with pytest.raises(fit.FitError, match="not positive"):
-        fit.fit_steps([(levels, -dac, u) for levels, dac, u in runs])
+        fit.fit_steps(levels, -decisions, chops, input_fs)
 
 
 def test_step_fit_needs_one_more_level_than_steps():
-    levels, dac, u = synthetic_run(0.0, 0.25, 0.0, 0.15)
-    with pytest.raises(fit.FitError, match="one more level"):
-        fit.fit_steps([(levels[:-1], dac, u), synthetic_run(0.0, 0.25, 0.0, -0.15)])
+    levels, decisions, chops, input_fs = synthetic_run(TT_TERMS)
+    with pytest.raises(fit.FitError, match="one more"):
+        fit.fit_steps(levels[:-1], decisions, chops[:-1], input_fs)
+    with pytest.raises(fit.FitError, match="one more"):
+        fit.fit_steps(levels, decisions, chops[:-1], input_fs)
+
+
+def test_step_fit_refuses_a_step_without_one_decision():
+    levels, decisions, chops, input_fs = synthetic_run(TT_TERMS)
+    decisions = decisions.copy()
+    decisions[17] = 0.0
+    with pytest.raises(fit.FitError, match="no decision or both"):
+        fit.fit_steps(levels, decisions, chops, input_fs)
+
+
+def test_step_fit_leaves_out_chop_terms_when_chop_holds():
+    terms = dict(TT_TERMS, gain_difference=0.0, leak_difference=0.0, chop_offset=0.0, chop_previous=0.0)
+    levels, decisions, _, input_fs = synthetic_run(terms)
+    held = np.zeros(len(levels))
+    with pytest.raises(fit.FitError, match="does not separate"):
+        fit.fit_steps(levels, decisions, held, input_fs)
+    found = fit.fit_steps(levels, decisions, held, input_fs, chopped=False)
+    assert found["gain_difference"] == 0.0 and found["leak_difference"] == 0.0
+    assert found["leak"] == pytest.approx(terms["leak"], abs=1e-9)
+    assert found["offset_fs"] == pytest.approx(terms["offset"], abs=1e-9)
+
+
+def test_decision_pattern_is_seeded_and_keeps_x1_in_the_band():
+    first, again = fit.decision_pattern(48), fit.decision_pattern(48)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, fit.decision_pattern(48, seed=22))
+    x1 = np.cumsum(0.25 * (fit.STEP_INPUT_FS - first))
+    assert np.max(np.abs(x1)) <= fit.STEP_BAND_FS
+    # Neither the alternating pattern nor one of period four
+    assert np.any(first[2:] != first[:-2]) and np.any(first[4:] != first[:-4])
+
+
+def test_pattern_sources_give_one_pulse_a_decision_and_hold_the_last():
+    decisions = np.array([1.0, -1.0, -1.0, 1.0, 1.0])
+    text = fit.pattern_sources(decisions)
+    decp, decn = text.split("vdecn_pattern")
+    assert decp.startswith("vdecp_pattern decp_pattern 0 PWL(")
+    assert decp.count("+ edge} {vdd}") == 3 and decn.count("+ edge} {vdd}") == 2
+    # The last decision rises and has no fall
+    assert "4*period + edge + decision_width" not in text
+    assert "3*period + 2*edge + decision_width} 0" in text
 
 
 def test_settling_error_against_held_value():
@@ -63,24 +158,27 @@ def test_settling_error_against_held_value():
         fit.settling_error(0.2, 0.2, 0.2)
 
 
-def test_step_logs_are_read():
-    # Two tt runs at +0.2 and -0.2 FS, whose steps grow with x1 (a pole above 1)
-    outputs = [(CASES / name).read_text() for name in ("model_step_log_climbing.txt", "model_step_log_falling.txt")]
-    figures = fit.fit_integrator(outputs)
-    assert figures["full_scale_v"] == pytest.approx(0.996676)
-    assert figures["gain"] == pytest.approx(0.25, abs=0.005)
-    assert -0.0123 < figures["leak"] < -0.0093
-    climbing = abs(0.20295 - 0.202949) / abs(0.202949 - 0.402114)
-    falling = abs(-0.723716 - -0.723729) / abs(-0.723729 - -0.424735)
-    assert figures["settling_error"] == pytest.approx(max(climbing, falling))
+def test_step_log_is_read():
+    # The tt run of the step deck on the drawn first integrator of commit 3e79aa2
+    figures = fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(48))
+    assert figures["full_scale_v"] == pytest.approx(FULL_SCALE_CASE, rel=1e-6)
+    assert figures["chopping"] is True
+    assert figures["gain"] == pytest.approx(0.249, abs=0.002)
+    assert 0.1e-2 < figures["gain_difference"] < 0.5e-2
+    assert figures["steps"] == 46
+    assert figures["settling_error"] == pytest.approx(SETTLING_CASE, rel=1e-6)
 
 
-@pytest.mark.parametrize("name, message", [("model_step_log_missing.txt", "level_4"),
+def test_step_log_with_other_decisions_fails():
+    with pytest.raises(fit.FitError, match="differ from the pattern"):
+        fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(48, seed=5))
+
+
+@pytest.mark.parametrize("name, message", [("model_step_log_missing.txt", "decision_17"),
                                            ("model_step_log_garbled.txt", "not a number")])
 def test_missing_or_garbled_step_log_fails(name, message):
-    good = (CASES / "model_step_log_falling.txt").read_text()
     with pytest.raises(fit.FitError, match=message):
-        fit.fit_integrator([(CASES / name).read_text(), good])
+        fit.fit_integrator((CASES / name).read_text())
 
 
 # Integrate the noise
@@ -179,9 +277,10 @@ def test_window_decisions_follow_the_first_decision():
 def test_missing_agree_samples_fail(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.read_agree_samples(tmp_path / "agree_samples.txt", 1.8)
-    (tmp_path / "short.txt").write_text("0 0 0 0 0 0 0 0 0 0\n" * 10)
+    (tmp_path / "short.txt").write_text("0 0 0 0 0 0 0 0 0 0 0 0\n" * 10)
     with pytest.raises(bench.BenchError):
         bench.read_agree_samples(tmp_path / "short.txt", 1.8)
+
 
 
 # Run the model itself
@@ -243,6 +342,29 @@ def test_ideal_model_sndr_is_the_loop_sndr(tmp_path):
     ideal, _ = loop.simulate(parameters.a1, parameters.a2, parameters.b0, parameters.k1, parameters.k2, tone)
     import spectrum
     assert spectrum.sndr_db(bits[settle:], 7) == pytest.approx(spectrum.sndr_db(ideal[settle:], 7), abs=0.5)
+
+
+@needs_icarus
+def test_chop_terms_follow_their_equations(tmp_path):
+    parameters = simulate.cell_parameters()
+    parameters.int1_leak = 1e-3
+    parameters.int1_chop_leak_difference = -8e-4
+    parameters.int1_chop_gain_difference = 3e-3
+    parameters.int1_chop_offset_v = 2e-3
+    parameters.int1_previous_decision_v = 1e-3
+    parameters.int1_chop_previous_decision_v = -2e-3
+    parameters.int1_decision_before_previous_v = 3e-3
+    bits, states = simulate.run(parameters, tmp_path, 64, dc_fs=0.3, initial=(0.1, -0.2), states=True, chop_initial=1)
+    x1, x2, previous, before = 0.1, -0.2, 0.0, 0.0
+    for n in range(64):
+        s = 1.0 if n % 2 == 0 else -1.0
+        x2 += parameters.a2 * x1
+        v = 1.0 if parameters.b0 * 0.3 + parameters.k1 * x1 + parameters.k2 * x2 > 0 else -1.0
+        gain = parameters.a1 * (1 + s * 1.5e-3)
+        x1 = (1 - 1e-3 + s * 4e-4) * x1 + gain * (0.3 + s * 2e-3 + (1e-3 - s * 2e-3) * previous + 3e-3 * before - v)
+        previous, before = v, previous
+        assert bits[n] == v
+        assert states[n] == pytest.approx([x1, x2], abs=1e-8)
 
 
 @needs_icarus

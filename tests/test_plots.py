@@ -83,12 +83,15 @@ def test_model_parameters_scale_units():
     figures.update(int1_leak_ppm=-12280, int1_settling_error_pct=0.005, int1_offset_mv=-0.81,
                    comparator_offset_mv=2.0, sum_gain_v_per_fs=0.6066, full_scale_v=0.9967,
                    ktc_noise_uv=120, amplifier_noise_uv=440.9, int1_chop_leak_difference_ppm=-796,
-                   int1_chop_gain_difference_pct=0.284, int1_chop_offset_uv=-12, int1_previous_decision_uv=30)
+                   int1_chop_gain_difference_pct=0.284, int1_chop_offset_uv=-12, int1_previous_decision_uv=30,
+                   int1_chop_previous_decision_uv=-360, int1_decision_before_previous_uv=-270)
     parameters = plots.model_parameters(figures)
     assert parameters.int1_chop_leak_difference == pytest.approx(-796e-6)
     assert parameters.int1_chop_gain_difference == pytest.approx(2.84e-3)
     assert parameters.int1_chop_offset_v == pytest.approx(-12e-6)
     assert parameters.int1_previous_decision_v == pytest.approx(30e-6)
+    assert parameters.int1_chop_previous_decision_v == pytest.approx(-360e-6)
+    assert parameters.int1_decision_before_previous_v == pytest.approx(-270e-6)
     assert parameters.int1_leak == pytest.approx(-0.01228)
     assert parameters.int1_settling_error == pytest.approx(5e-5)
     assert parameters.int1_offset_v == pytest.approx(-0.81e-3)

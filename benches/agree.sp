@@ -1,6 +1,6 @@
 * Whole-modulator bitstream for the model agreement
-* The dc bench's run at one DC input, which writes bs, x1 and x2 on the grid of an eighth of the
-* period for model/bench.py, with the time of the first decision after release.
+* The dc bench's run at one DC input, which writes bs, x1, x2 and chop on the grid of an eighth of
+* the period for model/bench.py, with the time of the first decision after release.
 .include cells/dsm_top.spice
 .include benches/macro_pins.spice
 
@@ -11,7 +11,7 @@
 .param vin = 0.5
 vvin_probe vin_probe 0 {vin}
 
-.save v(bs) v(vdd) v(vin_probe) i(vsupply) v(xdut.latch) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(bs) v(vdd) v(vin_probe) i(vsupply) v(xdut.latch) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.chop)
 .tran 24.4140625n 44.85u
 
 .control
@@ -30,10 +30,10 @@ echo "vin_fs = $&vin"
 echo "power_uw = $&power_uw"
 echo "first_latch_s = $&first_latch_s"
 
-* Write bs, latch and x1 on the grid
+* Write bs, x1, x2 and chop on the grid
 * clk rises at grid points 4 + 8k, where the dc bench counts bs.
-linearize v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-wrdata agree_samples.txt v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+linearize v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.chop)
+wrdata agree_samples.txt v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.chop)
 echo "agree: samples written"
 .endc
 .end

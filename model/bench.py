@@ -91,7 +91,8 @@ def model_bench():
 
 def read_agree_samples(path, supply_v):
     """Return bs as +-1, x1 in volts and the sample times at the counted clk rises of the agree deck,
-    and x1 and x2 in volts at the clk rise before the first of them."""
+    x1 and x2 in volts at the clk rise before the first of them, and chop (0 or 1) in the phase 2
+    before each counted rise."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no samples written")
@@ -100,14 +101,19 @@ def read_agree_samples(path, supply_v):
     except ValueError as error:
         raise BenchError(f"{path}: garbled samples ({error})") from None
     rises = FIRST_SAMPLE + GRID_PER_CYCLE * (loop.CYCLES_WINDOW - 1)
-    if table.shape[1] != 10 or table.shape[0] <= rises:
-        raise BenchError(f"{path}: {table.shape} samples, expected 10 columns and more than {rises} rows")
+    if table.shape[1] != 12 or table.shape[0] <= rises:
+        raise BenchError(f"{path}: {table.shape} samples, expected 12 columns and more than {rises} rows")
     indices = FIRST_SAMPLE + GRID_PER_CYCLE * np.arange(loop.CYCLES_WINDOW)
     bits = np.where(table[indices, 1] > supply_v / 2, 1, -1)
     x1 = table[indices, 3] - table[indices, 5]
     before = FIRST_SAMPLE - GRID_PER_CYCLE
     start = (table[before, 3] - table[before, 5], table[before, 7] - table[before, 9])
-    return bits, x1, table[indices, 0], start
+
+    # Read chop a grid step before each counted rise, at the end of the phase 2 that made the bit
+    chops = np.where(table[indices - 1, 11] > supply_v / 2, 1, 0)
+    if np.any(np.diff(chops) == 0):
+        raise BenchError(f"{path}: chop does not change in every cycle of the window")
+    return bits, x1, table[indices, 0], start, chops
 
 
 def window_decisions(sample_times, first_decision_s, period_s=PERIOD_S):
@@ -149,7 +155,8 @@ def agree_bench():
     """Run the transistors and the fitted model at -0.5 and +0.5 FS and print mean_delta.
 
     The model has no wake-up, so it starts where the transistors start the window: from their x1
-    and x2 at the clk rise before the first counted bit. A model run from reset is printed beside
+    and x2 at the clk rise before the first counted bit, and with their chop state in the phase 2
+    that makes that bit. A model run from reset, with chop low in its first cycle, is printed beside
     it as a diagnostic.
     """
     directory, header, netlist, temperature = fit.environment()
@@ -169,7 +176,7 @@ def agree_bench():
         text = fit.prepare_deck(AGREE_DECK, header, netlist, {".param vin": f".param vin = {value}"})
         output = fit.run_deck(text, folder, "agree")
         setup = fit.parse_figures(output, ["supply_v", "vin_fs", "power_uw", "first_latch_s"], name)
-        bits, x1, times, start = read_agree_samples(folder / "agree_samples.txt", setup["supply_v"])
+        bits, x1, times, start, chops = read_agree_samples(folder / "agree_samples.txt", setup["supply_v"])
         decisions = window_decisions(times, setup["first_latch_s"])
 
         # Run the model over the window from the transistors' state
@@ -177,7 +184,7 @@ def agree_bench():
         # only by the end state of x1 and by the model's own errors.
         initial = (start[0] / parameters.full_scale_v, start[1] / parameters.full_scale_v)
         model_bits, states = simulate.run(parameters, folder, loop.CYCLES_WINDOW, dc_fs=setup["vin_fs"],
-                                          name="aligned", states=True, initial=initial)
+                                          name="aligned", states=True, initial=initial, chop_initial=int(chops[0]))
         model_bits = model_bits.astype(int)
         model_x1 = states[:, 0] * parameters.full_scale_v
 
@@ -191,6 +198,7 @@ def agree_bench():
         deltas.append(delta)
         ones_reset = count_ones(reset_window)
         print(f"first_decision_{name} = {int(decisions[0])}")
+        print(f"chop_first_{name} = {int(chops[0])}")
         print(f"ones_transistors_{name} = {ones_transistors}")
         print(f"ones_model_{name} = {ones_model}")
         print(f"bits_differing_{name} = {int(np.sum(bits != model_bits))}")

@@ -282,6 +282,28 @@ def test_missing_agree_samples_fail(tmp_path):
         bench.read_agree_samples(tmp_path / "short.txt", 1.8)
 
 
+def agree_table(rows, chop_every_cycle=True):
+    """Return an agree deck's 12 columns on the T/8 grid with chop changing at each clk rise plus 50 ns."""
+    times = np.arange(rows) * bench.PERIOD_S / bench.GRID_PER_CYCLE
+    cycle = (np.arange(rows) - 4 - 2) // bench.GRID_PER_CYCLE
+    chop = 1.8 * (cycle % 2) if chop_every_cycle else np.zeros(rows)
+    table = np.zeros((rows, 12))
+    table[:, 0::2] = times[:, None]
+    table[:, 1], table[:, 3], table[:, 11] = 1.8, 0.1, chop
+    return table
+
+
+def test_agree_samples_give_chop_before_the_first_counted_bit(tmp_path):
+    rows = bench.FIRST_SAMPLE + bench.GRID_PER_CYCLE * loop.CYCLES_WINDOW
+    table = agree_table(rows)
+    np.savetxt(tmp_path / "agree_samples.txt", table)
+    _, _, _, _, chops = bench.read_agree_samples(tmp_path / "agree_samples.txt", 1.8)
+    expected = (table[bench.FIRST_SAMPLE - 1, 11] > 0.9) * 1
+    assert chops[0] == expected and np.all(np.diff(chops) != 0)
+    np.savetxt(tmp_path / "held.txt", agree_table(rows, chop_every_cycle=False))
+    with pytest.raises(bench.BenchError, match="chop does not change"):
+        bench.read_agree_samples(tmp_path / "held.txt", 1.8)
+
 
 # Run the model itself
 

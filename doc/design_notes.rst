@@ -529,6 +529,18 @@ with -7.1 mV and -95 µV a cycle, so at ss the leak, offset and drift terms trad
 while the chopped first integrator's common mode still wakes. The row stays open until the step
 decks' drift term follows that common mode.
 
+Chop terms hidden by alternating decisions
+------------------------------------------
+
+The step decks alternated decp and decn every cycle, so chop times the decision was a constant that
+the fit took as offset, and the model had one gain for both chop states. One run of 48 seeded
+pseudo-random decisions reads the drawn first integrator's gain 0.294% ± 0.006% apart between the
+chop states at tt and 0.333% ± 0.009% at ff. With them and the chopped memory of the previous
+decision, the model bench reads ``dr_db`` 65.8 dB at tt and 66.6 dB at ff (runs of the model bench
+on commit b74a449); the tt model without its chop terms or noise reads 104.0 dB. A fit without the
+two earlier decisions' terms left 96 µV of residual a step at tt and 19 µV of standard error on chop
+times the decision; with them, 36 µV and 7.5 µV.
+
 Tone record of the chopped first integrator
 -------------------------------------------
 

@@ -203,19 +203,36 @@ and prints `signoff/pending`.
 ## Model
 
 `model/dsm_model.sv` is a real-number SystemVerilog model of the loop's difference equations in the
-order of the macro's phases. It adds the first integrator's leak, settling error and input offset,
-the comparator offset, and the sampled kT/C and amplifier noise from a seeded generator. The second
-integrator and the sum are ideal (`int2_leak` is 0 and is not fitted), and the model is linear.
-Icarus runs it, and `model/simulate.py` compiles it with the parameters of one run.
+order of the macro's phases. It adds the first integrator's gain, leak and input offset in each chop
+state, its settling error and its memory of the two earlier decisions, the comparator offset, and
+the sampled kT/C and amplifier noise from a seeded generator. The second integrator and the sum are
+ideal (`int2_leak` is 0 and is not fitted), and the model is linear. Icarus runs it, and
+`model/simulate.py` compiles it with the parameters of one run.
+
+The chopper swaps the first integrator's two amplifiers every cycle, so a gain, leak or offset that
+differs between them changes sign every cycle. Such a difference multiplies the decision and x1 by
+(-1)^n and folds the loop's quantization noise from fs/2 into the band. The model keeps the mean of
+each error and its part that follows chop (`int1_chop_gain_difference`, chop high less chop low over
+the mean gain; `int1_chop_leak_difference`; `int1_chop_offset_v`; `int1_chop_previous_decision_v`),
+and alternates chop every cycle from `chop_initial`, its state in the first cycle's phase 2.
 
 Each model bench fits the parameters at its own corner from short block decks that it simulates
 through signoff's header and netlist (`model/fit.py`):
 
 | Deck | Parameters |
 |---|---|
-| `benches/model_int1.sp`, nine DAC steps of the first integrator in its drive harness, run at +0.15 and -0.05 FS so that x1 climbs in one run and falls in the other | leak, step gain, input offset and a drift in time shared by both runs (least squares over the 18 steps), settling error of the last step against the held final value (the larger of the two) |
+| `benches/model_int1.sp`, 48 DAC steps of the first integrator in its drive harness at +0.1 FS, each decision a seeded pseudo-random bit, turned round where x1 would leave +-0.5 FS | step gain and leak in each chop state, input offset, chop offset, the terms of the previous decision (in each chop state) and of the one before it, and a drift in time (least squares over 46 steps, with their standard errors), settling error of the last step against the held final value |
 | `benches/quant_offset.sp`, the comparator bench as it stands | comparator offset |
 | `benches/model_noise.sp`, `.noise` in each phase held by DC phase levels | sampled kT/C of Cs1 and of the level-shift capacitors, and the in-band noise of the amplifier and the phase-2 switches |
+
+The step deck's decisions have no short period. With decisions that alternate every cycle, chop
+times the decision is a constant and hides in the offset; with a period of four it equals the
+previous decision. The fit refuses a pattern whose terms its rank and condition checks cannot
+separate. The clock generator makes the selects from decp and decn as in the macro, and the deck
+reads each step's decision, x1 and chop from the simulation. The two earlier decisions' terms are
+the amplifiers' memory, since an amplifier takes the same side again two cycles on; at tt they bring
+the residual of a step from 96 uV to 36 uV and the standard error of the gain difference to
+0.006%.
 
 The noise is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices do
 not remember being switched off, so the switched bias gets no credit for flicker noise. The noise
@@ -225,26 +242,34 @@ by half the clock, so the part in the band leaves it and the part around fs/2 en
 prints the in-band noise unchopped and chopped (`unchopped_in_band_uv`, `chopped_in_band_uv`), each
 amplifier device's density at 1 kHz on the voltage across Ci1 (`density_1khz_mn_p_nv` and the
 others) and the noise gain (Cs1 + Cp)/Cs1, with Cp the common-mode capacitors and the wire estimate
-of the virtual ground. The model takes the chopped figure only where the step decks saw chop change
+of the virtual ground. The model takes the chopped figure only where the step deck saw chop change
 in every counted cycle (`int1_chopping = 1`), and the unchopped one where they saw it held. It
 draws the amplifier noise as a white noise a cycle with the same in-band power. The noise deck
 also checks that every poly resistor of the bias generator makes noise, and fails if one does not.
 
-Run the model bench at one corner (about 4 minutes of one core):
+Run the model bench at one corner (about 8 minutes of one core on a machine shared with other runs,
+7 of them in the step deck):
 
     make model CORNER=ff
 
 It prints every fitted parameter with its unit in its name (`int1_leak_ppm`, `int1_pole`,
 `int1_settling_error_pct`, `int1_offset_mv`, `comparator_offset_mv`, `cs1_pf`, `ktc_noise_uv`,
-`amplifier_noise_uv`, `amplifier_in_band_uv` and others), then `dr_db`, full-scale power over the
+`amplifier_noise_uv`, `amplifier_in_band_uv` and others), the first integrator in each chop state
+(`int1_gain_chop_high`, `int1_gain_chop_low`, `int1_chop_gain_difference_pct`,
+`int1_pole_chop_high`, `int1_pole_chop_low`, `int1_chop_offset_uv`, `int1_previous_decision_uv`,
+`int1_chop_previous_decision_uv`, `int1_decision_before_previous_uv`),
+and each fitted step term with its standard error (`int1_step_chop_decision_uv`,
+`int1_step_chop_decision_error_uv` and the others). `int1_pole` is the mean pole of the two chop
+states. Then it prints `dr_db`, full-scale power over the
 in-band noise of a -60 dBFS record, and `sndr_db` of a -6 dBFS record. Both records are 2^17 cycles
 of a tone in bin 26 (1015.6 Hz, the coherent bin next to 1 kHz), after 1024 settling cycles, with a
 Hann window (`loop/spectrum.py`). `noiseless_dr_db` is the same record with the noise sources off.
 
 The `agree` bench fits the model without its noise, runs the whole transistor-level modulator at
 -0.5 and +0.5 FS as the `dc` bench does, and starts the model where the transistors start the window:
-from their x1 and x2 at the clk rise before the first counted bit, so both enter the window in the
-same phase of the bit pattern. The model does not model the wake-up. The bench prints the counts of
+from their x1 and x2 at the clk rise before the first counted bit, and in their chop state in the
+phase 2 that makes that bit, which the agree deck writes beside x1 and x2 (`chop_first_*`), so both
+enter the window in the same phase of the bit pattern and of the chopper. The model does not model the wake-up. The bench prints the counts of
 ones, `mean_delta` for each input and the larger of the two as `mean_delta`, and beside them a model
 run from reset as a diagnostic (`ones_model_from_reset_*`, `mean_delta_from_reset_*`). One corner
 takes about 9 minutes of one core.

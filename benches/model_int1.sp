@@ -99,7 +99,7 @@ end
 echo "chop_toggles = $&chop_toggles"
 
 * Read each step's decision in the middle of its phase 2
-* A cycle with both selects or neither reads 0, which the fit refuses.
+* A cycle with both decisions or neither reads 0, which the fit refuses.
 let cycle = 0
 while cycle < cycles
   let read_time = start_time + cycle*period + high + (period - high)/2

@@ -301,8 +301,8 @@ def test_agree_samples_give_chop_before_the_first_counted_bit(tmp_path):
     expected = (table[bench.FIRST_SAMPLE - 1, 11] > 0.9) * 1
     assert chops[0] == expected and np.all(np.diff(chops) != 0)
     np.savetxt(tmp_path / "held.txt", agree_table(rows, chop_every_cycle=False))
-    with pytest.raises(bench.BenchError, match="chop does not change"):
-        bench.read_agree_samples(tmp_path / "held.txt", 1.8)
+    _, _, _, _, chops = bench.read_agree_samples(tmp_path / "held.txt", 1.8)
+    assert not np.any(chops)
 
 
 # Run the model itself

@@ -269,7 +269,9 @@ The `agree` bench fits the model without its noise, runs the whole transistor-le
 -0.5 and +0.5 FS as the `dc` bench does, and starts the model where the transistors start the window:
 from their x1 and x2 at the clk rise before the first counted bit, and in their chop state in the
 phase 2 that makes that bit, which the agree deck writes beside x1 and x2 (`chop_first_*`), so both
-enter the window in the same phase of the bit pattern and of the chopper. The model does not model the wake-up. The bench prints the counts of
+enter the window in the same phase of the bit pattern and of the chopper. The model then changes chop
+in every cycle; the bench prints how many of the window's 159 cycle boundaries the transistors'
+chop changed at (`chop_changes_*`). The model does not model the wake-up. The bench prints the counts of
 ones, `mean_delta` for each input and the larger of the two as `mean_delta`, and beside them a model
 run from reset as a diagnostic (`ones_model_from_reset_*`, `mean_delta_from_reset_*`). One corner
 takes about 9 minutes of one core.

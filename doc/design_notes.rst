@@ -541,8 +541,8 @@ on commit b74a449); the tt model without its chop terms or noise reads 104.0 dB.
 two earlier decisions' terms left 96 µV of residual a step at tt and 19 µV of standard error on chop
 times the decision; with them, 36 µV and 7.5 µV.
 
-The agree deck's chop, read at the end of each phase 2 of its window (tt, -0.5 FS, the configuration's
-reltol 1e-3), changed at about 95 of 155 cycle boundaries, not at every one, while the step deck's
+The agree deck's chop, read at the end of each phase 2 of its window (tt, the configuration's reltol
+1e-3), changed at 98 of the 159 cycle boundaries at -0.5 FS and at 92 at +0.5 FS, while the step deck's
 clock generator, in the first-integrator drive at reltol 1e-5, changed it in every counted cycle at
 tt, ss and ff. Whether the whole modulator's divide-by-two misses cycles or the simulator's
 tolerance does is not yet known; the model alternates chop in every cycle.

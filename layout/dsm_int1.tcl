@@ -5,7 +5,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dsm_int1.tcl
 #
 # Floorplan, top to bottom:
-#   capacitor array  16 x 16 unit MIMs: 186 units in two mirrored halves, a ring of dummies
+#   capacitor array  18 x 16 unit MIMs: 186 units in two mirrored halves, dummies, a ring of dummies
 #   array trunks     one metal3 trunk a net at each side: p-side nets left, n-side nets right
 #   upper bus        one metal2 track a net, where the trunks end; the ports are labelled here
 #   NMOS row         switches, chopper and amplifier NMOS, metal3 stubs up to the upper bus
@@ -35,18 +35,21 @@ set groups {
     X {virtual_p common_p_cross virtual_n common_n_cross 2}
 }
 
-# The p side's 14 x 7 half-array, top row first; D is a dummy
-# Rows 0 to 8 hold Cs1 (S), 44 units of Ci1 (I) and the common-mode capacitors (O own, X cross),
-# point-symmetric about their centre, so that Cs1 and Ci1 keep their ratio under a linear gradient.
-# Rows 9 to 13, next to the transistors, hold the level-shift capacitors (N, P) and the other four
-# units of Ci1, point-symmetric about their own centre, so that the gate nets stay short. Those four
-# stand in upper rows of their pairs, whose stubs run down and cross no gate track. The
-# common-mode units stand among Ci1's units, whose bottom plates are the virtual ground: beside the
-# level-shift units their bottom plates coupled 7 fF into the amplifiers' inputs, which moved x1
-# across every swap. The n side mirrors the p side about the array's vertical axis, so that each
-# half carries only its own side's nets.
+# The p side's 16 x 7 half-array, top row first; D is a dummy
+# Rows 0 to 10 hold Cs1 (S), Ci1 (I) and the common-mode capacitors (O own, X cross), point-symmetric
+# about their centre, so that Cs1 and Ci1 keep their ratio under a linear gradient. Rows 11 to 15,
+# next to the transistors, hold the level-shift capacitors (N, P), point-symmetric about their own
+# centre, so that the gate nets stay short. Keep every Ci1 unit out of rows 11 to 15 and row 10 mostly
+# dummies: a gate net's coupling to its own side's output is a Miller capacitance while chop is low
+# and a cross capacitance while chop is high, so four Ci1 units among the level-shift units (gate to
+# output 1 to 3 fF) made the gains of the two chop states differ by 0.3%, which folds the quantization
+# noise into the band. The common-mode units stand among Ci1's units, whose bottom plates are the
+# virtual ground: beside the level-shift units their bottom plates coupled 7 fF into the amplifiers'
+# inputs, which moved x1 across every swap. The n side mirrors the p side about the array's vertical
+# axis, so that each half carries only its own side's nets.
 set half {
-    {I I S I I D I}
+    {D D D S D D D}
+    {I I I I I I I}
     {I S I I I S I}
     {I I I S I I I}
     {S I O I X I S}
@@ -54,13 +57,17 @@ set half {
     {S I X I O I S}
     {I I I S I I I}
     {I S I I I S I}
-    {I D I I S I I}
-    {P N P I P N D}
+    {I I I I I I I}
+    {D D D S D D D}
+    {P N P D P N D}
     {N P P P N P P}
-    {P N I P I N P}
+    {P N D P D N P}
     {P P N P P P N}
-    {D N P I P N P}
+    {D N P D P N P}
 }
+set half_rows [llength $half]
+set array_rows [expr {$half_rows + 2}]
+set last_row [expr {$array_rows - 1}]
 
 # Order of the tracks within a channel; "|" leaves one track empty where nets stand on both sides of it
 # Gates and outputs keep apart, and the bottom plates keep apart from the virtual grounds and the
@@ -293,7 +300,7 @@ proc place {device x y args} {
 # Capacitor array
 
 # Check that each group pairs off about its region's centre
-foreach {first last} {0 8 9 13} {
+foreach {first last} [list 0 10 11 [expr {$half_rows - 1}]] {
     for {set r $first} {$r <= $last} {incr r} {
         for {set c 0} {$c < 7} {incr c} {
             if {[lindex $half $r $c] ne [lindex $half [expr {$first + $last - $r}] [expr {6 - $c}]]} {
@@ -303,17 +310,17 @@ foreach {first last} {0 8 9 13} {
     }
 }
 
-# Fill the 16 x 16 array: ring of dummies, inner 14 x 14 from the half-array and its mirror
+# Fill the array: ring of dummies, inner 16 x 14 from the half-array and its mirror
 # A dummy inside that no ring dummy touches from above or below is loose (L): its plates are shorted
 # and its bottom plate goes to a vss track.
-for {set i 0} {$i < 16} {incr i} {
+for {set i 0} {$i < $array_rows} {incr i} {
     for {set j 0} {$j < 16} {incr j} { set unit($i,$j) {vss vss D} }
 }
-for {set r 0} {$r < 14} {incr r} {
+for {set r 0} {$r < $half_rows} {incr r} {
     for {set c 0} {$c < 7} {incr c} {
         set letter [lindex $half $r $c]
         if {$letter eq "D"} {
-            if {$r != 0 && $r != 13} {
+            if {$r != 0 && $r != $half_rows - 1} {
                 set unit([expr {$r + 1}],[expr {$c + 1}]) {vss vss L}
                 set unit([expr {$r + 1}],[expr {14 - $c}]) {vss vss L}
             }
@@ -331,7 +338,7 @@ for {set r 0} {$r < 14} {incr r} {
 # track. Between pairs the rows stand 1.27 um apart, the bottom-plate spacing (capm.2b). Every track
 # keeps its top-plate pads 1.2 um from both rows' bottom plates.
 set cy(0) 0.0
-for {set p 0} {$p < 8} {incr p} {
+for {set p 0} {$p < $array_rows / 2} {incr p} {
     set upper [expr {2 * $p}]
     set lower [expr {$upper + 1}]
     set nets {}
@@ -357,7 +364,7 @@ for {set p 0} {$p < 8} {incr p} {
     }
     if {[dict size $channel($p)] == 0} { set y [expr {$y - $track_pitch}] }
     set cy($lower) [expr {$y + $track_pitch - 0.2 - 1.25 - 3.735}]
-    if {$p < 7} { set cy([expr {$lower + 1}]) [expr {$cy($lower) - 7.47 - 1.27}] }
+    if {$p < $array_rows / 2 - 1} { set cy([expr {$lower + 1}]) [expr {$cy($lower) - 7.47 - 1.27}] }
 }
 
 # Place the units
@@ -367,7 +374,7 @@ for {set p 0} {$p < 8} {incr p} {
 # so that the two halves mirror each other in every wire.
 proc flip {j} { return [expr {$j >= 8 ? -1.0 : 1.0}] }
 for {set j 0} {$j < 16} {incr j} { set cx($j) [expr {$j * $pitch_x}] }
-for {set i 0} {$i < 16} {incr i} {
+for {set i 0} {$i < $array_rows} {incr i} {
     for {set j 0} {$j < 16} {incr j} {
         place sky130_fd_pr__cap_mim_m3_1 [expr {$cx($j) - 4.465}] [expr {$cy($i) - 3.735}] w 7.07 l 7.07
         if {[flip $j] < 0} {
@@ -380,7 +387,7 @@ for {set i 0} {$i < 16} {incr i} {
 }
 set array_left [expr {$cx(0) - 4.465}]
 set array_right [expr {$cx(15) + 4.465}]
-set array_bottom [expr {$cy(15) - 3.735}]
+set array_bottom [expr {$cy($last_row) - 3.735}]
 puts "layout: array [format %.1f [expr {$array_right - $array_left}]] x [format %.1f [expr {$cy(0) + 3.735 - $array_bottom}]] um"
 
 # Stub places on a unit, as offsets from its centre before any flip: bottom plate, top plate, pad
@@ -390,7 +397,7 @@ proc stub_places {i} { return [expr {$i % 2 == 0 ? {3.6 -1.5 1.0} : {-4.0 0.9 -1
 
 # Wire a unit's plates to its pair's channel, and return the x of each net's landing on a track
 proc plates_to_channel {i j} {
-    global unit cx cy channel
+    global unit cx cy channel last_row
     lassign $unit($i,$j) top bottom letter
     set f [flip $j]
     set landings {}
@@ -398,7 +405,7 @@ proc plates_to_channel {i j} {
         # Short the dummy's plates on metal4
         rect metal4 [expr {$cx($j) + 2.4 * $f}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 4.2 * $f}] [expr {$cy($i) + 3.34}]
         # Join it to the dummy beside it in the ring
-        if {($i == 0 || $i == 15) && $j < 15} {
+        if {($i == 0 || $i == $last_row) && $j < 15} {
             rect metal4 [expr {$cx($j) + 3.9}] [expr {$cy($i) - 3.34}] [expr {$cx($j) + 6.3}] [expr {$cy($i) + 3.34}]
         }
         # Join it to the dummy above, across the channel
@@ -430,7 +437,7 @@ proc plates_to_channel {i j} {
     return $landings
 }
 
-for {set i 0} {$i < 16} {incr i} {
+for {set i 0} {$i < $array_rows} {incr i} {
     for {set j 0} {$j < 16} {incr j} {
         foreach {net x} [plates_to_channel $i $j] {
             lappend landing([expr {$i / 2}],$net,[expr {$j < 8 ? "L" : "R"}]) $x
@@ -815,7 +822,7 @@ foreach k [lsort -integer [array names channel]] {
 }
 
 # Tie the dummy ring to the vss trunks at the bottom row
-set y $cy(15)
+set y $cy($last_row)
 rect metal4 [expr {$trunk_x(L,vss) - 0.3}] [expr {$y - 1.0}] [expr {$cx(0) - 3.9}] [expr {$y + 1.0}]
 via via3 $trunk_x(L,vss) $y
 rect metal4 [expr {$cx(15) + 3.9}] [expr {$y - 1.0}] [expr {$trunk_x(R,vss) + 0.3}] [expr {$y + 1.0}]

@@ -82,8 +82,11 @@ set channel_order {vss {bottom_p bottom_n} | {common_p_own common_n_own} {common
 # No output runs beside a bottom plate, and the trunks stand 2.5 um apart: at 1 um pitch the 250 um
 # trunks coupled 26 fF from each output to its bottom plate. The amplifier's nets run between the
 # dummy ring and vss, which shields them from the side's bottom plate, outputs and virtual ground.
-set trunks(L) {ngate_p pgate_p amp_in_p vss bottom_p common_p_cross common_p_own virtual_p outp}
-set trunks(R) {ngate_n pgate_n amp_in_n vss bottom_n common_n_cross common_n_own virtual_n outn}
+# The bottom plate's trunk stands beyond the common-mode trunks: fourth from vss, where it stood
+# first, it coupled 0.16 fF to pgate_p near the bus and none to pgate_n, and each 0.1 fF of such
+# coupling makes the gains of the two chop states differ by about 0.02%.
+set trunks(L) {ngate_p pgate_p amp_in_p vss common_p_cross common_p_own bottom_p virtual_p outp}
+set trunks(R) {ngate_n pgate_n amp_in_n vss common_n_cross common_n_own bottom_n virtual_n outn}
 
 # Transistor rows: twin pairs from the row's ends inwards, then the middle from left to right
 # A twin pair is the p-side device, drawn on the left, and its n-side twin, drawn at the mirrored
@@ -780,6 +783,7 @@ foreach net {amp_out_p amp_out_n} x [list [expr {$center - $offset}] [expr {$cen
 }
 foreach track $bus_tracks(p) {
     if {[lsearch -exact $track amp_out_p] >= 0} { continue }
+    if {[lsearch -exact $track pgate_p] >= 0} { continue }
     set jumps {}
     foreach net $track {
         if {[lsearch -exact $bus_nets(n) $net] < 0} { continue }
@@ -838,6 +842,18 @@ foreach side {L R} {
         via via2 $trunk_x($side,$n) $bus_y(n,$n)
         lappend bus_x(n,$n) $trunk_x($side,$n)
     }
+}
+
+# Run the pgate trunks on down to the lower bus, through the NMOS row's gap under the trunks
+# A jumper beyond the rows drew both buses' pgate tracks out past the other trunks of the same
+# side, whose crossings coupled pgate_p to bottom_p and outp (0.16 fF and 0.23 fF) but not to their
+# n-side twins. That coupling acts as a Miller capacitance in one chop state and as a cross
+# capacitance in the other, so the two states' gains differed by 0.036%.
+foreach side {L R} net {pgate_p pgate_n} {
+    set x $trunk_x($side,$net)
+    vstrap metal3 $x [expr {$bus_y(p,$net) - 0.3}] [expr {$bus_y(n,$net) + 0.3}] 0.4
+    via via2 $x $bus_y(p,$net)
+    lappend bus_x(p,$net) $x
 }
 
 # Draw the rows

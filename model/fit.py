@@ -180,7 +180,7 @@ def step_design(levels, decisions, chops):
     return np.array(rows), np.diff(levels)[2:]
 
 
-def fit_steps(levels, decisions, chops, input_fs, chopped=True):
+def fit_steps(levels, decisions, chops, input_fs, chopped=True, fitted=STEP_TERMS):
     """Fit each step of x1 by least squares and return the first integrator in each chop state.
 
     The step law is x1(k+1) - x1(k) = -(leak + s dleak/2) x1(k) + (gain + s dgain/2) (input + offset
@@ -190,10 +190,15 @@ def fit_steps(levels, decisions, chops, input_fs, chopped=True):
     coefficients of the columns of STEP_TERMS and turns them into these parameters; p2's product with
     dgain is left out. A pattern that repeats every two or four cycles ties the decision's chop term
     to the offset or to an earlier decision, and the rank and condition checks refuse it. Without
-    chopped, chop is held and its chop terms are left out and read as zero.
+    chopped, chop is held and its chop terms are left out and read as zero. fitted names the columns to
+    fit, a subset of STEP_TERMS in any order; the others are left out and read as zero.
     """
+    unknown = sorted(set(fitted) - set(STEP_TERMS))
+    if unknown:
+        raise FitError(f"no step term {', '.join(unknown)}")
     design, steps = step_design(levels, decisions, chops)
-    used = [index for index, term in enumerate(STEP_TERMS) if chopped or not term.startswith("chop")]
+    used = [index for index, term in enumerate(STEP_TERMS)
+            if term in fitted and (chopped or not term.startswith("chop"))]
     design = design[:, used]
     rows, terms = design.shape
     if rows < 2 * terms:

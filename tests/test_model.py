@@ -130,6 +130,20 @@ def test_step_fit_leaves_out_chop_terms_when_chop_holds():
     assert found["offset_fs"] == pytest.approx(terms["offset"], abs=1e-9)
 
 
+def test_step_fit_takes_a_subset_of_the_terms():
+    # The design review's eight terms: no chop x previous decision and no decision before the previous
+    terms = dict(TT_TERMS, chop_previous=0.0, before_previous=0.0)
+    fitted = ("decision", "offset", "drift", "chop", "chop_decision", "x1", "chop_x1", "previous_decision")
+    found = fit.fit_steps(*synthetic_run(terms, steps=150, input_fs=0.0), fitted=fitted)
+    assert found["gain"] == pytest.approx(terms["gain"], abs=1e-8)
+    assert found["gain_difference"] == pytest.approx(terms["gain_difference"], abs=1e-7)
+    assert found["leak_difference"] == pytest.approx(terms["leak_difference"], abs=1e-7)
+    assert found["coefficients_fs"]["chop_previous_decision"] == 0.0
+    assert found["errors_fs"]["decision_before_previous"] == 0.0
+    with pytest.raises(fit.FitError, match="no step term"):
+        fit.fit_steps(*synthetic_run(terms), fitted=("decision", "chop_x_decision"))
+
+
 def test_decision_pattern_is_seeded_and_keeps_x1_in_the_band():
     first, again = fit.decision_pattern(48), fit.decision_pattern(48)
     assert np.array_equal(first, again)

@@ -6,7 +6,7 @@ VIN ?= 0.5
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all main test coefficients trim signoff bench crossings record spectrum model datasheet tables layout extracted layout-picture clean
+.PHONY: all main test coefficients trim signoff bench crossings record spectrum chop-states model datasheet tables layout extracted layout-picture clean
 
 # The configuration takes the first integrator from its merged extraction, so every target that
 # simulates the modulator depends on the drawn and extracted block.
@@ -50,6 +50,15 @@ record: $(EXTRACTED)
 # It fits the model at tt (about 2 minutes) and reads the record that make record leaves, if there is one.
 spectrum: $(EXTRACTED)
 	$(if $(RECORD),RECORD=$(RECORD)) signoff sim $(CONFIG) spectrum --corner tt --samples 0
+
+# Fit the first integrator's gain and leak in each chop state in the whole macro, outside CI
+# It forces 150 seeded decisions after the wake-up and runs at reltol 1e-4, e.g. make chop-states CORNER=ss.
+chop-states: $(EXTRACTED) benches/chop_states_decisions.spice
+	signoff sim $(CONFIG) chop_states --corner $(CORNER) --samples 0
+
+# Write the chop-states bench's forced decisions from its seed
+benches/chop_states_decisions.spice: benches/chop_states.py model/fit.py
+	$(PYTHON) benches/chop_states.py decisions
 
 # Fit the model at one corner and print its dynamic range and peak SNDR
 model: $(EXTRACTED)

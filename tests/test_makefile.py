@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("Makefile", "layout/dsm_int1.tcl", "cells/dsm_int1.spice", "layout/merge_fingers.py")
-SIMULATING = ("main", "bench", "trim", "model", "record", "spectrum", "signoff")
+SOURCES = ("Makefile", "layout/dsm_int1.tcl", "cells/dsm_int1.spice", "layout/merge_fingers.py", "benches/chop_states.py",
+           "model/fit.py", "benches/chop_states_decisions.spice")
+SIMULATING = ("main", "bench", "trim", "model", "record", "spectrum", "chop-states", "signoff")
 
 
 def clean_tree(folder):

@@ -34,7 +34,7 @@ BAND_FS = 0.5
 BAND_MARGIN_V = 0.1
 # The design review's eight terms; the project's model fit adds two more, printed as ten_term_*.
 REVIEW_TERMS = ("decision", "offset", "drift", "chop", "chop_decision", "x1", "chop_x1", "previous_decision")
-READING = re.compile(r"^reading\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+READING = re.compile(r"^reading" + r"\s+(\S+)" * 6 + r"\s*$")
 
 
 class BenchError(RuntimeError):
@@ -104,7 +104,8 @@ def check_blocks(deck=DECK, top=TOP):
 # Read and fit the run
 
 def read_run(log_text):
-    """Return x1, chop, decp and decn readings and the supply, full scale and input of a run."""
+    """Return x1, chop, decp, decn and mid-phase chop readings and the supply, full scale and input
+    of a run."""
     rows = []
     for line in log_text.splitlines():
         if not line.startswith("reading"):
@@ -126,7 +127,7 @@ def read_run(log_text):
         figures = fit.parse_figures(log_text, ["supply_v", "full_scale_v", "input_v"], "run.log")
     except fit.FitError as error:
         raise BenchError(str(error)) from None
-    return table[:, 1], table[:, 2], table[:, 3], table[:, 4], figures
+    return table[:, 1], table[:, 2], table[:, 3], table[:, 4], table[:, 5], figures
 
 
 def logic(levels, supply, name):
@@ -141,7 +142,7 @@ def logic(levels, supply, name):
 
 def measure(log_text):
     """Return the printed figures of a run as (name, value, format) rows."""
-    x1, chop_levels, decp_levels, decn_levels, setup = read_run(log_text)
+    x1, chop_levels, decp_levels, decn_levels, middle_levels, setup = read_run(log_text)
     supply, full_scale = setup["supply_v"], setup["full_scale_v"]
     if not full_scale > 0.0:
         raise BenchError(f"full scale of {full_scale} V")
@@ -153,10 +154,17 @@ def measure(log_text):
         differ = int(np.sum(decisions != pattern))
         raise BenchError(f"{differ} of {STEPS} decisions differ from the seeded pattern: "
                          "rerun benches/chop_states.py decisions")
+    # Refuse a step whose chop state changed inside its integrating phase, and count held cycles
+    # A cycle in which chop held leaves each step with a known state, so the fit takes it, and
+    # chop_held_cycles reports it.
     chops = logic(chop_levels, supply, "chop")
-    toggles = int(np.sum(np.diff(chops) != 0))
-    if toggles != STEPS:
-        raise BenchError(f"chop changed in {toggles} of {STEPS} cycles, not in every one")
+    middles = logic(middle_levels, supply, "chop in phase 2")
+    moved = np.flatnonzero(middles[1:] != chops[1:]) + 1
+    if moved.size:
+        raise BenchError(f"chop changed inside the phase 2 that ends at reading {moved[0]}")
+    held = np.flatnonzero(np.diff(chops) == 0) + 1
+    for reading in held:
+        print(f"progress: chop_states chop held through the cycle ending at reading {reading}", flush=True)
     peak = float(np.max(np.abs(x1)))
     if peak > BAND_FS * full_scale + BAND_MARGIN_V:
         raise BenchError(f"x1 reached {peak:.3f} V, outside +-{BAND_FS * full_scale + BAND_MARGIN_V:.2f} V")
@@ -192,6 +200,7 @@ def measure(log_text):
         ("condition", review["condition"], ".4g"),
         ("steps_fitted", review["steps"], "d"),
         ("x1_peak_v", peak, ".4g"),
+        ("chop_held_cycles", held.size, "d"),
         ("ten_term_gain_chop_high", ten["gain_chop_high"], ".6g"),
         ("ten_term_gain_chop_low", ten["gain_chop_low"], ".6g"),
         ("ten_term_gain_difference_pct", ten["gain_difference"] * 100, ".4g"),

@@ -80,27 +80,39 @@ cbs bs 0 50f
 .csparam chop_states_first = {first_cycle}
 .csparam chop_states_steps = {steps}
 
-.save v(vdd) v(x1p) v(x1n) v(chop) v(decp) v(decn) v(vrefp) v(vrefn) v(inp) v(inn)
+.save v(vdd) v(x1p) v(x1n) v(chop) v(decp) v(decn) v(vrefp) v(vrefn) v(inp) v(inn) v(clk) v(phi1) v(phi2)
++ v(int1_reset) v(xclkgen.chop_clock)
 .tran {clk_period/8} {(first_cycle + steps + 1)*clk_period}
 
 .control
 echo "progress: chop_states running the transient"
 run
 echo "progress: chop_states reading x1, chop and the decisions"
+
+* Keep the clock and chopper waveforms for a look at any cycle the post script refuses
+write chop_states.raw v(x1p) v(x1n) v(chop) v(decp) v(decn) v(clk) v(phi1) v(phi2) v(int1_reset) v(xclkgen.chop_clock)
 let x1 = v(x1p) - v(x1n)
 let period = chop_states_period
 let first = chop_states_first
 let steps = chop_states_steps
 
-* Read x1 and chop 0.2 ns before each clk rise, and the decision in the middle of phase 2
-* Reading k ends the phase 2 before decision k; decisions are read for k < steps only.
-* Each line is 'reading k x1 chop decp decn' and not a figure: the post script checks and fits them.
+* Read x1 and chop 0.2 ns before each clk rise, and the decision and chop in the middle of phase 2
+* Reading k ends the phase 2 before decision k; decisions are read for k < steps only, and chop in
+* the middle of the phase 2 that ends at reading k for k > 0.
+* Each line is 'reading k x1 chop decp decn chop_middle' and not a figure: the post script checks and
+* fits them.
 let cycle = 0
 while cycle le steps
   let read_time = (first + cycle - 0.5)*period - 0.2e-9
   let decision_time = (first + cycle + 0.25)*period
   meas tran level find x1 at=$&read_time
   meas tran chop_level find v(chop) at=$&read_time
+  if cycle > 0
+    let middle_time = (first + cycle - 0.75)*period
+    meas tran chop_middle find v(chop) at=$&middle_time
+  else
+    let chop_middle = chop_level
+  end
   if cycle < steps
     meas tran decp_level find v(decp) at=$&decision_time
     meas tran decn_level find v(decn) at=$&decision_time
@@ -108,7 +120,7 @@ while cycle le steps
     let decp_level = 0
     let decn_level = 0
   end
-  echo "reading $&cycle $&level $&chop_level $&decp_level $&decn_level"
+  echo "reading $&cycle $&level $&chop_level $&decp_level $&decn_level $&chop_middle"
   let cycle = cycle + 1
 end
 

@@ -16,11 +16,15 @@ GAIN, HALF_DIFFERENCE = 0.2494, 0.00035
 LEAK, HALF_LEAK_DIFFERENCE = 1.0e-3, -4.0e-4
 
 
-def synthetic_log(readings=None, drop=None):
-    """Return a run log of the deck from the step law, with chop high at the first step's end."""
+def synthetic_log(readings=None, drop=None, held=None):
+    """Return a run log of the deck from the step law, with chop high at the first step's end.
+
+    With held, chop holds through the cycle that ends at that reading and toggles on from there.
+    """
     decisions = fit.decision_pattern(chop_states.STEPS, chop_states.SEED, chop_states.INPUT_FS,
                                      band_fs=chop_states.BAND_FS)
-    chops = np.array([(k + 1) % 2 for k in range(chop_states.STEPS + 1)], dtype=float)
+    chops = np.array([(k + 1 + (held is not None and k >= held)) % 2 for k in range(chop_states.STEPS + 1)],
+                     dtype=float)
     levels = [0.0]
     for k, v in enumerate(decisions):
         s = 2 * chops[k + 1] - 1
@@ -32,7 +36,7 @@ def synthetic_log(readings=None, drop=None):
             continue
         decp = 1.8 if k < chop_states.STEPS and decisions[k] > 0 else 0.0
         decn = 1.8 if k < chop_states.STEPS and decisions[k] < 0 else 0.0
-        lines.append(f"reading {k} {levels[k]:.9e} {1.8 * chops[k]:.4e} {decp:.4e} {decn:.4e}")
+        lines.append(f"reading {k} {levels[k]:.9e} {1.8 * chops[k]:.4e} {decp:.4e} {decn:.4e} {1.8 * chops[k]:.4e}")
     lines += ["supply_v = 1.8", "full_scale_v = 1.0", "input_v = 0"]
     return "\n".join(lines if readings is None else readings(lines)) + "\n"
 
@@ -103,3 +107,22 @@ def test_other_decisions_fail():
         return out
     with pytest.raises(chop_states.BenchError, match="differ from the seeded pattern"):
         chop_states.measure(synthetic_log(swap))
+
+
+def test_held_chop_is_counted_and_fitted():
+    found = figures_of(chop_states.measure(synthetic_log(held=53)))
+    assert found["chop_held_cycles"] == 1
+    assert found["gain_chop_high"] == pytest.approx(GAIN + HALF_DIFFERENCE, abs=1e-8)
+
+
+def test_chop_change_inside_phase_2_fails():
+    def move(lines):
+        out = []
+        for line in lines:
+            if line.startswith("reading 20 "):
+                head, middle = line.rsplit(" ", 1)
+                line = f"{head} {1.8 - float(middle):.4e}"
+            out.append(line)
+        return out
+    with pytest.raises(chop_states.BenchError, match="inside the phase 2 that ends at reading 20"):
+        chop_states.measure(synthetic_log(move))

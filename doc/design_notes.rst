@@ -537,3 +537,34 @@ the chopped first integrator, read 70.6 dB against 97.5 dB for the ideal loop, w
 -82.6 dBFS a bin and no phase without a transfer; the unchopped schematic had read 91.0 dB on the same
 settings. That drawing's output swap moved x1 by 1.68 mV at ff, the likeliest source of the floor.
 The record was not repeated on the mirror-image drawing.
+
+First integrator in each chop state in the whole macro
+------------------------------------------------------
+
+``make chop-states`` (``benches/chop_states.sp``) runs every block of the macro with the quantizer's
+decision replaced by 150 seeded decisions forced on decp and decn from 67 cycles after the release,
+at reltol 1e-4, and fits each x1 step on the design review's eight terms. Gains are per FS of the
+measured full scale (0.9989 V at tt), so the review's gains in V/V read about 0.1% lower.
+
+=====================  ==============  ==============  ==============  ==============
+Figure                 Old drawing tt  Redrawn tt      Redrawn ss      Redrawn ff
+=====================  ==============  ==============  ==============  ==============
+Gain, chop high        0.24967         0.25051         0.25051         0.25052
+Gain, chop low         0.24897         0.25061         0.25061         0.25066
+Difference             0.282% ± 0.009  −0.039% ± 0.008 −0.038% ± 0.096 −0.056% ± 0.049
+Chop × decision        −351 ± 12 µV    +49 ± 10 µV     +47 ± 120 µV    +70 ± 61 µV
+Chop × x1              +320 ± 39 µV/V  −207 ± 33 µV/V  −1928 ± 419     −490 ± 195
+Chop alone             +9 ± 10 µV      −35 ± 9 µV      −94 ± 100 µV    +21 ± 53 µV
+Previous decision      −59 ± 11 µV     −13 ± 10 µV     +8996 ± 116 µV  −111 ± 60 µV
+RMS residual           113 µV          106 µV          1172 µV         623 µV
+Cycles with chop held  0               1               1               10
+=====================  ==============  ==============  ==============  ==============
+
+- The old drawing agrees with the review (−354 ± 13 µV, +398 µV/V, −3 µV) within two standard errors.
+- The redrawn block turns the gain difference over to −0.039%, about five standard errors from zero,
+  and raises both gains by about 0.35%.
+- In every run of the redrawn block chop toggled twice in some phase 1: once 10 ns to 22 ns after the
+  clk rise, while chop_clock is still low, and again on the chop_clock rise. The fit takes the state
+  read at each step's end. The old drawing's run showed none. The cause is not yet found.
+- At ss the residual of 1.2 mV a step and the previous decision's 9 mV say the eight terms do not
+  describe the steps there; those figures are not a measurement of the chop states.

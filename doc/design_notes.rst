@@ -544,21 +544,23 @@ First integrator in each chop state in the whole macro
 ``make chop-states`` (``benches/chop_states.sp``) runs every block of the macro with the quantizer's
 decision replaced by 150 seeded decisions forced on decp and decn from 67 cycles after the release,
 at reltol 1e-4, and fits each x1 step on the design review's eight terms. Gains are per FS of the
-measured full scale (0.9989 V at tt), so the review's gains in V/V read about 0.1% lower.
+measured full scale (0.9989 V at tt), so the review's gains in V/V read about 0.1% lower. The
+redrawn block ran on commit 94925a4, the old drawing with the layout of 3e79aa2 in a scratch copy of
+the same bench.
 
-=====================  ==============  ==============  ==============  ==============
-Figure                 Old drawing tt  Redrawn tt      Redrawn ss      Redrawn ff
-=====================  ==============  ==============  ==============  ==============
-Gain, chop high        0.24967         0.25051         0.25051         0.25052
-Gain, chop low         0.24897         0.25061         0.25061         0.25066
-Difference             0.282% ± 0.009  −0.039% ± 0.008 −0.038% ± 0.096 −0.056% ± 0.049
-Chop × decision        −351 ± 12 µV    +49 ± 10 µV     +47 ± 120 µV    +70 ± 61 µV
-Chop × x1              +320 ± 39 µV/V  −207 ± 33 µV/V  −1928 ± 419     −490 ± 195
-Chop alone             +9 ± 10 µV      −35 ± 9 µV      −94 ± 100 µV    +21 ± 53 µV
-Previous decision      −59 ± 11 µV     −13 ± 10 µV     +8996 ± 116 µV  −111 ± 60 µV
-RMS residual           113 µV          106 µV          1172 µV         623 µV
-Cycles with chop held  0               1               1               10
-=====================  ==============  ==============  ==============  ==============
+=====================  ==================  ==================  ==================  ==================
+Figure                 Old drawing tt      Redrawn tt          Redrawn ss          Redrawn ff
+=====================  ==================  ==================  ==================  ==================
+Gain, chop high        0.24967             0.25051             0.25051             0.25052
+Gain, chop low         0.24897             0.25061             0.25061             0.25066
+Difference             0.282% ± 0.009      −0.039% ± 0.008     −0.038% ± 0.096     −0.056% ± 0.049
+Chop × decision        −351 ± 12 µV        +49 ± 10 µV         +47 ± 120 µV        +70 ± 61 µV
+Chop × x1              +320 ± 39 µV/V      −207 ± 33 µV/V      −1928 ± 419 µV/V    −490 ± 195 µV/V
+Chop alone             +9 ± 10 µV          −35 ± 9 µV          −94 ± 100 µV        +21 ± 53 µV
+Previous decision      −59 ± 11 µV         −13 ± 10 µV         +8996 ± 116 µV      −111 ± 60 µV
+RMS residual           113 µV              106 µV              1172 µV             623 µV
+Cycles with chop held  0                   1                   1                   10
+=====================  ==================  ==================  ==================  ==================
 
 - The old drawing agrees with the review (−354 ± 13 µV, +398 µV/V, −3 µV) within two standard errors.
 - The redrawn block turns the gain difference over to −0.039%, about five standard errors from zero,

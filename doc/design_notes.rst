@@ -563,7 +563,8 @@ First integrator in each chop state in the whole macro
 decision replaced by 150 seeded decisions forced on decp and decn from 67 cycles after the release,
 at reltol 1e-4, and fits each x1 step on the design review's eight terms. Gains are per FS of the
 measured full scale (0.9989 V at tt), so the review's gains in V/V read about 0.1% lower. The
-redrawn block ran on commit 94925a4, the old drawing with the layout of 3e79aa2 in a scratch copy of
+redrawn block ran on commit 94925a4, the first redrawing (Ci1 units out of the level-shift rows,
+before the pgate trunks moved), the old drawing with the layout of 3e79aa2 in a scratch copy of
 the same bench.
 
 =====================  ==================  ==================  ==================  ==================
@@ -588,3 +589,41 @@ Cycles with chop held  0                   1                   1                
   read at each step's end. The old drawing's run showed none. The cause is not yet found.
 - At ss the residual of 1.2 mV a step and the previous decision's 9 mV say the eight terms do not
   describe the steps there; those figures are not a measurement of the chop states.
+
+Chop-state gains of the drawn first integrator
+----------------------------------------------
+
+The drawn first integrator's gains differed by 0.294% between the chop states at tt (model bench,
+old drawing), which the alternating step decks had hidden (see above). Runs of the model bench at
+each corner on the merged extraction, one per drawing:
+
+- Cause: a coupling from an amplifier's gate nets to its own side's output or bottom plate is a
+  Miller capacitance while that amplifier serves its own side and a cross capacitance while it
+  serves the other, so it changes the gain of one chop state only. A scratch tally of the extracted
+  netlist, each amplifier net's coupling to its own side's nets less its coupling to the other
+  side's, gave pgate 3.4 fF, ngate 1.7 fF and amp_in 5.7 fF to the outputs, from the four Ci1 units
+  that stood among the level-shift units. Balancing each pair with ideal capacitors in a scratch
+  copy of the netlist (first integrator alone, ideal phases) took the difference from 0.29% to 0.01%.
+- First attempt: every Ci1 unit moved out of the level-shift rows into two new array rows, with a
+  row of dummies between (16 x 7 half-array). The difference read -0.036% at tt, -0.045% at ff and
+  -0.054% at ss (commit 3239067 merged with the model, ``dr_db`` 87.4, 84.6 and 96.8 dB).
+- What was left came from wiring: the pgate jumper beyond the rows drew both buses' pgate tracks out
+  past the same side's other trunks, and the bottom-plate trunk's landing coupled 0.16 fF a side to
+  pgate alone. Each 0.1 fF of gate-to-bottom-plate coupling moves the difference by about 0.02%,
+  eight times as much as the same coupling to the output, since the bottom plate steps four times as
+  far as x1.
+- Second attempt: the pgate trunks run on down through the NMOS row's gap under the trunks to the
+  lower bus, and the bottom-plate trunks stand beyond the common-mode trunks. The difference reads
+  0.005% ± 0.006% at tt, 0.002% ± 0.009% at ff and -0.020% ± 0.019% at ss, and ``dr_db`` 87.9, 91.3
+  and 97.4 dB (commit 35bfbd3). The settling rows hold (0.0184% and 0.0378% one code below at ss and
+  70 C on the first attempt).
+- The tt miss is not fit noise: 96 steps instead of 48 read the chopped previous-decision term at
+  +9.2 ± 4.6 µV a step and the gain difference at 0.0057% ± 0.0037%, and ``dr_db`` 86.4 dB; reltol
+  1e-6 instead of 1e-5 on the 48 steps changed no term by more than 0.5 µV (scratch runs, not kept).
+  The tt model with its chopped previous-decision term set to zero reads 95.7 dB, with its gain
+  difference set to zero 93.1 dB, and with every chop term zero 103.8 dB (scratch model runs on the
+  tt fit).
+- Tried and taken out: two empty tracks on each side of the output-swap gates' bus tracks halved
+  their 17 fF to 55 fF couplings to chop_b, cross and selp_b. The only bench that read a change was
+  the first integrator alone on ideal phases, whose chop-times-x1 term disagrees with the model's
+  step deck even on the schematic, so the tracks were not kept.

@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan of the modulator was read by reviewers who had no part in it, with only the
-specification and the plan in hand. Each finding below is a concrete case that breaks the plan, with
-its severity, the fix that the design carries and the test or run that covers it. Findings R1 to R10
-come from the first reading, R11 to R16 from a second reading and from a simulation of the first bias
-generator, and R17 to R23 from a reading of the first whole circuit's netlists and waveforms and of a
-long tone record. R24 to R30 and R36 come from a reading of the working noise shaper, the drawn first
+The plan of the modulator was read by reviewers who had no part in it, with only the specification
+and the plan in hand. Each finding below is a concrete case that breaks the plan, with its severity,
+the fix that the design carries and the test or run that covers it. Findings R1 to R10 come from the
+first reading, R11 to R16 from a second reading and from a simulation of the first bias generator,
+and R17 to R23 from a reading of the first whole circuit's netlists and waveforms and of a long tone
+record. R24 to R30 and R36 come from a reading of the working noise shaper, the drawn first
 integrator and the model with three held-out runs, R31 to R35 from a reading of the plan that fixed
-them, and R37 to R40 from a reading of the chopper and supply phase against the netlists. No limit of
-the specification was eased by any fix.
+them, R37 to R40 from a reading of the chopper and supply phase against the netlists, and R41 from a
+fit of the drawn block in each chop state. No limit of the specification was eased by any fix.
 
 A row marked pending in the last column is on ``signoff/pending`` with its reason; you can see its
 latest figure in the sign-off report.
@@ -291,3 +291,8 @@ latest figure in the sign-off report.
      - moderate
      - The selects open after phi2a, and phase 1 waits for them.
      - ``dc`` and ``agree`` rows; ``decide`` bench
+   * - R41
+     - Gate wiring coupled to its own side's output and bottom plate; chop-state gains differed 0.3%.
+     - serious
+     - Ci1 units leave the level-shift rows; pgate trunks reach the lower bus directly.
+     - ``dynamic_range`` row (pending); ``make chop-states``

@@ -38,14 +38,15 @@ Floorplan
 
    * - Part
      - Contents
-   * - Capacitor array, 162 x 182 µm
-     - Rows 1 to 9 of each half hold Cs1 (12 units a side), 44 units of Ci1 and the common-mode
-       capacitors (2 each, own and cross), point-symmetric about their centre; rows 10 to 14 hold
-       Clsp (19), Clsn (10) and the other 4 units of Ci1, point-symmetric about theirs. The
-       common-mode units stand among Ci1's units, away from the level-shift units. The n half
-       mirrors the p half, units flipped, so that each half carries only its own side's nets:
-       virtual_p, bottom_p, outp and the p amplifier's amp_in_p, ngate_p and pgate_p on the left.
-       A ring of dummies, tied to vss on metal4, surrounds the array.
+   * - Capacitor array, 162 x 197 µm
+     - Rows 1 to 11 of each half hold Cs1 (12 units a side), Ci1 (48) and the common-mode
+       capacitors (2 each, own and cross), point-symmetric about their centre, with dummies in the
+       first and last of them; rows 12 to 16 hold Clsp (19), Clsn (10) and 6 dummies,
+       point-symmetric about theirs. No Ci1 unit stands among the level-shift units, and the
+       common-mode units stand among Ci1's units. The n half mirrors the p half, units flipped, so
+       that each half carries only its own side's nets: virtual_p, bottom_p, outp and the p
+       amplifier's amp_in_p, ngate_p and pgate_p on the left. A ring of dummies, tied to vss on
+       metal4, surrounds the 18 x 16 array.
    * - Channels
      - Rows face each other in pairs and share one channel of metal2 tracks. A p-side net and its
        n-side twin share one track, the p net in the left half and the n net in the right. Bottom
@@ -53,7 +54,9 @@ Floorplan
        from every other bottom plate.
    * - Trunks
      - One metal3 trunk a net at each side of the array, 2.5 µm apart: p-side nets left, n-side
-       nets right, nine a side.
+       nets right, nine a side. From the array outwards: the gate nets, amp_in and vss, then the
+       common-mode nets, the bottom plate, the virtual ground and the output. The pgate trunks run
+       on down through the NMOS row's gap under the trunks to the lower bus.
    * - Upper bus
      - One metal2 track a net under the array, where the trunks end and the NMOS row's stubs
        arrive; a p-side net and its n-side twin share a track. The gate nets run at the top, then
@@ -67,7 +70,8 @@ Floorplan
    * - Lower bus and PMOS row
      - The PMOS row's own bus and devices, in the same order. Metal3 jumpers beyond the rows join
        the two buses: a shared track's p net on the left and its n net on the right, outp on the
-       left and outn on the right, every other net on both sides. amp_out jumps in the gap beside
+       left and outn on the right, every other net on both sides, but pgate, which joins them
+       through its trunk. amp_out jumps in the gap beside
        the middle of the NMOS row.
 
 Both amplifiers are exact mirror images of each other, down to every wire, so each clock edge
@@ -185,6 +189,12 @@ keeps each of them small or equal on both amplifiers:
        chop toggles, a leak that only the toggling run has
      - amp_out jumps beside the middle of the NMOS row and its tracks end short of the gate
        devices, so no gate stub crosses them
+   * - A gate net to its own side's output or bottom plate
+     - It is a Miller capacitance while the amplifier serves its own side and a cross capacitance
+       while it serves the other, so the two chop states' gains differ and the quantization noise
+       folds into the band: 0.1 fF to the bottom plate costs about 0.02%
+     - No Ci1 unit stands among the level-shift units; the pgate tracks end at their trunks, which
+       reach the lower bus through the NMOS row's gap, so no same-side trunk crosses them
    * - An input or bottom plate to phi1
      - phi1 opens at the sampling instant, so the input takes an edge just as Cs1 samples it
      - The inputs and bottom plates share pair tracks between static tracks, away from the clocks

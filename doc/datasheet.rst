@@ -436,9 +436,12 @@ minutes of one core and read an in-band SNDR of 70.6 dB against 97.5 dB for the 
 same record, a floor of -82.6 dBFS a bin, and no integrating phase without a transfer (smallest x1
 step 123 mV). That misses the target of 6 dB from the ideal loop by 21 dB. The unchopped schematic
 read 91.0 dB on the same record settings (commit e19b65e), so the chopped drawn block adds the
-floor; that drawing's output swap moved x1 by 1.68 mV at ff, and the record was not repeated on the
-present circuits. ``make spectrum`` on the circuits of commit af755e5 ran the fitted model with its
-noise off on the record's tone and read 99.8 dB. ngspice's devices are silent in transient, so a
+floor. Its cause is the drawn block's gain differing between the chop states, which folds the
+quantization noise into the band: the model fitted in each chop state on the mirror-image drawing
+(0.294% apart at tt, model bench on commit b74a449) reads 73.3 dB peak SNDR at -6 dBFS, near the
+record's 70.6 dB. The record was not repeated on the present circuits. ``make spectrum`` on the
+circuits of commit af755e5, with the model of one gain for both chop states and its noise off, read
+99.8 dB on the record's tone. ngspice's devices are silent in transient, so a
 transistor record shows shaping, distortion and switch errors, not noise.
 
 Third-order distortion

@@ -553,7 +553,8 @@ Tone record of the chopped first integrator
 ``make record`` (300 plus 4096 cycles, bin 3, reltol 1e-4, tt) on commit 5b3a648, the old drawing of
 the chopped first integrator, read 70.6 dB against 97.5 dB for the ideal loop, with a floor of
 -82.6 dBFS a bin and no phase without a transfer; the unchopped schematic had read 91.0 dB on the same
-settings. That drawing's output swap moved x1 by 1.68 mV at ff, the likeliest source of the floor.
+settings. That drawing's output swap moved x1 by 1.68 mV at ff, first taken for the source of the
+floor; the chop-state fit below shows that the gains of the two chop states differing is.
 The record was not repeated on the mirror-image drawing.
 
 First integrator in each chop state in the whole macro

@@ -111,14 +111,13 @@ of one core and read:
 | In-band floor | -82.6 dBFS a bin | |
 | Integrating phases without a transfer (smallest x1 step) | 0 of 4096 (123 mV) | |
 
-The target was within 6 dB of the ideal loop; the record misses it by 21 dB. The unchopped
-schematic read 91.0 dB on the same settings (commit e19b65e), so the chopped drawn block adds the
-floor. Its cause is the drawn block's gain differing between the chop states, which folds the
-quantization noise into the band: the model fitted in each chop state on the mirror-image drawing
-(0.294% apart at tt) reads 73.3 dB peak SNDR at -6 dBFS, near the record's 70.6 dB, where the
-model with one gain for both states had read 91.5 dB on the same circuits. The record ran on the
-earlier drawing and was not repeated on the present
-circuits.
+The target was within 6 dB of the ideal loop; the record misses it by 21 dB. The unchopped schematic
+read 91.0 dB on the same settings (commit e19b65e), so the chopped drawn block adds the floor. Its
+cause is the drawn block's gain differing between the chop states, which folds the quantization
+noise into the band: the model fitted in each chop state on the mirror-image drawing (0.294% apart
+at tt) reads 73.3 dB peak SNDR at -6 dBFS, near the record's 70.6 dB, where the model with one gain
+for both states had read 91.5 dB on the same circuits. The record ran on the earlier drawing and was
+not repeated on the present circuits.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating sequence, the trim procedure and
 the crossings. The design review table is `doc/design_review.rst` and the design failures met on the

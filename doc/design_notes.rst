@@ -590,6 +590,12 @@ Cycles with chop held  0                   1                   1                
   read at each step's end. The old drawing's run showed none. The cause is not yet found.
 - At ss the residual of 1.2 mV a step and the previous decision's 9 mV say the eight terms do not
   describe the steps there; those figures are not a measurement of the chop states.
+- On the second redrawing (pgate trunks through the row gap, commit 544f72c, tt) the gains read
+  0.25180 and 0.25180, a difference of -0.0012% ± 0.0065%, with chop × decision +1.5 ± 8.2 µV, chop
+  alone +5.5 ± 6.7 µV, no cycle with chop held and a residual of 79 µV. chop × x1 stays at
+  +199 ± 27 µV/V (+147 µV/V on the model's ten terms), leaks of 436 and 834 ppm in the two states,
+  where the model's step deck, with the first integrator's own loads and no quantizer, reads
+  +3 ± 33 µV/V; the model does not carry this part yet.
 
 Chop-state gains of the drawn first integrator
 ----------------------------------------------

@@ -147,7 +147,7 @@ Electrical characteristics
 --------------------------
 
 The tables below are written by ``make tables`` (``doc/electrical.py``) from the sign-off runs of
-``.ci/run`` on a clean clone of commit af755e5, so every figure in them comes from that one run. The
+``.ci/run`` on a clean clone of commit 544f72c, so every figure in them comes from that one run. The
 first table is ``signoff run signoff/dsm.toml``: the whole modulator with the drawn first
 integrator's merged extraction and the other blocks' schematics ("extracted first integrator"), and
 the model fitted on those netlists at each corner ("model"). The second is ``signoff run
@@ -155,8 +155,9 @@ signoff/dsm_int1.toml``: the drawn first integrator alone, extracted by Magic. A
 the pending list (``signoff/pending``) with its reason; the next table gives its cause. In-band noise
 is an estimate from ``.noise``: ngspice has no periodic noise analysis, and its devices are silent in
 transient and do not remember being switched off. The run printed the stretch rows as notes:
-sndr_peak 89.7 dB (ff) to 91.5 dB and dynamic_range_95 95.4 dB (ff) to 97.8 dB (model, both met),
-iq_untrimmed -0.4% to +6.9% and iq_drift -9.5% to +8.3% (extracted first integrator, reported).
+sndr_peak 89.5 dB (ff) to 91.4 dB (model, met), dynamic_range_95 87.9 dB (tt) to 97.4 dB (model,
+missed), iq_untrimmed +0.8% to +6.6% and iq_drift -9.4% to +8.7% (extracted first integrator,
+reported).
 
 .. include:: electrical_dsm.rst
 
@@ -173,20 +174,13 @@ do. The figures are from the run named above.
 
    * - Row
      - Cause and next step
-   * - wakeup
-     - bias_ready comes within 1.5 µs and the reset releases on the next clk edge, but the chopped first
-       integrator's output common mode sits 56 mV to 66 mV above vcm at ss and ff at a zero input and
-       moves 6 mV to 9 mV with the bit pattern, so it leaves the 5 mV window around its final value
-       late. A common mode that does not depend on the bit pattern is the next step.
-   * - output_common_mode
-     - The first integrator's output common mode at ff; the chopper's output switches add
-       common-mode charge that the 200 fF feedback corrects by 1/12 a cycle.
-   * - output_swap
-     - After the mirror-image drawing the two sides still differ in offset by about 0.05 mV in the
-       chopped steps; a drawing that met the row lost settling one trim code below.
-   * - chopper_offset
-     - The output-swap and common-mode output switches put one side's charge on a floating output,
-       6 µV to 23 µV (1 sigma) each, which the chopper does not move.
+   * - dynamic_range
+     - The model carries the first integrator's gain, leak, offset and previous-decision term in each
+       chop state. The redrawn block's gains differ by 0.005% at tt, but its chopped previous-decision
+       term (+9 µV a step) and that difference still fold enough quantization noise into the band to
+       leave 87.9 dB at tt; with either set to zero the tt model reads 95.7 dB or 93.1 dB. The whole
+       macro also shows a chop-times-x1 term (+199 µV/V at tt, ``make chop-states``) that the model's
+       step deck does not see. Both are the next steps.
    * - int1_pole
      - At ss the model fit's leak, offset and drift terms trade against each other while the first
        integrator's common mode still wakes; the step decks need a drift term that follows it.
@@ -252,22 +246,20 @@ power-down and leak towards the rails.
 
 Release pd while clk runs. The bias generator boosts vbn and vbp until both reach their levels and
 then hands over to the replica; a 15 kΩ start-up divider recharges vcm and vx for about 2 µs after
-the release. Both integrators stay in reset, phase 1 held, until the bias is ready, and then start on
-a clk edge. The wake-up row ends when the first integrator's output common mode stays within 5 mV and
-the bias currents within 5% of their final values. It reads 2.8 µs at tt, 10.6 µs at ss and 11.2 µs
-at ff against the specification's 10 µs (clean-clone ``.ci/run`` of af755e5, extracted first
-integrator): the replica is within 5% after 1.4 µs, but the first integrator's output common mode
-sits 56 mV to 66 mV above vcm at ss and ff and moves 6 mV to 9 mV with the bit pattern, so it leaves
-the 5 mV window late. The row is on the pending list. Allow 25 µs after release before you count
-bits for a measurement at the full dynamic range. The mean error of a DC input over 160 cycles after
-64 cycles is already within 0.0125 FS.
+the release. Both integrators stay in reset, phase 1 held, until the bias is ready, and then start
+on a clk edge. The wake-up row ends when the first integrator's output common mode stays within 5 mV
+and the bias currents within 5% of their final values. It reads 2.4 µs at tt, 7.5 µs at ss and 5.5
+µs at ff against the specification's 10 µs (clean-clone ``.ci/run`` of 544f72c, extracted first
+integrator); the replica was within 5% after 1.4 µs in the run of af755e5, and the first integrator's common mode
+sets the rest. Allow 25 µs after release before you count bits for a measurement at the full dynamic
+range. The mean error of a DC input over 160 cycles after 64 cycles is already within 0.0125 FS.
 
 Model
 -----
 
 ``model/dsm_model.sv`` is a real-number model of the loop, fitted at each corner from block
-simulations of the schematic: the first integrator's pole, settling error and input offset from two
-runs of nine DAC steps, the comparator offset from its bench, and the sampled kT/C and the
+simulations: the first integrator's gain, pole, input offset and previous-decision term in each
+chop state from one run of 48 pseudo-random DAC steps, its settling error, the comparator offset from its bench, and the sampled kT/C and the
 amplifier's in-band noise from ``.noise`` (an estimate). The second integrator and the sum are ideal
 and the model is linear. ``make model CORNER=tt`` fits it and prints its figures.
 
@@ -279,40 +271,44 @@ and the model is linear. ``make model CORNER=tt`` fits it and prints its figures
      - ss
      - ff
    * - dr_db, dynamic range
-     - 96.0 dB
-     - 97.8 dB
-     - 95.4 dB
-   * - sndr_db, -6 dBFS
+     - 87.9 dB
+     - 97.4 dB
      - 91.3 dB
-     - 91.5 dB
-     - 89.7 dB
+   * - sndr_db, -6 dBFS
+     - 89.6 dB
+     - 91.4 dB
+     - 89.5 dB
    * - noiseless_dr_db (noise off)
-     - 102.5 dB
-     - 108.4 dB
-     - 103.5 dB
+     - 88.3 dB
+     - 105.9 dB
+     - 93.0 dB
+   * - int1_chop_gain_difference_pct, gain difference between the chop states
+     - 0.005% ± 0.006%
+     - -0.020% ± 0.019%
+     - 0.002% ± 0.009%
    * - mean_delta, model against transistors
      - 0.0125 FS
-     - 0.0125 FS
+     - 0.025 FS
      - 0 FS
    * - int1_pole
-     - 1.00003
-     - 1.00383
-     - 1.00058
+     - 0.99990
+     - 0.99693
+     - 1.00072
    * - int1_settling_error_pct
-     - 0.0023%
-     - 0.0077%
-     - 0.0015%
+     - 0.0025%
+     - 0.0059%
+     - 0.0022%
    * - Amplifier noise in the band, chopped (unchopped), estimate from ``.noise``
-     - 7.9 µV (23.9 µV)
-     - 7.2 µV (22.5 µV)
-     - 9.0 µV (25.9 µV)
+     - 7.9 µV (24.0 µV)
+     - 7.2 µV (22.6 µV)
+     - 9.1 µV (26.1 µV)
    * - sampled_in_band_uv, kT/C of Cs1 and level shift (estimate from ``.noise``)
      - 6.2 µV
      - 5.4 µV
      - 7.1 µV
 
 The figures come from the ``model`` and ``agree`` benches of the sign-off run named under Electrical
-characteristics (commit af755e5). The pictures below are older: they show the model of commit
+characteristics (commit 544f72c). The pictures below are older: they show the model of commit
 4d525f4, fitted on the unchopped schematic, and their figures are those of that model.
 
 .. figure:: model_spectrum.png

@@ -112,7 +112,8 @@ Results
 
 Figures from the extracted layout (Magic, capacitance only) of the committed script, ``signoff run
 signoff/dsm_int1.toml -j 2`` (SIGNOFF PASS in a working tree, with the committed trim table) and
-``python3 layout/ratio.py`` on its netlist:
+``python3 layout/ratio.py`` on its netlist; the settling figures come from the clean-clone
+``.ci/run`` of commit 544f72c:
 
 .. list-table::
    :header-rows: 1
@@ -127,33 +128,35 @@ signoff/dsm_int1.toml -j 2`` (SIGNOFF PASS in a working tree, with the committed
      - circuits match uniquely; 31 ports
      -
    * - Area
-     - 98 679 µm² (371 x 266 µm)
+     - 101 580 µm²
      - bounding box
    * - Wiring capacitance
-     - 5 262 fF
+     - 5 168 fF
      - all nets
    * - a1 = Cs1/Ci1, p side and n side
-     - 0.24957 (-0.17%) on both sides
+     - 0.25187 and 0.25189 (+0.75%)
      - nominal MIM, wiring between the same nets included
    * - a1 p side / a1 n side
-     - 0.99999
-     - nominal MIM; 1.00000 at the high capacitance corner
+     - 0.99995
+     - nominal MIM and the high capacitance corner
    * - Coupling from each gate net to the common-mode nets and amp_out
      - under 0.3 fF
      - each amplifier, both alike
-   * - Coupling from each gate net to the outputs
-     - ngate 1.2 fF, pgate 2.3 fF, amp_in 3.1 fF
-     - each amplifier, both alike
+   * - Coupling from each gate net to its own side's output, bottom plate and input, less that to
+       the other side's
+     - ngate 0.00 fF, pgate 0.06 fF (output) and 0.00 fF, amp_in 0.00 fF
+     - each amplifier, both alike; scratch tally of the merged extraction
    * - Settling error
-     - 0.0027% and 0.0221%
+     - 0.0029% and 0.0189%
      - ss, 1.62 V, 0 °C and 70 °C, at the picked trim code
    * - Settling error one trim code below
-     - 0.0065% and 0.0450%
+     - 0.0060% and 0.0380%
      - ss, 1.62 V, 0 °C and 70 °C
 
 Each capacitor is its MIM units plus the wiring that Magic extracted between its two nets, which is
-in parallel with it: 79 fF beside Cs1 and 323 fF beside Ci1 on each side, so a1 lies 0.17% below
-1/4. The two sides are mirror images and differ by less than 0.001%.
+in parallel with it: 88 fF beside Cs1 and 312 fF beside Ci1 on each side, so a1 lies 0.75% above 1/4
+(0.17% below it before the Ci1 units left the level-shift rows). The two sides are mirror images and
+differ by 0.005%.
 
 The mirror-image drawing costs settling margin at 70 °C: the earlier drawing settled to 0.0103%
 and 0.0240% there (picked code and the code below). Its outputs carry about 40 fF more wiring,

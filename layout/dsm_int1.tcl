@@ -802,10 +802,8 @@ foreach track $bus_tracks(p) {
     }
     # Jump outp on the left and outn at the mirrored place on the right, to keep the outputs short
     if {$track eq "outp"} { continue }
-    # Leave 4.8 um beside a gate net's jumper, which runs beside the outputs' jumpers
-    set step [expr {[string match ?gate_? [lindex $track 0]] ? 4.8 : 0.8}]
-    set jumper_x(L) [expr {$jumper_x(L) - $step}]
-    set jumper_x(R) [expr {$jumper_x(R) + $step}]
+    set jumper_x(L) [expr {$jumper_x(L) - 0.8}]
+    set jumper_x(R) [expr {$jumper_x(R) + 0.8}]
 }
 
 # Run the channel tracks to the trunks

@@ -49,18 +49,7 @@ def decision_lines(decisions):
     Both are low until decision_start; from there decp is high for +1 and decn for -1, each change
     starting at decision_start plus its cycle's periods and taking edge, and the last one holds.
     """
-    lines = []
-    for name, sign in (("decp", 1.0), ("decn", -1.0)):
-        points, level = ["0 0"], "0"
-        for k, decision in enumerate(decisions):
-            wanted = "{vdd}" if decision == sign else "0"
-            if wanted != level:
-                start = f"decision_start + {k}*clk_period"
-                points.append(f"{{{start}}} {level} {{{start} + edge}} {wanted}")
-                level = wanted
-        body = "\n".join(f"+ {point}" for point in points)
-        lines.append(f"v{name}_force {name}_force 0 PWL(\n{body})")
-    return "\n".join(lines)
+    return fit.pattern_sources(decisions, "force", "clk_period")
 
 
 def write_decisions(path=DECISIONS):

@@ -26,12 +26,14 @@ RECORD_CYCLES = 1 << 17
 BAND_LOW_HZ = 2 * CLOCK_HZ / RECORD_CYCLES
 
 STEP_DECK = ROOT / "benches" / "model_int1.sp"
-# The step deck runs once, 48 pseudo-random decisions at 0.1 FS with x1 kept within +-0.5 FS, about
-# the simulated time of the two nine-step runs it replaced.
-STEP_CYCLES = 48
+# The step deck runs once, 150 pseudo-random decisions at u = 0 with x1 kept within +-0.5 FS: the
+# decisions of the whole-macro chop-states bench, and enough steps to fit the chop terms to a few uV.
+STEP_CYCLES = 150
 STEP_SEED = 21
-STEP_INPUT_FS = 0.1
+STEP_INPUT_FS = 0.0
 STEP_BAND_FS = 0.5
+# A level of x1 beyond the band by more than this stops the fit: the steps left the range they model.
+STEP_BAND_MARGIN_FS = 0.1
 NOISE_DECK = ROOT / "benches" / "model_noise.sp"
 COMPARATOR_DECK = ROOT / "benches" / "quant_offset.sp"
 CELLS = ("dsm_bias", "dsm_clkgen", "dsm_int1", "dsm_int2", "dsm_ffsum", "dsm_quant")
@@ -134,24 +136,24 @@ def decision_pattern(cycles, seed=STEP_SEED, input_fs=STEP_INPUT_FS, gain=0.25, 
     return np.array(decisions)
 
 
-def pattern_sources(decisions):
-    """Return the deck lines of vdecp_pattern and vdecn_pattern for a decision pattern.
+def pattern_sources(decisions, name="pattern", period="period"):
+    """Return the deck lines of vdecp_NAME and vdecn_NAME for a +-1 decision pattern.
 
-    Each decision rises at decision_start plus its cycle's periods and falls decision_width later,
-    as the drive's pulse trains do; the last one holds, as hold = 2 holds the last decp.
+    Both are low until decision_start; from there decp is high for +1 and decn for -1, as the
+    quantizer holds them, each change starting at decision_start plus its cycle's periods and taking
+    edge, and the last one holds. period names the deck's clock period parameter.
     """
     lines = []
-    for name, sign in (("decp", 1.0), ("decn", -1.0)):
-        points = ["0 0"]
+    for net, sign in (("decp", 1.0), ("decn", -1.0)):
+        points, level = ["0 0"], "0"
         for k, decision in enumerate(decisions):
-            if decision != sign:
-                continue
-            rise = f"decision_start + {k}*period"
-            points.append(f"{{{rise}}} 0 {{{rise} + edge}} {{vdd}}")
-            if k < len(decisions) - 1:
-                points.append(f"{{{rise} + edge + decision_width}} {{vdd}} {{{rise} + 2*edge + decision_width}} 0")
+            wanted = "{vdd}" if decision == sign else "0"
+            if wanted != level:
+                start = f"decision_start + {k}*{period}"
+                points.append(f"{{{start}}} {level} {{{start} + edge}} {wanted}")
+                level = wanted
         body = "\n".join(f"+ {point}" for point in points)
-        lines.append(f"v{name}_pattern {name}_pattern 0 PWL(\n{body})")
+        lines.append(f"v{net}_{name} {net}_{name} 0 PWL(\n{body})")
     return "\n".join(lines)
 
 
@@ -298,6 +300,9 @@ def fit_integrator(output, pattern=None):
     if pattern is not None and not np.array_equal(run["decisions"], np.asarray(pattern, dtype=float)):
         differ = int(np.sum(run["decisions"] != np.asarray(pattern, dtype=float)))
         raise FitError(f"model_int1: {differ} of {len(pattern)} decisions differ from the pattern given")
+    peak = float(np.max(np.abs(run["levels"])))
+    if peak > STEP_BAND_FS + STEP_BAND_MARGIN_FS:
+        raise FitError(f"model_int1: x1 reached {peak:.3f} FS, outside +-{STEP_BAND_FS + STEP_BAND_MARGIN_FS:.2f} FS")
     chopped = chopping(output)
     figures = fit_steps(run["levels"], run["decisions"], run["chops"], run["input_fs"], chopped)
     figures.update(settling_error=run["settling_error"], full_scale_v=run["full_scale_v"], chopping=chopped)

@@ -1,6 +1,8 @@
 # Real-number model, fit arithmetic and agreement counts
 import math
+import re
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,10 +13,11 @@ import coefficients as loop
 import fit
 import simulate
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 # The full scale and settling error of the tt step log
 FULL_SCALE_CASE = 0.998895
-SETTLING_CASE = abs(0.203657 - 0.203669) / abs(0.203669 - -0.0709667)
+SETTLING_CASE = abs(-0.00396967 - -0.0039745) / abs(-0.0039745 - 0.247508)
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
@@ -154,15 +157,37 @@ def test_decision_pattern_is_seeded_and_keeps_x1_in_the_band():
     assert np.any(first[2:] != first[:-2]) and np.any(first[4:] != first[:-4])
 
 
-def test_pattern_sources_give_one_pulse_a_decision_and_hold_the_last():
+def test_pattern_sources_hold_each_decision_and_the_last():
     decisions = np.array([1.0, -1.0, -1.0, 1.0, 1.0])
     text = fit.pattern_sources(decisions)
     decp, decn = text.split("vdecn_pattern")
     assert decp.startswith("vdecp_pattern decp_pattern 0 PWL(")
-    assert decp.count("+ edge} {vdd}") == 3 and decn.count("+ edge} {vdd}") == 2
-    # The last decision rises and has no fall
-    assert "4*period + edge + decision_width" not in text
-    assert "3*period + 2*edge + decision_width} 0" in text
+    # decp rises at decision 0, falls at 1 and rises again at 3, where it holds; decn is its complement
+    assert decp.count("+ edge} {vdd}") == 2 and decn.count("+ edge} {vdd}") == 1
+    assert "{decision_start + 0*period} 0 {decision_start + 0*period + edge} {vdd}" in decp
+    assert "{decision_start + 3*period} 0 {decision_start + 3*period + edge} {vdd})" in decp
+    assert "{decision_start + 3*period} {vdd} {decision_start + 3*period + edge} 0)" in decn
+    assert "4*period" not in text
+    assert fit.pattern_sources(decisions, "force", "clk_period").startswith("vdecp_force decp_force 0 PWL(")
+
+
+def test_step_deck_takes_the_chop_states_steps(tmp_path):
+    # The step deck and its drive hold the macro's instance lines, with the quantizer's decisions cut
+    sys.path.insert(0, str(ROOT / "benches"))
+    import chop_states
+    deck = tmp_path / "model_int1_with_drive.sp"
+    deck.write_text(fit.STEP_DECK.read_text() + (ROOT / "benches" / "integrator_drive.spice").read_text())
+    print("checking the step deck's blocks against dsm_top")
+    chop_states.check_blocks(deck)
+    assert np.array_equal(fit.decision_pattern(fit.STEP_CYCLES),
+                          fit.decision_pattern(chop_states.STEPS, chop_states.SEED, chop_states.INPUT_FS,
+                                               band_fs=chop_states.BAND_FS))
+    # Both run clk at half the period and read x1 0.2 ns before each clk rise
+    text = fit.STEP_DECK.read_text()
+    assert re.search(r"^\.param high = \{0\.5\*period\}$", text, re.M)
+    assert re.search(r"^\.param clk_low = \{clk_period/2\}$", chop_states.DECK.read_text(), re.M)
+    assert "let read_time = start_time + cycle*period - 0.2e-9" in text
+    assert "- 0.2e-9" in chop_states.DECK.read_text()
 
 
 def test_settling_error_against_held_value():
@@ -173,19 +198,25 @@ def test_settling_error_against_held_value():
 
 
 def test_step_log_is_read():
-    # The tt run of the step deck on the drawn first integrator of commit 3e79aa2
-    figures = fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(48))
+    # The tt run of the step deck on the drawn first integrator of commit 14053a5
+    figures = fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(150))
     assert figures["full_scale_v"] == pytest.approx(FULL_SCALE_CASE, rel=1e-6)
     assert figures["chopping"] is True
-    assert figures["gain"] == pytest.approx(0.249, abs=0.002)
-    assert 0.1e-2 < figures["gain_difference"] < 0.5e-2
-    assert figures["steps"] == 46
+    assert figures["gain"] == pytest.approx(0.2518, abs=0.002)
+    assert abs(figures["gain_difference"]) < 1e-3
+    assert figures["steps"] == 148
     assert figures["settling_error"] == pytest.approx(SETTLING_CASE, rel=1e-6)
 
 
 def test_step_log_with_other_decisions_fails():
     with pytest.raises(fit.FitError, match="differ from the pattern"):
-        fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(48, seed=5))
+        fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(150, seed=5))
+
+
+def test_step_log_beyond_the_band_fails():
+    text = (CASES / "model_step_log_random.txt").read_text().replace("level_30 = -0.499761", "level_30 = -0.7")
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.fit_integrator(text, fit.decision_pattern(150))
 
 
 @pytest.mark.parametrize("name, message", [("model_step_log_missing.txt", "decision_17"),

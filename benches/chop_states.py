@@ -32,7 +32,8 @@ INPUT_FS = 0.0
 BAND_FS = 0.5
 # A reading of x1 beyond the band by more than this stops the fit: the loop left its range.
 BAND_MARGIN_V = 0.1
-# The design review's eight terms; the project's model fit adds two more, printed as ten_term_*.
+# The design review's eight terms; the model's ten linear terms are printed as ten_term_*. The model's
+# square and cube of x1 are left out: at u = 0 the cube is chop x x1 and x1 in a fixed mix.
 REVIEW_TERMS = ("decision", "offset", "drift", "chop", "chop_decision", "x1", "chop_x1", "previous_decision")
 READING = re.compile(r"^reading" + r"\s+(\S+)" * 6 + r"\s*$")
 
@@ -163,7 +164,8 @@ def measure(log_text):
     try:
         review = fit.fit_steps(x1 / full_scale, decisions, chops, setup["input_v"] / full_scale,
                                fitted=REVIEW_TERMS)
-        ten = fit.fit_steps(x1 / full_scale, decisions, chops, setup["input_v"] / full_scale)
+        ten = fit.fit_steps(x1 / full_scale, decisions, chops, setup["input_v"] / full_scale,
+                            fitted=fit.LINEAR_TERMS)
     except fit.FitError as error:
         raise BenchError(f"fit: {error}") from None
     coefficient, error = review["coefficients_fs"], review["errors_fs"]

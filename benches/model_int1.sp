@@ -4,10 +4,12 @@
 * quantizer, which loads the sum and kicks back into it while its own decisions stay on its own nets.
 * The selects come through the real clock generator from a fixed-seed pseudo-random decision in every
 * cycle, which model/fit.py writes in place of the DECISIONS line below and chooses so that x1 stays
-* within about +-0.5 V; with u = 0 and 150 steps they are the chop-states bench's decisions. clk is high
-* for half the period and x1 is read 0.2 ns before each clk rise, as in the chop-states bench. The fit
-* takes each step's gain, leak, offset and decision memory in both chop states from the steps, and the
-* settling error of the last step against the amplifier's own final value, as the settle bench does.
+* within about +-0.5 V. clk is high for half the period and x1 is read 0.2 ns before each clk rise, as
+* in the chop-states bench. The fit takes each step's gain, leak, offset, decision memory and bend in
+* both chop states from the steps, and the settling error of the last step against the amplifier's own
+* final value, as the settle bench does.
+* Keep u away from 0: there every step is 0.25 FS, x1 takes one set of levels at even readings and
+* another at odd ones, in step with chop, and the cube of x1 cannot be told from chop x x1.
 * Run the counted cycles at reltol 1e-4, as the chop-states bench: at tt the step terms read the same at
 * 1e-5 to within a quarter of their standard errors, in twice the time. The bias wake-up before them
 * runs at the configuration's 1e-3 (see the control block).
@@ -21,7 +23,7 @@
 .param warm_cycles = 24
 .param cycles = 150
 .param hold = 2
-.param u = 0
+.param u = 0.1
 .param quiet_cycles = 24
 .param select_every = 0
 .include benches/integrator_drive.spice

@@ -5,6 +5,9 @@
 * that x1 stays within +-0.5 V, and after the run it fits each x1 step on the decision, offset, drift,
 * chop, chop x decision, x1, chop x x1 and the previous decision, and prints the gain and leak of each
 * chop state. make chop-states runs it; no row reads it.
+* Read its chop x x1 with care: at u = 0 every step is 0.25 FS, so x1 sits on one set of levels while
+* chop is high and on another while it is low, and a leak that bends with x1 reads as chop x x1. The
+* model's step deck runs at u = 0.1 and fits the bend for that reason.
 
 * Tighten the tolerance
 * Run at reltol 1e-4, as the design review did: the chop states differ by a few hundred uV a step.
@@ -82,7 +85,10 @@ cbs bs 0 50f
 
 .save v(vdd) v(x1p) v(x1n) v(chop) v(decp) v(decn) v(vrefp) v(vrefn) v(inp) v(inn) v(clk) v(phi1) v(phi2)
 + v(int1_reset) v(xclkgen.chop_clock)
-.tran {clk_period/8} {(first_cycle + steps + 1)*clk_period}
+* Hold the time step to 1 ns
+* Without a maximum step ngspice took 2 ns to 3.5 ns steps early in phase 1 at ss, chop toggled twice
+* there in some cycles, and the residual was 280 uV a step against 47 uV with the limit.
+.tran {clk_period/8} {(first_cycle + steps + 1)*clk_period} 0 1n
 
 .control
 echo "progress: chop_states running the transient"

@@ -259,9 +259,10 @@ Model
 
 ``model/dsm_model.sv`` is a real-number model of the loop, fitted at each corner from block
 simulations: the first integrator's gain, pole, input offset and previous-decision term in each
-chop state from one run of 48 pseudo-random DAC steps, its settling error, the comparator offset from its bench, and the sampled kT/C and the
-amplifier's in-band noise from ``.noise`` (an estimate). The second integrator and the sum are ideal
-and the model is linear. ``make model CORNER=tt`` fits it and prints its figures.
+chop state and its bend over its output range (x1 squared and x1 cubed) from one run of 150
+pseudo-random DAC steps among the macro's blocks at 0.1 FS, its settling error, the comparator
+offset from its bench, and the sampled kT/C and the amplifier's in-band noise from ``.noise`` (an
+estimate). The second integrator and the sum are ideal. ``make model CORNER=tt`` fits it and prints its figures.
 
 .. list-table::
    :header-rows: 1

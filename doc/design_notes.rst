@@ -634,3 +634,68 @@ each corner on the merged extraction, one per drawing:
   their 17 fF to 55 fF couplings to chop_b, cross and selp_b. The only bench that read a change was
   the first integrator alone on ideal phases, whose chop-times-x1 term disagrees with the model's
   step deck even on the schematic, so the tracks were not kept.
+
+Leak that bends with x1, and decision memory at ss
+--------------------------------------------------
+
+After the chop-state gains agreed, the whole macro still read a chop-times-x1 term and, at ss, a large
+memory of the previous decision. Their causes, and the attempts so far:
+
+- The chop-times-x1 term of a u = 0 run is not a chop-state difference. At u = 0 every step is
+  0.25 FS, so x1 sits on 0 or ±0.5 FS at one parity of the cycle count and on ±0.25 FS at the other,
+  and chop alternates with the same parity. A leak that changes with |x1| then reads as chop × x1,
+  with a sign set by which parity chop high falls on. At tt on the merged extraction the chop-states
+  bench read +147 µV/V (commit 14053a5), and the model's step deck, moved into the macro's blocks at
+  u = 0, read -239 ± 15 µV/V (commit 6472ecc); which parity chop high fell on in each run was
+  not read. The first integrator's schematic maps onto itself when the two amplifiers are swapped
+  together with chop and chop_b and with straight and cross, but for the drain and source order of
+  the output-swap switches, which the device model treats alike (a scratch check of the netlist), so
+  on the schematic the two chop states cannot differ.
+- Fix of the bench: the model's step deck now runs the first integrator among the macro's blocks
+  (the quantizer as a load with its decisions cut, clk at half duty, x1 read 0.2 ns before each clk
+  rise), with 150 seeded decisions at u = 0.1, and fits x1 squared and x1 cubed beside the ten linear
+  terms; the model carries both. At tt on the merged extraction (commit 8acd63a) chop × x1 reads
+  -30 ± 13 µV/V, chop × previous decision +11.9 ± 2.8 µV, and x1 cubed -2253 ± 148 µV/V³,
+  and ``dr_db`` reads 85.9 dB and ``sndr_db`` 89.8 dB. The chop-states bench now holds its time step
+  to 1 ns: without it, ngspice took 2 ns to 3.5 ns steps early in phase 1 at ss and chop toggled twice
+  there in some cycles.
+- Cause of the bend: at ss on the schematic (scratch copies of the chop-states run with a 1 ns
+  step, commit 14053a5), Ci1's charge changes 27.7 ns to 31 ns after the clk rise, at the start of
+  phase 1, while the outputs should float. phi2a turns the amplifier's supply off while the output
+  switches stay closed until phi1 rises (29.3 ns), so the unpowered amplifier's inner nodes share
+  charge with the output (amp_out moves by up to 110 mV), and the output switches open at the phi1d
+  kick on the bottom plates; about 270 µV times the sign of x1 is lost there, which points at the
+  transmission gates' dead zone near mid-rail. At u = 0.1 with the bend fitted, that run reads chop ×
+  x1 +55 ± 79 µV/V, chop × previous decision -0.8 ± 14 µV and x1 cubed +11677 ± 931 µV/V³; a
+  scratch ideal loop without kT/C noise reads 84.4 dB with these terms and 103.7 dB without the cube.
+- Cause of the memory at ss: with the input at 0.8 V the bottom-plate input switch XMin sits near
+  threshold at ss, 0 C and 1.62 V, and phase 1 lasts about 70 ns, since phi1 rises 29 ns after the clk
+  rise. When phi1d opens the two bottom plates still differ by 8.8 mV times the previous decision,
+  and a quarter of that, 2.2 mV, is the +2.37 mV previous-decision term; the current still flowing
+  leaves about 1 mV in the level shift, the term of the decision before.
+- Attempts on the schematic at ss (scratch, 40 steps; leak at |x1| of 0.25 and 0.5 FS, 2760 and
+  700 ppm before): gating the output swap with phi2a instead of phi1_b read 2840 and 1335 ppm, since
+  the switch still opened 0.3 ns to 0.7 ns after the footer turned off; driving the header from the
+  exact complement of phi2a read 2513 and 919 ppm. Widening XMin fourfold to 24/48 µm (150 steps)
+  took the previous decision from +2367 µV to -49 µV and the decision before from +1016 µV to
+  +58 µV, but raised the bend a little (3020 and 850 ppm); it is not kept, since the bend limits the
+  dynamic range and the wider switch loads phi1d by 36 µm of gate and phi1d_b by 72 µm, which no row
+  was run on.
+- On the drawing at tt (scratch copies of the chop-states run on the merged extraction of commit
+  14053a5, fitted on the ten linear terms at u = 0, where chop × x1 holds the bend as well) no
+  unbalanced coupling makes the extra term: chop × x1
+  reads +147 ± 15 µV/V as drawn, +128 ± 6 µV/V with each coupling averaged with its p-n mirror,
+  +193 ± 15 µV/V with every coupling equal in the two chop states, and -45 ± 50 µV/V with all wiring
+  capacitance removed. A fit of each step split in time puts +146 µV/V between the end of phase 2 and
+  60 ns after the clk rise, and Ci1's charge moves 22 ns to 25 ns after it. There the drawing starts
+  phase 1 out of order: phi1d rises at 21.99 ns, phi1 0.36 ns later, and the output-swap NMOS opens
+  only at 23.02 ns, while the virtual grounds are still displaced by the bottom-plate step. The wiring
+  adds 190 fF to phi1 against 57 fF to phi1d and 144 fF to 167 fF to each output-swap gate line,
+  which inverters sized for about 20 fF drive; tracks beside their own complement give the most.
+  The previous-decision term follows that opening time (-171 µV as drawn, -819 µV with five track
+  adjacencies removed, -47 µV with the tracks reordered); the link is measured in time, not proven.
+- Attempt on the drawing: the control tracks reordered so that fewer lie beside their complement
+  (DRC and LVS clean) read chop × x1 +214 ± 17 µV/V at tt, worse, and were taken out.
+- Next: open the output switches while the amplifier is still powered and before the phi1d kick,
+  from an edge earlier than phi2a's fall and with the drawn loads on phi1, phi1d and the output-swap
+  lines, then widen XMin and run every row at each corner.

@@ -8,8 +8,9 @@ first reading, R11 to R16 from a second reading and from a simulation of the fir
 and R17 to R23 from a reading of the first whole circuit's netlists and waveforms and of a long tone
 record. R24 to R30 and R36 come from a reading of the working noise shaper, the drawn first
 integrator and the model with three held-out runs, R31 to R35 from a reading of the plan that fixed
-them, R37 to R40 from a reading of the chopper and supply phase against the netlists, and R41 from a
-fit of the drawn block in each chop state. No limit of the specification was eased by any fix.
+them, R37 to R40 from a reading of the chopper and supply phase against the netlists, R41 from a
+fit of the drawn block in each chop state, and R42 from a fit of the first integrator among the
+macro's blocks. No limit of the specification was eased by any fix.
 
 A row marked pending in the last column is on ``signoff/pending`` with its reason; you can see its
 latest figure in the sign-off report.
@@ -296,3 +297,8 @@ latest figure in the sign-off report.
      - serious
      - Ci1 units leave the level-shift rows; pgate trunks reach the lower bus directly.
      - ``dynamic_range`` row (pending); ``make chop-states``
+   * - R42
+     - First integrator loses charge that bends with x1 as phase 1 starts; at ss the input switch leaves the previous decision.
+     - serious
+     - None yet; the model now fits and carries the bend.
+     - ``dynamic_range`` row (pending); ``model`` bench

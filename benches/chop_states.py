@@ -32,8 +32,7 @@ INPUT_FS = 0.0
 BAND_FS = 0.5
 # A reading of x1 beyond the band by more than this stops the fit: the loop left its range.
 BAND_MARGIN_V = 0.1
-# The design review's eight terms; the model's ten linear terms are printed as ten_term_*. The model's
-# square and cube of x1 are left out: at u = 0 the cube is chop x x1 and x1 in a fixed mix.
+# The design review's eight terms; the project's model fit adds two more, printed as ten_term_*.
 REVIEW_TERMS = ("decision", "offset", "drift", "chop", "chop_decision", "x1", "chop_x1", "previous_decision")
 READING = re.compile(r"^reading" + r"\s+(\S+)" * 6 + r"\s*$")
 
@@ -50,7 +49,18 @@ def decision_lines(decisions):
     Both are low until decision_start; from there decp is high for +1 and decn for -1, each change
     starting at decision_start plus its cycle's periods and taking edge, and the last one holds.
     """
-    return fit.pattern_sources(decisions, "force", "clk_period")
+    lines = []
+    for name, sign in (("decp", 1.0), ("decn", -1.0)):
+        points, level = ["0 0"], "0"
+        for k, decision in enumerate(decisions):
+            wanted = "{vdd}" if decision == sign else "0"
+            if wanted != level:
+                start = f"decision_start + {k}*clk_period"
+                points.append(f"{{{start}}} {level} {{{start} + edge}} {wanted}")
+                level = wanted
+        body = "\n".join(f"+ {point}" for point in points)
+        lines.append(f"v{name}_force {name}_force 0 PWL(\n{body})")
+    return "\n".join(lines)
 
 
 def write_decisions(path=DECISIONS):
@@ -164,8 +174,7 @@ def measure(log_text):
     try:
         review = fit.fit_steps(x1 / full_scale, decisions, chops, setup["input_v"] / full_scale,
                                fitted=REVIEW_TERMS)
-        ten = fit.fit_steps(x1 / full_scale, decisions, chops, setup["input_v"] / full_scale,
-                            fitted=fit.LINEAR_TERMS)
+        ten = fit.fit_steps(x1 / full_scale, decisions, chops, setup["input_v"] / full_scale)
     except fit.FitError as error:
         raise BenchError(f"fit: {error}") from None
     coefficient, error = review["coefficients_fs"], review["errors_fs"]

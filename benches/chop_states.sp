@@ -6,8 +6,7 @@
 * chop, chop x decision, x1, chop x x1 and the previous decision, and prints the gain and leak of each
 * chop state. make chop-states runs it; no row reads it.
 * Read its chop x x1 with care: at u = 0 every step is 0.25 FS, so x1 sits on one set of levels while
-* chop is high and on another while it is low, and a leak that bends with x1 reads as chop x x1. The
-* model's step deck runs at u = 0.1 and fits the bend for that reason.
+* chop is high and on another while it is low, and a leak that bends with x1 reads as chop x x1.
 
 * Tighten the tolerance
 * Run at reltol 1e-4, as the design review did: the chop states differ by a few hundred uV a step.

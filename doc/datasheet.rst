@@ -178,9 +178,13 @@ do. The figures are from the run named above.
      - The model carries the first integrator's gain, leak, offset and previous-decision term in each
        chop state. The redrawn block's gains differ by 0.005% at tt, but its chopped previous-decision
        term (+9 µV a step) and that difference still fold enough quantization noise into the band to
-       leave 87.9 dB at tt; with either set to zero the tt model reads 95.7 dB or 93.1 dB. The whole
-       macro also shows a chop-times-x1 term (+199 µV/V at tt, ``make chop-states``) that the model's
-       step deck does not see. Both are the next steps.
+       leave 87.9 dB at tt; with either set to zero the tt model reads 95.7 dB or 93.1 dB. Among the
+       macro's blocks the first integrator also loses charge that bends with x1 as phase 1 starts,
+       since its amplifier's supply turns off before the output switches open, and at ss its input
+       switch leaves part of the previous decision in the next step. A model fitted there would read
+       85.9 dB at tt; it is not in the model yet. The next step is to open the output switches while
+       the amplifier is still powered. The chop-times-x1 term of ``make chop-states`` at u = 0 stands
+       for the bend.
    * - int1_pole
      - At ss the model fit's leak, offset and drift terms trade against each other while the first
        integrator's common mode still wakes; the step decks need a drift term that follows it.
@@ -259,10 +263,9 @@ Model
 
 ``model/dsm_model.sv`` is a real-number model of the loop, fitted at each corner from block
 simulations: the first integrator's gain, pole, input offset and previous-decision term in each
-chop state and its bend over its output range (x1 squared and x1 cubed) from one run of 150
-pseudo-random DAC steps among the macro's blocks at 0.1 FS, its settling error, the comparator
-offset from its bench, and the sampled kT/C and the amplifier's in-band noise from ``.noise`` (an
-estimate). The second integrator and the sum are ideal. ``make model CORNER=tt`` fits it and prints its figures.
+chop state from one run of 48 pseudo-random DAC steps, its settling error, the comparator offset from its bench, and the sampled kT/C and the
+amplifier's in-band noise from ``.noise`` (an estimate). The second integrator and the sum are ideal
+and the model is linear. ``make model CORNER=tt`` fits it and prints its figures.
 
 .. list-table::
    :header-rows: 1

@@ -651,14 +651,17 @@ memory of the previous decision. Their causes, and the attempts so far:
   together with chop and chop_b and with straight and cross, but for the drain and source order of
   the output-swap switches, which the device model treats alike (a scratch check of the netlist), so
   on the schematic the two chop states cannot differ.
-- Fix of the bench: the model's step deck now runs the first integrator among the macro's blocks
-  (the quantizer as a load with its decisions cut, clk at half duty, x1 read 0.2 ns before each clk
-  rise), with 150 seeded decisions at u = 0.1, and fits x1 squared and x1 cubed beside the ten linear
-  terms; the model carries both. At tt on the merged extraction (commit 8acd63a) chop × x1 reads
-  -30 ± 13 µV/V, chop × previous decision +11.9 ± 2.8 µV, and x1 cubed -2253 ± 148 µV/V³,
-  and ``dr_db`` reads 85.9 dB and ``sndr_db`` 89.8 dB. The chop-states bench now holds its time step
-  to 1 ns: without it, ngspice took 2 ns to 3.5 ns steps early in phase 1 at ss and chop toggled twice
-  there in some cycles.
+- A step deck for the model among the macro's blocks (the quantizer as a load with its decisions
+  cut, clk at half duty, x1 read 0.2 ns before each clk rise), with 150 seeded decisions at u = 0.1
+  and x1 squared and x1 cubed fitted beside the ten linear terms, read at tt on the merged extraction
+  (commit 8acd63a) chop × x1 -30 ± 13 µV/V, chop × previous decision +11.9 ± 2.8 µV and x1 cubed
+  -2253 ± 148 µV/V³, and a model carrying them read ``dr_db`` 85.9 dB and ``sndr_db`` 89.8 dB. It is
+  not in the model yet: at ss its open-loop decision pattern let x1 drift by about 0.0028 FS a step
+  to 0.9 FS (the input offset's and the decision memory's shares were not separated), and the fit
+  refused the run. The pattern
+  needs a correction for that drift, or a shorter run, before the model can take it at every corner.
+- The chop-states bench now holds its time step to 1 ns: without it, ngspice took 2 ns to 3.5 ns
+  steps early in phase 1 at ss and chop toggled twice there in some cycles.
 - Cause of the bend: at ss on the schematic (scratch copies of the chop-states run with a 1 ns
   step, commit 14053a5), Ci1's charge changes 27.7 ns to 31 ns after the clk rise, at the start of
   phase 1, while the outputs should float. phi2a turns the amplifier's supply off while the output

@@ -300,5 +300,5 @@ latest figure in the sign-off report.
    * - R42
      - First integrator loses charge that bends with x1 as phase 1 starts; at ss the input switch leaves the previous decision.
      - serious
-     - None yet; the model now fits and carries the bend.
+     - None yet; the model does not carry the bend yet.
      - ``dynamic_range`` row (pending); ``model`` bench

@@ -217,10 +217,9 @@ and prints `signoff/pending`.
 
 `model/dsm_model.sv` is a real-number SystemVerilog model of the loop's difference equations in the
 order of the macro's phases. It adds the first integrator's gain, leak and input offset in each chop
-state, its bend over its output range (x1 squared and x1 cubed), its settling error and its memory of
-the two earlier decisions, the comparator offset, and
+state, its settling error and its memory of the two earlier decisions, the comparator offset, and
 the sampled kT/C and amplifier noise from a seeded generator. The second integrator and the sum are
-ideal (`int2_leak` is 0 and is not fitted). Icarus runs it, and
+ideal (`int2_leak` is 0 and is not fitted), and the model is linear. Icarus runs it, and
 `model/simulate.py` compiles it with the parameters of one run.
 
 The chopper swaps the first integrator's two amplifiers every cycle, so a gain, leak or offset that
@@ -235,7 +234,7 @@ through signoff's header and netlist (`model/fit.py`):
 
 | Deck | Parameters |
 |---|---|
-| `benches/model_int1.sp`, 150 DAC steps of the first integrator among the macro's blocks (the quantizer loads the sum with its decisions cut) at +0.1 FS, each decision a seeded pseudo-random bit, turned round where x1 would leave +-0.5 FS | step gain and leak in each chop state, input offset, chop offset, the terms of the previous decision (in each chop state) and of the one before it, x1 squared and x1 cubed, and a drift in time (least squares over 148 steps, with their standard errors), settling error of the last step against the held final value |
+| `benches/model_int1.sp`, 48 DAC steps of the first integrator in its drive harness at +0.1 FS, each decision a seeded pseudo-random bit, turned round where x1 would leave +-0.5 FS | step gain and leak in each chop state, input offset, chop offset, the terms of the previous decision (in each chop state) and of the one before it, and a drift in time (least squares over 46 steps, with their standard errors), settling error of the last step against the held final value |
 | `benches/quant_offset.sp`, the comparator bench as it stands | comparator offset |
 | `benches/model_noise.sp`, `.noise` in each phase held by DC phase levels | sampled kT/C of Cs1 and of the level-shift capacitors, and the in-band noise of the amplifier and the phase-2 switches |
 
@@ -244,11 +243,9 @@ times the decision is a constant and hides in the offset; with a period of four 
 previous decision. The fit refuses a pattern whose terms its rank and condition checks cannot
 separate. The clock generator makes the selects from decp and decn as in the macro, and the deck
 reads each step's decision, x1 and chop from the simulation. The two earlier decisions' terms are
-the amplifiers' memory, since an amplifier takes the same side again two cycles on. The input of
-0.1 FS keeps x1's levels from following chop: at u = 0 every step is 0.25 FS, x1 sits on one set of
-levels while chop is high and on another while it is low, and the bend reads as chop times x1, so
-the fit refuses such a run by its condition check. The deck reads x1 0.2 ns before each clk rise
-with clk at half duty, as the whole macro's `make chop-states` run does.
+the amplifiers' memory, since an amplifier takes the same side again two cycles on; at tt they bring
+the residual of a step from 96 uV to 36 uV and the standard error of the gain difference to
+0.006%.
 
 The noise is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices do
 not remember being switched off, so the switched bias gets no credit for flicker noise. The noise

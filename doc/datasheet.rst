@@ -181,8 +181,9 @@ do. The figures are from the run named above.
        leave 87.9 dB at tt; with either set to zero the tt model reads 95.7 dB or 93.1 dB. Among the
        macro's blocks the first integrator also loses charge that bends with x1 as phase 1 starts,
        since its amplifier's supply turns off before the output switches open, and at ss its input
-       switch leaves part of the previous decision in the next step. A model fitted there would read
-       85.9 dB at tt; it is not in the model yet. The next step is to open the output switches while
+       switch leaves part of the previous decision in the next step. A model fitted there read
+       85.9 dB at tt (model bench on the merged extraction, commit 8acd63a, not merged); it is not
+       in the model yet. The next step is to open the output switches while
        the amplifier is still powered. The chop-times-x1 term of ``make chop-states`` at u = 0 stands
        for the bend.
    * - int1_pole

@@ -660,6 +660,9 @@ memory of the previous decision. Their causes, and the attempts so far:
   to 0.9 FS (the input offset's and the decision memory's shares were not separated), and the fit
   refused the run. The pattern
   needs a correction for that drift, or a shorter run, before the model can take it at every corner.
+  At u = 0.01 (commit 22f13d4, not merged) x1 stays in range at ss, and the model bench on the merged
+  extraction read ``dr_db`` 88.9 dB at tt and 72.2 dB at ss, with x1 cubed +21030 ± 922 µV/V³ at ss;
+  ff and the agree bench were not run on it.
 - The chop-states bench now holds its time step to 1 ns: without it, ngspice took 2 ns to 3.5 ns
   steps early in phase 1 at ss and chop toggled twice there in some cycles.
 - Cause of the bend: at ss on the schematic (scratch copies of the chop-states run with a 1 ns

@@ -15,6 +15,7 @@ vvin_probe vin_probe 0 {vin}
 
 .save v(bs) v(vdd) v(vin_probe) i(vsupply) i(vrefp_source) i(vrefn_source) i(vbench) v(vrefp) v(vrefn) v(iref)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) v(xdut.vx) v(vrefp_bench) v(vrefn_bench)
++ v(xdut.latch) v(xdut.chop)
 .tran 24.4140625n 44.85u
 
 .control
@@ -206,5 +207,21 @@ echo "cm_wake_error_mv = $&cm_wake_error_mv"
 echo "tap_error_mv = $&tap_error_mv"
 echo "rail_margin_v = $&rail_margin"
 echo "rail_margin_sampled_v = $&sampled_margin"
+
+* Write the samples that the agree bench compares with the model
+* clk rises at grid points 4 + 8k, where the bits are counted above. The agree bench reads this
+* run's samples where the same run of the same netlist has finished, and runs this deck itself
+* otherwise.
+setplot tran1
+let supply_v = v(vdd)[0]
+let vin_fs = v(vin_probe)[0]
+let half = supply_v/2
+meas tran first_latch_s when v(xdut.latch)=$&half rise=1
+echo "supply_v = $&supply_v"
+echo "vin_fs = $&vin_fs"
+echo "first_latch_s = $&first_latch_s"
+linearize v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.chop)
+wrdata agree_samples.txt v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.chop)
+echo "dc: agree samples written"
 .endc
 .end

@@ -207,8 +207,9 @@ each code in this sequence, which every bench and ``trim/pick.py`` follow:
 4. Average the supply current over 1 µs, starting 2 µs after clk stopped.
 
 Do not step the code with clk held low: the level-shift capacitors take new bias only in phase 1, so
-the amplifier current would keep the previous code. ``trim/pick.py`` bisects from code 8 and picks the
-code whose reading is nearest the target. It stops on a reading that breaks the rising order. A code
+the amplifier current would keep the previous code. ``trim/pick.py`` walks one code at a time from code 8
+towards the target, reads one code past the two codes that straddle it, and picks the code whose
+reading is nearest the target. It stops on a reading that breaks the rising order. A code
 read after another code in the same run reads within 0.032% of a fresh reading (trim_history row), so
 you can step through the codes in one power-up as long as clk runs between readings.
 

@@ -70,7 +70,7 @@ latest figure in the sign-off report.
    * - R7
      - The locked rows imply about 58 long runs, 19 to 23 minutes on 8 cores before layout.
      - moderate
-     - Trim by bisection, model split into ``agree`` and ``model`` benches, one DC run timed first.
+     - Trim by a walk from code 8, one model fit a corner shared by ``model`` and ``agree``, and ``agree`` reading the dc runs.
      - CI time in the README
    * - R8
      - Two flipped bits give exactly 0.025 in model agreement, which a float difference of means

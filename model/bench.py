@@ -2,8 +2,11 @@
 """Model, agreement and spectrum benches of the real-number model."""
 
 import argparse
+import fcntl
+import hashlib
 import math
 import os
+import pickle
 import sys
 import time
 from pathlib import Path
@@ -31,7 +34,12 @@ PERIOD_S = 195.3125e-9
 GRID_PER_CYCLE = 8
 FIRST_SAMPLE = 44 + GRID_PER_CYCLE * loop.CYCLES_SETTLE
 AGREE_INPUTS = (-0.5, 0.5)
-AGREE_DECK = ROOT / "benches" / "agree.sp"
+DC_DECK = ROOT / "benches" / "dc.sp"
+DC_FINISHED = "dc: agree samples written"
+
+# Fits shared between the benches of one corner, named by a digest of all that goes into a fit
+FIT_STORE = ROOT / "build" / "model_fits"
+FIT_SOURCES = ("model/fit.py", "loop/coefficients.py", "benches/*.sp", "benches/*.spice", "cells/*.spice", "trim/codes.spice")
 
 # The transistor record that make record leaves, read by the spectrum bench
 RECORD_FILE = ROOT / "build" / "signoff" / "dsm.sim.record" / "spec" / "record" / "tt" / "record.txt"
@@ -59,6 +67,56 @@ def tone_figures(parameters, directory, level_dbfs, name, noise_seed=1):
     return spectrum.in_band(bits[RECORD_SETTLE:], TONE_BIN)
 
 
+# Fit shared by the benches
+
+def spice_lines(path):
+    """Return a SPICE file's lines that take part in a simulation, without its comments."""
+    return [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
+def fit_digest(header, netlist):
+    """Return a digest of the header, the netlist and every source that a fit reads.
+
+    The header's and the netlist's comments name the bench, so only their other lines count.
+    """
+    digest = hashlib.sha256()
+    for path in (header, netlist):
+        digest.update("\n".join(spice_lines(path)).encode())
+    for pattern in FIT_SOURCES:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(str(path.relative_to(ROOT)).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def shared_fit(directory, header, netlist, temperature):
+    """Fit once for every bench of one corner and netlist, and return the parameters and figures.
+
+    The model, agree and spectrum benches of one corner read the same decks, so the first of them
+    to start fits, with noise, and the others wait on its lock and read its result. A bench that finds
+    no result, because the fit failed, fits again in its own folder and fails the same way.
+    """
+    key = fit_digest(header, netlist)
+    FIT_STORE.mkdir(parents=True, exist_ok=True)
+    result = FIT_STORE / f"{key}.pickle"
+    with open(FIT_STORE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            with open(result, "rb") as stream:
+                stored = pickle.load(stream)
+            print(f"progress: reusing fit {key}, made in {stored['directory']}", flush=True)
+            return stored["parameters"], stored["figures"]
+        print(f"progress: fitting as {key}", flush=True)
+        parameters, figures = fit.fit(directory, header, netlist, temperature)
+
+        # Store the result whole, then name it, so that no bench reads half of it
+        partial = result.with_suffix(".partial")
+        with open(partial, "wb") as stream:
+            pickle.dump({"directory": str(directory), "parameters": parameters, "figures": figures}, stream)
+        partial.replace(result)
+    return parameters, figures
+
+
 # Model bench
 
 def model_bench():
@@ -66,7 +124,7 @@ def model_bench():
     directory, header, netlist, temperature = fit.environment()
     print(f"model bench at corner {os.environ.get('SIGNOFF_CORNER')}, {temperature:g} C", flush=True)
     started = time.time()
-    parameters, figures = fit.fit(directory, header, netlist, temperature)
+    parameters, figures = shared_fit(directory, header, netlist, temperature)
     fit.report(parameters, figures)
     print(f"progress: fitted in {time.time() - started:.0f} s, running the records", flush=True)
 
@@ -149,6 +207,48 @@ def input_name(value):
     return names[value]
 
 
+def finished_dc_run(value, header, netlist):
+    """Return the folder of the dc bench's finished run at this corner and input, else None.
+
+    signoff runs every bench of a configuration under one spec folder, so the dc run of the same
+    corner and input lies beside this run's folder. It counts only where its netlist is this one and
+    every line of this header stands in its deck, comments aside, and where its log shows the samples
+    written.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER")
+    here = os.environ.get("SIGNOFF_DIR")
+    if not corner or not here:
+        return None
+    folder = Path(here).resolve().parent.parent / "dc" / f"{corner}_vin_{value:g}"
+    log, deck, cells = folder / "run.log", folder / "run.sp", folder / "cells.spice"
+    if not (log.is_file() and deck.is_file() and cells.is_file() and (folder / "agree_samples.txt").is_file()):
+        return None
+    if DC_FINISHED not in log.read_text(errors="replace"):
+        return None
+    if spice_lines(cells) != spice_lines(netlist):
+        return None
+    lines = set(deck.read_text().splitlines())
+    if not all(line in lines for line in spice_lines(header)):
+        return None
+    return folder
+
+
+def transistor_run(value, folder, header, netlist):
+    """Return the log and the samples file of a whole-modulator run at one DC input.
+
+    The dc bench runs the same deck at the same corner and input for the dc rows, so a finished
+    run of it is read in place of a second simulation.
+    """
+    found = finished_dc_run(value, header, netlist)
+    if found:
+        print(f"agree: reading the transistors from the dc run in {found}", flush=True)
+        return (found / "run.log").read_text(errors="replace"), found / "agree_samples.txt"
+    print(f"agree: no finished dc run at {value:+g} FS beside this one; running the transistors", flush=True)
+    text = fit.prepare_deck(DC_DECK, header, netlist, {".param vin": f".param vin = {value}"})
+    output = fit.run_deck(text, folder, "dc")
+    return output, folder / "agree_samples.txt"
+
+
 def agree_bench():
     """Run the transistors and the fitted model at -0.5 and +0.5 FS and print mean_delta.
 
@@ -159,7 +259,7 @@ def agree_bench():
     """
     directory, header, netlist, temperature = fit.environment()
     print(f"agree bench at corner {os.environ.get('SIGNOFF_CORNER')}, {temperature:g} C", flush=True)
-    parameters, figures = fit.fit(directory, header, netlist, temperature, noise=False)
+    parameters, figures = shared_fit(directory, header, netlist, temperature)
     fit.report(parameters, figures)
 
     # The transistors are noiseless in transient, so the model runs without noise as well.
@@ -170,11 +270,10 @@ def agree_bench():
         folder = Path(directory) / name
         folder.mkdir(parents=True, exist_ok=True)
 
-        # Run the transistors
-        text = fit.prepare_deck(AGREE_DECK, header, netlist, {".param vin": f".param vin = {value}"})
-        output = fit.run_deck(text, folder, "agree")
+        # Take the transistors from the dc bench's run, or run them
+        output, samples = transistor_run(value, folder, header, netlist)
         setup = fit.parse_figures(output, ["supply_v", "vin_fs", "power_uw", "first_latch_s"], name)
-        bits, x1, times, start, chops = read_agree_samples(folder / "agree_samples.txt", setup["supply_v"])
+        bits, x1, times, start, chops = read_agree_samples(samples, setup["supply_v"])
         decisions = window_decisions(times, setup["first_latch_s"])
 
         # Run the model over the window from the transistors' state
@@ -221,7 +320,7 @@ def spectrum_bench(record_path):
     directory, header, netlist, temperature = fit.environment()
     print(f"spectrum bench at corner {os.environ.get('SIGNOFF_CORNER')}, {temperature:g} C", flush=True)
     started = time.time()
-    parameters, figures = fit.fit(directory, header, netlist, temperature, noise=False)
+    parameters, figures = shared_fit(directory, header, netlist, temperature)
     fit.report(parameters, figures)
 
     # Run the model on the record's input

@@ -20,7 +20,7 @@ def test_known_table_gives_nearest_code():
     code, table = search_file("trim_rising.txt")
     assert code == 6
     assert pick.UNTRIMMED_CODE in table
-    assert len(table) <= 5, "bisection should read few codes"
+    assert len(table) <= 5, "the walk should read few codes"
 
 
 @pytest.mark.parametrize(

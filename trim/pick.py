@@ -50,12 +50,14 @@ def parse_reading(text, source="reading"):
 
 
 def search(read, target=TARGET_UA, log=print):
-    """Pick the code whose current is nearest the target, by bisection from the untrimmed code.
+    """Pick the code whose current is nearest the target, by a walk from the untrimmed code.
 
-    read(code) returns the current at one code. The table must rise with the code, so every new
-    reading is checked against all earlier ones; a falling or flat pair means a reversed or
-    non-monotonic table. The search ends with the two neighbouring codes around the target read,
-    or with an end code. Returns the picked code and a dict of the codes read.
+    read(code) returns the current at one code. The walk steps one code at a time towards the
+    target until two neighbouring codes lie on either side of it, then reads one code more past
+    that pair, away from the start, so that the table's slope is checked beyond the pair. The table
+    must rise with the code, so every new reading is checked against all earlier ones; a falling or
+    flat pair means a reversed or non-monotonic table. A walk that reaches an end code picks it.
+    Returns the picked code and a dict of the codes read.
     """
     table = {}
 
@@ -72,31 +74,24 @@ def search(read, target=TARGET_UA, log=print):
                 )
         return value
 
-    # Halve the range low..high that holds the code just below the target
-    low, high = CODES[0], CODES[-1]
+    # Walk towards the target from the untrimmed code
     code = UNTRIMMED_CODE
+    direction = 1 if reading(code) < target else -1
     while True:
-        if reading(code) < target:
-            low = code
-        else:
-            high = code - 1
-        if low >= high:
+        following = code + direction
+        if following not in CODES:
+            log(f"target {target} uA lies beyond code {code}: picking the end")
+            return code, table
+        crossed = (reading(following) >= target) if direction > 0 else (reading(following) < target)
+        if crossed:
             break
-        code = (low + high + 1) // 2
+        code = following
+    below, above = sorted((code, following))
 
-    # Take the nearer of the code below and the code above the target
-    if low not in table:
-        reading(low)
-    below = low if table[low] < target else None
-    above = below + 1 if below is not None else CODES[0]
-    if above > CODES[-1]:
-        log(f"target {target} uA is above code {below}: picking the end")
-        return below, table
-    if above not in table:
-        reading(above)
-    if below is None:
-        log(f"target {target} uA is below code {above}: picking the end")
-        return above, table
+    # Check the slope one code past the pair
+    beyond = following + direction
+    if beyond in CODES:
+        reading(beyond)
     code = below if target - table[below] <= table[above] - target else above
     return code, table
 

@@ -26,6 +26,8 @@ module dsm_model;
   parameter real int1_previous_decision_v = 0.0;    // V, input-referred, per unit of the previous decision
   parameter real int1_chop_previous_decision_v = 0.0;   // V, its part of the sign of chop
   parameter real int1_decision_before_previous_v = 0.0; // V, input-referred, per unit of the decision before
+  parameter real int1_x1_squared = 0.0;             // x1 step per cycle per FS of x1 squared (bend over the range)
+  parameter real int1_x1_cubed = 0.0;               // x1 step per cycle per FS of x1 cubed
   parameter integer chop_initial = 0;               // chop in the phase 2 of the first cycle (1 high)
   parameter real ktc_noise_v = 0.0;                 // V rms per cycle, input-referred kT/C
   parameter real amplifier_noise_v = 0.0;           // V rms per cycle, input-referred amplifiers and switches
@@ -118,7 +120,7 @@ module dsm_model;
                      + (int1_previous_decision_v + chop_sign * int1_chop_previous_decision_v) * v_previous
                      + int1_decision_before_previous_v * v_before_previous
                      + ktc_noise_v * gaussian(0) + amplifier_noise_v * gaussian(0)) / full_scale_v;
-      x1 = int1_pole * x1 + int1_gain * (sampled - v);
+      x1 = int1_pole * x1 + int1_x1_squared * x1 * x1 + int1_x1_cubed * x1 * x1 * x1 + int1_gain * (sampled - v);
       v_before_previous = v_previous;
       v_previous = v;
       if (write_states) $fdisplay(state_file, "%.9e %.9e", x1, x2);

@@ -26,12 +26,19 @@ RECORD_CYCLES = 1 << 17
 BAND_LOW_HZ = 2 * CLOCK_HZ / RECORD_CYCLES
 
 STEP_DECK = ROOT / "benches" / "model_int1.sp"
-# The step deck runs once, 48 pseudo-random decisions at 0.1 FS with x1 kept within +-0.5 FS, about
-# the simulated time of the two nine-step runs it replaced.
-STEP_CYCLES = 48
+# The step deck runs once, 60 pseudo-random decisions with x1 kept within +-0.5 FS. Each counted cycle
+# costs about 9 s of CPU at reltol 1e-4, and CI fits the model at three corners. On 60 steps of the
+# extracted drawing the chop terms read to about 3 uV at tt and 17 uV at ss, and chop x x1 to 30 and
+# 150 uV/V, against 3, 19, 12 and 80 on 150 steps. The input of 0.01 FS moves the levels of x1 by
+# 0.0025 FS a step against the lattice of 0.25 FS steps, so that they do not repeat with the chop phase
+# and the fit can tell x1 cubed from chop x x1. Keep it small: x1 drifts in proportion to it, and at
+# 0.1 FS the ss run's x1 drifted by 2.8 mFS a step and left the band.
+STEP_CYCLES = 60
 STEP_SEED = 21
-STEP_INPUT_FS = 0.1
+STEP_INPUT_FS = 0.01
 STEP_BAND_FS = 0.5
+# A level of x1 beyond the band by more than this stops the fit: the steps left the range they model.
+STEP_BAND_MARGIN_FS = 0.1
 NOISE_DECK = ROOT / "benches" / "model_noise.sp"
 COMPARATOR_DECK = ROOT / "benches" / "quant_offset.sp"
 CELLS = ("dsm_bias", "dsm_clkgen", "dsm_int1", "dsm_int2", "dsm_ffsum", "dsm_quant")
@@ -108,13 +115,19 @@ def parse_figures(text, names, source="log"):
 # The terms of each step's least-squares fit, in the order of the design matrix's columns
 # The two earlier decisions' terms are the amplifiers' memory, since an amplifier takes the same side
 # again two cycles on: without them the tt run's residual was 96 uV a step, with them 36 uV.
-STEP_TERMS = ("decision", "offset", "drift", "chop", "chop_decision", "x1", "chop_x1", "previous_decision",
-              "chop_previous_decision", "decision_before_previous")
+LINEAR_TERMS = ("decision", "offset", "drift", "chop", "chop_decision", "x1", "chop_x1", "previous_decision",
+                "chop_previous_decision", "decision_before_previous")
+# The square and cube of x1 are the integrator's bend over its output range. Fit them with the others:
+# the cube reads as chop x x1 wherever the levels of x1 follow the chop phase.
+STEP_TERMS = LINEAR_TERMS + ("x1_squared", "x1_cubed")
 # A pattern whose columns, each scaled to unit length, have a larger condition number than this
-# cannot tell the terms apart to a few uV; the tt pattern's is about 5.
-STEP_CONDITION_LIMIT = 1e3
-# The unit of each printed step term that is not in uV of x1
-STEP_UNITS = {"drift": "uv_per_cycle"}
+# cannot tell the terms apart to a few uV; the tt run's is about 6. The same run at u = 0 reads 209,
+# with chop x x1 sixteen times less certain.
+STEP_CONDITION_LIMIT = 50
+# The unit of each printed step term that is not in uV of x1, and the power of x1 it multiplies
+STEP_UNITS = {"drift": "uv_per_cycle", "x1": "uv_per_v", "chop_x1": "uv_per_v", "x1_squared": "uv_per_v2",
+              "x1_cubed": "uv_per_v3"}
+STEP_POWERS = {"x1": 1, "chop_x1": 1, "x1_squared": 2, "x1_cubed": 3}
 
 
 def decision_pattern(cycles, seed=STEP_SEED, input_fs=STEP_INPUT_FS, gain=0.25, band_fs=STEP_BAND_FS):
@@ -134,24 +147,24 @@ def decision_pattern(cycles, seed=STEP_SEED, input_fs=STEP_INPUT_FS, gain=0.25, 
     return np.array(decisions)
 
 
-def pattern_sources(decisions):
-    """Return the deck lines of vdecp_pattern and vdecn_pattern for a decision pattern.
+def pattern_sources(decisions, name="pattern", period="period"):
+    """Return the deck lines of vdecp_NAME and vdecn_NAME for a +-1 decision pattern.
 
-    Each decision rises at decision_start plus its cycle's periods and falls decision_width later,
-    as the drive's pulse trains do; the last one holds, as hold = 2 holds the last decp.
+    Both are low until decision_start; from there decp is high for +1 and decn for -1, as the
+    quantizer holds them, each change starting at decision_start plus its cycle's periods and taking
+    edge, and the last one holds. period names the deck's clock period parameter.
     """
     lines = []
-    for name, sign in (("decp", 1.0), ("decn", -1.0)):
-        points = ["0 0"]
+    for net, sign in (("decp", 1.0), ("decn", -1.0)):
+        points, level = ["0 0"], "0"
         for k, decision in enumerate(decisions):
-            if decision != sign:
-                continue
-            rise = f"decision_start + {k}*period"
-            points.append(f"{{{rise}}} 0 {{{rise} + edge}} {{vdd}}")
-            if k < len(decisions) - 1:
-                points.append(f"{{{rise} + edge + decision_width}} {{vdd}} {{{rise} + 2*edge + decision_width}} 0")
+            wanted = "{vdd}" if decision == sign else "0"
+            if wanted != level:
+                start = f"decision_start + {k}*{period}"
+                points.append(f"{{{start}}} {level} {{{start} + edge}} {wanted}")
+                level = wanted
         body = "\n".join(f"+ {point}" for point in points)
-        lines.append(f"v{name}_pattern {name}_pattern 0 PWL(\n{body})")
+        lines.append(f"v{net}_{name} {net}_{name} 0 PWL(\n{body})")
     return "\n".join(lines)
 
 
@@ -176,22 +189,25 @@ def step_design(levels, decisions, chops):
     rows = []
     for k in range(2, len(decisions)):
         v, s, x1, previous = decisions[k], sign[k], levels[k], decisions[k - 1]
-        rows.append([v, 1.0, k, s, s * v, x1, s * x1, previous, s * previous, decisions[k - 2]])
+        rows.append([v, 1.0, k, s, s * v, x1, s * x1, previous, s * previous, decisions[k - 2], x1**2, x1**3])
     return np.array(rows), np.diff(levels)[2:]
 
 
-def fit_steps(levels, decisions, chops, input_fs, chopped=True, fitted=STEP_TERMS):
+def fit_steps(levels, decisions, chops, input_fs, chopped=True, fitted=LINEAR_TERMS):
     """Fit each step of x1 by least squares and return the first integrator in each chop state.
 
     The step law is x1(k+1) - x1(k) = -(leak + s dleak/2) x1(k) + (gain + s dgain/2) (input + offset
-    + s chop_offset + (p + s p_chop) v(k-1) + p2 v(k-2) - v(k)) + drift k, with s = +1 while chop is
-    high and -1 while it is low, v the decision and everything in FS. The gain difference acts on the
+    + s chop_offset + (p + s p_chop) v(k-1) + p2 v(k-2) - v(k)) + q x1(k)^2 + c x1(k)^3 + drift k, with
+    s = +1 while chop is high and -1 while it is low, v the decision and everything in FS. q and c are
+    the integrator's bend over its range; at u = 0 every step is 0.25 FS, x1 cubed is then chop x x1
+    and x1 itself in a fixed mix, and the condition check refuses the run. The gain difference acts on the
     input and the DAC alike, since both reach Ci1 as charge of Cs1. The fit solves for the
     coefficients of the columns of STEP_TERMS and turns them into these parameters; p2's product with
     dgain is left out. A pattern that repeats every two or four cycles ties the decision's chop term
     to the offset or to an earlier decision, and the rank and condition checks refuse it. Without
     chopped, chop is held and its chop terms are left out and read as zero. fitted names the columns to
-    fit, a subset of STEP_TERMS in any order; the others are left out and read as zero.
+    fit, a subset of STEP_TERMS in any order; the others are left out and read as zero. The ten linear
+    terms are the default, which the chop-states bench fits at u = 0; the step deck fits all of STEP_TERMS.
     """
     unknown = sorted(set(fitted) - set(STEP_TERMS))
     if unknown:
@@ -251,6 +267,8 @@ def fit_steps(levels, decisions, chops, input_fs, chopped=True, fitted=STEP_TERM
         "chop_previous_decision_fs": chop_previous,
         "decision_before_previous_fs": coefficient["decision_before_previous"] / gain,
         "drift_fs": coefficient["drift"],
+        "x1_squared": coefficient["x1_squared"],
+        "x1_cubed": coefficient["x1_cubed"],
         "coefficients_fs": coefficient,
         "errors_fs": error,
         "residual_fs": math.sqrt(float(residual @ residual) / rows),
@@ -298,8 +316,11 @@ def fit_integrator(output, pattern=None):
     if pattern is not None and not np.array_equal(run["decisions"], np.asarray(pattern, dtype=float)):
         differ = int(np.sum(run["decisions"] != np.asarray(pattern, dtype=float)))
         raise FitError(f"model_int1: {differ} of {len(pattern)} decisions differ from the pattern given")
+    peak = float(np.max(np.abs(run["levels"])))
+    if peak > STEP_BAND_FS + STEP_BAND_MARGIN_FS:
+        raise FitError(f"model_int1: x1 reached {peak:.3f} FS, outside +-{STEP_BAND_FS + STEP_BAND_MARGIN_FS:.2f} FS")
     chopped = chopping(output)
-    figures = fit_steps(run["levels"], run["decisions"], run["chops"], run["input_fs"], chopped)
+    figures = fit_steps(run["levels"], run["decisions"], run["chops"], run["input_fs"], chopped, STEP_TERMS)
     figures.update(settling_error=run["settling_error"], full_scale_v=run["full_scale_v"], chopping=chopped)
     return figures
 
@@ -653,6 +674,8 @@ def fit(directory, header, netlist, temperature_c, noise=True, log=print):
     parameters.int1_previous_decision_v = steps["previous_decision_fs"] * full_scale
     parameters.int1_chop_previous_decision_v = steps["chop_previous_decision_fs"] * full_scale
     parameters.int1_decision_before_previous_v = steps["decision_before_previous_fs"] * full_scale
+    parameters.int1_x1_squared = steps["x1_squared"]
+    parameters.int1_x1_cubed = steps["x1_cubed"]
 
     # Fit the comparator offset
     output = run_deck(prepare_deck(COMPARATOR_DECK, header, netlist), directory, "model_comparator", log)
@@ -702,10 +725,13 @@ def report(parameters, figures, log=print):
     log(f"int1_decision_before_previous_uv = {parameters.int1_decision_before_previous_v * 1e6:.4g}")
     log(f"int1_chopping = {figures['int1_chopping']:.0f}")
     log(f"int1_drift_uv_per_cycle = {figures['int1_drift_fs'] * full_scale * 1e6:.4g}")
+    log(f"int1_x1_squared_ppm_per_fs = {parameters.int1_x1_squared * 1e6:.4g}")
+    log(f"int1_x1_cubed_ppm_per_fs2 = {parameters.int1_x1_cubed * 1e6:.4g}")
 
     # Print each step term's coefficient and standard error, as x1 steps in volts
     for term in STEP_TERMS:
-        scale, unit = (1e6, "uv_per_v") if term.endswith("x1") else (full_scale * 1e6, STEP_UNITS.get(term, "uv"))
+        scale = 1e6 * full_scale ** (1 - STEP_POWERS.get(term, 0))
+        unit = STEP_UNITS.get(term, "uv")
         log(f"int1_step_{term}_{unit} = {figures['int1_coefficients_fs'][term] * scale:.5g}")
         log(f"int1_step_{term}_error_{unit} = {figures['int1_errors_fs'][term] * scale:.3g}")
     log(f"int1_step_residual_uv = {figures['int1_residual_fs'] * full_scale * 1e6:.4g}")

@@ -42,6 +42,8 @@ class Parameters:
     int1_previous_decision_v: float = 0.0
     int1_chop_previous_decision_v: float = 0.0
     int1_decision_before_previous_v: float = 0.0
+    int1_x1_squared: float = 0.0
+    int1_x1_cubed: float = 0.0
     ktc_noise_v: float = 0.0
     amplifier_noise_v: float = 0.0
     int2_leak: float = 0.0

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "dsm.toml"
 
 # Each deck wakes the bias at the configuration's reltol and tightens it for its counted cycles.
-TIGHTENED = {"model_int1.sp": "1e-5"}
+TIGHTENED = {"model_int1.sp": "1e-4"}
 
 
 def config_reltol():

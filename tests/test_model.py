@@ -1,6 +1,8 @@
 # Real-number model, fit arithmetic and agreement counts
 import math
+import re
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,10 +13,11 @@ import coefficients as loop
 import fit
 import simulate
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 # The full scale and settling error of the tt step log
-FULL_SCALE_CASE = 0.998895
-SETTLING_CASE = abs(0.203657 - 0.203669) / abs(0.203669 - -0.0709667)
+FULL_SCALE_CASE = 0.998893
+SETTLING_CASE = abs(0.262775 - 0.262772) / abs(0.262772 - 0.489559)
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
@@ -22,8 +25,9 @@ def synthetic_run(terms, steps=48, seed=21, input_fs=0.1, start=0.0, chop_first=
     """Return levels, decisions and chop readings of the fitted step law from known terms (FS).
 
     terms holds gain, gain_difference (relative), leak, leak_difference, offset, chop_offset,
-    previous, chop_previous, before_previous (input-referred, per unit of that decision) and drift;
-    chop is read at each level, and a step takes the chop read at its end.
+    previous, chop_previous, before_previous (input-referred, per unit of that decision), drift and
+    optionally square and cube (x1 step per x1 squared and cubed); chop is read at each level, and a
+    step takes the chop read at its end.
     """
     decisions = fit.decision_pattern(steps, seed, input_fs) if pattern is None else np.asarray(pattern, float)
     chops = np.array([(chop_first + k + 1) % 2 for k in range(len(decisions) + 1)], dtype=float)
@@ -37,7 +41,8 @@ def synthetic_run(terms, steps=48, seed=21, input_fs=0.1, start=0.0, chop_first=
                  + (terms["previous"] + s * terms["chop_previous"]) * previous + terms["before_previous"] * before)
         # Leave out the product of the gain difference with the decision before the previous, as the fit does
         step = gain * drive - s * half_difference * terms["before_previous"] * before
-        levels.append((1 - leak) * levels[-1] + step + terms["drift"] * k)
+        bend = terms.get("square", 0.0) * levels[-1] ** 2 + terms.get("cube", 0.0) * levels[-1] ** 3
+        levels.append((1 - leak) * levels[-1] + step + bend + terms["drift"] * k)
         previous, before = v, previous
     return np.array(levels), decisions, chops, input_fs
 
@@ -52,9 +57,11 @@ TT_TERMS = {"gain": 0.24904, "gain_difference": 2.85e-3, "leak": 1.5e-3, "leak_d
 @pytest.mark.parametrize("gain_difference", [2.85e-3, -1.5e-4, 0.0])
 @pytest.mark.parametrize("leak, leak_difference", [(1.5e-3, -8e-4), (-1.2e-2, 3e-4)])
 @pytest.mark.parametrize("drift", [0.0, -5e-6])
-def test_step_fit_recovers_both_chop_states(gain_difference, leak, leak_difference, drift):
-    terms = dict(TT_TERMS, gain_difference=gain_difference, leak=leak, leak_difference=leak_difference, drift=drift)
-    found = fit.fit_steps(*synthetic_run(terms))
+@pytest.mark.parametrize("square, cube", [(0.0, 0.0), (-4e-4, -2.4e-3)])
+def test_step_fit_recovers_both_chop_states(gain_difference, leak, leak_difference, drift, square, cube):
+    terms = dict(TT_TERMS, gain_difference=gain_difference, leak=leak, leak_difference=leak_difference, drift=drift,
+                 square=square, cube=cube)
+    found = fit.fit_steps(*synthetic_run(terms), fitted=fit.STEP_TERMS)
     gain = terms["gain"]
     assert found["gain"] == pytest.approx(gain, rel=1e-9)
     assert found["gain_difference"] == pytest.approx(gain_difference, abs=1e-9)
@@ -68,7 +75,19 @@ def test_step_fit_recovers_both_chop_states(gain_difference, leak, leak_differen
     assert found["chop_previous_decision_fs"] == pytest.approx(terms["chop_previous"], abs=1e-9)
     assert found["decision_before_previous_fs"] == pytest.approx(terms["before_previous"], abs=1e-9)
     assert found["drift_fs"] == pytest.approx(drift, abs=1e-11)
+    assert found["x1_squared"] == pytest.approx(square, abs=1e-9)
+    assert found["x1_cubed"] == pytest.approx(cube, abs=1e-9)
     assert found["residual_fs"] < 1e-9
+
+
+def test_step_fit_refuses_steps_in_step_with_chop():
+    # At u = 0 every step is 0.25 FS, and x1 cubed is a fixed mix of x1 and chop x x1
+    terms = dict(TT_TERMS, cube=-2.4e-3)
+    with pytest.raises(fit.FitError, match="does not separate"):
+        fit.fit_steps(*synthetic_run(terms, steps=150, input_fs=0.0), fitted=fit.STEP_TERMS)
+    found = fit.fit_steps(*synthetic_run(terms, steps=150, input_fs=0.0))
+    # The cube then reads as chop x x1 with the sign of the chop phase
+    assert abs(found["leak_difference"] - TT_TERMS["leak_difference"]) > 1e-4
 
 
 def test_step_fit_gives_standard_errors_of_a_noisy_run():
@@ -76,7 +95,7 @@ def test_step_fit_gives_standard_errors_of_a_noisy_run():
     levels, decisions, chops, input_fs = synthetic_run(TT_TERMS)
     noise = np.random.default_rng(3).normal(0.0, 20e-6, len(levels) - 1)
     levels = levels + np.concatenate([[0.0], np.cumsum(noise)])
-    found = fit.fit_steps(levels, decisions, chops, input_fs)
+    found = fit.fit_steps(levels, decisions, chops, input_fs, fitted=fit.STEP_TERMS)
     error = found["errors_fs"]["chop_decision"]
     assert 1e-6 < error < 6e-6
     assert abs(found["coefficients_fs"]["chop_decision"] + TT_TERMS["gain"] * TT_TERMS["gain_difference"] / 2) < 4 * error
@@ -88,12 +107,12 @@ def test_step_fit_refuses_a_short_period(pattern):
     # Alternating decisions make chop x decision a constant, and a period of four makes it the
     # previous decision (or its negative) and the decision before the previous its negative.
     with pytest.raises(fit.FitError, match="does not separate"):
-        fit.fit_steps(*synthetic_run(TT_TERMS, pattern=pattern))
+        fit.fit_steps(*synthetic_run(TT_TERMS, pattern=pattern), fitted=fit.STEP_TERMS)
 
 
 def test_step_fit_needs_enough_steps():
-    with pytest.raises(fit.FitError, match="need at least 20"):
-        fit.fit_steps(*synthetic_run(TT_TERMS, steps=12))
+    with pytest.raises(fit.FitError, match="need at least 24"):
+        fit.fit_steps(*synthetic_run(TT_TERMS, steps=12), fitted=fit.STEP_TERMS)
 
 
 def test_step_fit_rejects_reversed_dac():
@@ -154,15 +173,35 @@ def test_decision_pattern_is_seeded_and_keeps_x1_in_the_band():
     assert np.any(first[2:] != first[:-2]) and np.any(first[4:] != first[:-4])
 
 
-def test_pattern_sources_give_one_pulse_a_decision_and_hold_the_last():
+def test_pattern_sources_hold_each_decision_and_the_last():
     decisions = np.array([1.0, -1.0, -1.0, 1.0, 1.0])
     text = fit.pattern_sources(decisions)
     decp, decn = text.split("vdecn_pattern")
     assert decp.startswith("vdecp_pattern decp_pattern 0 PWL(")
-    assert decp.count("+ edge} {vdd}") == 3 and decn.count("+ edge} {vdd}") == 2
-    # The last decision rises and has no fall
-    assert "4*period + edge + decision_width" not in text
-    assert "3*period + 2*edge + decision_width} 0" in text
+    # decp rises at decision 0, falls at 1 and rises again at 3, where it holds; decn is its complement
+    assert decp.count("+ edge} {vdd}") == 2 and decn.count("+ edge} {vdd}") == 1
+    assert "{decision_start + 0*period} 0 {decision_start + 0*period + edge} {vdd}" in decp
+    assert "{decision_start + 3*period} 0 {decision_start + 3*period + edge} {vdd})" in decp
+    assert "{decision_start + 3*period} {vdd} {decision_start + 3*period + edge} 0)" in decn
+    assert "4*period" not in text
+    assert fit.pattern_sources(decisions, "force", "clk_period").startswith("vdecp_force decp_force 0 PWL(")
+
+
+def test_step_deck_takes_the_chop_states_steps(tmp_path):
+    # The step deck and its drive hold the macro's instance lines, with the quantizer's decisions cut
+    sys.path.insert(0, str(ROOT / "benches"))
+    import chop_states
+    deck = tmp_path / "model_int1_with_drive.sp"
+    deck.write_text(fit.STEP_DECK.read_text() + (ROOT / "benches" / "integrator_drive.spice").read_text())
+    print("checking the step deck's blocks against dsm_top")
+    chop_states.check_blocks(deck)
+    # Both run clk at half the period and read x1 0.2 ns before each clk rise
+    text = fit.STEP_DECK.read_text()
+    assert re.search(r"^\.param high = \{0\.5\*period\}$", text, re.M)
+    assert re.search(r"^\.param clk_low = \{clk_period/2\}$", chop_states.DECK.read_text(), re.M)
+    assert "let read_time = start_time + cycle*period - 0.2e-9" in text
+    assert "- 0.2e-9" in chop_states.DECK.read_text()
+    assert fit.STEP_INPUT_FS != 0.0
 
 
 def test_settling_error_against_held_value():
@@ -173,19 +212,34 @@ def test_settling_error_against_held_value():
 
 
 def test_step_log_is_read():
-    # The tt run of the step deck on the drawn first integrator of commit 3e79aa2
-    figures = fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(48))
+    # The tt run of the step deck on the drawn first integrator of commit 14053a5, at u = 0.1
+    figures = fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(150, input_fs=0.1))
     assert figures["full_scale_v"] == pytest.approx(FULL_SCALE_CASE, rel=1e-6)
     assert figures["chopping"] is True
-    assert figures["gain"] == pytest.approx(0.249, abs=0.002)
-    assert 0.1e-2 < figures["gain_difference"] < 0.5e-2
-    assert figures["steps"] == 46
+    assert figures["gain"] == pytest.approx(0.2518, abs=0.002)
+    assert abs(figures["gain_difference"]) < 1e-3
+    assert figures["x1_cubed"] < 0.0
+    assert figures["steps"] == 148
     assert figures["settling_error"] == pytest.approx(SETTLING_CASE, rel=1e-6)
+
+
+def test_step_log_at_zero_input_is_refused():
+    # The same deck at u = 0 (tt, commit 6472ecc): the cube of x1 follows the chop phase
+    text = (CASES / "model_step_log_zero_input.txt").read_text()
+    with pytest.raises(fit.FitError, match="does not separate"):
+        fit.fit_integrator(text, fit.decision_pattern(150, input_fs=0.0))
 
 
 def test_step_log_with_other_decisions_fails():
     with pytest.raises(fit.FitError, match="differ from the pattern"):
-        fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(48, seed=5))
+        fit.fit_integrator((CASES / "model_step_log_random.txt").read_text(), fit.decision_pattern(150, seed=5, input_fs=0.1))
+
+
+def test_step_log_beyond_the_band_fails():
+    text = (CASES / "model_step_log_random.txt").read_text()
+    text = re.sub(r"^level_30 = \S+$", "level_30 = -0.7", text, flags=re.M)
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.fit_integrator(text, fit.decision_pattern(150, input_fs=0.1))
 
 
 @pytest.mark.parametrize("name, message", [("model_step_log_missing.txt", "decision_17"),
@@ -390,6 +444,8 @@ def test_chop_terms_follow_their_equations(tmp_path):
     parameters.int1_previous_decision_v = 1e-3
     parameters.int1_chop_previous_decision_v = -2e-3
     parameters.int1_decision_before_previous_v = 3e-3
+    parameters.int1_x1_squared = -4e-4
+    parameters.int1_x1_cubed = -2.4e-3
     bits, states = simulate.run(parameters, tmp_path, 64, dc_fs=0.3, initial=(0.1, -0.2), states=True, chop_initial=1)
     x1, x2, previous, before = 0.1, -0.2, 0.0, 0.0
     for n in range(64):
@@ -397,7 +453,8 @@ def test_chop_terms_follow_their_equations(tmp_path):
         x2 += parameters.a2 * x1
         v = 1.0 if parameters.b0 * 0.3 + parameters.k1 * x1 + parameters.k2 * x2 > 0 else -1.0
         gain = parameters.a1 * (1 + s * 1.5e-3)
-        x1 = (1 - 1e-3 + s * 4e-4) * x1 + gain * (0.3 + s * 2e-3 + (1e-3 - s * 2e-3) * previous + 3e-3 * before - v)
+        x1 = ((1 - 1e-3 + s * 4e-4) * x1 - 4e-4 * x1**2 - 2.4e-3 * x1**3
+              + gain * (0.3 + s * 2e-3 + (1e-3 - s * 2e-3) * previous + 3e-3 * before - v))
         previous, before = v, previous
         assert bits[n] == v
         assert states[n] == pytest.approx([x1, x2], abs=1e-8)

@@ -13,8 +13,9 @@
 * Run the counted cycles at reltol 1e-4, as the chop-states bench: at tt the step terms read the same at
 * 1e-5 to within a quarter of their standard errors, in twice the time. The bias wake-up before them
 * runs at the configuration's 1e-3 (see the control block).
-* Integrate by the trapezoid rule, as the chop-states bench does: at reltol 1e-4 gear took about 12 s of
-* CPU a cycle at tt and trap takes about 9 s.
+* Integrate by the trapezoid rule, as the chop-states bench does
+* At tt the 150-step run took 38 CPU-minutes with gear and a 1 ns step limit, and more than 30 with gear
+* alone.
 .option num_threads=1 method=trap reltol=1e-3 trtol=7
 * Solve with KLU, which takes about three quarters of the default sparse solver's time on these blocks
 .option klu
@@ -66,9 +67,10 @@ vmark_high mark_high 0 {high}
 vmark_tighten mark_tighten 0 PWL(0 0 {tighten_at} 0 {tighten_at + 1n} 1)
 
 .save v(vdd) v(x1p) v(x1n) v(chop) v(decp) v(decn) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input) v(mark_cycles) v(mark_high) v(mark_tighten)
-* Leave the time step free: a 1 ns limit cost about half again as much CPU at tt. The fit refuses a run
-* where chop misses a change at a reading, as it would if chop toggled twice in a cycle.
-.tran {period/8} {end_rise + 1.5u + 10n}
+* Hold the time step to 1 ns
+* With the step free, trap and 60 steps, chop missed a change at 3 of the 60 readings at ss (extracted),
+* as in the chop-states bench, and the fit refused the run.
+.tran {period/8} {end_rise + 1.5u + 10n} 0 1n
 
 .control
 echo "model_int1: running the transient"

@@ -68,7 +68,7 @@ vmark_tighten mark_tighten 0 PWL(0 0 {tighten_at} 0 {tighten_at + 1n} 1)
 
 .save v(vdd) v(x1p) v(x1n) v(chop) v(decp) v(decn) v(inp) v(inn) v(vrefp) v(vrefn) v(mark_start) v(mark_step) v(mark_end) v(mark_final) v(mark_input) v(mark_cycles) v(mark_high) v(mark_tighten)
 * Hold the time step to 1 ns
-* With the step free, trap and 60 steps, chop missed a change at 3 of the 60 readings at ss (extracted),
+* With the step free, chop missed a change at 1 of 60 readings at tt and 3 at ss (extracted, trap),
 * as in the chop-states bench, and the fit refused the run.
 .tran {period/8} {end_rise + 1.5u + 10n} 0 1n
 

@@ -26,14 +26,14 @@ RECORD_CYCLES = 1 << 17
 BAND_LOW_HZ = 2 * CLOCK_HZ / RECORD_CYCLES
 
 STEP_DECK = ROOT / "benches" / "model_int1.sp"
-# The step deck runs once, 60 pseudo-random decisions with x1 kept within +-0.5 FS. Each counted cycle
-# costs about 9 s of CPU at reltol 1e-4, and CI fits the model at three corners. On 60 steps of the
-# extracted drawing the chop terms read to about 3 uV at tt and 17 uV at ss, and chop x x1 to 30 and
-# 150 uV/V, against 3, 19, 12 and 80 on 150 steps. The input of 0.01 FS moves the levels of x1 by
-# 0.0025 FS a step against the lattice of 0.25 FS steps, so that they do not repeat with the chop phase
-# and the fit can tell x1 cubed from chop x x1. Keep it small: x1 drifts in proportion to it, and at
-# 0.1 FS the ss run's x1 drifted by 2.8 mFS a step and left the band.
-STEP_CYCLES = 60
+# The step deck runs once, 48 pseudo-random decisions with x1 kept within +-0.5 FS. Each counted cycle
+# costs about 10 s of CPU at reltol 1e-4, and CI fits the model at three corners. On the first 48 steps
+# of 150-step runs of the extracted drawing, chop x previous decision read to 2.7 uV at tt and 18 uV at
+# ss (2.6 and 19 on all 150) and chop x x1 to 39 and 190 uV/V (12 and 79). The input of 0.01 FS moves
+# the levels of x1 by 0.0025 FS a step against the lattice of 0.25 FS steps, so that they do not repeat
+# with the chop phase and the fit can tell x1 cubed from chop x x1. Keep it small: x1 drifts in
+# proportion to it, and at 0.1 FS the ss run's x1 drifted by 2.8 mFS a step and left the band.
+STEP_CYCLES = 48
 STEP_SEED = 21
 STEP_INPUT_FS = 0.01
 STEP_BAND_FS = 0.5

@@ -26,8 +26,8 @@ RECORD_CYCLES = 1 << 17
 BAND_LOW_HZ = 2 * CLOCK_HZ / RECORD_CYCLES
 
 STEP_DECK = ROOT / "benches" / "model_int1.sp"
-# The step deck runs once, 48 pseudo-random decisions with x1 kept within +-0.5 FS. Each counted cycle
-# costs about 10 s of CPU at reltol 1e-4, and CI fits the model at three corners. On the first 48 steps
+# The step deck runs once, 48 pseudo-random decisions with x1 kept within +-0.5 FS. CI fits the model at
+# three corners, and the model bench takes about 14 CPU-minutes at tt and ss. On the first 48 steps
 # of 150-step runs of the extracted drawing, chop x previous decision read to 2.7 uV at tt and 18 uV at
 # ss (2.6 and 19 on all 150) and chop x x1 to 39 and 190 uV/V (12 and 79). The input of 0.01 FS moves
 # the levels of x1 by 0.0025 FS a step against the lattice of 0.25 FS steps, so that they do not repeat

@@ -340,6 +340,42 @@ With Magic's netlist (366 transistors against 70) ``.ci/run`` took 44.5 minutes 
 ``layout/merge_fingers.py`` merges each device's fingers back; a ``dc`` run takes 2.0 minutes
 instead of 3.6 and reads the same figures. The whole-modulator configuration uses it.
 
+CI past two hours on two cores
+------------------------------
+
+The clean-clone ``.ci/run`` of commit 5ed4e8b ran past the CI machine's 7200 s: the spec check of
+``signoff/dsm.toml`` alone took 6951 s, and the ``model`` and ``agree`` benches reached their 20 and
+40 minute limits at every corner. An instrumented run of the same commit on this machine (8 cores
+shared with two other jobs, each ngspice run's user time) read 12.0 to 15.4 CPU-minutes for each of
+the 17 whole-modulator ``dc`` runs, 5.0 to 6.7 for each trim reading (four or five a search, eleven
+searches), 12 for each ``wake`` run, 10 to 11.5 for ``step1`` and ``settle`` and 5 to 6 for
+``step2``; one fit of the old step deck (gear, reltol 1e-5 over the counted steps) took 25 minutes,
+and the model and agree benches fitted six times. The ``agree`` bench also ran the six ``dc`` runs at
+±0.5 FS a second time. The fix: the ``dc`` deck writes the agree samples and the ``agree`` bench
+reads a finished ``dc`` run of the same netlist and header; the ``model`` and ``agree`` benches of a
+corner share one fit; the trim search walks from code 8 and reads three codes at tt instead of four,
+where the plan of the architecture names a bisection; the step deck among the macro's blocks (trap,
+reltol 1e-4, 48 steps, about 14 CPU-minutes) replaces the stand-alone one; and the two benches
+allow 90 minutes.
+
+A ``.ci/run`` of commit 640f0ee held to two cores of this machine (``taskset``) was stopped after
+70 minutes, with the ``dc``, ``settle``, ``step1``, ``step2``, ``wake`` and ``pd`` benches done in
+about 100 CPU-minutes: 3.3 to 4.3 CPU-minutes for each ``dc`` run while two ran on two cores, but
+5.4 to 5.8 while the two configurations ran side by side, four simulations on two cores. On commit
+b0c6619 an extracted ``settle`` run took 6.3 CPU-minutes side by side and 3.0 alone on the same deck,
+so CI now runs the configurations one after another. The drawn repair of the first integrator
+(commit 71544ac with XMin at 12/24 µm) makes a ``dc`` run about 1.2 times slower: 5.9 and 6.1
+CPU-minutes at ss against 4.4 and 5.7 for commit 640f0ee, four runs alone on four cores. On that
+branch the quiescent-current deck solves with KLU, 7.3 CPU-minutes for the four drift runs at tt
+against 11.5 with the default solver, and the trim table was written again with it; this commit
+keeps the default solver and its trim table. The clean-clone ``.ci/run`` of commit 6a08ba8 on
+8 cores took 85 minutes and 428 CPU-minutes (``time``, user), its first 20 minutes beside a stopped
+run's last simulations: each ``dc`` run 6.1 to 8.3 CPU-minutes with eight at a time, each trim
+reading 1.5 to 2.5 (37 readings), each drift run 1.7 to 2.8 (twelve), each trim history run 9 to
+11 (three), each step deck of the model 7.6 to 8.5 (three, and three more for the planted chopper
+fault), ``step1`` and ``wake`` about 7.5 each and the extracted settling runs 5.7 to 7.0. This
+commit was not run whole.
+
 Model
 =====
 
@@ -651,18 +687,18 @@ memory of the previous decision. Their causes, and the attempts so far:
   together with chop and chop_b and with straight and cross, but for the drain and source order of
   the output-swap switches, which the device model treats alike (a scratch check of the netlist), so
   on the schematic the two chop states cannot differ.
-- A step deck for the model among the macro's blocks (the quantizer as a load with its decisions
-  cut, clk at half duty, x1 read 0.2 ns before each clk rise), with 150 seeded decisions at u = 0.1
-  and x1 squared and x1 cubed fitted beside the ten linear terms, read at tt on the merged extraction
-  (commit 8acd63a) chop × x1 -30 ± 13 µV/V, chop × previous decision +11.9 ± 2.8 µV and x1 cubed
-  -2253 ± 148 µV/V³, and a model carrying them read ``dr_db`` 85.9 dB and ``sndr_db`` 89.8 dB. It is
-  not in the model yet: at ss its open-loop decision pattern let x1 drift by about 0.0028 FS a step
-  to 0.9 FS (the input offset's and the decision memory's shares were not separated), and the fit
-  refused the run. The pattern
-  needs a correction for that drift, or a shorter run, before the model can take it at every corner.
-  At u = 0.01 (commit 22f13d4, not merged) x1 stays in range at ss, and the model bench on the merged
-  extraction read ``dr_db`` 88.9 dB at tt and 72.2 dB at ss, with x1 cubed +21030 ± 922 µV/V³ at ss;
-  ff and the agree bench were not run on it.
+- The model's step deck now runs among the macro's blocks (the quantizer as a load with its
+  decisions cut, clk at half duty, x1 read 0.2 ns before each clk rise) with x1 squared and x1 cubed
+  fitted beside the ten linear terms. At u = 0.1 (commit 8acd63a) the open-loop pattern let x1 drift
+  by 0.0028 FS a step at ss, to 0.9 FS, and the fit refused the run; at u = 0.01 x1 stays within
+  0.47 FS at every corner. With the time step free, chop missed a change at 1 of 60 readings at tt and
+  3 at ss, so the deck holds it to 1 ns. On 48 steps, trap at reltol 1e-4 (commit 9441406, about
+  14 CPU-minutes a corner), the model read ``dr_db`` 78.7 dB at tt, 86.1 dB at ss and 86.1 dB at ff.
+  The terms move with the number of steps fitted: on 150-step runs of commit 22f13d4, chop × previous
+  decision read +31.6 µV at tt on the first 48 steps and +5.7 µV on all 150, ``dr_db`` read 88.9 dB at
+  tt and 72.2 dB at ss, and the residual grew with the window (12 to 25 µV at tt, 77 to 175 µV at
+  ss). The step law misses something that builds up over the run; in a diagnostic run at tt x1's
+  common mode drifted about 0.3 mV a cycle once the decisions started.
 - The chop-states bench now holds its time step to 1 ns: without it, ngspice took 2 ns to 3.5 ns
   steps early in phase 1 at ss and chop toggled twice there in some cycles.
 - Cause of the bend: at ss on the schematic (scratch copies of the chop-states run with a 1 ns
@@ -702,6 +738,39 @@ memory of the previous decision. Their causes, and the attempts so far:
   adjacencies removed, -47 µV with the tracks reordered); the link is measured in time, not proven.
 - Attempt on the drawing: the control tracks reordered so that fewer lie beside their complement
   (DRC and LVS clean) read chop × x1 +214 ± 17 µV/V at tt, worse, and were taken out.
-- Next: open the output switches while the amplifier is still powered and before the phi1d kick,
-  from an edge earlier than phi2a's fall and with the drawn loads on phi1, phi1d and the output-swap
-  lines, then widen XMin and run every row at each corner.
+- Attempt on the schematic (branch switch-timing, commit b28052f, not merged): the output switches
+  open on phi2a through a chop-and-phi2a gate while the amplifier still has its supply, the supply
+  switches follow phi2a or either select, so the supply goes off after the last select, and
+  amp_out_p and amp_out_n are joined in phase 1. The chop-states bench on the schematic (150 steps,
+  ten linear terms) read chop × x1 +73 ± 19 µV/V and a leak of -51 µV/V at ss (-947 and -1649
+  before) and -12.5 ± 1.6 and -34 µV/V at tt (-40 and -1021 before). Without the joined outputs the
+  ss leak was still -712 µV/V.
+- That change drawn (commit 71544ac, DRC and LVS clean, 292 devices) and XMin widened to 12/24 µm
+  (commit c67053a, branch st-merge, not merged): the model bench on the merged extraction read
+  ``dr_db`` 96.8 dB at tt, 96.2 dB at ff and 80.3 dB at ss, and ``int1_pole`` 0.99952, 0.99987 and
+  0.99874; the clean-clone ``.ci/run`` of commit 6a08ba8, where tt picks trim code 8, read 96.6 dB
+  and 0.99951 at tt and the same at ss and ff. With XMin at 6/12 µm the drawing read 96.6, 95.5 and
+  79.1 dB; at ss its previous-decision term was +37.1 mV and its chop-state gains differed by
+  0.026%. On the schematic at ss the model read 87.5 dB with XMin at 6/12 µm, 92.2 dB at 12/24, 93.6
+  dB at 18/36 and 93.3 dB at 24/48, so the narrow switch made most of the schematic's loss; 18/36 µm
+  is not drawn, since the script's finger split stops on it.
+- What still costs the drawing at ss: in a scratch ideal loop fed with the ss fit, setting the chop ×
+  previous decision term (+99.6 µV) to zero reads 88.9 dB, the chop-state leak difference (+104 ppm)
+  81.9 dB and the chop-state gain difference (0.004%) 81.7 dB, against 80.4 dB with all three; the
+  schematic reads +12 µV, -113 ppm and 0.007%. Scratch copies of the merged extraction at ss, each
+  refitted: moving to ground the largest couplings that have no p-n mirror (cross_b to selp and
+  selp_b, 52 fF, with seln to selp_b, 17 fF; pd to seln_b, 22 fF; chop to supply_b, 54 fF; cross to
+  straight_b and straight to chop_b, 55 fF and 54 fF)
+  read chop × previous decision +93 µV to +109 µV and 80.1 dB to 81.2 dB; removing every coupling of
+  the selects, of the references or of the chop lines read +71 µV, +75 µV and +31 µV, the last with a
+  chop-state leak difference of +1435 ppm and 71.6 dB; moving every coupling to ground read +325 µV.
+  No single coupling makes the term, and the wiring's load to ground takes part in it.
+- Why it is not merged: the clean-clone ``.ci/run`` of commit 6a08ba8 (branch st-merge, 8 cores)
+  missed five rows that hold on this commit: wakeup 14.9 µs at ff against 10 µs, power 158.3 µW at
+  tt against 150 µW (tt picks trim code 8 there, and the supply stays on until the last select),
+  single_select and bitstream_frozen at tt and one other corner (the clock generator's new
+  select_enable), and chopper_offset 2.88 at tt in mismatch sample 2 against 10. None of them had
+  been run on the branch before.
+- Next: mend those five rows on branch st-merge, then find which wiring load of the drawing makes the
+  chopped decision memory at ss, for example by adding the extraction's load of one net group at a
+  time to the schematic.

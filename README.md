@@ -179,20 +179,23 @@ Pass the project's own tests:
 
     make test
 
-One whole-modulator DC run (45 µs of transient) takes about 3 minutes of ngspice time at tt with the
+One whole-modulator DC run (45 µs of transient) takes 3.3 to 5.7 CPU-minutes of ngspice with the
 trapezoidal method at reltol 1e-3 and trtol 7 and the KLU solver. Do not loosen trtol: at trtol 20 the
 simulator stepped 0.6 ns across the quantizer's bit latch and flipped it (see the design notes).
-A whole `.ci/run` on a clean clone of commit 544f72c took 63.8 minutes on 8 cores and 392
-CPU-minutes (`time` around `.ci/run`, user time), with one other simulation running beside it for
-its first 20 minutes; that is above the 30 minutes and 200 CPU-minutes aimed at, and on 2 cores
-expect about three and a quarter hours. The growth from 47.4 minutes and 273 CPU-minutes (commit
-af755e5) was not broken down by bench; the model step deck's single run of 48 pseudo-random steps,
-which the model and agree benches simulate at every corner, is the one bench that changed.
-The two configurations run side by side; `signoff/dsm_int1.toml` ended SIGNOFF PASS in about
-5 minutes, and `signoff/dsm.toml` took the rest. The KLU solver in the dc, agree, settle, step1 and
-model step decks and a looser tolerance during the step decks' bias wake-up cut about a fifth of the
-time; the wake, iq and trim history decks keep the default solver, since KLU moved the wake-up figure
-and stopped the trim history deck.
+CI runs the configurations one after another, each on every core: side by side on two cores each
+ngspice run took about twice its CPU time alone. No whole `.ci/run` of this commit was timed. The
+clean-clone `.ci/run` of commit 6a08ba8 on branch st-merge, which adds a drawn first-integrator
+repair (each dc run about 1.2 times slower) and a KLU solve of the trim readings, took 85 minutes
+and 428 CPU-minutes on 8 cores (`time`, user), with eight runs at a time each taking up to 1.4 times
+its CPU time alone; that is above the 200 CPU-minutes aimed at. Commit 14053a5 ran through CI within its two
+hours on 2 cores; the clean-clone `.ci/run` of commit 544f72c, whose extraction it keeps, took 392
+CPU-minutes on 8 cores here. Since then the trim search reads three codes a search instead of four
+or five. The 17 whole-modulator dc runs cost the most, then the trim readings (three a search, eleven
+searches), the trim history runs (about 10 CPU-minutes a corner) and the model's step deck (about
+10 a corner, and again for the planted chopper fault); the design notes give each bench's figures.
+The agree bench reads the dc runs in place of six runs of its own, and the model and agree benches
+share one fit a corner. The wake, iq and trim history decks keep the default solver, since KLU moved
+the wake-up figure and stopped the trim history deck.
 
 On a fresh clone `make main` draws and extracts the first integrator before it simulates, since the
 configuration reads the drawn block; a test runs `make -n` on each simulating target in a clean tree
@@ -234,7 +237,7 @@ through signoff's header and netlist (`model/fit.py`):
 
 | Deck | Parameters |
 |---|---|
-| `benches/model_int1.sp`, 48 DAC steps of the first integrator in its drive harness at +0.1 FS, each decision a seeded pseudo-random bit, turned round where x1 would leave +-0.5 FS | step gain and leak in each chop state, input offset, chop offset, the terms of the previous decision (in each chop state) and of the one before it, and a drift in time (least squares over 46 steps, with their standard errors), settling error of the last step against the held final value |
+| `benches/model_int1.sp`, 48 DAC steps of the first integrator among the macro's blocks (second integrator, sum and quantizer, whose own decisions are cut off) at +0.01 FS, each decision a seeded pseudo-random bit, turned round where x1 would leave +-0.5 FS | step gain and leak in each chop state, the bend (x1 squared and cubed), input offset, chop offset, the terms of the previous decision (in each chop state) and of the one before it, and a drift in time (least squares with their standard errors), settling error of the last step against the held final value |
 | `benches/quant_offset.sp`, the comparator bench as it stands | comparator offset |
 | `benches/model_noise.sp`, `.noise` in each phase held by DC phase levels | sampled kT/C of Cs1 and of the level-shift capacitors, and the in-band noise of the amplifier and the phase-2 switches |
 
@@ -260,8 +263,8 @@ in every counted cycle (`int1_chopping = 1`), and the unchopped one where they s
 draws the amplifier noise as a white noise a cycle with the same in-band power. The noise deck
 also checks that every poly resistor of the bias generator makes noise, and fails if one does not.
 
-Run the model bench at one corner (about 8 minutes of one core on a machine shared with other runs,
-7 of them in the step deck):
+Run the model bench at one corner (about 14 CPU-minutes on a machine shared with other runs, nearly
+all in the step deck):
 
     make model CORNER=ff
 
@@ -278,16 +281,21 @@ in-band noise of a -60 dBFS record, and `sndr_db` of a -6 dBFS record. Both reco
 of a tone in bin 26 (1015.6 Hz, the coherent bin next to 1 kHz), after 1024 settling cycles, with a
 Hann window (`loop/spectrum.py`). `noiseless_dr_db` is the same record with the noise sources off.
 
-The `agree` bench fits the model without its noise, runs the whole transistor-level modulator at
--0.5 and +0.5 FS as the `dc` bench does, and starts the model where the transistors start the window:
+The `agree` bench takes the model's fit at its corner, runs the model without its noise, and reads
+the whole transistor-level modulator at -0.5 and +0.5 FS from the `dc` bench's runs, which write the
+samples it needs (`agree_samples.txt`). It reads a `dc` run that has finished beside its own run
+folder with the same netlist and header, and runs `benches/dc.sp` itself where there is none, as
+under `signoff sim ... agree` alone. The `model` and `agree` benches of one corner share one fit:
+the first to start fits and stores the result under `build/model_fits`, named by a digest of the
+header, the netlist and every source that the fit reads, and the other waits for it and reads it.
+It starts the model where the transistors start the window:
 from their x1 and x2 at the clk rise before the first counted bit, and in their chop state in the
 phase 2 that makes that bit, which the agree deck writes beside x1 and x2 (`chop_first_*`), so both
 enter the window in the same phase of the bit pattern and of the chopper. The model then changes chop
 in every cycle; the bench prints how many of the window's 159 cycle boundaries the transistors'
 chop changed at (`chop_changes_*`). The model does not model the wake-up. The bench prints the counts of
 ones, `mean_delta` for each input and the larger of the two as `mean_delta`, and beside them a model
-run from reset as a diagnostic (`ones_model_from_reset_*`, `mean_delta_from_reset_*`). One corner
-takes about 9 minutes of one core.
+run from reset as a diagnostic (`ones_model_from_reset_*`, `mean_delta_from_reset_*`).
 
 The model's figures at each corner are in the Results table above. The first integrator's pole,
 which the chopper's supply phase phi2a brought from about 1.012 to within 0.002 of 1, is described in

@@ -157,7 +157,8 @@ is an estimate from ``.noise``: ngspice has no periodic noise analysis, and its 
 transient and do not remember being switched off. The run printed the stretch rows as notes:
 sndr_peak 89.5 dB (ff) to 91.4 dB (model, met), dynamic_range_95 87.9 dB (tt) to 97.4 dB (model,
 missed), iq_untrimmed +0.8% to +6.6% and iq_drift -9.4% to +8.7% (extracted first integrator,
-reported).
+reported). The model has changed since that run: its step deck now runs among the macro's blocks and
+fits the bend, so its figures under Model below replace the table's model rows.
 
 .. include:: electrical_dsm.rst
 
@@ -167,7 +168,7 @@ Unmet and pending rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
 These rows are printed as missed and stand on the pending list, so no release can be cut while they
-do. The figures are from the run named above.
+do. The model figures are from the runs named under Model.
 
 .. list-table::
    :header-rows: 1
@@ -176,19 +177,17 @@ do. The figures are from the run named above.
      - Cause and next step
    * - dynamic_range
      - The model carries the first integrator's gain, leak, offset and previous-decision term in each
-       chop state. The redrawn block's gains differ by 0.005% at tt, but its chopped previous-decision
-       term (+9 µV a step) and that difference still fold enough quantization noise into the band to
-       leave 87.9 dB at tt; with either set to zero the tt model reads 95.7 dB or 93.1 dB. Among the
-       macro's blocks the first integrator also loses charge that bends with x1 as phase 1 starts,
-       since its amplifier's supply turns off before the output switches open, and at ss its input
-       switch leaves part of the previous decision in the next step. A model fitted there read
-       85.9 dB at tt (model bench on the merged extraction, commit 8acd63a, not merged); it is not
-       in the model yet. The next step is to open the output switches while
-       the amplifier is still powered. The chop-times-x1 term of ``make chop-states`` at u = 0 stands
-       for the bend.
+       chop state and its bend over x1, fitted on 48 steps among the macro's blocks. It reads 78.7 dB
+       at tt, 86.1 dB at ss and 86.1 dB at ff. The first integrator loses charge that bends with x1
+       as phase 1 starts, since its amplifier's supply turns off before the output switches open; its
+       chopped previous-decision term folds quantization noise into the band; and at ss its input
+       switch leaves part of the previous decision in the next step. The fitted terms still move
+       with the number of steps fitted. That change drawn, with a wider input switch, reads 96.6 dB
+       at tt, 96.2 dB at ff and 80.3 dB at ss, but misses five other rows, so it is not in this
+       macro yet (see the design notes).
    * - int1_pole
-     - At ss the model fit's leak, offset and drift terms trade against each other while the first
-       integrator's common mode still wakes; the step decks need a drift term that follows it.
+     - At ss the step fit reads the charge lost as phase 1 starts as a leak (0.99346); the drawn
+       change reads 0.99874 there.
    * - output_common_mode at two crossings
      - At an input common mode of 0.775 V and 0.825 V, Cs1 carries the input's common-mode offset to
        the virtual grounds, 30 fC a cycle at ±25 mV (128 mV to 135 mV, before the chopper); at ff,
@@ -265,9 +264,10 @@ Model
 
 ``model/dsm_model.sv`` is a real-number model of the loop, fitted at each corner from block
 simulations: the first integrator's gain, pole, input offset and previous-decision term in each
-chop state from one run of 48 pseudo-random DAC steps, its settling error, the comparator offset from its bench, and the sampled kT/C and the
-amplifier's in-band noise from ``.noise`` (an estimate). The second integrator and the sum are ideal
-and the model is linear. ``make model CORNER=tt`` fits it and prints its figures.
+chop state and its bend (x1 squared and cubed) from one run of 48 pseudo-random DAC steps among the
+macro's blocks, its settling error, the comparator offset from its bench, and the sampled kT/C and
+the amplifier's in-band noise from ``.noise`` (an estimate). The second integrator and the sum are
+ideal. ``make model CORNER=tt`` fits it and prints its figures.
 
 .. list-table::
    :header-rows: 1
@@ -277,33 +277,33 @@ and the model is linear. ``make model CORNER=tt`` fits it and prints its figures
      - ss
      - ff
    * - dr_db, dynamic range
-     - 87.9 dB
-     - 97.4 dB
-     - 91.3 dB
+     - 78.7 dB
+     - 86.1 dB
+     - 86.1 dB
    * - sndr_db, -6 dBFS
-     - 89.6 dB
-     - 91.4 dB
-     - 89.5 dB
+     - 86.2 dB
+     - 87.9 dB
+     - 88.1 dB
    * - noiseless_dr_db (noise off)
-     - 88.3 dB
-     - 105.9 dB
-     - 93.0 dB
+     - 78.9 dB
+     - 86.3 dB
+     - 86.7 dB
    * - int1_chop_gain_difference_pct, gain difference between the chop states
-     - 0.005% ± 0.006%
-     - -0.020% ± 0.019%
-     - 0.002% ± 0.009%
+     - 0.007% ± 0.003%
+     - 0.040% ± 0.014%
+     - -0.005% ± 0.002%
    * - mean_delta, model against transistors
-     - 0.0125 FS
-     - 0.025 FS
-     - 0 FS
+     - 0.0125
+     - 0.0125
+     - 0
    * - int1_pole
-     - 0.99990
-     - 0.99693
-     - 1.00072
+     - 0.99944
+     - 0.99346
+     - 0.99940
    * - int1_settling_error_pct
-     - 0.0025%
-     - 0.0059%
-     - 0.0022%
+     - 0.0012%
+     - 0.0011%
+     - 0.0004%
    * - Amplifier noise in the band, chopped (unchopped), estimate from ``.noise``
      - 7.9 µV (24.0 µV)
      - 7.2 µV (22.6 µV)
@@ -313,8 +313,9 @@ and the model is linear. ``make model CORNER=tt`` fits it and prints its figures
      - 5.4 µV
      - 7.1 µV
 
-The figures come from the ``model`` and ``agree`` benches of the sign-off run named under Electrical
-characteristics (commit 544f72c). The pictures below are older: they show the model of commit
+The model figures come from ``signoff sim signoff/dsm.toml model`` at each corner on commit 9441406,
+whose circuits and model this macro keeps, and ``mean_delta`` from the ``agree`` bench of commit
+640f0ee at each corner (``signoff sim``, not a clean-clone run). The pictures below are older: they show the model of commit
 4d525f4, fitted on the unchopped schematic, and their figures are those of that model.
 
 .. figure:: model_spectrum.png

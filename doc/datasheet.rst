@@ -293,9 +293,9 @@ ideal. ``make model CORNER=tt`` fits it and prints its figures.
      - 0.040% ± 0.014%
      - -0.005% ± 0.002%
    * - mean_delta, model against transistors
-     - 0.0125
-     - 0.0125
-     - 0
+     - 0.0125 FS
+     - 0.0125 FS
+     - 0 FS
    * - int1_pole
      - 0.99944
      - 0.99346
@@ -315,8 +315,10 @@ ideal. ``make model CORNER=tt`` fits it and prints its figures.
 
 The model figures come from ``signoff sim signoff/dsm.toml model`` at each corner on commit 9441406,
 whose circuits and model this macro keeps, and ``mean_delta`` from the ``agree`` bench of commit
-640f0ee at each corner (``signoff sim``, not a clean-clone run). The pictures below are older: they show the model of commit
-4d525f4, fitted on the unchopped schematic, and their figures are those of that model.
+640f0ee at each corner (``signoff sim``, not a clean-clone run); the noise rows are those of the
+clean-clone run of 544f72c, which the ss agree run of 640f0ee repeats (7.2 µV, 22.6 µV and 5.4 µV).
+The pictures below are older: they show the model of commit 4d525f4, fitted on the unchopped
+schematic, and their figures are those of that model.
 
 .. figure:: model_spectrum.png
 

@@ -186,10 +186,10 @@ CI runs the configurations one after another, each on every core: side by side o
 ngspice run took about twice its CPU time alone. No whole `.ci/run` of this commit was timed. The
 clean-clone `.ci/run` of commit 6a08ba8 on branch st-merge, which adds a drawn first-integrator
 repair (each dc run about 1.2 times slower) and a KLU solve of the trim readings, took 85 minutes
-and 428 CPU-minutes on 8 cores (`time`, user), with eight runs at a time each taking up to 1.4 times
-its CPU time alone; that is above the 200 CPU-minutes aimed at. Commit 14053a5 ran through CI within its two
-hours on 2 cores; the clean-clone `.ci/run` of commit 544f72c, whose extraction it keeps, took 392
-CPU-minutes on 8 cores here. Since then the trim search reads three codes a search instead of four
+and 428 CPU-minutes on 8 cores (`time`, user), with eight runs at a time each taking up to 1.4
+times its CPU time alone; that is above the 200 CPU-minutes aimed at. Commit 14053a5 ran through CI
+within its two hours on 2 cores; the clean-clone `.ci/run` of commit 544f72c, whose extraction it
+keeps, took 392 CPU-minutes on 8 cores here. Since then the trim search reads three codes a search instead of four
 or five. The 17 whole-modulator dc runs cost the most, then the trim readings (three a search, eleven
 searches), the trim history runs (about 10 CPU-minutes a corner) and the model's step deck (about
 10 a corner, and again for the planted chopper fault); the design notes give each bench's figures.
@@ -297,10 +297,11 @@ chop changed at (`chop_changes_*`). The model does not model the wake-up. The be
 ones, `mean_delta` for each input and the larger of the two as `mean_delta`, and beside them a model
 run from reset as a diagnostic (`ones_model_from_reset_*`, `mean_delta_from_reset_*`).
 
-The model's figures at each corner are in the Results table above. The first integrator's pole,
-which the chopper's supply phase phi2a brought from about 1.012 to within 0.002 of 1, is described in
-the design notes, and so is the third harmonic of a record at the configuration's reltol 1e-3,
-which is the simulator's.
+The Results table above holds the model rows of the run of 544f72c, before the step deck moved
+among the macro's blocks; the datasheet's Model section gives the present model's figures at each
+corner. The first integrator's pole, which the chopper's supply phase phi2a brought from about 1.012
+to within 0.002 of 1, is described in the design notes, and so is the third harmonic of a record at
+the configuration's reltol 1e-3, which is the simulator's.
 
 `make spectrum` fits the model at tt, runs it with its noise off on the record of `make record`
 (300 plus 4096 cycles, -6 dBFS at 3750 Hz), and prints its in-band SNDR and noise floor beside the

@@ -182,12 +182,14 @@ do. The model figures are from the runs named under Model.
        as phase 1 starts, since its amplifier's supply turns off before the output switches open; its
        chopped previous-decision term folds quantization noise into the band; and at ss its input
        switch leaves part of the previous decision in the next step. The fitted terms still move
-       with the number of steps fitted. That change drawn, with a wider input switch, reads 96.6 dB
-       at tt, 96.2 dB at ff and 80.3 dB at ss, but misses five other rows, so it is not in this
-       macro yet (see the design notes).
+       with the number of steps fitted. The row is unmet after the recorded attempts, with 78.7 dB
+       at tt its best figure on this macro. The repair, output switches that open on phi2a while
+       the supply is still on, reads 94.3 dB to 96.1 dB on its schematic, but its drawings missed:
+       the capacitor array couples each bottom plate 13.4 fF to its own output, which leaves part
+       of each decision in the next step (see the design notes).
    * - int1_pole
      - At ss the step fit reads the charge lost as phase 1 starts as a leak (0.99346); the drawn
-       change reads 0.99874 there.
+       repair read 0.99874 there in its first drawing and 1.0004 in its second.
    * - output_common_mode at two crossings
      - At an input common mode of 0.775 V and 0.825 V, Cs1 carries the input's common-mode offset to
        the virtual grounds, 30 fC a cycle at ±25 mV (128 mV to 135 mV, before the chopper); at ff,

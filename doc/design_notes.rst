@@ -771,6 +771,48 @@ memory of the previous decision. Their causes, and the attempts so far:
   single_select and bitstream_frozen at tt and one other corner (the clock generator's new
   select_enable), and chopper_offset 2.88 at tt in mismatch sample 2 against 10. None of them had
   been run on the branch before.
-- Next: mend those five rows on branch st-merge, then find which wiring load of the drawing makes the
-  chopped decision memory at ss, for example by adding the extraction's load of one net group at a
-  time to the schematic.
+- That branch was lost before those rows were mended; the next section builds the repair again.
+
+Phase-1 repair drawn again
+--------------------------
+
+The branch that held the drawn phase-1 repair was lost, so the repair was built again from its
+description above, on a branch that is not merged. Its schematic: the output switches close with
+phi2a and open as it falls, each gate line driven in one stage (a NAND of phi2a and the chop state
+for the PMOS gate, a NOR of phi2a_b and the other chop state for the NMOS gate); the supply switches
+follow phi2a or phi2a delayed through two slow inverters, so the supply stays on about 1.5 ns (3 ns
+as drawn) after the output switches open; a transmission gate joins amp_out_p and amp_out_n while
+phi1 is high; XMin is 12/24 µm. The clock generator is unchanged. Runs of single benches at one
+corner (``signoff sim``, not a clean-clone run):
+
+- Schematic: the model reads ``dr_db`` 96.1 dB at tt, 94.3 dB at ss and 95.6 dB at ff, and
+  ``int1_pole`` 1.0000, 0.99966 and 1.0006; wakeup 5.9 µs at ff; power 102 µW to 105 µW at tt;
+  chopper_offset 1.38, 57.2, 17.8 and 70.4 (the present schematic reads 1.07 in sample 1 too);
+  output_swap 0.0003 mV at ff, which ``signoff`` reports as not measured, since it takes so small a
+  figure for a unit error.
+- Drawn (DRC and LVS clean, 294 devices; settling 0.0053% and 0.0151% at ss, 0.0129% and 0.0311% one
+  code below): the model reads 71.5 dB at tt, 89.2 dB at ss and 70.0 dB at ff, with the previous
+  decision at -11.8 mV a step at tt and the chop-state gains 0.17% apart; wakeup 20.8 µs at ff;
+  chopper_offset 7.69 in sample 1. With the output-swap gates sized for their 160 fF of drawn
+  line: 70.9, 82.7 and 72.2 dB, wakeup 2.6 µs at ff, chopper_offset 3.87 in sample 1.
+- Cause of the previous-decision term: each bottom plate couples 13.4 fF (13.8 fF on the n side)
+  to its own side's output as drawn, about 0.35 fF wherever a Cs1 unit stands beside a Ci1 unit in
+  the array (38 such sides a half). The schematic with those two capacitors added reads -10.6 mV
+  (-0.36 mV without), and with equal capacitors added from each bottom plate to the other side's
+  output +0.01 mV; the drawn netlist with every bottom-plate coupling moved to ground reads
+  -0.02 mV, and with every output coupling moved to ground -0.04 mV. The schematic with the two
+  capacitors still reads -9.3 mV to -10.6 mV without the join switch, with the supply on phi2a
+  alone, or with XMin at 6/12 µm, so the output switches' new timing is what lets the coupling
+  act. In a whole-modulator run at tt, x1 steps by about 10 mV with the sign of the decision as
+  phi2a falls and steps back in phase 1; about 2 mV of it stays on the new drawing, and
+  about 0.7 mV on the present one.
+- Cause of the chop-state gain difference (-0.13% to -0.19% drawn, 0.0003% on the schematic): the
+  drawn netlist with the couplings of the amplifiers' inner nets (gates, amp_in, header, footer,
+  cascode nodes) moved to ground reads -0.0003%, and its chopped previous-decision term falls from
+  +263 µV to +8 µV; moving the couplings of the clocks, the selects, the supply logic, amp_out or
+  the biases to ground changed neither. Which coupling it is was not found.
+- Tried on the drawing: the twelve Cs1 units of each half gathered into one block at the half's
+  centre, point-symmetric as before, cut the bottom-plate coupling to 5.9 fF and 6.3 fF (DRC and
+  LVS clean); the model at tt then reads the previous decision at -4.2 mV and 73.7 dB, since the
+  chop-state gains still differ by 0.13%.
+- The repair is not merged: as drawn it reads below the present macro at every corner.

@@ -816,3 +816,10 @@ corner (``signoff sim``, not a clean-clone run):
   LVS clean); the model at tt then reads the previous decision at -4.2 mV and 73.7 dB, since the
   chop-state gains still differ by 0.13%.
 - The repair is not merged: as drawn it reads below the present macro at every corner.
+- Sizes of that schematic, for a third drawing: output-swap NAND with NMOS 4/0.15 in series and PMOS
+  16/0.25 (phi2a) and 8/0.25 (chop); NOR with NMOS 8/0.15 (phi2a_b) and 4/0.15 (chop) and PMOS
+  8/0.25 in series; supply delay of two inverters whose slow device is 0.42/0.5; supply NAND with
+  NMOS 4/0.15 and PMOS 4/0.25, and an inverter of 2/0.15 and 4/0.15 for the headers; join switch
+  1/0.15 NMOS and PMOS. The drawing put the shared devices in the middle of each row, the join
+  switch on the centre line between the two halves of the amp_out track, and the supply delay's
+  own nets in a lane beside the middle.

@@ -810,12 +810,27 @@ corner (``signoff sim``, not a clean-clone run):
   drawn netlist with the couplings of the amplifiers' inner nets (gates, amp_in, header, footer,
   cascode nodes) moved to ground reads -0.0003%, and its chopped previous-decision term falls from
   +263 µV to +8 µV; moving the couplings of the clocks, the selects, the supply logic, amp_out or
-  the biases to ground changed neither. Which coupling it is was not found.
+  the biases to ground changed neither.
 - Tried on the drawing: the twelve Cs1 units of each half gathered into one block at the half's
   centre, point-symmetric as before, cut the bottom-plate coupling to 5.9 fF and 6.3 fF (DRC and
   LVS clean); the model at tt then reads the previous decision at -4.2 mV and 73.7 dB, since the
   chop-state gains still differ by 0.13%.
-- The repair is not merged: as drawn it reads below the present macro at every corner.
+- Cause of the gain difference, found by printing each device's place: the wider middle pushed the
+  twins 11.2 µm outwards, so the keep-out zone under the array trunks now fell between XMlsp and
+  XMlsn instead of beyond XMswap_in, and the level-shift and input-swap switches moved beyond it,
+  beside the bottom-plate, common-mode and output-dummy switches: ngate_p coupled 0.23 fF to
+  bottom_p, 0.19 fF to each common-mode net and 0.27 fF more to outp, and amp_in_p 0.18 fF to each.
+  A third drawing (scratch copy, DRC and LVS clean) puts the supply logic as three pairs at the row
+  ends (the two delay inverters, the two NAND halves, the supply inverter with the power-down
+  inverter), leaves only the join switch, at 0.42 µm, in the middle, and narrows the middle gap
+  from 3.0 µm to 2.9 µm, so that every twin stands where the present drawing has it; the gate nets'
+  couplings then match the present drawing's within 0.1 fF. Its model reads ``dr_db`` 93.9 dB at
+  tt and 93.9 dB at ff, but 64.9 dB at ss, with the chop-state gains 0.012% apart and the chopped
+  previous-decision term +219 µV at ss; ``int1_pole`` reads 0.99805 at tt and 0.99776 at ff. The
+  unchopped previous-decision term (-8 mV to -11 mV) stays; on its own it costs little, since the
+  drawn netlist at tt with only the gate couplings moved to ground read 95.1 dB with it.
+- The repair is not merged: its first and second drawings read below the present macro at every
+  corner, and the third misses at ss and misses int1_pole at ff; none of its other rows were run.
 - Sizes of that schematic, for a third drawing: output-swap NAND with NMOS 4/0.15 in series and PMOS
   16/0.25 (phi2a) and 8/0.25 (chop); NOR with NMOS 8/0.15 (phi2a_b) and 4/0.15 (chop) and PMOS
   8/0.25 in series; supply delay of two inverters whose slow device is 0.42/0.5; supply NAND with

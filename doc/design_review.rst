@@ -300,6 +300,6 @@ latest figure in the sign-off report.
    * - R42
      - First integrator loses charge that bends with x1 as phase 1 starts; at ss the input switch leaves the previous decision.
      - serious
-     - None in the macro yet; the model carries the bend. Two drawn repairs missed: the array
-       couples each bottom plate to its own output (design notes).
+     - None in the macro yet; the model carries the bend. The drawn repair meets the row at tt
+       and ff but misses at ss (design notes).
      - ``dynamic_range`` row (pending); ``model`` bench

@@ -185,7 +185,8 @@ do. The model figures are from the runs named under Model.
        with the number of steps fitted. The row is unmet after the recorded attempts, with 78.7 dB
        at tt its best figure on this macro. The repair, output switches that open on phi2a while
        the supply is still on, reads 94.3 dB to 96.1 dB on its schematic; its latest drawing reads
-       93.9 dB at tt and ff but 64.9 dB at ss, so it is not in this macro (see the design notes).
+       95.3 dB at tt and 93.5 dB at ff but 67.6 dB at ss, so it is not in this macro (see the
+       design notes).
    * - int1_pole
      - At ss the step fit reads the charge lost as phase 1 starts as a leak (0.99346); the drawn
        repair read 0.99874 there in its first drawing and 1.0004 in its second.

@@ -829,8 +829,19 @@ corner (``signoff sim``, not a clean-clone run):
   previous-decision term +219 µV at ss; ``int1_pole`` reads 0.99805 at tt and 0.99776 at ff. The
   unchopped previous-decision term (-8 mV to -11 mV) stays; on its own it costs little, since the
   drawn netlist at tt with only the gate couplings moved to ground read 95.1 dB with it.
+- In that drawing the supply delay's nets run the width of both rows (125 fF each), and the minimum
+  delay inverters held the supply on 21 ns after phi2a at ss, past chop's edge at 9 ns. With the
+  delay inverters at 2/0.15 µm and 4/0.25 µm (4/0.15 µm for the second PMOS) the supply turns off
+  1.3 ns after phi2a at ss, 0.65 ns after the PMOS output switch opens. The model then reads
+  95.3 dB at tt, 93.5 dB at ff and 67.6 dB at ss, and ``int1_pole`` 0.99790 at tt, 0.99944 at ss
+  and 0.99749 at ff. At ss the two chop states leak 1420 ppm and -289 ppm, the chop-dependent
+  offset is -1.1 mV and x1 squared reads 2397 ppm/FS; the schematic leaks -118 ppm apart there.
+  Moving the couplings between the output-swap gate lines and the selects to ground, or every
+  coupling of the output-swap gate lines, changed the ss figures little (67.7 dB and 68.9 dB), so
+  the ss cause is still open.
 - The repair is not merged: its first and second drawings read below the present macro at every
-  corner, and the third misses at ss and misses int1_pole at ff; none of its other rows were run.
+  corner, and the third misses dynamic_range at ss and int1_pole at tt and ff; none of its other
+  rows were run.
 - Sizes of that schematic, for a third drawing: output-swap NAND with NMOS 4/0.15 in series and PMOS
   16/0.25 (phi2a) and 8/0.25 (chop); NOR with NMOS 8/0.15 (phi2a_b) and 4/0.15 (chop) and PMOS
   8/0.25 in series; supply delay of two inverters whose slow device is 0.42/0.5; supply NAND with

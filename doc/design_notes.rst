@@ -837,8 +837,11 @@ corner (``signoff sim``, not a clean-clone run):
   and 0.99749 at ff. At ss the two chop states leak 1420 ppm and -289 ppm, the chop-dependent
   offset is -1.1 mV and x1 squared reads 2397 ppm/FS; the schematic leaks -118 ppm apart there.
   Moving the couplings between the output-swap gate lines and the selects to ground, or every
-  coupling of the output-swap gate lines, changed the ss figures little (67.7 dB and 68.9 dB), so
-  the ss cause is still open.
+  coupling of the output-swap gate lines, changed the ss figures little (67.7 dB and 68.9 dB).
+  Moving every coupling of the amplifiers' inner nets and amp_out to ground halved the leak
+  difference (809 ppm, offset -155 µV, 73.3 dB), and moving those of the outputs, virtual grounds,
+  bottom plates, common-mode nets and inputs raised it (2866 ppm, 64.9 dB), so the ss cause is still
+  open.
 - The repair is not merged: its first and second drawings read below the present macro at every
   corner, and the third misses dynamic_range at ss and int1_pole at tt and ff; none of its other
   rows were run.

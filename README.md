@@ -186,14 +186,11 @@ One whole-modulator DC run (45 µs of transient) takes 3.3 to 5.7 CPU-minutes of
 trapezoidal method at reltol 1e-3 and trtol 7 and the KLU solver. Do not loosen trtol: at trtol 20 the
 simulator stepped 0.6 ns across the quantizer's bit latch and flipped it (see the design notes).
 CI runs the configurations one after another, each on every core: side by side on two cores each
-ngspice run took about twice its CPU time alone. No whole `.ci/run` of this commit was timed. The
-clean-clone `.ci/run` of commit 6a08ba8 on branch st-merge, which adds a drawn first-integrator
-repair (each dc run about 1.2 times slower) and a KLU solve of the trim readings, took 85 minutes
-and 428 CPU-minutes on 8 cores (`time`, user), with eight runs at a time each taking up to 1.4
-times its CPU time alone; that is above the 200 CPU-minutes aimed at. Commit 14053a5 ran through CI
-within its two hours on 2 cores; the clean-clone `.ci/run` of commit 544f72c, whose extraction it
-keeps, took 392 CPU-minutes on 8 cores here. Since then the trim search reads three codes a search instead of four
-or five. The 17 whole-modulator dc runs cost the most, then the trim readings (three a search, eleven
+ngspice run took about twice its CPU time alone. The clean-clone `.ci/run` of commit 88f2800, whose
+circuits, benches and pending keys this commit keeps, took 62 minutes and 318 CPU-minutes on 8 cores
+(`time`, user), with up to four other simulations beside it; that is above the 200 CPU-minutes
+aimed at. The landed commit 14b9196 passed CI in 87 minutes. The 17 whole-modulator dc runs cost
+the most, then the trim readings (three a search, eleven
 searches), the trim history runs (about 10 CPU-minutes a corner) and the model's step deck (about
 10 a corner, and again for the planted chopper fault); the design notes give each bench's figures.
 The agree bench reads the dc runs in place of six runs of its own, and the model and agree benches

@@ -101,12 +101,12 @@ That run ended SIGNOFF FAIL for `signoff/dsm.toml`, only because its pending lis
 rows that the redrawn first integrator now meets (wakeup, output_common_mode, output_swap and
 chopper_offset) and lacked the held chopper divider's fault, which dynamic_range cannot catch while
 it fails without the fault; the list is corrected since, and only documents changed besides it
-before the next run. `signoff/dsm_int1.toml` ended SIGNOFF PASS. Two rows miss: dynamic_range and
-int1_pole at ss; the planted boost polarity and comparator input width were caught by pd_current and
-comparator_offset. The stretch rows printed as notes: iq_untrimmed +0.8% to +6.6% and iq_drift -9.4%
-to +8.7% (reported); that run's sndr_peak and dynamic_range_95 notes were the old model's, and the
-present model misses dynamic_range_95 at every corner. model_agreement reads 0.025 FS
-at ss, at its limit rather than a bit inside it. `doc/datasheet.rst` gives the cause of each miss.
+before the next run. `signoff/dsm_int1.toml` ended SIGNOFF PASS. Two rows miss: dynamic_range (at tt
+in that run) and int1_pole at ss; the planted boost polarity and comparator input width were caught by
+pd_current and comparator_offset. The stretch rows printed as notes: iq_untrimmed +0.8% to +6.6% and
+iq_drift -9.4% to +8.7% (reported); that run's sndr_peak and dynamic_range_95 notes were the old
+model's, and the present model misses dynamic_range_95 at every corner. model_agreement reads
+0.025 FS at ss, at its limit rather than a bit inside it. `doc/datasheet.rst` gives the cause of each miss.
 
 ### Transistor record
 

@@ -841,7 +841,8 @@ corner (``signoff sim``, not a clean-clone run):
   Moving every coupling of the amplifiers' inner nets and amp_out to ground halved the leak
   difference (809 ppm, offset -155 µV, 73.3 dB), and moving those of the outputs, virtual grounds,
   bottom plates, common-mode nets and inputs raised it (2866 ppm, 64.9 dB), so the ss cause is still
-  open.
+  open. Longer supply delays help a little at ss (delay inverters of 1/0.15 µm: 68.3 dB; of
+  0.6/0.15 µm: 72.8 dB, 1118 ppm), and the same schematic reads 92.3 dB at ss, -121 ppm apart.
 - The repair is not merged: its first and second drawings read below the present macro at every
   corner, and the third misses dynamic_range at ss and int1_pole at tt and ff; none of its other
   rows were run.

@@ -790,7 +790,7 @@ corner (``signoff sim``, not a clean-clone run):
   chopper_offset 1.38, 57.2, 17.8 and 70.4 (the present schematic reads 1.07 in sample 1 too);
   output_swap 0.0003 mV at ff, which ``signoff`` reports as not measured, since it takes so small a
   figure for a unit error.
-- Drawn (DRC and LVS clean, 294 devices; settling 0.0053% and 0.0151% at ss, 0.0129% and 0.0311% one
+- Second drawing (DRC and LVS clean, 294 devices; settling 0.0053% and 0.0151% at ss, 0.0129% and 0.0311% one
   code below): the model reads 71.5 dB at tt, 89.2 dB at ss and 70.0 dB at ff, with the previous
   decision at -11.8 mV a step at tt and the chop-state gains 0.17% apart; wakeup 20.8 µs at ff;
   chopper_offset 7.69 in sample 1. With the output-swap gates sized for their 160 fF of drawn
@@ -843,13 +843,12 @@ corner (``signoff sim``, not a clean-clone run):
   bottom plates, common-mode nets and inputs raised it (2866 ppm, 64.9 dB), so the ss cause is still
   open. Longer supply delays help a little at ss (delay inverters of 1/0.15 µm: 68.3 dB; of
   0.6/0.15 µm: 72.8 dB, 1118 ppm), and the same schematic reads 92.3 dB at ss, -121 ppm apart.
-- The repair is not merged: its first and second drawings read below the present macro at every
-  corner, and the third misses dynamic_range at ss and int1_pole at tt and ff; none of its other
-  rows were run.
-- Sizes of that schematic, for a third drawing: output-swap NAND with NMOS 4/0.15 in series and PMOS
-  16/0.25 (phi2a) and 8/0.25 (chop); NOR with NMOS 8/0.15 (phi2a_b) and 4/0.15 (chop) and PMOS
-  8/0.25 in series; supply delay of two inverters whose slow device is 0.42/0.5; supply NAND with
-  NMOS 4/0.15 and PMOS 4/0.25, and an inverter of 2/0.15 and 4/0.15 for the headers; join switch
-  1/0.15 NMOS and PMOS. The drawing put the shared devices in the middle of each row, the join
-  switch on the centre line between the two halves of the amp_out track, and the supply delay's
-  own nets in a lane beside the middle.
+- The repair is not merged: its second drawing reads below the present macro at every corner, and
+  its third misses dynamic_range at ss and int1_pole at tt and ff; none of its other rows were run.
+- Sizes of the third drawing's schematic, to rebuild it: output-swap NAND with NMOS 4/0.15 in series
+  and PMOS 16/0.25 (phi2a) and 8/0.25 (chop); NOR with NMOS 8/0.15 (phi2a_b) and 4/0.15 (chop) and
+  PMOS 8/0.25 in series; supply delay of two inverters, NMOS 2/0.15 and PMOS 4/0.25 then NMOS
+  2/0.15 and PMOS 4/0.15; supply NAND with NMOS 4/0.15 and PMOS 4/0.25, and an inverter of 2/0.15
+  and 4/0.15 for the headers; join switch 0.42/0.15 NMOS and PMOS. Its drawing pairs the supply
+  logic at the row ends, leaves the join switch alone in the middle, drawn on the centre line
+  between the two halves of the amp_out track, and narrows the middle gap to 2.9 µm.

@@ -185,13 +185,14 @@ do. The model figures are from the runs named under Model.
        with the number of steps fitted. The row is unmet after the recorded attempts, with 78.7 dB
        at tt its best figure on this macro. The repair, output switches that open on phi2a while
        the supply is still on, reads 94.3 dB to 96.1 dB on its schematic; its latest drawing reads
-       95.3 dB at tt and 93.5 dB at ff but 67.6 dB at ss (model fitted on that drawing's
-       extraction, ``signoff sim`` at each corner on a scratch copy), so it is not in this macro
-       (see the design notes).
+       96.5 dB at tt and 94.7 dB at ff but 78.1 dB at ss (model fitted on that drawing's
+       extraction, ``signoff sim`` at each corner on a branch not merged), and it draws 163.9 µW
+       to 167.3 µW against the 150 µW power limit, so it is not in this macro (see the design
+       notes).
    * - int1_pole
-     - At ss the step fit reads the charge lost as phase 1 starts as a leak (0.99346); the drawn
-       repair read 0.99874 there in its first drawing, 1.0004 in its second and 0.99944 in its
-       third, which misses at tt (0.99790) and ff (0.99749) instead.
+     - At ss the step fit reads the charge lost as phase 1 starts as a leak (0.99346). The drawn
+       repair's latest drawing meets the row at every corner (0.99874 at tt, 0.99878 at ss, 0.99942
+       at ff) but misses the power limit, so it is not in this macro.
    * - output_common_mode at two crossings
      - At an input common mode of 0.775 V and 0.825 V, Cs1 carries the input's common-mode offset to
        the virtual grounds, 30 fC a cycle at ±25 mV (128 mV to 135 mV, before the chopper); at ff,

@@ -852,3 +852,61 @@ corner (``signoff sim``, not a clean-clone run):
   and 4/0.15 for the headers; join switch 0.42/0.15 NMOS and PMOS. Its drawing pairs the supply
   logic at the row ends, leaves the join switch alone in the middle, drawn on the centre line
   between the two halves of the amp_out track, and narrows the middle gap to 2.9 µm.
+
+Output-swap lines in step, wider output switches, and the power of the repair
+-----------------------------------------------------------------------------
+
+The third drawing leaked 2098 ppm of x1 a cycle at tt and 2509 ppm at ff (``int1_pole`` 0.99790 and
+0.99749), and at ss its two chop states leaked 1709 ppm apart, with a chop offset of -1.1 mV. These
+figures, and the scratch ones below, come from the model bench's step deck (``model_int1``) run
+alone in ngspice on copies of the third drawing's merged extraction among the macro's schematic
+blocks, fitted with ``model/fit.py``; the scratch copies had wiring capacitors removed, or device
+gates and sizes edited, in the netlist only.
+
+- Cause at tt and ff: the NOR that drives each NMOS output-swap line took phi2a_b, which leads phi2a
+  by 0.34 ns, so the NMOS line fell 0.6 ns (tt) to 0.8 ns (ss) before the NAND's PMOS line rose.
+  Each line couples about 4.2 fF to the outputs as drawn, and the two kicks cancel only when they
+  come together: the amplifier took back the first while the PMOS switch still conducted, and the
+  rest of the second, which depends on the output's voltage, stayed. Removing the couplings of the
+  outputs, of the four gate lines, or of amp_out each took the tt leak down to 1313 ppm, 1362 ppm
+  and 1565 ppm; all three together to 336 ppm. Changing the supply delay (0.3 times the delay
+  inverters, or the supply held until phi1) left it at 2043 ppm and 2127 ppm.
+- Fix tried: the NOR took the PMOS line (straight_b, cross_b) in place of phi2a_b, so that the NMOS
+  line fell just after the PMOS line rose, one gate later (0.24 ns at ss). The leak fell to 1183 ppm
+  at tt and 656 ppm at ff. Taking the NOR from the delayed phi2a_b (supply_delay_b) read 961 ppm and
+  1067 ppm; turning it round, the NAND from the NMOS line, left the ss figures as before.
+- Cause at ss: with the lines in step the chop states still leaked 1063 ppm apart at ss. Removing
+  every wiring capacitor of amp_out took it to -179 ppm, and keeping the amplifier powered in phase
+  1 to 332 ppm (that would cost about 35 µW, from the phase-2 current), but neither the join
+  switch's drift (amp_out floats up to 1.22 V in phase 1; a reset to vcm changed nothing), nor the
+  supply held until phi1 (953 ppm), nor the supply held until after the join (1201 ppm), nor moving
+  amp_out's couplings to the outputs, the gate lines, phi1 or the cascode biases to ground. At ss, 0
+  °C and 1.62 V each 2 µm output switch is 38 kΩ at 0.8 V and 120 kΩ at 0.9 V, and the difference
+  depends on it: 3 µm switches read 1024 ppm, 4 µm 211 ppm, 6 µm -233 ppm and 8 µm -16 ppm, but the
+  mean leak at ss rises with the width (1464 ppm at 4 µm, 2047 ppm at 6 µm, ``int1_pole`` 0.99795,
+  which misses). The mechanism is not found.
+- Fix tried: the output switches and their dummies drawn at 4/0.15 µm. The layout script splits
+  wider single fingers, and 5 µm and 6 µm did not draw (LVS read 4 µm fingers at 5 µm; the script
+  stopped at 6 µm).
+- Fourth drawing, the third with both fixes (DRC and LVS clean, area 112 220 µm², branch not
+  merged): the step fit reads a leak of 1264 ppm at tt, 1223 ppm at ss and 578 ppm at ff, and the ss
+  chop states 439 ppm apart with a chop offset of -5 µV. The model (``signoff sim signoff/dsm.toml
+  model --samples 0`` on its commit b4614ab, one corner each) reads ``dr_db`` 96.5 dB at tt, 78.1 dB
+  at ss and 94.7 dB at ff, sndr_peak 91.4, 86.5 and 89.9 dB, and ``int1_pole`` 0.99874, 0.99878 and
+  0.99942, so int1_pole is met at every corner and dynamic_range at tt and ff.
+- Its whole sign-off (``.ci/run`` on a clean clone of its merge commit 337dcfe, stopped after the
+  spec items, so its faults and the first integrator's own sign-off were not read): 30 of 34 spec
+  items passed. Besides dynamic_range at ss it misses two rows that the macro meets: power, 163.9 µW
+  to 167.3 µW against 150 µW at tt, and chopper_offset, 0.67 and one more of the four mismatch
+  samples below 10 (up to 14.9). It is not merged.
+- Cause of the power: an ngspice run of the dc deck at tt with the first integrator on its own
+  supply source reads 29.4 µA for the macro's block, 39.9 µA for the third drawing and 41.0 µA for
+  the fourth (65.8 µA and 79.5 µA for the whole macro). The extra charge, about 2.7 pC a cycle, is
+  drawn in the first 2 ns of phase 2 and the first 2 ns after phi2a falls, when the block's own
+  logic switches its nets: supply (178 fF of wire), supply_b (166 fF), supply_delay_a (125 fF) and
+  supply_delay_b (131 fF) run the width of both buses, since each twin pair puts one half of the
+  logic at each row end, and phi2a now runs the width too (140 fF, against 31 fF). The macro's block
+  drove its supply switches from phi2a and phi2a_b directly.
+- Next: keep the supply logic's nets short (each half of the block its own supply logic beside its
+  amplifier, or the supply held by a phase that the clock generator already runs the width, such as
+  phi1), find why chopper_offset falls at two samples, and find the ss chop-state leak.

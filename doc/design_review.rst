@@ -298,8 +298,7 @@ latest figure in the sign-off report.
      - Ci1 units leave the level-shift rows; pgate trunks reach the lower bus directly.
      - ``dynamic_range`` row (pending); ``make chop-states``
    * - R42
-     - First integrator loses charge that bends with x1 as phase 1 starts; at ss the input switch leaves the previous decision.
+     - First integrator loses charge bending with x1 as phase 1 starts; at ss it keeps the previous decision.
      - serious
-     - None in the macro yet; the model carries the bend. The drawn repair meets the row at tt
-       and ff but misses at ss (design notes).
+     - None yet; the model carries the bend. The drawn repair misses ss and power (design notes).
      - ``dynamic_range`` row (pending); ``model`` bench

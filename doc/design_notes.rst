@@ -869,8 +869,8 @@ gates and sizes edited, in the netlist only.
   come together: the amplifier took back the first while the PMOS switch still conducted, and the
   rest of the second, which depends on the output's voltage, stayed. Removing the couplings of the
   outputs, of the four gate lines, or of amp_out each took the tt leak down to 1313 ppm, 1362 ppm
-  and 1565 ppm; all three together to 336 ppm. Changing the supply delay (0.3 times the delay
-  inverters, or the supply held until phi1) left it at 2043 ppm and 2127 ppm.
+  and 1565 ppm; all three together to 336 ppm. Changing the supply timing (delay inverters 0.3
+  times as wide, or the amplifier powered in phase 1 as well) left it at 2043 ppm and 2127 ppm.
 - Fix tried: the NOR took the PMOS line (straight_b, cross_b) in place of phi2a_b, so that the NMOS
   line fell just after the PMOS line rose, one gate later (0.24 ns at ss). The leak fell to 1183 ppm
   at tt and 656 ppm at ff. Taking the NOR from the delayed phi2a_b (supply_delay_b) read 961 ppm and

@@ -906,7 +906,9 @@ gates and sizes edited, in the netlist only.
   logic switches its nets: supply (178 fF of wire), supply_b (166 fF), supply_delay_a (125 fF) and
   supply_delay_b (131 fF) run the width of both buses, since each twin pair puts one half of the
   logic at each row end, and phi2a now runs the width too (140 fF, against 31 fF). The macro's block
-  drove its supply switches from phi2a and phi2a_b directly.
+  drove its supply switches from phi2a and phi2a_b directly. The same run with the wiring
+  capacitors of those four nets and supply_stack removed reads 33.2 µA for the block and 70.3 µA
+  for the whole macro, so short supply-logic nets would recover about 9 µA of the 13.7 µA.
 - Next: keep the supply logic's nets short (each half of the block its own supply logic beside its
   amplifier, or the supply held by a phase that the clock generator already runs the width, such as
   phi1), find why chopper_offset falls at two samples, and find the ss chop-state leak.

@@ -186,10 +186,10 @@ One whole-modulator DC run (45 µs of transient) takes 3.3 to 5.7 CPU-minutes of
 trapezoidal method at reltol 1e-3 and trtol 7 and the KLU solver. Do not loosen trtol: at trtol 20 the
 simulator stepped 0.6 ns across the quantizer's bit latch and flipped it (see the design notes).
 CI runs the configurations one after another, each on every core: side by side on two cores each
-ngspice run took about twice its CPU time alone. The clean-clone `.ci/run` of commit 88f2800, whose
-circuits, benches and pending keys this commit keeps, took 62 minutes and 318 CPU-minutes on 8 cores
-(`time`, user), with up to four other simulations beside it; that is above the 200 CPU-minutes
-aimed at. The landed commit 14b9196 passed CI in 87 minutes. The 17 whole-modulator dc runs cost
+ngspice run took about twice its CPU time alone. The clean-clone `.ci/run` of commit 508f032, whose
+circuits, benches and pending list this commit keeps, took 51 minutes and 297 CPU-minutes on 8 cores
+(`time`, user), with one other simulation beside it for a few minutes; that is above the 200
+CPU-minutes aimed at. The landed commits 14b9196 and bb4656f passed CI in 87 and 59 minutes. The 17 whole-modulator dc runs cost
 the most, then the trim readings (three a search, eleven
 searches), the trim history runs (about 10 CPU-minutes a corner) and the model's step deck (about
 10 a corner, and again for the planted chopper fault); the design notes give each bench's figures.

@@ -189,8 +189,8 @@ CI runs the configurations one after another, each on every core: side by side o
 ngspice run took about twice its CPU time alone. The clean-clone `.ci/run` of commit 508f032, whose
 circuits, benches and pending list this commit keeps, took 51 minutes and 297 CPU-minutes on 8 cores
 (`time`, user), with one other simulation beside it for a few minutes; that is above the 200
-CPU-minutes aimed at. The landed commits 14b9196 and bb4656f passed CI in 87 and 59 minutes. The 17 whole-modulator dc runs cost
-the most, then the trim readings (three a search, eleven
+CPU-minutes aimed at. The landed commits 14b9196 and bb4656f passed CI in 87 and 59 minutes. The
+17 whole-modulator dc runs cost the most, then the trim readings (three a search, eleven
 searches), the trim history runs (about 10 CPU-minutes a corner) and the model's step deck (about
 10 a corner, and again for the planted chopper fault); the design notes give each bench's figures.
 The agree bench reads the dc runs in place of six runs of its own, and the model and agree benches

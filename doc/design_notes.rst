@@ -894,9 +894,9 @@ gates and sizes edited, in the netlist only.
   model --samples 0`` on its commit b4614ab, one corner each) reads ``dr_db`` 96.5 dB at tt, 78.1 dB
   at ss and 94.7 dB at ff, sndr_peak 91.4, 86.5 and 89.9 dB, and ``int1_pole`` 0.99874, 0.99878 and
   0.99942, so int1_pole is met at every corner and dynamic_range at tt and ff.
-- Its whole sign-off (``.ci/run`` on a clean clone of its merge commit 337dcfe, stopped after the
-  spec items, so its faults and the first integrator's own sign-off were not read): 30 of 34 spec
-  items passed. Besides dynamic_range at ss it misses two rows that the macro meets: power, 163.9 µW
+- Its whole sign-off (``.ci/run`` on a clean clone of its merge commit 337dcfe, stopped during the
+  faults: two of three were caught, the held chopper divider's run was cut off, and the first
+  integrator's own sign-off did not run): 30 of 34 spec items passed. Besides dynamic_range at ss it misses two rows that the macro meets: power, 163.9 µW
   to 167.3 µW against 150 µW at tt, and chopper_offset, 0.67 and one more of the four mismatch
   samples below 10 (up to 14.9). It is not merged.
 - Cause of the power: an ngspice run of the dc deck at tt with the first integrator on its own

@@ -186,13 +186,15 @@ do. The model figures are from the runs named under Model.
        at tt its best figure on this macro. The repair, output switches that open on phi2a while
        the supply is still on, reads 94.3 dB to 96.1 dB on its schematic; its latest drawing reads
        96.5 dB at tt and 94.7 dB at ff but 78.1 dB at ss (model fitted on that drawing's
-       extraction, ``signoff sim`` at each corner on a branch not merged), and it draws 163.9 µW
-       to 167.3 µW against the 150 µW power limit, so it is not in this macro (see the design
-       notes).
+       extraction, ``signoff sim`` at each corner on commit b4614ab of a branch not merged), and
+       it draws 163.9 µW to 167.3 µW against the 150 µW power limit (extracted first integrator,
+       the clean-clone ``.ci/run`` of that branch's merge commit 337dcfe), so it is not in this
+       macro (see the design notes).
    * - int1_pole
      - At ss the step fit reads the charge lost as phase 1 starts as a leak (0.99346). The drawn
        repair's latest drawing meets the row at every corner (0.99874 at tt, 0.99878 at ss, 0.99942
-       at ff) but misses the power limit, so it is not in this macro.
+       at ff; model, the same ``signoff sim`` runs) but misses the power limit, so it is not in this
+       macro.
    * - output_common_mode at two crossings
      - At an input common mode of 0.775 V and 0.825 V, Cs1 carries the input's common-mode offset to
        the virtual grounds, 30 fC a cycle at ±25 mV (128 mV to 135 mV, before the chopper); at ff,

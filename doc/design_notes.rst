@@ -896,9 +896,10 @@ gates and sizes edited, in the netlist only.
   0.99942, so int1_pole is met at every corner and dynamic_range at tt and ff.
 - Its whole sign-off (``.ci/run`` on a clean clone of its merge commit 337dcfe, stopped during the
   faults: two of three were caught, the held chopper divider's run was cut off, and the first
-  integrator's own sign-off did not run): 30 of 34 spec items passed. Besides dynamic_range at ss it misses two rows that the macro meets: power, 163.9 µW
-  to 167.3 µW against 150 µW at tt, and chopper_offset, 0.67 and one more of the four mismatch
-  samples below 10 (up to 14.9). It is not merged.
+  integrator's own sign-off did not run): 30 of 34 spec items passed. Besides dynamic_range at ss
+  it misses two rows that the macro meets: power, 163.9 µW to 167.3 µW against 150 µW at tt, and
+  chopper_offset, 0.67 and one more of the four mismatch samples below 10 (up to 14.9). It is not
+  merged.
 - Cause of the power: an ngspice run of the dc deck at tt with the first integrator on its own
   supply source reads 29.4 µA for the macro's block, 39.9 µA for the third drawing and 41.0 µA for
   the fourth (65.8 µA and 79.5 µA for the whole macro). The extra charge, about 2.7 pC a cycle, is
